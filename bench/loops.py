@@ -4,19 +4,19 @@
 # ---------------------------------------------------------------------------
 # ngspice 45 places .probe sources on top-level instances only, so the loops
 # are broken in a copy of the cells netlist that this bench writes into its
-# run folder. Each hinv gate is moved to a node of its own, joined to the
-# original input node by a zero-volt source, and a zero-ampere source sits
-# on the input node. The product netlist is left as it is.
+# run folder. The gates on each inverter's input net move to a node of their
+# own, joined to the input net by a zero-volt source, and a zero-ampere
+# source sits on the input net. The product netlist is left as it is.
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PHASES = (0, 90, 180, 270)
-STAGE_PATH = "xdut.xcore.xstage{stage}"
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+CORE_PATH = "xdut.xcore"
 REPLICA_PATH = "xdut.xreplica"
 
 
@@ -27,43 +27,140 @@ class LoopsError(Exception):
 # ---------------------------------------------------------------------------
 # Netlist copy with the loops opened
 # ---------------------------------------------------------------------------
+# Each loop is found by its inverter's input net, in whatever form the core
+# takes: hinv instances inside the stage subcircuits of the schematic, or
+# the fingers of the flat extracted core, whose nets are named xstageK_nP.
+# Every gate on that net moves to the break node.
 
-def open_loops(netlist):
-    """Return the netlist with every hinv gate brought out to a break."""
-    lines = netlist.splitlines()
+def logical_lines(netlist):
+    """Cards with continuations joined, comments and blank lines kept apart."""
+    cards = []
+    for raw in netlist.splitlines():
+        if raw.startswith("+") and cards and cards[-1][0]:
+            cards[-1][1].extend(raw[1:].split())
+        else:
+            words = raw.split()
+            is_card = bool(words) and not raw.lstrip().startswith("*")
+            cards.append([is_card, words if is_card else [raw]])
+    return cards
+
+
+def positional(words):
+    return [word for word in words if "=" not in word]
+
+
+def parameter(words, key, default):
+    for word in words:
+        name, _, value = word.partition("=")
+        if name.lower() == key:
+            try:
+                return int(float(value))
+            except ValueError:
+                raise LoopsError(f"{key}={value} is not a count in '{' '.join(words)}'") from None
+    return default
+
+
+def is_mos(words):
+    nodes = positional(words)
+    return words[0][0].lower() in "xm" and len(nodes) == 6 and nodes[-1].lower() in MOS_MODELS
+
+
+class Netlist:
+    def __init__(self, text):
+        self.cards = logical_lines(text)
+        self.subckts = {}
+        current = None
+        for index, (is_card, words) in enumerate(self.cards):
+            if not is_card:
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = words[1].lower()
+                self.subckts[current] = {"start": index, "ports": [w.lower() for w in positional(words)[2:]]}
+            elif keyword == ".ends" and current:
+                self.subckts[current]["end"] = index
+                current = None
+
+    def lines(self, subckt):
+        span = self.subckts[subckt]
+        for index in range(span["start"] + 1, span["end"]):
+            if self.cards[index][0]:
+                yield index, self.cards[index][1]
+
+    def instances(self, subckt):
+        for index, words in self.lines(subckt):
+            nodes = positional(words)
+            if words[0][0].lower() == "x" and not is_mos(words):
+                yield index, words[0].lower(), [n.lower() for n in nodes[1:-1]], nodes[-1].lower()
+
+    def inverter_fingers(self):
+        """Fingers of hinv that its input drives, the count every loop must hold."""
+        if "hinv" not in self.subckts:
+            raise LoopsError("the netlist holds no hinv subcircuit, so the finger count is unknown")
+        port = self.subckts["hinv"]["ports"][0]
+        count = sum(parameter(words, "ng", 1) * parameter(words, "m", 1)
+                    for _, words in self.lines("hinv")
+                    if is_mos(words) and positional(words)[2].lower() == port)
+        if count == 0:
+            raise LoopsError("hinv has no device gated by its input")
+        return count
+
+    def gates_on(self, subckt, net, inverter):
+        """(card index, word index, fingers) of every gate on net in subckt."""
+        found = []
+        for index, words in self.lines(subckt):
+            nodes = [word.lower() for word in positional(words)]
+            if is_mos(words) and nodes[2] == net:
+                fingers = parameter(words, "ng", 1) * parameter(words, "m", 1)
+                found.append((index, words.index(positional(words)[2]), fingers))
+            elif nodes[0][0] == "x" and nodes[-1] == "hinv" and len(nodes) == 6 and nodes[1] == net:
+                found.append((index, 1, inverter))
+        return found
+
+
+def locate(netlist, stage, phase):
+    """Subcircuit, instance path and net of one stage inverter's input."""
+    if "core" not in netlist.subckts:
+        raise LoopsError("the netlist holds no core subcircuit")
+    flat = f"xstage{stage}_n{phase}"
+    if any(True for _ in netlist.gates_on("core", flat, 0)):
+        return "core", CORE_PATH, flat
+    for _, name, _, model in netlist.instances("core"):
+        if name == f"xstage{stage}" and model in netlist.subckts:
+            return model, f"{CORE_PATH}.{name}", f"n{phase}"
+    raise LoopsError(f"stage {stage} phase {phase}: no gate on {flat} and no instance xstage{stage}")
+
+
+def open_loops(text):
+    """Return the netlist with every inverter gate brought out to a break."""
+    netlist = Netlist(text)
+    inverter = netlist.inverter_fingers()
+    places = [(f"stage{stage}_{phase}",) + locate(netlist, stage, phase)
+              for stage in (1, 2, 3) for phase in PHASES]
+    if "replica" not in netlist.subckts:
+        raise LoopsError("the netlist holds no replica subcircuit")
+    places.append(("replica", "replica", REPLICA_PATH, "vcm"))
+    top_nets = {"vcm": "vcm"}
+
+    breaks, added = [], {}
+    for name, subckt, path, net in places:
+        gates = netlist.gates_on(subckt, net, inverter)
+        fingers = sum(count for _, _, count in gates)
+        if fingers != inverter:
+            raise LoopsError(f"loop {name}: {fingers} fingers on {net} in {subckt}, expected {inverter}")
+        for index, position, _ in gates:
+            netlist.cards[index][1][position] = f"brk_{name}"
+        added.setdefault(subckt, []).extend([f"vbrk_{name} brk_{name} {net} dc 0 ac 0",
+                                             f"ibrk_{name} 0 {net} dc 0 ac 0"])
+        # a port of the replica is probed by its name at the top level
+        node = top_nets[net] if net in netlist.subckts[subckt]["ports"] else f"{path}.{net}"
+        breaks.append((name, path, node))
+
     out = []
-    subckt = None
-    breaks = []
-
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            subckt = words[1].lower()
-        elif words and words[0].lower() == ".ends":
-            subckt = None
-
-        stage = re.fullmatch(r"stage([123])", subckt or "")
-        match = re.fullmatch(r"xinv_(\d+) (n\1) (y\1) vdd vss hinv", " ".join(words))
-        if stage and match:
-            phase = match.group(1)
-            out += [f"xinv_{phase} brk_{phase} y{phase} vdd vss hinv",
-                    f"vbrk_{phase} brk_{phase} n{phase} dc 0 ac 0",
-                    f"ibrk_{phase} 0 n{phase} dc 0 ac 0"]
-            breaks.append((f"stage{stage.group(1)}_{phase}",
-                           STAGE_PATH.format(stage=stage.group(1)), phase, f"n{phase}"))
-            continue
-
-        if subckt == "replica" and " ".join(words) == "xinv vcm vcm vdd vss hinv":
-            out += ["xinv brk vcm vdd vss hinv",
-                    "vbrk brk vcm dc 0 ac 0",
-                    "ibrk 0 vcm dc 0 ac 0"]
-            breaks.append(("replica", REPLICA_PATH, None, None))
-            continue
-
-        out.append(line)
-
-    if len(breaks) != 13:
-        raise LoopsError(f"found {len(breaks)} inverter loops in the netlist, expected 13")
+    ends = {netlist.subckts[subckt]["end"]: lines for subckt, lines in added.items()}
+    for index, (is_card, words) in enumerate(netlist.cards):
+        out.extend(ends.get(index, []))
+        out.append(" ".join(words) if is_card else words[0])
     return "\n".join(out) + "\n", breaks
 
 
@@ -76,12 +173,10 @@ def control(breaks, vdd):
     cmds = ["set wr_singlescale", "set wr_vecnames"]
     plot = 0
 
-    for name, path, phase, node in breaks:
-        suffix = "" if phase is None else f"_{phase}"
-        vsrc = f"v.{path}.vbrk{suffix}"
-        isrc = f"i.{path}.ibrk{suffix}"
-        gate = f"{path}.brk{suffix}"
-        ret = "vcm" if node is None else f"{path}.{node}"
+    for name, path, ret in breaks:
+        vsrc = f"v.{path}.vbrk_{name}"
+        isrc = f"i.{path}.ibrk_{name}"
+        gate = f"{path}.brk_{name}"
 
         # pads on the stage under test, the last stage for the replica
         stage = int(name[5]) if name.startswith("stage") else 3

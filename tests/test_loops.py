@@ -4,6 +4,7 @@
 
 import importlib.util
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -36,17 +37,27 @@ def product_netlist():
 
 def test_every_loop_of_the_product_is_opened():
     opened, breaks = loops.open_loops(product_netlist())
-    names = [name for name, _, _, _ in breaks]
+    names = [name for name, _, _ in breaks]
     assert len(names) == 13
-    assert "replica" in names and "stage2_270" in names
-    assert opened.count("vbrk") == 13 and opened.count("ibrk") == 13
-    assert "xinv_90 brk_90 y90 vdd vss hinv" in opened
+    assert ("stage2_270", "xdut.xcore.xstage2", "xdut.xcore.xstage2.n270") in breaks
+    assert ("replica", "xdut.xreplica", "vcm") in breaks
+    assert opened.count("\nvbrk_") == 13 and opened.count("\nibrk_") == 13
+    assert "xinv_90 brk_stage1_90 y90 vdd vss hinv" in opened
+    assert "xinv brk_replica vcm vdd vss hinv" in opened
 
 
 def test_a_missing_inverter_fails():
     text = product_netlist().replace("xinv_180 n180 y180 vdd vss hinv", "", 1)
     with pytest.raises(loops.LoopsError):
         loops.open_loops(text)
+
+
+def test_an_inverter_on_the_wrong_net_fails():
+    text = product_netlist().replace("xinv_180 n180 y180 vdd vss hinv", "xinv_180 n90 y180 vdd vss hinv", 1)
+    with pytest.raises(loops.LoopsError, match="stage1_90") as error:
+        loops.open_loops(text)
+    found, expected = re.search(r"(\d+) fingers .* expected (\d+)", str(error.value)).groups()
+    assert int(found) == 2 * int(expected)
 
 
 def test_an_empty_netlist_fails():
@@ -65,12 +76,12 @@ def test_an_empty_netlist_fails():
 
 KNOWN_LOOP = """known loop
 .subckt blk vdd vss
-vbrk_0 brk_0 n0 dc 0 ac 0
-ibrk_0 0 n0 dc 0 ac 0
-gm n0 0 brk_0 0 10m
+vbrk_stage1_0 brk_stage1_0 n0 dc 0 ac 0
+ibrk_stage1_0 0 n0 dc 0 ac 0
+gm n0 0 brk_stage1_0 0 10m
 rs n0 0 1k
-rg brk_0 0 10k
-cg brk_0 0 1p
+rg brk_stage1_0 0 10k
+cg brk_stage1_0 0 1p
 .ends
 vdd vdd 0 1.2
 x1 vdd 0 blk
@@ -85,7 +96,7 @@ vsel3 sel3 0 0
 
 
 def test_known_loop_gain(tmp_path):
-    commands = loops.control([("stage1_0", "x1", 0, "n0")], 1.2)
+    commands = loops.control([("stage1_0", "x1", "x1.n0")], 1.2)
     (tmp_path / "known.sp").write_text(KNOWN_LOOP.format(commands="\n".join(commands)))
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     run = subprocess.run(["ngspice", "-b", "known.sp"], cwd=tmp_path, capture_output=True, text=True,
