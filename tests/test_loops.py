@@ -66,6 +66,41 @@ def test_an_empty_netlist_fails():
 
 
 # ---------------------------------------------------------------------------
+# Flat extracted core
+# ---------------------------------------------------------------------------
+
+EXTRACTED = (ROOT / "tests" / "cases" / "loops_extracted_core.spice").read_text()
+
+
+def test_every_loop_of_the_extracted_core_is_opened():
+    opened, breaks = loops.open_loops(EXTRACTED)
+    assert len(breaks) == 13
+    assert ("stage3_180", "xdut.xcore", "xdut.xcore.xstage3_n180") in breaks
+    lines = opened.splitlines()
+    moved = [line for line in lines if line.split()[2:3] == ["brk_stage2_90"]]
+    assert len(moved) == 3
+    assert not any(line.split()[2:3] == ["xstage2_n90"] for line in lines if "sg13_lv" in line)
+    assert "vbrk_stage2_90 brk_stage2_90 xstage2_n90 dc 0 ac 0" in lines
+    assert lines.index("vbrk_stage2_90 brk_stage2_90 xstage2_n90 dc 0 ac 0") < lines.index(".ends")
+
+    # the capacitor and resistor on the net stay where they are
+    assert "X28 xstage2_n90 y1_180 cap_cmim l=19.51u w=19.51u" in lines
+
+
+def test_a_missing_finger_of_the_extracted_core_fails():
+    text = EXTRACTED.replace("X36 ", "* X36 ", 1)
+    assert "X36 " in EXTRACTED
+    with pytest.raises(loops.LoopsError, match="stage2_270: 2 fingers .* expected 3"):
+        loops.open_loops(text)
+
+
+def test_a_finger_on_another_net_of_the_extracted_core_fails():
+    text = EXTRACTED.replace("X1 vdd xstage1_n0 ", "X1 vdd xstage1_n90 ", 1)
+    with pytest.raises(loops.LoopsError, match="stage1_0: 2 fingers"):
+        loops.open_loops(text)
+
+
+# ---------------------------------------------------------------------------
 # Return ratios, against a loop of known gain
 # ---------------------------------------------------------------------------
 # A transconductor of 10 mS from the gate back onto the input node, with
