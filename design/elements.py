@@ -168,17 +168,17 @@ def compare_orders():
 # Checks
 # ---------------------------------------------------------------------------
 
-def band_edges(rc):
-    return BAND[0] / rc, BAND[1] / rc
+def band_edges(rc, band=BAND):
+    return band[0] / rc, band[1] / rc
 
 
-def check(design, drawn=None):
-    """Failures of the design, empty when it holds."""
+def check(design, drawn=None, band=BAND):
+    """Failures of the design, zeros held to minimax over band, empty when it holds."""
     drawn = design.drawn() if drawn is None else drawn
     failures = []
 
     # zeros ideal, ripple on the nodal model, which the refined poles rely on
-    angular = [2 * math.pi * edge for edge in BAND]
+    angular = [2 * math.pi * edge for edge in band]
     pairs = [(pair.zero_tau, pair.pole_tau) for pair in design.pairs]
     failures += placement.check_pairs(pairs, *angular)
 
@@ -190,7 +190,8 @@ def check(design, drawn=None):
     low, high = kit.rc_span()
     if low < RC_ENVELOPE[0] or high > RC_ENVELOPE[1]:
         failures.append(f"kit RC span {low:.4f} to {high:.4f} leaves {RC_ENVELOPE}")
-    if band_edges(RC_ENVELOPE[0])[0] > RATED[0] or band_edges(RC_ENVELOPE[1])[1] < RATED[1]:
+    if band_edges(RC_ENVELOPE[0], band)[0] > RATED[0] * (1 + 1e-9) or \
+            band_edges(RC_ENVELOPE[1], band)[1] < RATED[1] * (1 - 1e-9):
         failures.append("design band does not cover the rated band at every RC factor")
 
     for item in drawn:
