@@ -331,11 +331,21 @@ def main():
     report_figures("Refined, nodal model with drawn elements", design, drawn)
     report_taps(design, drawn)
     report_table(drawn)
+    failures = [f"attempt 1: {failure}" for failure in check(design, drawn)]
 
-    write_table(drawn, TABLE)
+    # The drawn product is attempt 2, which holds more rejection over the
+    # whole RC envelope. Attempt 1 above is kept as its record prints it.
+    # envelope imports this module, so it is imported here.
+    import envelope
+    product = envelope.envelope_design()
+    product_drawn = product.drawn()
+    envelope.report_design(product)
+    report_table(product_drawn)
+
+    write_table(product_drawn, TABLE)
     print(f"Wrote {TABLE}")
 
-    failures = check(design, drawn)
+    failures += [f"attempt 2: {failure}" for failure in envelope.check(product, product_drawn)]
     for failure in failures:
         print(f"FAIL {failure}")
     print("checks " + ("failed" if failures else "passed"))

@@ -1,50 +1,50 @@
 * ---------------------------------------------------------------------------
 * stage1.spice  polyphase stage, high pair
 * ---------------------------------------------------------------------------
-* Values are those of design/elements.csv, which places the zero by minimax
-* over 0.24 to 16 MHz and refines the pole over the four corners. Each time
-* constant is split equally between R and C. C1 of phase k hangs on drive
-* point k+90, which puts the zero at negative frequency. Bottom plates face
-* the driven nodes.
+* Values are those of design/elements.csv, which places the zeros for the
+* most image rejection over 0.3 to 13 MHz at RC factors from 0.804 to 1.224
+* and refines the pole over the four corners. Each time constant is split
+* equally between R and C. C1 of phase k hangs on drive point k+90, which
+* puts the zero at negative frequency. Bottom plates face the driven nodes.
 
 .subckt stage1 a0 a90 a180 a270 y0 y90 y180 y270 vdd vss
 
 * phase 0
-* R1 12.70 kohm, C1 1.148 pF: zero at -10.92 MHz. rppd 1 um wide
+* R1 12.73 kohm, C1 1.150 pF: zero at -10.88 MHz. rppd 1 um wide
 * for matching, segments under 40 um, head and contacts counted.
-xr1_0 a0 n0 vss rppd w=1u l=23.95u b=1
-xc1_0 n0 a90 cap_cmim w=27.61u l=27.61u
-* R2 8.53 kohm, C2 0.771 pF: pole at 24.21 MHz, gain 0.672
-xr2_0 y0 n0 vss rppd w=1u l=32.93u b=0
-xc2_0 n0 y0 cap_cmim w=22.61u l=22.61u
+xr1_0 a0 n0 vss rppd w=1u l=24.00u b=1
+xc1_0 n0 a90 cap_cmim w=27.63u l=27.63u
+* R2 8.64 kohm, C2 0.781 pF: pole at 23.59 MHz, gain 0.679
+xr2_0 y0 n0 vss rppd w=1u l=33.37u b=0
+xc2_0 n0 y0 cap_cmim w=22.76u l=22.76u
 xinv_0 n0 y0 vdd vss hinv
 * wire loads: gate net 15 fF, output net to the next stage 40 fF
 xwn_0 n0 vss cparasitic c=15f
 xwy_0 y0 vss cparasitic c=40f
 
 * phase 90, as phase 0
-xr1_90 a90 n90 vss rppd w=1u l=23.95u b=1
-xc1_90 n90 a180 cap_cmim w=27.61u l=27.61u
-xr2_90 y90 n90 vss rppd w=1u l=32.93u b=0
-xc2_90 n90 y90 cap_cmim w=22.61u l=22.61u
+xr1_90 a90 n90 vss rppd w=1u l=24.00u b=1
+xc1_90 n90 a180 cap_cmim w=27.63u l=27.63u
+xr2_90 y90 n90 vss rppd w=1u l=33.37u b=0
+xc2_90 n90 y90 cap_cmim w=22.76u l=22.76u
 xinv_90 n90 y90 vdd vss hinv
 xwn_90 n90 vss cparasitic c=15f
 xwy_90 y90 vss cparasitic c=40f
 
 * phase 180, as phase 0
-xr1_180 a180 n180 vss rppd w=1u l=23.95u b=1
-xc1_180 n180 a270 cap_cmim w=27.61u l=27.61u
-xr2_180 y180 n180 vss rppd w=1u l=32.93u b=0
-xc2_180 n180 y180 cap_cmim w=22.61u l=22.61u
+xr1_180 a180 n180 vss rppd w=1u l=24.00u b=1
+xc1_180 n180 a270 cap_cmim w=27.63u l=27.63u
+xr2_180 y180 n180 vss rppd w=1u l=33.37u b=0
+xc2_180 n180 y180 cap_cmim w=22.76u l=22.76u
 xinv_180 n180 y180 vdd vss hinv
 xwn_180 n180 vss cparasitic c=15f
 xwy_180 y180 vss cparasitic c=40f
 
 * phase 270, as phase 0
-xr1_270 a270 n270 vss rppd w=1u l=23.95u b=1
-xc1_270 n270 a0 cap_cmim w=27.61u l=27.61u
-xr2_270 y270 n270 vss rppd w=1u l=32.93u b=0
-xc2_270 n270 y270 cap_cmim w=22.61u l=22.61u
+xr1_270 a270 n270 vss rppd w=1u l=24.00u b=1
+xc1_270 n270 a0 cap_cmim w=27.63u l=27.63u
+xr2_270 y270 n270 vss rppd w=1u l=33.37u b=0
+xc2_270 n270 y270 cap_cmim w=22.76u l=22.76u
 xinv_270 n270 y270 vdd vss hinv
 xwn_270 n270 vss cparasitic c=15f
 xwy_270 y270 vss cparasitic c=40f

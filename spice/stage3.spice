@@ -1,50 +1,50 @@
 * ---------------------------------------------------------------------------
 * stage3.spice  polyphase stage, low pair
 * ---------------------------------------------------------------------------
-* Values are those of design/elements.csv, which places the zero by minimax
-* over 0.24 to 16 MHz and refines the pole over the four corners. Each time
-* constant is split equally between R and C. C1 of phase k hangs on drive
-* point k+90, which puts the zero at negative frequency. Bottom plates face
-* the driven nodes.
+* Values are those of design/elements.csv, which places the zeros for the
+* most image rejection over 0.3 to 13 MHz at RC factors from 0.804 to 1.224
+* and refines the pole over the four corners. Each time constant is split
+* equally between R and C. C1 of phase k hangs on drive point k+90, which
+* puts the zero at negative frequency. Bottom plates face the driven nodes.
 
 .subckt stage3 a0 a90 a180 a270 y0 y90 y180 y270 vdd vss
 
 * phase 0
-* R1 70.78 kohm, C1 6.393 pF: zero at -0.352 MHz. rppd 1 um wide
+* R1 70.64 kohm, C1 6.381 pF: zero at -0.353 MHz. rppd 1 um wide
 * for matching, segments under 40 um, head and contacts counted.
-xr1_0 a0 n0 vss rppd w=1u l=38.23u b=6
-xc1_0 n0 a90 cap_cmim w=65.23u l=65.23u
-* R2 82.35 kohm, C2 7.439 pF: pole at 0.260 MHz, gain 1.164
-xr2_0 y0 n0 vss rppd w=1u l=38.92u b=7
-xc2_0 n0 y0 cap_cmim w=70.37u l=70.37u
+xr1_0 a0 n0 vss rppd w=1u l=38.15u b=6
+xc1_0 n0 a90 cap_cmim w=65.17u l=65.17u
+* R2 82.69 kohm, C2 7.470 pF: pole at 0.258 MHz, gain 1.171
+xr2_0 y0 n0 vss rppd w=1u l=39.09u b=7
+xc2_0 n0 y0 cap_cmim w=70.51u l=70.51u
 xinv_0 n0 y0 vdd vss hinv
 * wire loads: gate net 15 fF, output net to the next stage 40 fF
 xwn_0 n0 vss cparasitic c=15f
 xwy_0 y0 vss cparasitic c=40f
 
 * phase 90, as phase 0
-xr1_90 a90 n90 vss rppd w=1u l=38.23u b=6
-xc1_90 n90 a180 cap_cmim w=65.23u l=65.23u
-xr2_90 y90 n90 vss rppd w=1u l=38.92u b=7
-xc2_90 n90 y90 cap_cmim w=70.37u l=70.37u
+xr1_90 a90 n90 vss rppd w=1u l=38.15u b=6
+xc1_90 n90 a180 cap_cmim w=65.17u l=65.17u
+xr2_90 y90 n90 vss rppd w=1u l=39.09u b=7
+xc2_90 n90 y90 cap_cmim w=70.51u l=70.51u
 xinv_90 n90 y90 vdd vss hinv
 xwn_90 n90 vss cparasitic c=15f
 xwy_90 y90 vss cparasitic c=40f
 
 * phase 180, as phase 0
-xr1_180 a180 n180 vss rppd w=1u l=38.23u b=6
-xc1_180 n180 a270 cap_cmim w=65.23u l=65.23u
-xr2_180 y180 n180 vss rppd w=1u l=38.92u b=7
-xc2_180 n180 y180 cap_cmim w=70.37u l=70.37u
+xr1_180 a180 n180 vss rppd w=1u l=38.15u b=6
+xc1_180 n180 a270 cap_cmim w=65.17u l=65.17u
+xr2_180 y180 n180 vss rppd w=1u l=39.09u b=7
+xc2_180 n180 y180 cap_cmim w=70.51u l=70.51u
 xinv_180 n180 y180 vdd vss hinv
 xwn_180 n180 vss cparasitic c=15f
 xwy_180 y180 vss cparasitic c=40f
 
 * phase 270, as phase 0
-xr1_270 a270 n270 vss rppd w=1u l=38.23u b=6
-xc1_270 n270 a0 cap_cmim w=65.23u l=65.23u
-xr2_270 y270 n270 vss rppd w=1u l=38.92u b=7
-xc2_270 n270 y270 cap_cmim w=70.37u l=70.37u
+xr1_270 a270 n270 vss rppd w=1u l=38.15u b=6
+xc1_270 n270 a0 cap_cmim w=65.17u l=65.17u
+xr2_270 y270 n270 vss rppd w=1u l=39.09u b=7
+xc2_270 n270 y270 cap_cmim w=70.51u l=70.51u
 xinv_270 n270 y270 vdd vss hinv
 xwn_270 n270 vss cparasitic c=15f
 xwy_270 y270 vss cparasitic c=40f

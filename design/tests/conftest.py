@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# conftest.py  import path and shared refined design
+# conftest.py  import path and shared designs
 # ---------------------------------------------------------------------------
 
 import sys
@@ -11,8 +11,15 @@ DESIGN = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(DESIGN))
 
 import elements  # noqa: E402
+import envelope  # noqa: E402
+
+
+@pytest.fixture(scope="session")
+def attempt1():
+    return elements.refine(elements.first_cut())
 
 
 @pytest.fixture(scope="session")
 def refined():
-    return elements.refine(elements.first_cut())
+    """The product, attempt 2, whose drawn elements are design/elements.csv."""
+    return envelope.envelope_design()
