@@ -3,12 +3,14 @@
 # ---------------------------------------------------------------------------
 
 PYTHON  ?= python3
+# Python with KLayout's klayout module (the machine image sets PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN_TT  := build/signoff/hinvpolyphase.sim.ac/spec
 
 include rtl/rtl.mk
 
-.PHONY: all run test pytest signoff design clean
+.PHONY: all run test pytest signoff design layout picture clean
 
 all: rtl
 
@@ -28,6 +30,21 @@ design:
 	$(PYTHON) design/elements.py
 
 # ---------------------------------------------------------------------------
+# Drawn core
+# ---------------------------------------------------------------------------
+
+# layout/core.py draws the core from the kit's PCells, with the sizes of
+# design/elements.csv and spice/hinv.spice; it takes under a second, so it
+# always runs (a planted fault in the script must reach the GDS).
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py build/core.gds
+
+# doc/core_layout.png is generated: layout/picture.py draws build/core.gds
+# with KLayout's LayoutView, headless, in the kit's layer colours.
+picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py build/core.gds doc/core_layout.png 900
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
@@ -36,9 +53,9 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q design/tests tests
 
-signoff: all
+signoff: all layout
 	cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
-	rm -rf build/signoff build/ppf_ctrl.vvp
+	rm -rf build/signoff build/ppf_ctrl.vvp build/core.gds build/extracted

@@ -72,6 +72,48 @@ def draw_cmim(stage, element, capacitance, passives=TYPICAL):
     return Drawn(stage, element, capacitance, side, side, 0)
 
 
+# ---------------------------------------------------------------------------
+# Pieces of the drawing
+# ---------------------------------------------------------------------------
+# layout/core.py draws each rppd as two PCell halves in series, so that the
+# halves of the four phases interleave in a row (A B C D D C B A), and each
+# cap_cmim as two equal units, so that a 2 x 4 block holds the four phases in
+# common centroid. The stage netlists carry the pieces as x<element>_<phase>a
+# and ..b, with the PCell's own w, l and b.
+
+PIECES = ("a", "b")
+
+
+def rppd_halves(item, passives=TYPICAL):
+    """Two halves of a table resistor: the fewest odd bends (both heads at
+    one end) that keep each segment within SEGMENT_MOST_UM, each half's heads
+    and contacts counted. The second half takes the length, within one grid
+    step of the first, that brings the pair nearest the table's value."""
+    half = item.value(passives) / 2
+    for bends in range(1, 200, 2):
+        first = on_grid(passives.rppd_segment(half, item.w_um, bends))
+        if first <= SEGMENT_MOST_UM:
+            break
+    else:
+        raise ValueError(f"{half:.1f} ohm needs over 200 bends")
+    second = min((on_grid(first + step) for step in (0.0, -GRID_UM, GRID_UM)),
+                 key=lambda length: abs(passives.rppd(item.w_um, first, bends)
+                                        + passives.rppd(item.w_um, length, bends) - 2 * half))
+    return tuple(Drawn(item.stage, item.element, half, item.w_um, length, bends)
+                 for length in (first, second))
+
+
+def cmim_units(item, passives=TYPICAL):
+    """Two equal square units of a table capacitor."""
+    side = on_grid(cmim_side(item.value(passives) / 2, passives))
+    unit = Drawn(item.stage, item.element, item.value(passives) / 2, side, side, 0)
+    return (unit, unit)
+
+
+def pieces(item):
+    return rppd_halves(item) if item.is_resistor else cmim_units(item)
+
+
 def draw_stage(stage, values):
     """values holds r1, c1, r2, c2 in ohm and F."""
     return [draw_rppd(stage, name, values[name]) if name.startswith("r")
@@ -201,31 +243,53 @@ def spice_instances(path):
     return instances
 
 
+def _piece(path, name, instance, wanted, stage, element):
+    _, model, parameters = instance
+    if model != wanted:
+        raise ValueError(f"{path}: {name} is {model}, expected {wanted}")
+    try:
+        w_um = spice_number(parameters["w"]) * 1e6
+        l_um = spice_number(parameters["l"]) * 1e6
+        bends = spice_number(parameters.get("b", "0")) if wanted == "rppd" else 0
+    except KeyError as error:
+        raise ValueError(f"{path}: {name} has no {error.args[0]}=") from None
+    except ValueError as error:
+        raise ValueError(f"{path}: {name}: {error}") from None
+    if bends != int(bends):
+        raise ValueError(f"{path}: {name} has b={bends}")
+    return Drawn(stage, element, float("nan"), w_um, l_um, int(bends))
+
+
 def stage_geometry(path, stage):
-    """Drawn geometry of every phase's r1, c1, r2, c2 in a stage netlist."""
+    """Drawn geometry of every phase's r1, c1, r2, c2 in a stage netlist, as a
+    tuple of pieces: one instance x<element>_<phase>, or the drawing's pieces
+    x<element>_<phase>a, ..b (halves in series, units in parallel)."""
     instances = spice_instances(path)
     found = {}
     for element in ELEMENTS:
+        wanted = "rppd" if element.startswith("r") else "cap_cmim"
         for phase in PHASES:
             name = f"x{element}_{phase}"
-            if name not in instances:
+            split = sorted(other for other in instances if re.fullmatch(re.escape(name) + "[a-z]", other))
+            if name in instances and split:
+                raise ValueError(f"{path}: {name} appears whole and in pieces {split}")
+            if name in instances:
+                names = [name]
+            elif split:
+                expected = [name + letter for letter in PIECES]
+                if split != expected:
+                    raise ValueError(f"{path}: pieces {split}, expected {expected}")
+                names = split
+            else:
                 raise ValueError(f"{path}: instance {name} is missing")
-            _, model, parameters = instances[name]
-            wanted = "rppd" if element.startswith("r") else "cap_cmim"
-            if model != wanted:
-                raise ValueError(f"{path}: {name} is {model}, expected {wanted}")
-            try:
-                w_um = spice_number(parameters["w"]) * 1e6
-                l_um = spice_number(parameters["l"]) * 1e6
-                bends = spice_number(parameters.get("b", "0")) if wanted == "rppd" else 0
-            except KeyError as error:
-                raise ValueError(f"{path}: {name} has no {error.args[0]}=") from None
-            except ValueError as error:
-                raise ValueError(f"{path}: {name}: {error}") from None
-            if bends != int(bends):
-                raise ValueError(f"{path}: {name} has b={bends}")
-            found[(element, phase)] = Drawn(stage, element, float("nan"), w_um, l_um, int(bends))
+            found[(element, phase)] = tuple(_piece(path, piece, instances[piece], wanted, stage, element)
+                                            for piece in names)
     return found
+
+
+def piece_value(pieces, passives=TYPICAL):
+    """Halves of a resistor add in series, units of a capacitor in parallel."""
+    return sum(piece.value(passives) for piece in pieces)
 
 
 def compare_stage(path, stage, table):
@@ -234,13 +298,15 @@ def compare_stage(path, stage, table):
     mismatches = []
     for (element, phase), netlist in stage_geometry(path, stage).items():
         row = rows[element]
-        if netlist.is_resistor and not math.isclose(netlist.w_um, row.w_um, abs_tol=1e-6):
-            mismatches.append(f"x{element}_{phase}: w={netlist.w_um:.3f}u, table {row.w_um:.3f}u")
+        widths = [piece.w_um for piece in netlist if piece.is_resistor
+                  and not math.isclose(piece.w_um, row.w_um, abs_tol=1e-6)]
+        if widths:
+            mismatches.append(f"x{element}_{phase}: w={widths[0]:.3f}u, table {row.w_um:.3f}u")
             continue
         allowed = abs(row.step()) * 1.01
-        error = netlist.value() - row.value()
+        error = piece_value(netlist) - row.value()
         if abs(error) > allowed:
             unit, scale = _unit(element)
-            mismatches.append(f"x{element}_{phase}: {netlist.value() * scale:.6g} {unit}, "
+            mismatches.append(f"x{element}_{phase}: {piece_value(netlist) * scale:.6g} {unit}, "
                               f"table {row.value() * scale:.6g} {unit}")
     return mismatches

@@ -204,3 +204,60 @@ def test_kit_value_of_a_parsed_instance(tmp_path):
     value = kit.TYPICAL.rppd(drawn.spice_number(parameters["w"]) * 1e6,
                              drawn.spice_number(parameters["l"]) * 1e6, int(parameters["b"]))
     assert value == pytest.approx(25899.8, rel=2e-5)
+
+
+# ---------------------------------------------------------------------------
+# Pieces of the drawing: rppd halves in series, cap_cmim units in parallel
+# ---------------------------------------------------------------------------
+
+def _split_text(stage, table):
+    lines = [f".subckt stage{stage} a0 a90 a180 a270 y0 y90 y180 y270 vdd vss"]
+    for item in (row for row in table if row.stage == stage):
+        for phase in drawn.PHASES:
+            for letter, piece in zip(drawn.PIECES, drawn.pieces(item)):
+                name = f"x{item.element}_{phase}{letter}"
+                if piece.is_resistor:
+                    lines.append(f"{name} a{phase} m{phase}{letter} vss rppd w={piece.w_um:.2f}u "
+                                 f"l={piece.l_um:.2f}u b={piece.bends}")
+                else:
+                    lines.append(f"{name} n{phase} a{phase} cap_cmim w={piece.w_um:.2f}u l={piece.l_um:.2f}u")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("stage", [1, 2, 3])
+def test_pieces_add_up_to_the_table(tmp_path, table, stage):
+    path = tmp_path / f"stage{stage}.spice"
+    path.write_text(_split_text(stage, table))
+    assert drawn.compare_stage(path, stage, table) == []
+
+
+def test_pieces_have_odd_bends_and_equal_units(table):
+    for item in table:
+        first, second = drawn.pieces(item)
+        if item.is_resistor:
+            assert first.bends % 2 == 1 and first.bends == second.bends
+            assert max(first.l_um, second.l_um) <= drawn.SEGMENT_MOST_UM
+            assert abs(first.l_um - second.l_um) <= drawn.GRID_UM + 1e-9
+        else:
+            assert first == second and first.w_um == first.l_um
+
+
+def test_half_off_by_one_micron_is_caught(tmp_path, table):
+    half = drawn.pieces(_item(table, 2, "r1"))[1]
+    path = tmp_path / "stage2.spice"
+    path.write_text(_edit(_split_text(2, table), "xr1_90b", f"l={half.l_um:.2f}u", f"l={half.l_um + 1:.2f}u"))
+    mismatches = drawn.compare_stage(path, 2, table)
+    assert len(mismatches) == 1 and mismatches[0].startswith("xr1_90:")
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: _drop(text, "xc2_180b"),
+    lambda text: text.replace("xr2_0a ", "xr2_0 a0 n0 vss rppd w=1u l=2u b=0\nxr2_0a ", 1),
+    lambda text: text.replace("xc1_90b ", "xc1_90c ", 1),
+])
+def test_garbled_pieces_fail(tmp_path, table, garble):
+    path = tmp_path / "stage3.spice"
+    path.write_text(garble(_split_text(3, table)))
+    with pytest.raises(ValueError):
+        drawn.compare_stage(path, 3, table)
