@@ -11,12 +11,19 @@
 # Metal3 tracks: the lower tracks serve the row below, the upper tracks the
 # row above, and a device reaches its track by a straight Metal2 stub. The
 # tracks end on vertical Metal4 trunks in the gaps between the columns: the
-# gap left of a stage holds its inputs (the outputs of the stage before),
-# its gate nets n0..n270 and vss, the gap right of it its outputs.
+# gap left of a stage holds its inputs, its gate nets n0..n270 and vss, the
+# gap right of it its outputs (see plan). The rails, the ptap under vss and
+# the ntap under vdd run across the whole core.
 #
-# The connections below are the drawing's own; sizes come from
-# design/elements.csv (through design/drawn.py, halves and units) and from
-# spice/hinv.spice (width, length, fingers).
+# Inside a stage the four phases interleave in common centroid: the 2-finger
+# PCells of the inverters in the order A B C D D C B A twice, the rppd halves
+# A B C D D C B A along a row, the cap_cmim units in 2 x 4 blocks of rows
+# A B C D and D C B A; dummies with every terminal on a rail end the
+# inverter and resistor rows.
+#
+# The connections below are the drawing's own, never read from a netlist;
+# sizes come from design/elements.csv (through design/drawn.py, halves and
+# units) and from spice/hinv.spice (width, length, fingers).
 
 import os
 import sys
@@ -190,14 +197,12 @@ class Trunk:
 # ---------------------------------------------------------------------------
 
 def mos_geometry(drawing, cell):
-    """Source, drain, source Metal1 strips, gate fingers and active of a 2-finger PCell."""
-    strips = [box for box in drawing.shapes(cell, METAL1)]
-    strips = sorted({(round(box.left, 3), round(box.right, 3)) for box in strips})
+    """Source, drain, source Metal1 strips and the gate fingers of a 2-finger PCell, as x spans."""
+    strips = sorted({(round(box.left, 3), round(box.right, 3)) for box in drawing.shapes(cell, METAL1)})
     gates = sorted({(round(box.left, 3), round(box.right, 3)) for box in drawing.shapes(cell, GATPOLY)})
-    active = max(drawing.shapes(cell, ACTIV), key=lambda box: box.area())
     if len(strips) != 3 or len(gates) != 2:
         raise RuntimeError(f"{cell.name}: expected 3 strips and 2 gates, found {strips} {gates}")
-    return strips, gates, active
+    return strips, gates
 
 
 def draw_inverters(drawing, x0, sizes):
@@ -208,8 +213,8 @@ def draw_inverters(drawing, x0, sizes):
         raise ValueError("the rows take 8, 16, ... fingers a device, equal in nmos and pmos")
     nmos = drawing.pcell("nmos", w=f"{2 * wn:.3f}u", l=f"{ln:.3f}u", ng=2)
     pmos = drawing.pcell("pmos", w=f"{2 * wp:.3f}u", l=f"{lp:.3f}u", ng=2)
-    strips, gates, active = mos_geometry(drawing, nmos)
-    pstrips, pgates, pactive = mos_geometry(drawing, pmos)
+    strips, gates = mos_geometry(drawing, nmos)
+    pstrips, pgates = mos_geometry(drawing, pmos)
     if strips != pstrips or gates != pgates:
         raise RuntimeError("nmos and pmos PCells differ in finger places")
     (s1, s2), (d1, d2), (t1, t2) = strips
@@ -352,6 +357,9 @@ def stage_nets(stage):
 
 
 def draw_stage(drawing, stage, x0, sizes, trunks):
+    """One stage column from x0; trunks maps the nets that leave the column
+    to their Metal4 trunks. Returns the column's right end, top and the
+    inverter rows' places."""
     a, y, n = stage_nets(stage)
     pieces = stage_pieces(stage)
     lead = lambda phase: (phase + 90) % 360                  # C1 of phase k hangs on a(k+90)

@@ -66,7 +66,8 @@ signoff/pending.
 
 It also needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, the IHP
 SG13G2 kit under PDK_ROOT, GNU make and Python 3.11 with numpy, scipy,
-pytest and matplotlib (requirements.txt, from PyPI).
+pytest and matplotlib (requirements.txt, from PyPI). The core's layout
+script runs under $PYTHON_EXE, a Python with KLayout's klayout module.
 
 ## 3. Use
 
@@ -79,7 +80,8 @@ tests:
     PATH=$PWD/build/venv/bin:$PATH make run test
 
 `make test` is the test command. It runs the design program's tests and
-the measurement and frame tests with pytest, then `signoff run` on every
+the measurement and frame tests with pytest, then draws the core (`make
+layout`, build/core.gds, doc/core_layout.rst) and runs `signoff run` on every
 configuration in signoff/. `python3 design/elements.py` prints the element
 design and rewrites design/elements.csv. CI (.ci/run) installs what it
 uses and calls `make test`. A whole CI run on a clean clone took under
@@ -92,6 +94,7 @@ two minutes on 8 cores, against an aim of 30 minutes.
 | design/ | element design program and its tests |
 | spice/ | one subcircuit a file: hinv, replica, stage1 to stage3, core, phase_switch, tap_mux, hinvpolyphase, ppf_ctrl_cosim |
 | bench/ | ngspice decks, the loops and measurement scripts, the frame generator |
+| layout/ | the core's layout script from the kit's PCells, and the picture generator |
 | rtl/ | ppf_ctrl |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | measurement and frame tests, cases and planted faults |
