@@ -93,10 +93,13 @@ um tracks, 2.0 um trunks) took only 13 % off the total and grew the core to
 ===============================
 
 signoff/hinvpolyphase.toml gives the core its layout, so its benches
-simulate the extracted core. On it: ripple 0.48 dB worst (tt_27C_1v20;
+simulate the extracted core. ``signoff run signoff/hinvpolyphase.toml``
+(SIGNOFF OPEN, 2 min 43 s) gave on it: ripple 0.48 dB worst (tt_27C_1v20;
 0.39 to 0.48 over the corners), irr 17.0 dB at every corner as on the
-schematic, irr_mismatch 0 of 40, supply_current 4.81 mA, thd -49.9 dBc,
-pad_irr_error 0 dB, startup 0.99 us, noise 32.5 nV/rtHz at ff_85C_1v32.
+schematic, irr_mismatch 0 of 40, function_tt 45.4 dB (46.0 dB on the
+schematic), function 26.3 dB at ss_m20C_1v08, supply_current 4.81 mA, thd
+-49.9 dBc, pad_irr_error 0 dB, startup 0.99 us, and the stretch row noise
+32.5 nV/rtHz at ff_85C_1v32.
 bench/loops.py finds one inverter loop of 13 in the flat extracted netlist
 and stops until it learns to break loops there (signoff/pending).
 
