@@ -5,47 +5,67 @@
 * most image rejection over 0.3 to 13 MHz at RC factors from 0.804 to 1.224
 * and refines the pole over the four corners. Each time constant is split
 * equally between R and C. C1 of phase k hangs on drive point k+90, which
-* puts the zero at negative frequency. Bottom plates face the driven nodes.
+* puts the zero at negative frequency. Top plates (first terminal) sit on
+* the gate node, bottom plates face the driven nodes.
+*
+* The pieces follow layout/core.py. Each rppd is two PCell halves in series
+* (x..a, x..b), 1 um wide for matching, with an odd bend count so that both
+* heads of a half sit at one end, the fewest bends that keep segments within
+* 40 um, and each half's heads and contacts counted; the halves of the four
+* phases interleave A B C D D C B A in a row. Each cap_cmim is two equal
+* square units in parallel, in a 2 x 4 block of rows A B C D and D C B A.
+* The wires are the extraction's, so no estimated wire loads stand here.
 
 .subckt stage1 a0 a90 a180 a270 y0 y90 y180 y270 vdd vss
 
 * phase 0
-* R1 12.73 kohm, C1 1.150 pF: zero at -10.88 MHz. rppd 1 um wide
-* for matching, segments under 40 um, head and contacts counted.
-xr1_0 a0 n0 vss rppd w=1u l=24.00u b=1
-xc1_0 n0 a90 cap_cmim w=27.63u l=27.63u
+* R1 12.73 kohm, C1 1.150 pF: zero at -10.88 MHz.
+* R1 drawn as two halves of b=1 in series, segments 11.61 and 11.62 um; C1 as two units of 19.52 um, 0.5747 pF each.
+xr1_0a a0 r1m0 vss rppd w=1u l=11.61u b=1
+xr1_0b r1m0 n0 vss rppd w=1u l=11.62u b=1
+xc1_0a n0 a90 cap_cmim w=19.52u l=19.52u
+xc1_0b n0 a90 cap_cmim w=19.52u l=19.52u
 * R2 8.64 kohm, C2 0.781 pF: pole at 23.59 MHz, gain 0.679
-xr2_0 y0 n0 vss rppd w=1u l=33.37u b=0
-xc2_0 n0 y0 cap_cmim w=22.76u l=22.76u
+* R2 drawn as two halves of b=1 in series, segments 7.64 um; C2 as two units of 16.08 um, 0.3904 pF each.
+xr2_0a y0 r2m0 vss rppd w=1u l=7.64u b=1
+xr2_0b r2m0 n0 vss rppd w=1u l=7.64u b=1
+xc2_0a n0 y0 cap_cmim w=16.08u l=16.08u
+xc2_0b n0 y0 cap_cmim w=16.08u l=16.08u
 xinv_0 n0 y0 vdd vss hinv
-* wire loads: gate net 15 fF, output net to the next stage 40 fF
-xwn_0 n0 vss cparasitic c=15f
-xwy_0 y0 vss cparasitic c=40f
 
-* phase 90, as phase 0
-xr1_90 a90 n90 vss rppd w=1u l=24.00u b=1
-xc1_90 n90 a180 cap_cmim w=27.63u l=27.63u
-xr2_90 y90 n90 vss rppd w=1u l=33.37u b=0
-xc2_90 n90 y90 cap_cmim w=22.76u l=22.76u
+* phase 90
+* as phase 0
+xr1_90a a90 r1m90 vss rppd w=1u l=11.61u b=1
+xr1_90b r1m90 n90 vss rppd w=1u l=11.62u b=1
+xc1_90a n90 a180 cap_cmim w=19.52u l=19.52u
+xc1_90b n90 a180 cap_cmim w=19.52u l=19.52u
+xr2_90a y90 r2m90 vss rppd w=1u l=7.64u b=1
+xr2_90b r2m90 n90 vss rppd w=1u l=7.64u b=1
+xc2_90a n90 y90 cap_cmim w=16.08u l=16.08u
+xc2_90b n90 y90 cap_cmim w=16.08u l=16.08u
 xinv_90 n90 y90 vdd vss hinv
-xwn_90 n90 vss cparasitic c=15f
-xwy_90 y90 vss cparasitic c=40f
 
-* phase 180, as phase 0
-xr1_180 a180 n180 vss rppd w=1u l=24.00u b=1
-xc1_180 n180 a270 cap_cmim w=27.63u l=27.63u
-xr2_180 y180 n180 vss rppd w=1u l=33.37u b=0
-xc2_180 n180 y180 cap_cmim w=22.76u l=22.76u
+* phase 180
+* as phase 0
+xr1_180a a180 r1m180 vss rppd w=1u l=11.61u b=1
+xr1_180b r1m180 n180 vss rppd w=1u l=11.62u b=1
+xc1_180a n180 a270 cap_cmim w=19.52u l=19.52u
+xc1_180b n180 a270 cap_cmim w=19.52u l=19.52u
+xr2_180a y180 r2m180 vss rppd w=1u l=7.64u b=1
+xr2_180b r2m180 n180 vss rppd w=1u l=7.64u b=1
+xc2_180a n180 y180 cap_cmim w=16.08u l=16.08u
+xc2_180b n180 y180 cap_cmim w=16.08u l=16.08u
 xinv_180 n180 y180 vdd vss hinv
-xwn_180 n180 vss cparasitic c=15f
-xwy_180 y180 vss cparasitic c=40f
 
-* phase 270, as phase 0
-xr1_270 a270 n270 vss rppd w=1u l=24.00u b=1
-xc1_270 n270 a0 cap_cmim w=27.63u l=27.63u
-xr2_270 y270 n270 vss rppd w=1u l=33.37u b=0
-xc2_270 n270 y270 cap_cmim w=22.76u l=22.76u
+* phase 270
+* as phase 0
+xr1_270a a270 r1m270 vss rppd w=1u l=11.61u b=1
+xr1_270b r1m270 n270 vss rppd w=1u l=11.62u b=1
+xc1_270a n270 a0 cap_cmim w=19.52u l=19.52u
+xc1_270b n270 a0 cap_cmim w=19.52u l=19.52u
+xr2_270a y270 r2m270 vss rppd w=1u l=7.64u b=1
+xr2_270b r2m270 n270 vss rppd w=1u l=7.64u b=1
+xc2_270a n270 y270 cap_cmim w=16.08u l=16.08u
+xc2_270b n270 y270 cap_cmim w=16.08u l=16.08u
 xinv_270 n270 y270 vdd vss hinv
-xwn_270 n270 vss cparasitic c=15f
-xwy_270 y270 vss cparasitic c=40f
 .ends stage1
