@@ -12,7 +12,7 @@ include rtl/rtl.mk
 
 .PHONY: all run test pytest signoff design layout picture clean
 
-all: rtl
+all: rtl layout
 
 # ---------------------------------------------------------------------------
 # Main job: response at typical
@@ -53,7 +53,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q design/tests tests
 
-signoff: all layout
+signoff: all
 	cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
