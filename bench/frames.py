@@ -46,13 +46,16 @@ def command_byte(code, swap=0, tap=0):
     return code << 6 | tap << 1 | swap
 
 
-# label, command byte, measurement window that follows it
+# label, command byte, whether a measurement window follows it
 SEQUENCE = [
-    ("SET swap=0 tap=3", command_byte(SET, swap=0, tap=3), "positive"),
-    ("SET swap=1 tap=3", command_byte(SET, swap=1, tap=3), "image"),
-    ("STEP",             command_byte(STEP),               None),
-    ("CLEAR",            command_byte(CLEAR),              None),
-    ("NOP",              command_byte(NOP),                None),
+    ("SET swap=0 tap=1", command_byte(SET, swap=0, tap=1), True),
+    ("STEP",             command_byte(STEP),               True),
+    ("STEP",             command_byte(STEP),               True),
+    ("SET swap=1 tap=3", command_byte(SET, swap=1, tap=3), True),
+    ("STEP",             command_byte(STEP),               True),
+    ("STEP",             command_byte(STEP),               True),
+    ("CLEAR",            command_byte(CLEAR),              False),
+    ("NOP",              command_byte(NOP),                False),
 ]
 
 
@@ -85,6 +88,16 @@ class Frame:
     byte: int
     start: int
     expected: int
+    after: tuple
+
+
+@dataclass
+class Window:
+    tap: int
+    swap: int
+    frame: int
+    start: int
+    stop: int
 
 
 @dataclass
@@ -96,15 +109,19 @@ class Schedule:
 
 def schedule():
     frames, windows, state, time = [], [], (0, 0), FIRST_FRAME
-    for number, (label, byte, window) in enumerate(SEQUENCE, 1):
-        frames.append(Frame(number, label, byte, time, readback(state)))
+    for number, (label, byte, measured) in enumerate(SEQUENCE, 1):
+        expected = readback(state)
         state = execute(state, byte)
+        frames.append(Frame(number, label, byte, time, expected, state))
         time += SLOT
         if number == len(SEQUENCE):
             break
         time += SETTLE
-        if window:
-            windows.append((window, number, time, time + WINDOW))
+        if measured:
+            swap, tap = state
+            if tap == 0:
+                raise ValueError(f"frame {number} leaves the pads off, so no window can follow it")
+            windows.append(Window(tap, swap, number, time, time + WINDOW))
             time += WINDOW
     return Schedule(frames, windows, time)
 
@@ -164,10 +181,9 @@ def include_text(plan):
              "* top_frames.inc  serial stimulus of the top bench",
              "* " + "-" * 75,
              "* Each pin is driven through its own source resistance. Frames:"]
-    lines += [f"*   {frame.number}  {frame.label:<18} csn low at {frame.start / US:g} us" for frame in plan.frames]
-    lines += ["", "* windows and end of run, in seconds"]
-    names = [f"frames_{name}_from={seconds(start)} frames_{name}_to={seconds(stop)}" for name, _, start, stop in plan.windows]
-    lines += [f".param {name}" for name in names] + [f".param frames_stop={seconds(plan.stop)}", ""]
+    lines += [f"*   {frame.number}  {frame.label:<18} csn low at {frame.start / US:4g} us, "
+              f"then swap={frame.after[0]} tap={frame.after[1]}" for frame in plan.frames]
+    lines += ["", "* end of run, in seconds", f".param frames_stop={seconds(plan.stop)}", ""]
     lines.append(".subckt top_frames rst_n sclk csn sdi vss")
     for signal, (first, steps) in changes(plan).items():
         lines.append(f"v{signal} {signal}_source vss pwl(0 {level_text(first)}")
@@ -188,8 +204,9 @@ def table_rows(plan):
         rows.append(("frame", frame.number, frame.label, seconds(frame.start), seconds(frame.start + SLOT), f"0x{frame.byte:02x}"))
     for number, name, time, level in samples(plan):
         rows.append(("sdo", number, name, seconds(time), "", level))
-    for name, number, start, stop in plan.windows:
-        rows.append(("window", number, name, seconds(start), seconds(stop), ""))
+    for window in plan.windows:
+        rows.append(("window", window.frame, f"tap={window.tap} swap={window.swap}",
+                     seconds(window.start), seconds(window.stop), ""))
     rows.append(("stop", "", "stop", seconds(plan.stop), "", ""))
     return rows
 
@@ -294,14 +311,14 @@ def main(arguments=None):
     checking.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"),
                           help="supply of the run in volts (default $SIGNOFF_VDD)")
     checking.add_argument("--table", type=Path, default=TABLE)
-    commands.add_parser("windows", help="print each measurement window: name, start and stop in seconds")
+    commands.add_parser("windows", help="print each measurement window: tap, swap, start and stop in seconds")
     options = parser.parse_args(arguments)
 
     if options.command == "write":
         write(options.include, options.table)
     elif options.command == "windows":
-        for name, _, start, stop in schedule().windows:
-            print(f"{name} {seconds(start)} {seconds(stop)}")
+        for window in schedule().windows:
+            print(f"{window.tap} {window.swap} {seconds(window.start)} {seconds(window.stop)}")
     else:
         try:
             if options.run_dir is None or options.vdd is None:

@@ -24,6 +24,15 @@ SETTLE_QUIET_S  = 1e-6
 SPACING_TOL     = 1e-3
 MATCH_TOL       = 1e-6
 DRIVE_SPLIT_DB  = 10.0
+TAP_WINDOWS     = [(tap, swap) for tap in (1, 2, 3) for swap in (0, 1)]
+
+# Tap check of top. In the clean schematic runs at the four corners every pad
+# reading came within 0.0016 dB of its own stage output in amplitude and
+# 0.0001 dB in image rejection. Neighbouring taps differ by at least 0.29 dB
+# in amplitude (stage 2 and 3 at ss_m20C_1v08_lowrc) and 2.56 dB in image
+# rejection (ss_m20C_1v08), so a wrong tap always lands outside.
+TAP_AMPLITUDE_TOL_DB = 0.05
+TAP_IRR_TOL_DB       = 0.3
 
 
 class MeasureError(Exception):
@@ -420,27 +429,87 @@ def measure_startup(folder):
 # Whole circuit through the test mode
 # ---------------------------------------------------------------------------
 
-def window_sequences(waves, window, frequency, what):
+STAGE_OUTPUTS = {1: "y1_", 2: "y2_", 3: "out"}
+
+
+def window_sequences(waves, prefix, window, frequency, what):
     time = waves.scale
     chosen = whole_window(time, window[0], window[1], frequency, what)
     phasors = []
-    for signal in waves.phases("pad", "real"):
+    for signal in waves.phases(prefix, "real"):
         _, fitted = harmonic_phasors(time[chosen], signal[chosen], frequency, 1)
         phasors.append(fitted[0])
     return positive_sequence(*phasors), negative_sequence(*phasors)
 
 
-def measure_top(folder, positive, image, f0_mhz=2.0):
+def tap_windows(windows):
+    """{(tap, swap): (start, stop)}, exactly one window for each tap and swap."""
+    found = {}
+    for tap, swap, start, stop in windows:
+        if (tap, swap) not in TAP_WINDOWS:
+            raise MeasureError(f"top: window of tap {tap:g} swap {swap:g}, expected taps 1 to 3 and swap 0 or 1")
+        key = (int(tap), int(swap))
+        if key in found:
+            raise MeasureError(f"top: two windows of tap {key[0]} swap {key[1]}")
+        found[key] = (start, stop)
+    missing = [f"tap {tap} swap {swap}" for tap, swap in TAP_WINDOWS if (tap, swap) not in found]
+    if missing:
+        raise MeasureError(f"top: no window of {', '.join(missing)}")
+    return found
+
+
+def image_rejection(waves, prefix, normal, swapped, frequency, what):
+    """Wanted phasor and rejection of prefix0..270, and whether the swap acted."""
+    wanted, _ = window_sequences(waves, prefix, normal, frequency, f"{what} swap 0")
+    stray, unwanted = window_sequences(waves, prefix, swapped, frequency, f"{what} swap 1")
+    swapped_ok = abs(stray) * 10 ** (DRIVE_SPLIT_DB / 20) <= abs(wanted)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return wanted, float(db(wanted) - db(unwanted)), bool(swapped_ok)
+
+
+def measure_top(folder, windows, readback_errors, f0_mhz=2.0):
+    """Figures of every tap and the disagreements found; irr_db is None on any."""
+    if readback_errors is None or readback_errors < 0 or readback_errors != int(readback_errors):
+        raise MeasureError(f"top: readback error count {readback_errors} is not a count")
     waves = Waveforms(Path(folder) / "top.txt", "time")
     waves.uniform_time()
     frequency = f0_mhz * 1e6
-    wanted, _ = window_sequences(waves, positive, frequency, "top positive window")
-    stray, unwanted = window_sequences(waves, image, frequency, "top image window")
-    check_drive(wanted, stray, "top image window")
-    return finite({
-        "irr_db": float(db(wanted) - db(unwanted)),
-        "pad_mv": float(abs(wanted) * 1e3),
-    }, "top")
+    found = tap_windows(windows)
+
+    figures, problems = {}, []
+    if readback_errors:
+        problems.append(f"sdo readback misses {int(readback_errors)} bits")
+    for tap, prefix in STAGE_OUTPUTS.items():
+        normal, swapped = found[(tap, 0)], found[(tap, 1)]
+        pad, pad_irr, pad_swapped = image_rejection(waves, "pad", normal, swapped, frequency, f"top tap {tap} pads")
+        stage, stage_irr, stage_swapped = image_rejection(waves, prefix, normal, swapped, frequency,
+                                                          f"top tap {tap} {prefix}")
+        with np.errstate(divide="ignore", invalid="ignore"):
+            amplitude_error = float(db(abs(pad) / abs(stage)))
+        irr_error = pad_irr - stage_irr
+        figures[f"tap{tap}_pad_mv"] = float(abs(pad) * 1e3)
+        figures[f"tap{tap}_amplitude_error_db"] = amplitude_error
+        figures[f"tap{tap}_irr_db"] = pad_irr
+        figures[f"tap{tap}_irr_error_db"] = irr_error
+
+        if not (pad_swapped and stage_swapped):
+            problems.append(f"tap {tap}: the swap 1 window carries the positive sequence within "
+                            f"{DRIVE_SPLIT_DB:g} dB of swap 0, so swap did not act")
+        if not abs(amplitude_error) <= TAP_AMPLITUDE_TOL_DB:
+            problems.append(f"tap {tap}: pad amplitude differs from {prefix}0..270 by {amplitude_error:.3f} dB, "
+                            f"more than {TAP_AMPLITUDE_TOL_DB:g} dB")
+        if not abs(irr_error) <= TAP_IRR_TOL_DB:
+            problems.append(f"tap {tap}: pad image rejection differs from {prefix}0..270 by {irr_error:.3f} dB, "
+                            f"more than {TAP_IRR_TOL_DB:g} dB")
+
+    figures["irr_db"] = figures["tap3_irr_db"]
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            figures[name] = None
+            problems.append(f"{name} is not finite")
+    if problems:
+        figures["irr_db"] = None
+    return figures, problems
 
 
 # ---------------------------------------------------------------------------
@@ -507,10 +576,9 @@ def parse(argv):
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--window-us", type=float, help="thd window at the end of the run (2.0)")
     parser.add_argument("--f0-mhz", type=float, help="thd and top tone (2.0)")
-    parser.add_argument("--positive", type=float, nargs=2, metavar=("T0", "T1"),
-                        help="top window of positive drive, s")
-    parser.add_argument("--image", type=float, nargs=2, metavar=("T2", "T3"),
-                        help="top window of swapped drive, s")
+    parser.add_argument("--window", type=float, nargs=4, action="append", metavar=("TAP", "SWAP", "T0", "T1"),
+                        help="top window of one tap and swap setting, s (every tap with swap 0 and 1)")
+    parser.add_argument("--readback-errors", type=int, help="top: sdo bits that frames.py check found wrong")
     parser.add_argument("--output", help="plot PNG path")
     args = parser.parse_args(argv)
 
@@ -519,12 +587,12 @@ def parse(argv):
         parser.error("no run folder: give DIR or set SIGNOFF_DIR")
     args.folder = Path(folder)
 
-    allowed = {"thd": {"window_us", "f0_mhz"}, "top": {"positive", "image", "f0_mhz"}, "plot": {"output"}}
-    for option in ("window_us", "f0_mhz", "positive", "image", "output"):
+    allowed = {"thd": {"window_us", "f0_mhz"}, "top": {"window", "readback_errors", "f0_mhz"}, "plot": {"output"}}
+    for option in ("window_us", "f0_mhz", "window", "readback_errors", "output"):
         if getattr(args, option) is not None and option not in allowed.get(args.kind, ()):
             parser.error(f"--{option.replace('_', '-')} does not apply to {args.kind}")
-    if args.kind == "top" and (args.positive is None or args.image is None):
-        parser.error("top needs --positive T0 T1 and --image T2 T3")
+    if args.kind == "top" and (args.window is None or args.readback_errors is None):
+        parser.error("top needs --window TAP SWAP T0 T1 for each window and --readback-errors N")
     if args.kind == "plot" and args.output is None:
         parser.error("plot needs --output PNG")
     return args
@@ -538,7 +606,10 @@ def run(args):
         window = {"window_us": args.window_us} if args.window_us is not None else {}
         return measure_thd(args.folder, **window, **tone)
     if args.kind == "top":
-        return measure_top(args.folder, args.positive, args.image, **tone)
+        figures, problems = measure_top(args.folder, args.window, args.readback_errors, **tone)
+        for problem in problems:
+            print(f"measure.py top: {problem}", file=sys.stderr)
+        return figures
     if args.kind == "plot":
         return plot_response(args.folder, args.output)
     return FOLDER_ONLY[args.kind](args.folder)
@@ -556,8 +627,9 @@ def main(argv=None):
     except MeasureError as error:
         print(f"measure.py {args.kind}: {error}", file=sys.stderr)
         return 1
+    # A figure of None prints as failed, which signoff judges as a fail.
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = failed" if value is None else f"{name} = {value:.4f}")
     return 0
 
 

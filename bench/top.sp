@@ -1,4 +1,4 @@
-top: whole circuit with ppf_ctrl, image rejection at 2 MHz read at the pads
+top: whole circuit with ppf_ctrl, every tap read at the pads at 2 MHz
 * ---------------------------------------------------------------------------
 * top.sp  filter, test mode and controller together
 * ---------------------------------------------------------------------------
@@ -21,8 +21,12 @@ xframes rst_n sclk csn sdi 0 top_frames
 xctrl rst_n sclk csn sdi sdo swapd sel1d sel2d sel3d vdd 0 ppf_ctrl_cosim
 csdo sdo 0 10p
 
+* pads and the three stage outputs that each tap is held to
 .options method=gear reltol=1e-4
 .save v(pad0) v(pad90) v(pad180) v(pad270) v(sdo)
++ v(xdut.y1_0) v(xdut.y1_90) v(xdut.y1_180) v(xdut.y1_270)
++ v(xdut.y2_0) v(xdut.y2_90) v(xdut.y2_180) v(xdut.y2_270)
++ v(out0) v(out90) v(out180) v(out270)
 .tran 2n {frames_stop} 0 2n
 
 .control
@@ -31,6 +35,18 @@ set wr_vecnames
 run
 wrdata sdo.txt v(sdo)
 linearize v(pad0) v(pad90) v(pad180) v(pad270)
-wrdata top.txt v(pad0) v(pad90) v(pad180) v(pad270)
++ v(xdut.y1_0) v(xdut.y1_90) v(xdut.y1_180) v(xdut.y1_270)
++ v(xdut.y2_0) v(xdut.y2_90) v(xdut.y2_180) v(xdut.y2_270)
++ v(out0) v(out90) v(out180) v(out270)
+let y1_0 = v(xdut.y1_0)
+let y1_90 = v(xdut.y1_90)
+let y1_180 = v(xdut.y1_180)
+let y1_270 = v(xdut.y1_270)
+let y2_0 = v(xdut.y2_0)
+let y2_90 = v(xdut.y2_90)
+let y2_180 = v(xdut.y2_180)
+let y2_270 = v(xdut.y2_270)
+wrdata top.txt v(pad0) v(pad90) v(pad180) v(pad270) y1_0 y1_90 y1_180 y1_270
++ y2_0 y2_90 y2_180 y2_270 v(out0) v(out90) v(out180) v(out270)
 .endc
 .end

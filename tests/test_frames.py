@@ -88,7 +88,7 @@ def command(byte):
 
 def test_frames_decode_to_the_command_sequence():
     assert [command(byte) for byte in decoded_frames()] == [
-        ("SET", 0, 3), ("SET", 1, 3), ("STEP",), ("CLEAR",), ("NOP",)]
+        ("SET", 0, 1), ("STEP",), ("STEP",), ("SET", 1, 3), ("STEP",), ("STEP",), ("CLEAR",), ("NOP",)]
 
 
 def test_pins_swing_rail_to_rail_through_100_ohm():
@@ -110,30 +110,41 @@ def test_reset_clock_and_frame_timing():
     starts = crossings(sources["csn"], False)
     assert starts[0] == pytest.approx(2.501e-6)
     edges = crossings(sources["sclk"], True)
-    assert len(edges) == 40
-    assert np.diff(edges.reshape(5, 8), axis=1) == pytest.approx(100e-9)
+    assert len(edges) == 64
+    assert np.diff(edges.reshape(8, 8), axis=1) == pytest.approx(100e-9)
     # every frame waits at least 4 us after its eighth bit
-    assert np.all(starts[1:] - edges.reshape(5, 8)[:-1, -1] >= 4e-6)
+    assert np.all(starts[1:] - edges.reshape(8, 8)[:-1, -1] >= 4e-6)
 
 
-def test_windows_follow_the_two_sets():
+def test_windows_cover_every_tap_with_both_swaps():
     plan = frames.schedule()
-    assert [(name, start / 1e12, stop / 1e12) for name, _, start, stop in plan.windows] == [
-        ("positive", pytest.approx(7.5e-6), pytest.approx(9.5e-6)),
-        ("image", pytest.approx(14.5e-6), pytest.approx(16.5e-6))]
-    for name, number, start, stop in plan.windows:
-        # exactly four periods of 2 MHz
-        assert (stop - start) / 1e12 == pytest.approx(4 / 2e6)
-        frame = plan.frames[number - 1]
-        assert frame.label.startswith("SET")
-        assert start - frames.rising_edge(frame, 7) >= 4e-6 * 1e12
+    assert [(window.tap, window.swap) for window in plan.windows] == [
+        (1, 0), (2, 0), (3, 0), (3, 1), (1, 1), (2, 1)]
+    for window in plan.windows:
+        # exactly four periods of 2 MHz, at least 4 us after the command
+        assert (window.stop - window.start) / 1e12 == pytest.approx(4 / 2e6)
+        frame = plan.frames[window.frame - 1]
+        assert frame.after == (window.swap, window.tap)
+        assert window.start - frames.rising_edge(frame, 7) >= 4e-6 * 1e12
+        later = [other.start for other in plan.frames[window.frame:]]
+        assert window.stop <= min(later, default=plan.stop)
     printed = subprocess.run([sys.executable, SCRIPT, "windows"], capture_output=True, text=True, check=True)
-    assert printed.stdout.split() == ["positive", "7.5e-06", "9.5e-06", "image", "1.45e-05", "1.65e-05"]
+    assert printed.stdout.splitlines() == [
+        "1 0 7.5e-06 9.5e-06", "2 0 1.45e-05 1.65e-05", "3 0 2.15e-05 2.35e-05",
+        "3 1 2.85e-05 3.05e-05", "1 1 3.55e-05 3.75e-05", "2 1 4.25e-05 4.45e-05"]
+
+
+def test_step_wraps_from_3_to_1():
+    plan = frames.schedule()
+    wraps = [frame for before, frame in zip(plan.frames, plan.frames[1:])
+             if frame.byte >> 6 == frames.STEP and before.after[1] == 3]
+    assert [frame.after for frame in wraps] == [(1, 1)]
 
 
 def test_readback_is_the_previous_state():
-    # hand-worked: reset, SET 0 3, SET 1 3, STEP from 3 wraps to 1, CLEAR
-    assert [frame.expected for frame in frames.schedule().frames] == [0x00, 0x06, 0x07, 0x03, 0x00]
+    # hand-worked: reset, SET 0 1, STEP, STEP, SET 1 3, STEP wraps to 1, STEP, CLEAR, NOP
+    assert [frame.expected for frame in frames.schedule().frames] == [
+        0x00, 0x02, 0x04, 0x06, 0x07, 0x03, 0x05, 0x00]
 
 
 @pytest.mark.parametrize("state, byte, after", [
@@ -161,10 +172,11 @@ def test_generated_files_are_current(tmp_path):
 # Readback check
 # ---------------------------------------------------------------------------
 
-def check(tmp_path, case, vdd="1.2"):
+def check(tmp_path, case, vdd="1.2", table=CASES / "frames_table_tap3.csv"):
+    """The sdo cases were cut for the five-frame table kept beside them."""
     if case:
         shutil.copy(CASES / case, tmp_path / "sdo.txt")
-    arguments = [sys.executable, SCRIPT, "check", tmp_path] + (["--vdd", vdd] if vdd else [])
+    arguments = [sys.executable, SCRIPT, "check", tmp_path, "--table", table] + (["--vdd", vdd] if vdd else [])
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     return subprocess.run(arguments, capture_output=True, text=True, cwd=tmp_path, env=environment)
 
@@ -201,6 +213,40 @@ def test_check_threshold_follows_vdd(tmp_path, vdd, code):
 def test_check_fails_without_a_whole_waveform(tmp_path, case):
     done = check(tmp_path, case)
     assert done.returncode == 2 and "readback_errors" not in done.stdout
+
+
+# hand-worked readback of the tap schedule, frame starts in us
+TAP_STARTS = [2.5, 9.5, 16.5, 23.5, 30.5, 37.5, 44.5, 49.5]
+TAP_READBACK = [0x00, 0x02, 0x04, 0x06, 0x07, 0x03, 0x05, 0x00]
+
+
+def write_sdo(path, readback=TAP_READBACK, vdd=1.2):
+    """sdo low between frames and each readback bit held through its sclk period."""
+    points = [(0.0, 0.0)]
+    for start, byte in zip(TAP_STARTS, readback):
+        for bit in range(8):
+            level = vdd * (byte >> (7 - bit) & 1)
+            begin = start * 1e-6 + bit * 100e-9
+            points += [(begin + 5e-9, level), (begin + 95e-9, level)]
+        points.append((start * 1e-6 + 805e-9, 0.0))
+    points.append((52e-6, 0.0))
+    lines = [" time            v(sdo)"] + [f" {time:.8e}  {volts:.8e} " for time, volts in points]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def test_check_passes_the_tap_schedule(tmp_path):
+    write_sdo(tmp_path / "sdo.txt")
+    done = check(tmp_path, None, table=ROOT / "bench" / "top_frames.csv")
+    assert done.returncode == 0 and errors(done) == 0
+
+
+@pytest.mark.parametrize("frame, wrong, count", [(3, 0x02, 2), (6, 0x05, 2), (8, 0x01, 1)])
+def test_check_fails_a_wrong_tap_readback(tmp_path, frame, wrong, count):
+    readback = list(TAP_READBACK)
+    readback[frame - 1] = wrong
+    write_sdo(tmp_path / "sdo.txt", readback)
+    done = check(tmp_path, None, table=ROOT / "bench" / "top_frames.csv")
+    assert done.returncode == 1 and errors(done) == count
 
 
 def test_check_fails_without_vdd(tmp_path):

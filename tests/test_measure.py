@@ -86,7 +86,7 @@ def run_cli(*arguments, env_dir=None):
     for line in done.stdout.splitlines():
         match = re.fullmatch(r"(\w+) = (\S+)", line)
         assert match, f"unexpected output line: {line!r}"
-        figures[match.group(1)] = float(match.group(2))
+        figures[match.group(1)] = None if match.group(2) == "failed" else float(match.group(2))
     return done.returncode, figures, done.stderr
 
 
@@ -493,49 +493,178 @@ def test_startup_missing_column_fails(tmp_path):
 # top
 # ---------------------------------------------------------------------------
 
-def write_top(folder):
-    time = np.arange(20001) * 1e-9
-    segments = [
-        ((7.5e-6, 10.5e-6), 0.2 * np.exp(0.3j), 0.002),
-        ((15.5e-6, 18.5e-6), 0.001, 0.004 * np.exp(1j)),
-    ]
-    plus = np.full(time.shape, 0.05 + 0j)
-    minus = np.full(time.shape, 0.1 + 0j)
-    for (start, stop), wanted, unwanted in segments:
-        inside = (time >= start) & (time <= stop)
-        plus[inside], minus[inside] = wanted, unwanted
-    phasors = four_phase(plus, minus)
-    columns = [(f"v(pad{k})", 0.6 + np.real(v * np.exp(1j * W0 * time)) + 0.01 * np.cos(3 * W0 * time))
-               for k, v in zip(PHASES, phasors)]
+TOP_WINDOWS = [(1, 0, 2e-6, 4e-6), (2, 0, 5e-6, 7e-6), (3, 0, 8e-6, 10e-6),
+               (3, 1, 11e-6, 13e-6), (1, 1, 14e-6, 16e-6), (2, 1, 17e-6, 19e-6)]
+TOP_STAGES = {1: "y1_", 2: "y2_", 3: "out"}
+TOP_WANTED = {1: 0.030 * np.exp(0.5j), 2: 0.045 * np.exp(-1.1j), 3: 0.040 * np.exp(2.0j)}
+TOP_IRR_DB = {1: 3.0, 2: 40.0, 3: 46.0}
+TOP_STRAY = 0.001
+
+
+def stage_sequences(tap, swap):
+    """S+ and S- of stage tap's outputs: the wanted signal at swap 0, its image at swap 1."""
+    wanted = TOP_WANTED[tap]
+    if swap == 0:
+        return wanted, TOP_STRAY
+    return TOP_STRAY * 1j, abs(wanted) / 10 ** (TOP_IRR_DB[tap] / 20) * np.exp(0.3j)
+
+
+def write_top(folder, windows=TOP_WINDOWS, pads=None, stop=20e-6, step=4e-9):
+    """Stages per stage_sequences in each window; pads[(tap, swap)] = (stage shown, S+ scale, S- scale)."""
+    pads = pads or {}
+    time = np.arange(round(stop / step) + 1) * step
+    plus = {name: np.zeros(time.shape, complex) for name in list(TOP_STAGES) + ["pad"]}
+    minus = {name: np.zeros(time.shape, complex) for name in plus}
+    for tap, swap, start, end in windows:
+        inside = (time >= start - 0.5e-6) & (time <= end + 0.25e-6)
+        for stage in TOP_STAGES:
+            plus[stage][inside], minus[stage][inside] = stage_sequences(stage, swap)
+        shown, plus_scale, minus_scale = pads.get((tap, swap), (tap, 1, 1))
+        plus_stage, minus_stage = stage_sequences(shown, swap)
+        plus["pad"][inside], minus["pad"][inside] = plus_stage * plus_scale, minus_stage * minus_scale
+    columns = []
+    for name, prefix in [("pad", "pad")] + list(TOP_STAGES.items()):
+        wave = [0.6 + np.real(v * np.exp(1j * W0 * time)) + 0.01 * np.cos(3 * W0 * time)
+                for v in four_phase(plus[name], minus[name])]
+        columns += [(f"v({prefix}{k})" if prefix in ("pad", "out") else f"{prefix}{k}", v)
+                    for k, v in zip(PHASES, wave)]
     write_wrdata(Path(folder) / "top.txt", "time", time, columns)
 
 
-@pytest.mark.parametrize("positive", [(8e-6, 10e-6), (8e-6, 10.2e-6)])
-def test_top_irr(tmp_path, positive):
+def test_top_every_tap(tmp_path):
     write_top(tmp_path)
-    figures = measure.measure_top(tmp_path, positive, (16e-6, 18e-6))
-    assert figures["irr_db"] == pytest.approx(20 * math.log10(0.2 / 0.004), abs=1e-3)
-    assert figures["pad_mv"] == pytest.approx(200, abs=1e-3)
+    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    assert problems == []
+    assert figures["irr_db"] == pytest.approx(46.0, abs=1e-3)
+    for tap in TOP_STAGES:
+        assert figures[f"tap{tap}_irr_db"] == pytest.approx(TOP_IRR_DB[tap], abs=1e-3)
+        assert figures[f"tap{tap}_pad_mv"] == pytest.approx(abs(TOP_WANTED[tap]) * 1e3, abs=1e-3)
+        assert figures[f"tap{tap}_amplitude_error_db"] == pytest.approx(0, abs=1e-4)
+        assert figures[f"tap{tap}_irr_error_db"] == pytest.approx(0, abs=1e-4)
 
 
-def test_top_swapped_pads_fail(tmp_path):
+def test_top_windows_in_any_order(tmp_path):
     write_top(tmp_path)
-    swap_columns(tmp_path / "top.txt", "v(pad90) ", "v(pad270)")
-    with pytest.raises(measure.MeasureError, match="did not act"):
-        measure.measure_top(tmp_path, (8e-6, 10e-6), (16e-6, 18e-6))
+    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS[::-1], 0)
+    assert problems == [] and figures["irr_db"] == pytest.approx(46.0, abs=1e-3)
 
 
-@pytest.mark.parametrize("positive, image", [
-    ((19e-6, 21e-6), (16e-6, 18e-6)),
-    ((8e-6, 10e-6), (-1e-6, 2e-6)),
-    ((8e-6, 9.75e-6), (16e-6, 18e-6)),
-    ((8e-6, 10e-6), (16e-6, 17.9e-6)),
-    ((8e-6, 10e-6), (8.5e-6, 10.5e-6)),
+@pytest.mark.parametrize("scale, error_db", [(0.5, -6.0206), (2.0, 6.0206)])
+def test_top_pad_amplitude_off_by_two_fails(tmp_path, scale, error_db):
+    # both windows of tap 2 scaled, so its image rejection at the pads still agrees
+    write_top(tmp_path, pads={(2, 0): (2, scale, scale), (2, 1): (2, scale, scale)})
+    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    assert figures["irr_db"] is None
+    assert figures["tap2_amplitude_error_db"] == pytest.approx(error_db, abs=1e-3)
+    assert figures["tap2_irr_error_db"] == pytest.approx(0, abs=1e-3)
+    assert figures["tap3_irr_db"] == pytest.approx(46.0, abs=1e-3)
+    assert len(problems) == 1 and "tap 2: pad amplitude" in problems[0]
+
+
+@pytest.mark.parametrize("scale, error_db", [(2.0, -6.0206), (0.5, 6.0206)])
+def test_top_pad_image_off_by_two_fails(tmp_path, scale, error_db):
+    write_top(tmp_path, pads={(3, 1): (3, 1, scale)})
+    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    assert figures["irr_db"] is None
+    assert figures["tap3_irr_db"] == pytest.approx(46.0 + error_db, abs=1e-3)
+    assert figures["tap3_irr_error_db"] == pytest.approx(error_db, abs=1e-3)
+    assert len(problems) == 1 and "tap 3: pad image rejection" in problems[0]
+
+
+@pytest.mark.parametrize("error_db, passed", [(0.04, True), (-0.04, True), (0.06, False), (-0.06, False)])
+def test_top_amplitude_tolerance(tmp_path, error_db, passed):
+    scale = 10 ** (error_db / 20)
+    write_top(tmp_path, pads={(1, 0): (1, scale, scale), (1, 1): (1, scale, scale)})
+    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    assert figures["tap1_amplitude_error_db"] == pytest.approx(error_db, abs=1e-4)
+    assert (problems == []) == passed and (figures["irr_db"] is not None) == passed
+
+
+@pytest.mark.parametrize("error_db, passed", [(0.25, True), (-0.25, True), (0.35, False), (-0.35, False)])
+def test_top_irr_tolerance(tmp_path, error_db, passed):
+    write_top(tmp_path, pads={(2, 1): (2, 1, 10 ** (-error_db / 20))})
+    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    assert figures["tap2_irr_error_db"] == pytest.approx(error_db, abs=1e-4)
+    assert (problems == []) == passed
+
+
+def test_top_crossed_taps_fail(tmp_path):
+    # sel1 and sel2 crossed: tap 1 shows stage 2 and tap 2 stage 1, tap 3 intact
+    crossed = {(1, swap): (2, 1, 1) for swap in (0, 1)} | {(2, swap): (1, 1, 1) for swap in (0, 1)}
+    write_top(tmp_path, pads=crossed)
+    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    assert figures["irr_db"] is None
+    assert figures["tap3_irr_db"] == pytest.approx(46.0, abs=1e-3)
+    assert figures["tap1_irr_db"] == pytest.approx(40.0, abs=1e-3)
+    assert figures["tap2_irr_db"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["tap1_amplitude_error_db"] == pytest.approx(20 * math.log10(45 / 30), abs=1e-3)
+    assert sum("tap 1" in problem for problem in problems) == 2
+    assert sum("tap 2" in problem for problem in problems) == 2
+
+
+def test_top_dead_tap_fails(tmp_path):
+    write_top(tmp_path, pads={(2, 0): (2, 0, 0), (2, 1): (2, 0, 0)})
+    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    assert figures["irr_db"] is None
+    assert figures["tap2_pad_mv"] == pytest.approx(0, abs=1e-6)
+    assert any("tap 2" in problem for problem in problems)
+
+
+def test_top_readback_errors_fail(tmp_path):
+    write_top(tmp_path)
+    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 3)
+    assert figures["irr_db"] is None
+    assert figures["tap3_irr_db"] == pytest.approx(46.0, abs=1e-3)
+    assert problems == ["sdo readback misses 3 bits"]
+
+
+def test_top_swap_that_did_not_act_fails(tmp_path):
+    # every swap 1 window repeats the swap 0 signals, which would read a high rejection
+    write_top(tmp_path, windows=[(tap, 0, start, stop) for tap, _, start, stop in TOP_WINDOWS])
+    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    assert figures["irr_db"] is None
+    assert sum("swap did not act" in problem for problem in problems) == 3
+
+
+@pytest.mark.parametrize("windows, message", [
+    (TOP_WINDOWS[:-1], "no window of tap 2 swap 1"),
+    (TOP_WINDOWS + [(2, 1, 17e-6, 19e-6)], "two windows of tap 2 swap 1"),
+    (TOP_WINDOWS[:-1] + [(4, 1, 17e-6, 19e-6)], "tap 4 swap 1"),
+    (TOP_WINDOWS[:-1] + [(2, 0.5, 17e-6, 19e-6)], "tap 2 swap 0.5"),
+    (TOP_WINDOWS[:-1] + [(2, 1, 19e-6, 21e-6)], "outside the data"),
+    (TOP_WINDOWS[:-1] + [(2, 1, 17e-6, 18.9e-6)], "whole periods"),
 ])
-def test_top_bad_window_fails(tmp_path, positive, image):
+def test_top_bad_windows_fail(tmp_path, windows, message):
     write_top(tmp_path)
-    with pytest.raises(measure.MeasureError):
-        measure.measure_top(tmp_path, positive, image)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.measure_top(tmp_path, windows, 0)
+
+
+@pytest.mark.parametrize("count", [-1, 0.5, None])
+def test_top_bad_readback_count_fails(tmp_path, count):
+    write_top(tmp_path)
+    with pytest.raises(measure.MeasureError, match="not a count"):
+        measure.measure_top(tmp_path, TOP_WINDOWS, count)
+
+
+@pytest.mark.parametrize("old, new", [("y2_90 ", "y2_99 "), ("v(out180)", "v(out18) ")])
+def test_top_missing_stage_column_fails(tmp_path, old, new):
+    write_top(tmp_path)
+    edit_line(tmp_path / "top.txt", 0, old, new)
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+
+
+def test_top_garbled_line_fails(tmp_path):
+    write_top(tmp_path)
+    edit_line(tmp_path / "top.txt", 50, "e-01 ", "e-01 x ")
+    with pytest.raises(measure.MeasureError, match="unparsed line"):
+        measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+
+
+def test_top_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="not found"):
+        measure.measure_top(tmp_path, TOP_WINDOWS, 0)
 
 
 # ---------------------------------------------------------------------------
@@ -710,15 +839,85 @@ def test_cli_low_pin_prints_then_fails(tmp_path):
     assert "148" in error
 
 
+def top_arguments(windows=TOP_WINDOWS, errors="0"):
+    arguments = ["--readback-errors", errors]
+    for window in windows:
+        arguments += ["--window"] + [str(value) for value in window]
+    return arguments
+
+
 def test_cli_top_windows(tmp_path):
     write_top(tmp_path)
-    code, figures, _ = run_cli("top", tmp_path, "--positive", "8e-6", "10e-6", "--image", "16e-6", "18e-6")
+    code, figures, _ = run_cli("top", tmp_path, *top_arguments())
     assert code == 0
-    assert figures["irr_db"] == pytest.approx(20 * math.log10(50), abs=1e-3)
+    assert figures["irr_db"] == pytest.approx(46.0, abs=1e-3)
+    assert figures["tap1_irr_db"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_cli_top_crossed_prints_failed_and_exits_0(tmp_path):
+    write_top(tmp_path, pads={(1, 0): (2, 1, 1), (1, 1): (2, 1, 1)})
+    code, figures, error = run_cli("top", tmp_path, *top_arguments())
+    assert code == 0
+    assert figures["irr_db"] is None
+    assert figures["tap3_irr_db"] == pytest.approx(46.0, abs=1e-3)
+    assert "tap 1" in error
+
+
+def test_cli_top_readback_errors_print_failed(tmp_path):
+    write_top(tmp_path)
+    code, figures, error = run_cli("top", tmp_path, *top_arguments(errors="1"))
+    assert code == 0 and figures["irr_db"] is None
+    assert "readback" in error
+
+
+def test_cli_top_missing_window_fails(tmp_path):
+    write_top(tmp_path)
+    code, figures, _ = run_cli("top", tmp_path, *top_arguments(TOP_WINDOWS[1:]))
+    assert code != 0 and not figures
+
+
+# windows of bench/frames.py, as top_post.sh passes them
+SCHEDULE_WINDOWS = [(1, 0, 7.5e-6, 9.5e-6), (2, 0, 14.5e-6, 16.5e-6), (3, 0, 21.5e-6, 23.5e-6),
+                    (3, 1, 28.5e-6, 30.5e-6), (1, 1, 35.5e-6, 37.5e-6), (2, 1, 42.5e-6, 44.5e-6)]
+
+
+def run_top_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.2")
+    done = subprocess.run(["sh", ROOT / "bench" / "top_post.sh"], capture_output=True, text=True,
+                          cwd=ROOT, env=environment)
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    return done.returncode, figures, done.stderr
+
+
+@pytest.mark.parametrize("readback, pads, irr", [
+    (None, None, "46.0000"),
+    ([0x00, 0x02, 0x04, 0x06, 0x07, 0x01, 0x05, 0x00], None, "failed"),
+    (None, {(2, 0): (1, 1, 1), (2, 1): (1, 1, 1)}, "failed"),
+])
+def test_top_post_prints_failed_and_exits_0(tmp_path, readback, pads, irr):
+    from test_frames import TAP_READBACK, write_sdo
+    write_sdo(tmp_path / "sdo.txt", readback or TAP_READBACK)
+    write_top(tmp_path, windows=SCHEDULE_WINDOWS, pads=pads, stop=50.6e-6)
+    code, figures, _ = run_top_post(tmp_path)
+    assert code == 0
+    assert figures["irr_db"] == irr
+    assert figures["readback_errors"] == ("0" if readback is None else "1")
+
+
+@pytest.mark.parametrize("missing", ["sdo.txt", "top.txt"])
+def test_top_post_without_a_file_fails(tmp_path, missing):
+    from test_frames import write_sdo
+    write_sdo(tmp_path / "sdo.txt")
+    write_top(tmp_path, windows=SCHEDULE_WINDOWS, stop=50.6e-6)
+    (tmp_path / missing).unlink()
+    code, figures, _ = run_top_post(tmp_path)
+    assert code != 0 and "irr_db" not in figures
 
 
 @pytest.mark.parametrize("arguments", [
     ("top",),
+    ("top", "--readback-errors", "0"),
+    ("top", "--window", "1", "0", "2e-6", "4e-6"),
     ("plot",),
     ("ac", "--window-us", "2"),
     ("bogus",),
