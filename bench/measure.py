@@ -25,6 +25,7 @@ SPACING_TOL     = 1e-3
 MATCH_TOL       = 1e-6
 DRIVE_SPLIT_DB  = 10.0
 TAP_WINDOWS     = [(tap, swap) for tap in (1, 2, 3) for swap in (0, 1)]
+STAGE_OUTPUTS   = {1: "y1_", 2: "y2_", 3: "out"}
 
 # Tap check of top. In the clean schematic runs at the four corners every pad
 # reading came within 0.0016 dB of its own stage output in amplitude and
@@ -297,24 +298,38 @@ def spot_row(waves, frequency):
     return match[0]
 
 
+def spot_phasors(folder, tap, name):
+    waves = Waveforms(Path(folder) / f"pads_tap{tap}_{name}.txt", "frequency")
+    row = spot_row(waves, SPOT_HZ)
+    return {prefix: [column[row] for column in waves.phases(prefix, "complex")]
+            for prefix in (STAGE_OUTPUTS[tap], "pad")}
+
+
 def measure_pads(folder):
-    files = {}
-    for name in ("pos", "neg", "swap"):
-        waves = Waveforms(Path(folder) / f"pads_{name}.txt", "frequency")
-        row = spot_row(waves, SPOT_HZ)
-        files[name] = {prefix: [column[row] for column in waves.phases(prefix, "complex")]
-                       for prefix in ("out", "pad")}
+    """Direct and pad image rejection of every tap; irr_error_db is None when a swap did not act."""
+    figures, errors = {}, []
+    for tap, stage in STAGE_OUTPUTS.items():
+        runs = {name: spot_phasors(folder, tap, name) for name in ("pos", "neg", "swap")}
+        check_drive(positive_sequence(*runs["pos"][stage]), positive_sequence(*runs["neg"][stage]),
+                    f"pads_tap{tap}_neg.txt")
+        direct = db(positive_sequence(*runs["pos"][stage])) - db(negative_sequence(*runs["neg"][stage]))
+        pad = db(positive_sequence(*runs["pos"]["pad"])) - db(negative_sequence(*runs["swap"]["pad"]))
+        figures.update(finite({f"tap{tap}_irr_direct_db": float(direct),
+                               f"tap{tap}_irr_pad_db":    float(pad)}, "pads"))
 
-    check_drive(positive_sequence(*files["pos"]["out"]), positive_sequence(*files["neg"]["out"]), "pads_neg.txt")
-    check_drive(positive_sequence(*files["pos"]["pad"]), positive_sequence(*files["swap"]["pad"]), "pads_swap.txt")
+        # A swap that did not act reads the positive sequence again, with a
+        # high and wrong pad rejection, so its tap fails outright.
+        try:
+            check_drive(positive_sequence(*runs["pos"]["pad"]), positive_sequence(*runs["swap"]["pad"]),
+                        f"pads_tap{tap}_swap.txt")
+            errors.append(float(abs(pad - direct)))
+        except MeasureError as error:
+            print(f"measure.py pads: {error}", file=sys.stderr)
+            errors.append(None)
+        figures[f"tap{tap}_irr_error_db"] = errors[-1]
 
-    direct = db(positive_sequence(*files["pos"]["out"])) - db(negative_sequence(*files["neg"]["out"]))
-    pad = db(positive_sequence(*files["pos"]["pad"])) - db(negative_sequence(*files["swap"]["pad"]))
-    return finite({
-        "irr_direct_db": float(direct),
-        "irr_pad_db":    float(pad),
-        "irr_error_db":  float(abs(pad - direct)),
-    }, "pads")
+    figures["irr_error_db"] = None if None in errors else max(errors)
+    return figures
 
 
 # ---------------------------------------------------------------------------
@@ -428,9 +443,6 @@ def measure_startup(folder):
 # ---------------------------------------------------------------------------
 # Whole circuit through the test mode
 # ---------------------------------------------------------------------------
-
-STAGE_OUTPUTS = {1: "y1_", 2: "y2_", 3: "out"}
-
 
 def window_sequences(waves, prefix, window, frequency, what):
     time = waves.scale

@@ -286,47 +286,102 @@ def test_mc_pass_flag(tmp_path, offset, passed):
 # pads
 # ---------------------------------------------------------------------------
 
-def write_pads(folder, pad_irr_db, freq=F0):
+PAD_DIRECT_DB = {1: 3.0, 2: 40.0, 3: 46.0}
+
+
+def write_pads(folder, pad_irr_db=None, freq=F0, shown=None):
+    """Stage t rejects its image by PAD_DIRECT_DB[t]; the pads show stage shown[t] and read pad_irr_db[t]."""
+    pad_irr_db = {**PAD_DIRECT_DB, **(pad_irr_db or {})}
+    shown = shown or {}
     spot = np.array([freq])
-    plans = {
-        "pos":  {"out": (0.9, 0.02), "pad": (0.45, 0.01)},
-        "neg":  {"out": (0.05, 0.009), "pad": (0.02, 0.03)},
-        "swap": {"out": (0.04, 0.1), "pad": (0.02, 0.45 / 10 ** (pad_irr_db / 20))},
-    }
-    for name, plan in plans.items():
-        columns = []
-        for prefix, (plus, minus) in plan.items():
-            phasors = four_phase(plus * np.exp(0.7j) + 0 * spot, minus * np.exp(-0.2j))
-            columns += [(f"v({prefix}{k})", v) for k, v in zip(PHASES, phasors)]
-        write_wrdata(Path(folder) / f"pads_{name}.txt", "frequency", spot, columns)
+    for tap, stage in TOP_STAGES.items():
+        source = shown.get(tap, tap)
+        gain = {1: 0.9, 2: 1.1, 3: 0.8}
+        runs = {}
+        for name in ("pos", "neg", "swap"):
+            stages = {}
+            for number, prefix in TOP_STAGES.items():
+                image = gain[number] / 10 ** (PAD_DIRECT_DB[number] / 20)
+                stages[prefix] = {"pos": (gain[number], 0.02), "neg": (0.05, image),
+                                  "swap": (0.04, 0.1)}[name]
+            pad_image = gain[source] / 10 ** (pad_irr_db[tap] / 20)
+            stages["pad"] = {"pos": (gain[source] / 2, 0.01), "neg": (0.02, 0.03),
+                             "swap": (0.02, pad_image / 2)}[name]
+            runs[name] = stages
+        for name, plan in runs.items():
+            columns = []
+            for prefix, (plus, minus) in plan.items():
+                phasors = four_phase(plus * np.exp(0.7j) + 0 * spot, minus * np.exp(-0.2j))
+                columns += [(f"v({prefix}{k})" if prefix in ("pad", "out") else f"{prefix}{k}", v)
+                            for k, v in zip(PHASES, phasors)]
+            write_wrdata(Path(folder) / f"pads_tap{tap}_{name}.txt", "frequency", spot, columns)
 
 
-@pytest.mark.parametrize("pad_irr_db", [41.5, 38.8])
-def test_pads_error_both_signs(tmp_path, pad_irr_db):
-    write_pads(tmp_path, pad_irr_db)
+def test_pads_every_tap(tmp_path):
+    write_pads(tmp_path)
     figures = measure.measure_pads(tmp_path)
-    assert figures["irr_direct_db"] == pytest.approx(40, abs=1e-4)
-    assert figures["irr_pad_db"] == pytest.approx(pad_irr_db, abs=1e-4)
-    assert figures["irr_error_db"] == pytest.approx(abs(pad_irr_db - 40), abs=1e-4)
+    for tap, direct in PAD_DIRECT_DB.items():
+        assert figures[f"tap{tap}_irr_direct_db"] == pytest.approx(direct, abs=1e-4)
+        assert figures[f"tap{tap}_irr_pad_db"] == pytest.approx(direct, abs=1e-4)
+    assert figures["irr_error_db"] == pytest.approx(0, abs=1e-4)
+
+
+@pytest.mark.parametrize("tap, pad_irr_db", [(3, 47.5), (3, 44.8), (2, 37.0), (1, 4.5)])
+def test_pads_error_both_signs(tmp_path, tap, pad_irr_db):
+    write_pads(tmp_path, {tap: pad_irr_db})
+    figures = measure.measure_pads(tmp_path)
+    assert figures[f"tap{tap}_irr_pad_db"] == pytest.approx(pad_irr_db, abs=1e-4)
+    assert figures["irr_error_db"] == pytest.approx(abs(pad_irr_db - PAD_DIRECT_DB[tap]), abs=1e-4)
+
+
+@pytest.mark.parametrize("errors, worst", [((1.5, 0.0, 0.5), 1), ((0.5, 0.0, 1.5), 3), ((0.2, 0.9, 0.4), 2)])
+def test_pads_worst_tap(tmp_path, errors, worst):
+    write_pads(tmp_path, {tap: PAD_DIRECT_DB[tap] + error for tap, error in zip((1, 2, 3), errors)})
+    figures = measure.measure_pads(tmp_path)
+    assert figures["irr_error_db"] == pytest.approx(errors[worst - 1], abs=1e-4)
+    assert [figures[f"tap{tap}_irr_error_db"] for tap in (1, 2, 3)] == pytest.approx(errors, abs=1e-4)
+
+
+def test_pads_crossed_taps_fail_by_value(tmp_path):
+    # tap 1 and tap 2 show each other's stage at the pads
+    write_pads(tmp_path, {1: 40.0, 2: 3.0}, shown={1: 2, 2: 1})
+    figures = measure.measure_pads(tmp_path)
+    assert figures["irr_error_db"] == pytest.approx(37.0, abs=1e-4)
 
 
 def test_pads_swap_that_did_not_act_fails(tmp_path):
-    write_pads(tmp_path, 40)
-    (tmp_path / "pads_swap.txt").write_text((tmp_path / "pads_pos.txt").read_text())
-    with pytest.raises(measure.MeasureError, match="pads_swap.txt"):
+    write_pads(tmp_path)
+    (tmp_path / "pads_tap2_swap.txt").write_text((tmp_path / "pads_tap2_pos.txt").read_text())
+    figures = measure.measure_pads(tmp_path)
+    assert figures["tap2_irr_error_db"] is None and figures["irr_error_db"] is None
+    assert figures["tap3_irr_error_db"] == pytest.approx(0, abs=1e-4)
+
+
+def test_pads_negative_drive_that_did_not_act_fails(tmp_path):
+    write_pads(tmp_path)
+    (tmp_path / "pads_tap1_neg.txt").write_text((tmp_path / "pads_tap1_pos.txt").read_text())
+    with pytest.raises(measure.MeasureError, match="pads_tap1_neg.txt"):
         measure.measure_pads(tmp_path)
 
 
 def test_pads_without_spot_row_fail(tmp_path):
-    write_pads(tmp_path, 40, freq=1e6)
+    write_pads(tmp_path, freq=1e6)
     with pytest.raises(measure.MeasureError, match="no single row"):
         measure.measure_pads(tmp_path)
 
 
-def test_pads_missing_swap_file_fails(tmp_path):
-    write_pads(tmp_path, 40)
-    (tmp_path / "pads_swap.txt").unlink()
+@pytest.mark.parametrize("name", ["pads_tap1_swap.txt", "pads_tap2_neg.txt", "pads_tap3_pos.txt"])
+def test_pads_missing_file_fails(tmp_path, name):
+    write_pads(tmp_path)
+    (tmp_path / name).unlink()
     with pytest.raises(measure.MeasureError, match="not found"):
+        measure.measure_pads(tmp_path)
+
+
+def test_pads_missing_stage_column_fails(tmp_path):
+    write_pads(tmp_path)
+    edit_line(tmp_path / "pads_tap2_pos.txt", 0, "y2_180", "y2_181", count=2)
+    with pytest.raises(measure.MeasureError, match="no column y2_180"):
         measure.measure_pads(tmp_path)
 
 
@@ -817,8 +872,8 @@ def test_cli_missing_file_fails(tmp_path):
 
 
 def test_cli_garbled_line_fails(tmp_path):
-    write_pads(tmp_path, 40)
-    edit_line(tmp_path / "pads_neg.txt", 1, "e+06 ", "e+06 - ")
+    write_pads(tmp_path)
+    edit_line(tmp_path / "pads_tap2_neg.txt", 1, "e+06 ", "e+06 - ")
     code, figures, _ = run_cli("pads", tmp_path)
     assert code != 0 and not figures
 
