@@ -372,10 +372,16 @@ def measure_thd(folder, window_us=2.0, f0_mhz=2.0):
     differential = [thd_dbc(time, outputs[0] - outputs[2], frequency, "thd out0-out180"),
                     thd_dbc(time, outputs[1] - outputs[3], frequency, "thd out90-out270")]
 
+    # output level drift, first whole period to last
+    period = round(1 / (frequency * step))
+    drifts = [float(np.mean(signal[-period:]) - np.mean(signal[:period])) for signal in outputs]
+    drift = max(drifts, key=abs)
+
     figures = finite({
         "pin_min_mv":   float(min(pins)),
         "thd_dbc":      max(single),
         "thd_diff_dbc": max(differential),
+        "drift_mv":     drift * 1e3,
     }, "thd")
     if figures["pin_min_mv"] < PIN_MIN_MV:
         raise LimitMissed(f"thd: input pin carries {figures['pin_min_mv']:.2f} mV peak, "

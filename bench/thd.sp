@@ -41,11 +41,14 @@ alter @vs90[sin]  = [ 0 $&amp 2meg 0 0 -90 ]
 alter @vs180[sin] = [ 0 $&amp 2meg 0 0 -180 ]
 alter @vs270[sin] = [ 0 $&amp 2meg 0 0 -270 ]
 
-tran 1n 6u 0 1n
+* The outputs settle with the lowest pole, about 0.75 us at ss_m20C_1v08,
+* and drift 0.28 mV over a window at 4 to 6 us. The window at 10 to 12 us
+* starts thirteen time constants in.
+tran 1n 12u 0 1n
 * swing at the inner stage outputs, against the 250 mV peak budget
 let inner_peak = 0
 foreach node xdut.y1_0 xdut.y1_90 xdut.y1_180 xdut.y1_270 xdut.y2_0 xdut.y2_90 xdut.y2_180 xdut.y2_270
-  meas tran swing pp v($node) from=4u to=6u
+  meas tran swing pp v($node) from=10u to=12u
   if swing / 2 > inner_peak
     let inner_peak = swing / 2
   end

@@ -389,7 +389,8 @@ def test_pads_missing_stage_column_fails(tmp_path):
 # thd
 # ---------------------------------------------------------------------------
 
-def write_thd(folder, hd2_dbc, hd3_dbc, pins_mv=(150, 150, 150, 150), step=1e-9, stop=10e-6):
+def write_thd(folder, hd2_dbc, hd3_dbc, pins_mv=(150, 150, 150, 150), step=1e-9, stop=10e-6,
+              ramps_mv_per_us=(0, 0, 0, 0)):
     time = np.arange(round(stop / step) + 1) * step
     columns = []
     for k, pin in zip(PHASES, pins_mv):
@@ -402,7 +403,8 @@ def write_thd(folder, hd2_dbc, hd3_dbc, pins_mv=(150, 150, 150, 150), step=1e-9,
         second = 10 ** (np.atleast_1d(hd2_dbc)[index % np.size(hd2_dbc)] / 20) + early
         third = 10 ** (np.atleast_1d(hd3_dbc)[index % np.size(hd3_dbc)] / 20)
         wave = np.cos(angle) + second * np.cos(2 * angle + 0.5) + third * np.cos(3 * angle - 1.1)
-        columns.append((f"v(out{k})", 0.55 + 0.12 * wave))
+        ramp = ramps_mv_per_us[index] * 1e-3 * time / 1e-6
+        columns.append((f"v(out{k})", 0.55 + 0.12 * wave + ramp))
     write_wrdata(Path(folder) / "thd.txt", "time", time, columns)
 
 
@@ -451,6 +453,24 @@ def test_thd_bad_window_fails(tmp_path, window_us):
     write_thd(tmp_path, -40, -60)
     with pytest.raises(measure.MeasureError):
         measure.measure_thd(tmp_path, window_us=window_us)
+
+
+def test_thd_settled_outputs_do_not_drift(tmp_path):
+    write_thd(tmp_path, -40, -60)
+    assert measure.measure_thd(tmp_path)["drift_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("ramps, drift", [
+    ((0.2, 0, 0, -0.1), 0.3),
+    ((0.1, 0, 0, -0.2), -0.3),
+    ((0, -0.05, 0.2, 0), 0.3),
+])
+def test_thd_drift_of_the_worst_output(tmp_path, ramps, drift):
+    # first and last of four periods are centred 1.5 us apart
+    write_thd(tmp_path, -40, -60, ramps_mv_per_us=ramps)
+    figures = measure.measure_thd(tmp_path)
+    assert figures["drift_mv"] == pytest.approx(drift, abs=1e-6)
+    assert figures["thd_dbc"] == pytest.approx(-40, abs=0.1)
 
 
 def test_thd_unequal_steps_fail(tmp_path):
