@@ -411,8 +411,9 @@ def measure_noise(folder):
 # Start-up
 # ---------------------------------------------------------------------------
 
-def measure_startup(folder):
-    waves = Waveforms(Path(folder) / "startup.txt", "time")
+def settling(path):
+    """Latest crossing of the settling tolerance, and the largest move over the last quiet span."""
+    waves = Waveforms(path, "time")
     waves.uniform_time()
     time = waves.scale
     if time[-1] - time[0] < SETTLE_QUIET_S:
@@ -439,10 +440,20 @@ def measure_startup(folder):
     if settle is None:
         raise MeasureError(f"{waves.path}: no signal moves by more than {SETTLE_TOL_V * 1e3:g} mV, "
                            "so the supply ramp is missing")
-    figures = finite({"settle_us": settle * 1e6}, "startup")
-    if moving > SETTLE_TOL_V:
-        raise LimitMissed(f"startup: a signal moves {moving * 1e3:.1f} mV over the last "
-                          f"{SETTLE_QUIET_S * 1e6:g} us, so the run ends unsettled", figures)
+    return settle, moving
+
+
+def measure_startup(folder):
+    figures, unsettled = {}, []
+    for name, ramp in (("settle_us", "1u"), ("settle_fast_us", "10n")):
+        settle, moving = settling(Path(folder) / f"startup_{ramp}.txt")
+        figures[name] = settle * 1e6
+        if moving > SETTLE_TOL_V:
+            unsettled.append(f"a signal moves {moving * 1e3:.1f} mV over the last "
+                             f"{SETTLE_QUIET_S * 1e6:g} us after the {ramp} ramp")
+    finite(figures, "startup")
+    if unsettled:
+        raise LimitMissed(f"startup: {'; '.join(unsettled)}, so the run ends unsettled", figures)
     return figures
 
 

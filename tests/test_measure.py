@@ -520,46 +520,72 @@ def test_noise_missing_file_fails(tmp_path):
 STARTUP_NAMES = ["vcm"] + [f"y{stage}_{k}" for stage in (1, 2, 3) for k in PHASES]
 
 
-def write_startup(folder, late=None, drift=None, flat=False):
+def write_startup(folder, late=None, drift=None, flat=False, ramp="1u", scale=1.0):
     time = np.arange(10001) * 2e-9
     columns = []
     for name in STARTUP_NAMES:
-        tau = 0.2e-6 if name == "vcm" else 0.3e-6
+        tau = (0.2e-6 if name == "vcm" else 0.3e-6) * scale
         wave = 0.6 * (1 - np.exp(-time / tau))
         if name == late:
             wave = wave + 0.05 * np.exp(-(time - 2e-6) / 1e-6)
         if name == drift:
             wave = wave + 0.015 * np.clip((time - 19e-6) / 1e-6, 0, 1)
         columns.append((f"v({name})", 0.6 + 0 * time if flat else wave))
-    write_wrdata(Path(folder) / "startup.txt", "time", time, columns)
+    write_wrdata(Path(folder) / f"startup_{ramp}.txt", "time", time, columns)
+
+
+def write_startups(folder, slow=None, fast=None):
+    """The 1 us ramp run as given, the 10 ns one twice as fast unless given."""
+    write_startup(folder, **(slow or {}))
+    write_startup(folder, ramp="10n", **(fast or {"scale": 0.5}))
 
 
 @pytest.mark.parametrize("late", ["vcm", "y3_270"])
 def test_startup_latest_signal(tmp_path, late):
-    write_startup(tmp_path, late=late)
-    assert measure.measure_startup(tmp_path)["settle_us"] == pytest.approx(2 + math.log(5), abs=0.005)
+    write_startups(tmp_path, slow={"late": late})
+    figures = measure.measure_startup(tmp_path)
+    assert figures["settle_us"] == pytest.approx(2 + math.log(5), abs=0.005)
+    assert figures["settle_fast_us"] == pytest.approx(0.15 * math.log(60), abs=0.005)
+
+
+def test_startup_fast_ramp_read_from_its_own_run(tmp_path):
+    write_startups(tmp_path, fast={"late": "y2_0", "scale": 0.5})
+    figures = measure.measure_startup(tmp_path)
+    assert figures["settle_us"] == pytest.approx(0.3 * math.log(60), abs=0.005)
+    assert figures["settle_fast_us"] == pytest.approx(2 + math.log(5), abs=0.005)
 
 
 def test_startup_without_tail(tmp_path):
-    write_startup(tmp_path)
+    write_startups(tmp_path)
     assert measure.measure_startup(tmp_path)["settle_us"] == pytest.approx(0.3 * math.log(60), abs=0.005)
 
 
-def test_startup_unsettled_fails(tmp_path):
-    write_startup(tmp_path, drift="y2_90")
-    with pytest.raises(measure.LimitMissed, match="unsettled"):
+@pytest.mark.parametrize("slow, fast", [({"drift": "y2_90"}, None), (None, {"drift": "vcm"})])
+def test_startup_unsettled_fails(tmp_path, slow, fast):
+    write_startups(tmp_path, slow=slow, fast=fast)
+    with pytest.raises(measure.LimitMissed, match="unsettled") as missed:
         measure.measure_startup(tmp_path)
+    assert set(missed.value.figures) == {"settle_us", "settle_fast_us"}
 
 
-def test_startup_without_ramp_fails(tmp_path):
-    write_startup(tmp_path, flat=True)
+@pytest.mark.parametrize("slow, fast", [({"flat": True}, None), (None, {"flat": True})])
+def test_startup_without_ramp_fails(tmp_path, slow, fast):
+    write_startups(tmp_path, slow=slow, fast=fast)
     with pytest.raises(measure.MeasureError, match="ramp"):
         measure.measure_startup(tmp_path)
 
 
+@pytest.mark.parametrize("name", ["startup_1u.txt", "startup_10n.txt"])
+def test_startup_missing_run_fails(tmp_path, name):
+    write_startups(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(measure.MeasureError, match="not found"):
+        measure.measure_startup(tmp_path)
+
+
 def test_startup_missing_column_fails(tmp_path):
-    write_startup(tmp_path)
-    edit_line(tmp_path / "startup.txt", 0, "v(y1_180)", "v(y1_18) ")
+    write_startups(tmp_path)
+    edit_line(tmp_path / "startup_10n.txt", 0, "v(y1_180)", "v(y1_18) ")
     with pytest.raises(measure.MeasureError, match="no column y1_180"):
         measure.measure_startup(tmp_path)
 
@@ -899,8 +925,8 @@ def test_cli_garbled_line_fails(tmp_path):
 
 
 def test_cli_missing_column_fails(tmp_path):
-    write_startup(tmp_path)
-    edit_line(tmp_path / "startup.txt", 0, "v(vcm)", "v(vdd)")
+    write_startups(tmp_path)
+    edit_line(tmp_path / "startup_1u.txt", 0, "v(vcm)", "v(vdd)")
     code, figures, error = run_cli("startup", tmp_path)
     assert code != 0 and not figures
     assert "no column vcm" in error
