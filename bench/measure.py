@@ -521,9 +521,10 @@ def measure_top(folder, windows, readback_errors, f0_mhz=2.0):
         figures[f"tap{tap}_irr_db"] = pad_irr
         figures[f"tap{tap}_irr_error_db"] = irr_error
 
-        if not (pad_swapped and stage_swapped):
-            problems.append(f"tap {tap}: the swap 1 window carries the positive sequence within "
-                            f"{DRIVE_SPLIT_DB:g} dB of swap 0, so swap did not act")
+        for where, acted in (("pads", pad_swapped), (f"{prefix}0..270", stage_swapped)):
+            if not acted:
+                problems.append(f"tap {tap}: {where} carry the positive sequence with swap 1 within "
+                                f"{DRIVE_SPLIT_DB:g} dB of swap 0")
         if not abs(amplitude_error) <= TAP_AMPLITUDE_TOL_DB:
             problems.append(f"tap {tap}: pad amplitude differs from {prefix}0..270 by {amplitude_error:.3f} dB, "
                             f"more than {TAP_AMPLITUDE_TOL_DB:g} dB")

@@ -724,7 +724,7 @@ def test_top_swap_that_did_not_act_fails(tmp_path):
     write_top(tmp_path, windows=[(tap, 0, start, stop) for tap, _, start, stop in TOP_WINDOWS])
     figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
     assert figures["irr_db"] is None
-    assert sum("swap did not act" in problem for problem in problems) == 3
+    assert sum("positive sequence with swap 1" in problem for problem in problems) == 6
 
 
 @pytest.mark.parametrize("windows, message", [
