@@ -444,16 +444,15 @@ def settling(path):
 
 
 def measure_startup(folder):
-    figures, unsettled = {}, []
+    """Settling after each ramp; None for a run that ends unsettled, which the circuit caused."""
+    figures = {}
     for name, ramp in (("settle_us", "1u"), ("settle_fast_us", "10n")):
         settle, moving = settling(Path(folder) / f"startup_{ramp}.txt")
-        figures[name] = settle * 1e6
+        figures[name] = finite({name: settle * 1e6}, "startup")[name]
         if moving > SETTLE_TOL_V:
-            unsettled.append(f"a signal moves {moving * 1e3:.1f} mV over the last "
-                             f"{SETTLE_QUIET_S * 1e6:g} us after the {ramp} ramp")
-    finite(figures, "startup")
-    if unsettled:
-        raise LimitMissed(f"startup: {'; '.join(unsettled)}, so the run ends unsettled", figures)
+            print(f"measure.py startup: a signal moves {moving * 1e3:.1f} mV over the last "
+                  f"{SETTLE_QUIET_S * 1e6:g} us after the {ramp} ramp, so the run ends unsettled", file=sys.stderr)
+            figures[name] = None
     return figures
 
 

@@ -560,12 +560,26 @@ def test_startup_without_tail(tmp_path):
     assert measure.measure_startup(tmp_path)["settle_us"] == pytest.approx(0.3 * math.log(60), abs=0.005)
 
 
-@pytest.mark.parametrize("slow, fast", [({"drift": "y2_90"}, None), (None, {"drift": "vcm"})])
-def test_startup_unsettled_fails(tmp_path, slow, fast):
+@pytest.mark.parametrize("slow, fast, failed", [
+    ({"drift": "y2_90"}, None, "settle_us"),
+    (None, {"drift": "vcm", "scale": 0.5}, "settle_fast_us"),
+])
+def test_startup_unsettled_fails(tmp_path, capsys, slow, fast, failed):
     write_startups(tmp_path, slow=slow, fast=fast)
-    with pytest.raises(measure.LimitMissed, match="unsettled") as missed:
-        measure.measure_startup(tmp_path)
-    assert set(missed.value.figures) == {"settle_us", "settle_fast_us"}
+    figures = measure.measure_startup(tmp_path)
+    assert figures[failed] is None
+    other = ({"settle_us", "settle_fast_us"} - {failed}).pop()
+    assert figures[other] == pytest.approx(0.3 * math.log(60) * (0.5 if other == "settle_fast_us" else 1), abs=0.005)
+    assert "unsettled" in capsys.readouterr().err
+
+
+def test_cli_unsettled_startup_prints_failed(tmp_path):
+    write_startups(tmp_path, fast={"drift": "y3_0", "scale": 0.5})
+    code, figures, error = run_cli("startup", tmp_path)
+    assert code == 0
+    assert figures["settle_fast_us"] is None
+    assert figures["settle_us"] == pytest.approx(0.3 * math.log(60), abs=0.005)
+    assert "unsettled" in error
 
 
 @pytest.mark.parametrize("slow, fast", [({"flat": True}, None), (None, {"flat": True})])
