@@ -86,7 +86,7 @@ def run_cli(*arguments, env_dir=None):
     for line in done.stdout.splitlines():
         match = re.fullmatch(r"(\w+) = (\S+)", line)
         assert match, f"unexpected output line: {line!r}"
-        figures[match.group(1)] = float(match.group(2))
+        figures[match.group(1)] = None if match.group(2) == "failed" else float(match.group(2))
     return done.returncode, figures, done.stderr
 
 
@@ -286,47 +286,102 @@ def test_mc_pass_flag(tmp_path, offset, passed):
 # pads
 # ---------------------------------------------------------------------------
 
-def write_pads(folder, pad_irr_db, freq=F0):
+PAD_DIRECT_DB = {1: 3.0, 2: 40.0, 3: 46.0}
+
+
+def write_pads(folder, pad_irr_db=None, freq=F0, shown=None):
+    """Stage t rejects its image by PAD_DIRECT_DB[t]; the pads show stage shown[t] and read pad_irr_db[t]."""
+    pad_irr_db = {**PAD_DIRECT_DB, **(pad_irr_db or {})}
+    shown = shown or {}
     spot = np.array([freq])
-    plans = {
-        "pos":  {"out": (0.9, 0.02), "pad": (0.45, 0.01)},
-        "neg":  {"out": (0.05, 0.009), "pad": (0.02, 0.03)},
-        "swap": {"out": (0.04, 0.1), "pad": (0.02, 0.45 / 10 ** (pad_irr_db / 20))},
-    }
-    for name, plan in plans.items():
-        columns = []
-        for prefix, (plus, minus) in plan.items():
-            phasors = four_phase(plus * np.exp(0.7j) + 0 * spot, minus * np.exp(-0.2j))
-            columns += [(f"v({prefix}{k})", v) for k, v in zip(PHASES, phasors)]
-        write_wrdata(Path(folder) / f"pads_{name}.txt", "frequency", spot, columns)
+    for tap, stage in TOP_STAGES.items():
+        source = shown.get(tap, tap)
+        gain = {1: 0.9, 2: 1.1, 3: 0.8}
+        runs = {}
+        for name in ("pos", "neg", "swap"):
+            stages = {}
+            for number, prefix in TOP_STAGES.items():
+                image = gain[number] / 10 ** (PAD_DIRECT_DB[number] / 20)
+                stages[prefix] = {"pos": (gain[number], 0.02), "neg": (0.05, image),
+                                  "swap": (0.04, 0.1)}[name]
+            pad_image = gain[source] / 10 ** (pad_irr_db[tap] / 20)
+            stages["pad"] = {"pos": (gain[source] / 2, 0.01), "neg": (0.02, 0.03),
+                             "swap": (0.02, pad_image / 2)}[name]
+            runs[name] = stages
+        for name, plan in runs.items():
+            columns = []
+            for prefix, (plus, minus) in plan.items():
+                phasors = four_phase(plus * np.exp(0.7j) + 0 * spot, minus * np.exp(-0.2j))
+                columns += [(f"v({prefix}{k})" if prefix in ("pad", "out") else f"{prefix}{k}", v)
+                            for k, v in zip(PHASES, phasors)]
+            write_wrdata(Path(folder) / f"pads_tap{tap}_{name}.txt", "frequency", spot, columns)
 
 
-@pytest.mark.parametrize("pad_irr_db", [41.5, 38.8])
-def test_pads_error_both_signs(tmp_path, pad_irr_db):
-    write_pads(tmp_path, pad_irr_db)
+def test_pads_every_tap(tmp_path):
+    write_pads(tmp_path)
     figures = measure.measure_pads(tmp_path)
-    assert figures["irr_direct_db"] == pytest.approx(40, abs=1e-4)
-    assert figures["irr_pad_db"] == pytest.approx(pad_irr_db, abs=1e-4)
-    assert figures["irr_error_db"] == pytest.approx(abs(pad_irr_db - 40), abs=1e-4)
+    for tap, direct in PAD_DIRECT_DB.items():
+        assert figures[f"tap{tap}_irr_direct_db"] == pytest.approx(direct, abs=1e-4)
+        assert figures[f"tap{tap}_irr_pad_db"] == pytest.approx(direct, abs=1e-4)
+    assert figures["irr_error_db"] == pytest.approx(0, abs=1e-4)
+
+
+@pytest.mark.parametrize("tap, pad_irr_db", [(3, 47.5), (3, 44.8), (2, 37.0), (1, 4.5)])
+def test_pads_error_both_signs(tmp_path, tap, pad_irr_db):
+    write_pads(tmp_path, {tap: pad_irr_db})
+    figures = measure.measure_pads(tmp_path)
+    assert figures[f"tap{tap}_irr_pad_db"] == pytest.approx(pad_irr_db, abs=1e-4)
+    assert figures["irr_error_db"] == pytest.approx(abs(pad_irr_db - PAD_DIRECT_DB[tap]), abs=1e-4)
+
+
+@pytest.mark.parametrize("errors, worst", [((1.5, 0.0, 0.5), 1), ((0.5, 0.0, 1.5), 3), ((0.2, 0.9, 0.4), 2)])
+def test_pads_worst_tap(tmp_path, errors, worst):
+    write_pads(tmp_path, {tap: PAD_DIRECT_DB[tap] + error for tap, error in zip((1, 2, 3), errors)})
+    figures = measure.measure_pads(tmp_path)
+    assert figures["irr_error_db"] == pytest.approx(errors[worst - 1], abs=1e-4)
+    assert [figures[f"tap{tap}_irr_error_db"] for tap in (1, 2, 3)] == pytest.approx(errors, abs=1e-4)
+
+
+def test_pads_crossed_taps_fail_by_value(tmp_path):
+    # tap 1 and tap 2 show each other's stage at the pads
+    write_pads(tmp_path, {1: 40.0, 2: 3.0}, shown={1: 2, 2: 1})
+    figures = measure.measure_pads(tmp_path)
+    assert figures["irr_error_db"] == pytest.approx(37.0, abs=1e-4)
 
 
 def test_pads_swap_that_did_not_act_fails(tmp_path):
-    write_pads(tmp_path, 40)
-    (tmp_path / "pads_swap.txt").write_text((tmp_path / "pads_pos.txt").read_text())
-    with pytest.raises(measure.MeasureError, match="pads_swap.txt"):
+    write_pads(tmp_path)
+    (tmp_path / "pads_tap2_swap.txt").write_text((tmp_path / "pads_tap2_pos.txt").read_text())
+    figures = measure.measure_pads(tmp_path)
+    assert figures["tap2_irr_error_db"] is None and figures["irr_error_db"] is None
+    assert figures["tap3_irr_error_db"] == pytest.approx(0, abs=1e-4)
+
+
+def test_pads_negative_drive_that_did_not_act_fails(tmp_path):
+    write_pads(tmp_path)
+    (tmp_path / "pads_tap1_neg.txt").write_text((tmp_path / "pads_tap1_pos.txt").read_text())
+    with pytest.raises(measure.MeasureError, match="pads_tap1_neg.txt"):
         measure.measure_pads(tmp_path)
 
 
 def test_pads_without_spot_row_fail(tmp_path):
-    write_pads(tmp_path, 40, freq=1e6)
+    write_pads(tmp_path, freq=1e6)
     with pytest.raises(measure.MeasureError, match="no single row"):
         measure.measure_pads(tmp_path)
 
 
-def test_pads_missing_swap_file_fails(tmp_path):
-    write_pads(tmp_path, 40)
-    (tmp_path / "pads_swap.txt").unlink()
+@pytest.mark.parametrize("name", ["pads_tap1_swap.txt", "pads_tap2_neg.txt", "pads_tap3_pos.txt"])
+def test_pads_missing_file_fails(tmp_path, name):
+    write_pads(tmp_path)
+    (tmp_path / name).unlink()
     with pytest.raises(measure.MeasureError, match="not found"):
+        measure.measure_pads(tmp_path)
+
+
+def test_pads_missing_stage_column_fails(tmp_path):
+    write_pads(tmp_path)
+    edit_line(tmp_path / "pads_tap2_pos.txt", 0, "y2_180", "y2_181", count=2)
+    with pytest.raises(measure.MeasureError, match="no column y2_180"):
         measure.measure_pads(tmp_path)
 
 
@@ -334,7 +389,8 @@ def test_pads_missing_swap_file_fails(tmp_path):
 # thd
 # ---------------------------------------------------------------------------
 
-def write_thd(folder, hd2_dbc, hd3_dbc, pins_mv=(150, 150, 150, 150), step=1e-9, stop=10e-6):
+def write_thd(folder, hd2_dbc, hd3_dbc, pins_mv=(150, 150, 150, 150), step=1e-9, stop=10e-6,
+              ramps_mv_per_us=(0, 0, 0, 0)):
     time = np.arange(round(stop / step) + 1) * step
     columns = []
     for k, pin in zip(PHASES, pins_mv):
@@ -347,7 +403,8 @@ def write_thd(folder, hd2_dbc, hd3_dbc, pins_mv=(150, 150, 150, 150), step=1e-9,
         second = 10 ** (np.atleast_1d(hd2_dbc)[index % np.size(hd2_dbc)] / 20) + early
         third = 10 ** (np.atleast_1d(hd3_dbc)[index % np.size(hd3_dbc)] / 20)
         wave = np.cos(angle) + second * np.cos(2 * angle + 0.5) + third * np.cos(3 * angle - 1.1)
-        columns.append((f"v(out{k})", 0.55 + 0.12 * wave))
+        ramp = ramps_mv_per_us[index] * 1e-3 * time / 1e-6
+        columns.append((f"v(out{k})", 0.55 + 0.12 * wave + ramp))
     write_wrdata(Path(folder) / "thd.txt", "time", time, columns)
 
 
@@ -398,6 +455,24 @@ def test_thd_bad_window_fails(tmp_path, window_us):
         measure.measure_thd(tmp_path, window_us=window_us)
 
 
+def test_thd_settled_outputs_do_not_drift(tmp_path):
+    write_thd(tmp_path, -40, -60)
+    assert measure.measure_thd(tmp_path)["drift_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("ramps, drift", [
+    ((0.2, 0, 0, -0.1), 0.3),
+    ((0.1, 0, 0, -0.2), -0.3),
+    ((0, -0.05, 0.2, 0), 0.3),
+])
+def test_thd_drift_of_the_worst_output(tmp_path, ramps, drift):
+    # first and last of four periods are centred 1.5 us apart
+    write_thd(tmp_path, -40, -60, ramps_mv_per_us=ramps)
+    figures = measure.measure_thd(tmp_path)
+    assert figures["drift_mv"] == pytest.approx(drift, abs=1e-6)
+    assert figures["thd_dbc"] == pytest.approx(-40, abs=0.1)
+
+
 def test_thd_unequal_steps_fail(tmp_path):
     write_thd(tmp_path, -40, -60)
     edit_line(tmp_path / "thd.txt", 5, "4.00000000e-09", "4.50000000e-09")
@@ -445,46 +520,86 @@ def test_noise_missing_file_fails(tmp_path):
 STARTUP_NAMES = ["vcm"] + [f"y{stage}_{k}" for stage in (1, 2, 3) for k in PHASES]
 
 
-def write_startup(folder, late=None, drift=None, flat=False):
+def write_startup(folder, late=None, drift=None, flat=False, ramp="1u", scale=1.0):
     time = np.arange(10001) * 2e-9
     columns = []
     for name in STARTUP_NAMES:
-        tau = 0.2e-6 if name == "vcm" else 0.3e-6
+        tau = (0.2e-6 if name == "vcm" else 0.3e-6) * scale
         wave = 0.6 * (1 - np.exp(-time / tau))
         if name == late:
             wave = wave + 0.05 * np.exp(-(time - 2e-6) / 1e-6)
         if name == drift:
             wave = wave + 0.015 * np.clip((time - 19e-6) / 1e-6, 0, 1)
         columns.append((f"v({name})", 0.6 + 0 * time if flat else wave))
-    write_wrdata(Path(folder) / "startup.txt", "time", time, columns)
+    write_wrdata(Path(folder) / f"startup_{ramp}.txt", "time", time, columns)
+
+
+def write_startups(folder, slow=None, fast=None):
+    """The 1 us ramp run as given, the 10 ns one twice as fast unless given."""
+    write_startup(folder, **(slow or {}))
+    write_startup(folder, ramp="10n", **(fast or {"scale": 0.5}))
 
 
 @pytest.mark.parametrize("late", ["vcm", "y3_270"])
 def test_startup_latest_signal(tmp_path, late):
-    write_startup(tmp_path, late=late)
-    assert measure.measure_startup(tmp_path)["settle_us"] == pytest.approx(2 + math.log(5), abs=0.005)
+    write_startups(tmp_path, slow={"late": late})
+    figures = measure.measure_startup(tmp_path)
+    assert figures["settle_us"] == pytest.approx(2 + math.log(5), abs=0.005)
+    assert figures["settle_fast_us"] == pytest.approx(0.15 * math.log(60), abs=0.005)
+
+
+def test_startup_fast_ramp_read_from_its_own_run(tmp_path):
+    write_startups(tmp_path, fast={"late": "y2_0", "scale": 0.5})
+    figures = measure.measure_startup(tmp_path)
+    assert figures["settle_us"] == pytest.approx(0.3 * math.log(60), abs=0.005)
+    assert figures["settle_fast_us"] == pytest.approx(2 + math.log(5), abs=0.005)
 
 
 def test_startup_without_tail(tmp_path):
-    write_startup(tmp_path)
+    write_startups(tmp_path)
     assert measure.measure_startup(tmp_path)["settle_us"] == pytest.approx(0.3 * math.log(60), abs=0.005)
 
 
-def test_startup_unsettled_fails(tmp_path):
-    write_startup(tmp_path, drift="y2_90")
-    with pytest.raises(measure.LimitMissed, match="unsettled"):
-        measure.measure_startup(tmp_path)
+@pytest.mark.parametrize("slow, fast, failed", [
+    ({"drift": "y2_90"}, None, "settle_us"),
+    (None, {"drift": "vcm", "scale": 0.5}, "settle_fast_us"),
+])
+def test_startup_unsettled_fails(tmp_path, capsys, slow, fast, failed):
+    write_startups(tmp_path, slow=slow, fast=fast)
+    figures = measure.measure_startup(tmp_path)
+    assert figures[failed] is None
+    other = ({"settle_us", "settle_fast_us"} - {failed}).pop()
+    assert figures[other] == pytest.approx(0.3 * math.log(60) * (0.5 if other == "settle_fast_us" else 1), abs=0.005)
+    assert "unsettled" in capsys.readouterr().err
 
 
-def test_startup_without_ramp_fails(tmp_path):
-    write_startup(tmp_path, flat=True)
+def test_cli_unsettled_startup_prints_failed(tmp_path):
+    write_startups(tmp_path, fast={"drift": "y3_0", "scale": 0.5})
+    code, figures, error = run_cli("startup", tmp_path)
+    assert code == 0
+    assert figures["settle_fast_us"] is None
+    assert figures["settle_us"] == pytest.approx(0.3 * math.log(60), abs=0.005)
+    assert "unsettled" in error
+
+
+@pytest.mark.parametrize("slow, fast", [({"flat": True}, None), (None, {"flat": True})])
+def test_startup_without_ramp_fails(tmp_path, slow, fast):
+    write_startups(tmp_path, slow=slow, fast=fast)
     with pytest.raises(measure.MeasureError, match="ramp"):
         measure.measure_startup(tmp_path)
 
 
+@pytest.mark.parametrize("name", ["startup_1u.txt", "startup_10n.txt"])
+def test_startup_missing_run_fails(tmp_path, name):
+    write_startups(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(measure.MeasureError, match="not found"):
+        measure.measure_startup(tmp_path)
+
+
 def test_startup_missing_column_fails(tmp_path):
-    write_startup(tmp_path)
-    edit_line(tmp_path / "startup.txt", 0, "v(y1_180)", "v(y1_18) ")
+    write_startups(tmp_path)
+    edit_line(tmp_path / "startup_10n.txt", 0, "v(y1_180)", "v(y1_18) ")
     with pytest.raises(measure.MeasureError, match="no column y1_180"):
         measure.measure_startup(tmp_path)
 
@@ -493,49 +608,178 @@ def test_startup_missing_column_fails(tmp_path):
 # top
 # ---------------------------------------------------------------------------
 
-def write_top(folder):
-    time = np.arange(20001) * 1e-9
-    segments = [
-        ((7.5e-6, 10.5e-6), 0.2 * np.exp(0.3j), 0.002),
-        ((15.5e-6, 18.5e-6), 0.001, 0.004 * np.exp(1j)),
-    ]
-    plus = np.full(time.shape, 0.05 + 0j)
-    minus = np.full(time.shape, 0.1 + 0j)
-    for (start, stop), wanted, unwanted in segments:
-        inside = (time >= start) & (time <= stop)
-        plus[inside], minus[inside] = wanted, unwanted
-    phasors = four_phase(plus, minus)
-    columns = [(f"v(pad{k})", 0.6 + np.real(v * np.exp(1j * W0 * time)) + 0.01 * np.cos(3 * W0 * time))
-               for k, v in zip(PHASES, phasors)]
+TOP_WINDOWS = [(1, 0, 2e-6, 4e-6), (2, 0, 5e-6, 7e-6), (3, 0, 8e-6, 10e-6),
+               (3, 1, 11e-6, 13e-6), (1, 1, 14e-6, 16e-6), (2, 1, 17e-6, 19e-6)]
+TOP_STAGES = {1: "y1_", 2: "y2_", 3: "out"}
+TOP_WANTED = {1: 0.030 * np.exp(0.5j), 2: 0.045 * np.exp(-1.1j), 3: 0.040 * np.exp(2.0j)}
+TOP_IRR_DB = {1: 3.0, 2: 40.0, 3: 46.0}
+TOP_STRAY = 0.001
+
+
+def stage_sequences(tap, swap):
+    """S+ and S- of stage tap's outputs: the wanted signal at swap 0, its image at swap 1."""
+    wanted = TOP_WANTED[tap]
+    if swap == 0:
+        return wanted, TOP_STRAY
+    return TOP_STRAY * 1j, abs(wanted) / 10 ** (TOP_IRR_DB[tap] / 20) * np.exp(0.3j)
+
+
+def write_top(folder, windows=TOP_WINDOWS, pads=None, stop=20e-6, step=4e-9):
+    """Stages per stage_sequences in each window; pads[(tap, swap)] = (stage shown, S+ scale, S- scale)."""
+    pads = pads or {}
+    time = np.arange(round(stop / step) + 1) * step
+    plus = {name: np.zeros(time.shape, complex) for name in list(TOP_STAGES) + ["pad"]}
+    minus = {name: np.zeros(time.shape, complex) for name in plus}
+    for tap, swap, start, end in windows:
+        inside = (time >= start - 0.5e-6) & (time <= end + 0.25e-6)
+        for stage in TOP_STAGES:
+            plus[stage][inside], minus[stage][inside] = stage_sequences(stage, swap)
+        shown, plus_scale, minus_scale = pads.get((tap, swap), (tap, 1, 1))
+        plus_stage, minus_stage = stage_sequences(shown, swap)
+        plus["pad"][inside], minus["pad"][inside] = plus_stage * plus_scale, minus_stage * minus_scale
+    columns = []
+    for name, prefix in [("pad", "pad")] + list(TOP_STAGES.items()):
+        wave = [0.6 + np.real(v * np.exp(1j * W0 * time)) + 0.01 * np.cos(3 * W0 * time)
+                for v in four_phase(plus[name], minus[name])]
+        columns += [(f"v({prefix}{k})" if prefix in ("pad", "out") else f"{prefix}{k}", v)
+                    for k, v in zip(PHASES, wave)]
     write_wrdata(Path(folder) / "top.txt", "time", time, columns)
 
 
-@pytest.mark.parametrize("positive", [(8e-6, 10e-6), (8e-6, 10.2e-6)])
-def test_top_irr(tmp_path, positive):
+def test_top_every_tap(tmp_path):
     write_top(tmp_path)
-    figures = measure.measure_top(tmp_path, positive, (16e-6, 18e-6))
-    assert figures["irr_db"] == pytest.approx(20 * math.log10(0.2 / 0.004), abs=1e-3)
-    assert figures["pad_mv"] == pytest.approx(200, abs=1e-3)
+    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    assert problems == []
+    assert figures["irr_db"] == pytest.approx(46.0, abs=1e-3)
+    for tap in TOP_STAGES:
+        assert figures[f"tap{tap}_irr_db"] == pytest.approx(TOP_IRR_DB[tap], abs=1e-3)
+        assert figures[f"tap{tap}_pad_mv"] == pytest.approx(abs(TOP_WANTED[tap]) * 1e3, abs=1e-3)
+        assert figures[f"tap{tap}_amplitude_error_db"] == pytest.approx(0, abs=1e-4)
+        assert figures[f"tap{tap}_irr_error_db"] == pytest.approx(0, abs=1e-4)
 
 
-def test_top_swapped_pads_fail(tmp_path):
+def test_top_windows_in_any_order(tmp_path):
     write_top(tmp_path)
-    swap_columns(tmp_path / "top.txt", "v(pad90) ", "v(pad270)")
-    with pytest.raises(measure.MeasureError, match="did not act"):
-        measure.measure_top(tmp_path, (8e-6, 10e-6), (16e-6, 18e-6))
+    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS[::-1], 0)
+    assert problems == [] and figures["irr_db"] == pytest.approx(46.0, abs=1e-3)
 
 
-@pytest.mark.parametrize("positive, image", [
-    ((19e-6, 21e-6), (16e-6, 18e-6)),
-    ((8e-6, 10e-6), (-1e-6, 2e-6)),
-    ((8e-6, 9.75e-6), (16e-6, 18e-6)),
-    ((8e-6, 10e-6), (16e-6, 17.9e-6)),
-    ((8e-6, 10e-6), (8.5e-6, 10.5e-6)),
+@pytest.mark.parametrize("scale, error_db", [(0.5, -6.0206), (2.0, 6.0206)])
+def test_top_pad_amplitude_off_by_two_fails(tmp_path, scale, error_db):
+    # both windows of tap 2 scaled, so its image rejection at the pads still agrees
+    write_top(tmp_path, pads={(2, 0): (2, scale, scale), (2, 1): (2, scale, scale)})
+    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    assert figures["irr_db"] is None
+    assert figures["tap2_amplitude_error_db"] == pytest.approx(error_db, abs=1e-3)
+    assert figures["tap2_irr_error_db"] == pytest.approx(0, abs=1e-3)
+    assert figures["tap3_irr_db"] == pytest.approx(46.0, abs=1e-3)
+    assert len(problems) == 1 and "tap 2: pad amplitude" in problems[0]
+
+
+@pytest.mark.parametrize("scale, error_db", [(2.0, -6.0206), (0.5, 6.0206)])
+def test_top_pad_image_off_by_two_fails(tmp_path, scale, error_db):
+    write_top(tmp_path, pads={(3, 1): (3, 1, scale)})
+    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    assert figures["irr_db"] is None
+    assert figures["tap3_irr_db"] == pytest.approx(46.0 + error_db, abs=1e-3)
+    assert figures["tap3_irr_error_db"] == pytest.approx(error_db, abs=1e-3)
+    assert len(problems) == 1 and "tap 3: pad image rejection" in problems[0]
+
+
+@pytest.mark.parametrize("error_db, passed", [(0.04, True), (-0.04, True), (0.06, False), (-0.06, False)])
+def test_top_amplitude_tolerance(tmp_path, error_db, passed):
+    scale = 10 ** (error_db / 20)
+    write_top(tmp_path, pads={(1, 0): (1, scale, scale), (1, 1): (1, scale, scale)})
+    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    assert figures["tap1_amplitude_error_db"] == pytest.approx(error_db, abs=1e-4)
+    assert (problems == []) == passed and (figures["irr_db"] is not None) == passed
+
+
+@pytest.mark.parametrize("error_db, passed", [(0.25, True), (-0.25, True), (0.35, False), (-0.35, False)])
+def test_top_irr_tolerance(tmp_path, error_db, passed):
+    write_top(tmp_path, pads={(2, 1): (2, 1, 10 ** (-error_db / 20))})
+    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    assert figures["tap2_irr_error_db"] == pytest.approx(error_db, abs=1e-4)
+    assert (problems == []) == passed
+
+
+def test_top_crossed_taps_fail(tmp_path):
+    # sel1 and sel2 crossed: tap 1 shows stage 2 and tap 2 stage 1, tap 3 intact
+    crossed = {(1, swap): (2, 1, 1) for swap in (0, 1)} | {(2, swap): (1, 1, 1) for swap in (0, 1)}
+    write_top(tmp_path, pads=crossed)
+    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    assert figures["irr_db"] is None
+    assert figures["tap3_irr_db"] == pytest.approx(46.0, abs=1e-3)
+    assert figures["tap1_irr_db"] == pytest.approx(40.0, abs=1e-3)
+    assert figures["tap2_irr_db"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["tap1_amplitude_error_db"] == pytest.approx(20 * math.log10(45 / 30), abs=1e-3)
+    assert sum("tap 1" in problem for problem in problems) == 2
+    assert sum("tap 2" in problem for problem in problems) == 2
+
+
+def test_top_dead_tap_fails(tmp_path):
+    write_top(tmp_path, pads={(2, 0): (2, 0, 0), (2, 1): (2, 0, 0)})
+    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    assert figures["irr_db"] is None
+    assert figures["tap2_pad_mv"] == pytest.approx(0, abs=1e-6)
+    assert any("tap 2" in problem for problem in problems)
+
+
+def test_top_readback_errors_fail(tmp_path):
+    write_top(tmp_path)
+    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 3)
+    assert figures["irr_db"] is None
+    assert figures["tap3_irr_db"] == pytest.approx(46.0, abs=1e-3)
+    assert problems == ["sdo readback misses 3 bits"]
+
+
+def test_top_swap_that_did_not_act_fails(tmp_path):
+    # every swap 1 window repeats the swap 0 signals, which would read a high rejection
+    write_top(tmp_path, windows=[(tap, 0, start, stop) for tap, _, start, stop in TOP_WINDOWS])
+    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    assert figures["irr_db"] is None
+    assert sum("positive sequence with swap 1" in problem for problem in problems) == 6
+
+
+@pytest.mark.parametrize("windows, message", [
+    (TOP_WINDOWS[:-1], "no window of tap 2 swap 1"),
+    (TOP_WINDOWS + [(2, 1, 17e-6, 19e-6)], "two windows of tap 2 swap 1"),
+    (TOP_WINDOWS[:-1] + [(4, 1, 17e-6, 19e-6)], "tap 4 swap 1"),
+    (TOP_WINDOWS[:-1] + [(2, 0.5, 17e-6, 19e-6)], "tap 2 swap 0.5"),
+    (TOP_WINDOWS[:-1] + [(2, 1, 19e-6, 21e-6)], "outside the data"),
+    (TOP_WINDOWS[:-1] + [(2, 1, 17e-6, 18.9e-6)], "whole periods"),
 ])
-def test_top_bad_window_fails(tmp_path, positive, image):
+def test_top_bad_windows_fail(tmp_path, windows, message):
     write_top(tmp_path)
-    with pytest.raises(measure.MeasureError):
-        measure.measure_top(tmp_path, positive, image)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.measure_top(tmp_path, windows, 0)
+
+
+@pytest.mark.parametrize("count", [-1, 0.5, None])
+def test_top_bad_readback_count_fails(tmp_path, count):
+    write_top(tmp_path)
+    with pytest.raises(measure.MeasureError, match="not a count"):
+        measure.measure_top(tmp_path, TOP_WINDOWS, count)
+
+
+@pytest.mark.parametrize("old, new", [("y2_90 ", "y2_99 "), ("v(out180)", "v(out18) ")])
+def test_top_missing_stage_column_fails(tmp_path, old, new):
+    write_top(tmp_path)
+    edit_line(tmp_path / "top.txt", 0, old, new)
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+
+
+def test_top_garbled_line_fails(tmp_path):
+    write_top(tmp_path)
+    edit_line(tmp_path / "top.txt", 50, "e-01 ", "e-01 x ")
+    with pytest.raises(measure.MeasureError, match="unparsed line"):
+        measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+
+
+def test_top_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="not found"):
+        measure.measure_top(tmp_path, TOP_WINDOWS, 0)
 
 
 # ---------------------------------------------------------------------------
@@ -688,15 +932,15 @@ def test_cli_missing_file_fails(tmp_path):
 
 
 def test_cli_garbled_line_fails(tmp_path):
-    write_pads(tmp_path, 40)
-    edit_line(tmp_path / "pads_neg.txt", 1, "e+06 ", "e+06 - ")
+    write_pads(tmp_path)
+    edit_line(tmp_path / "pads_tap2_neg.txt", 1, "e+06 ", "e+06 - ")
     code, figures, _ = run_cli("pads", tmp_path)
     assert code != 0 and not figures
 
 
 def test_cli_missing_column_fails(tmp_path):
-    write_startup(tmp_path)
-    edit_line(tmp_path / "startup.txt", 0, "v(vcm)", "v(vdd)")
+    write_startups(tmp_path)
+    edit_line(tmp_path / "startup_1u.txt", 0, "v(vcm)", "v(vdd)")
     code, figures, error = run_cli("startup", tmp_path)
     assert code != 0 and not figures
     assert "no column vcm" in error
@@ -710,15 +954,85 @@ def test_cli_low_pin_prints_then_fails(tmp_path):
     assert "148" in error
 
 
+def top_arguments(windows=TOP_WINDOWS, errors="0"):
+    arguments = ["--readback-errors", errors]
+    for window in windows:
+        arguments += ["--window"] + [str(value) for value in window]
+    return arguments
+
+
 def test_cli_top_windows(tmp_path):
     write_top(tmp_path)
-    code, figures, _ = run_cli("top", tmp_path, "--positive", "8e-6", "10e-6", "--image", "16e-6", "18e-6")
+    code, figures, _ = run_cli("top", tmp_path, *top_arguments())
     assert code == 0
-    assert figures["irr_db"] == pytest.approx(20 * math.log10(50), abs=1e-3)
+    assert figures["irr_db"] == pytest.approx(46.0, abs=1e-3)
+    assert figures["tap1_irr_db"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_cli_top_crossed_prints_failed_and_exits_0(tmp_path):
+    write_top(tmp_path, pads={(1, 0): (2, 1, 1), (1, 1): (2, 1, 1)})
+    code, figures, error = run_cli("top", tmp_path, *top_arguments())
+    assert code == 0
+    assert figures["irr_db"] is None
+    assert figures["tap3_irr_db"] == pytest.approx(46.0, abs=1e-3)
+    assert "tap 1" in error
+
+
+def test_cli_top_readback_errors_print_failed(tmp_path):
+    write_top(tmp_path)
+    code, figures, error = run_cli("top", tmp_path, *top_arguments(errors="1"))
+    assert code == 0 and figures["irr_db"] is None
+    assert "readback" in error
+
+
+def test_cli_top_missing_window_fails(tmp_path):
+    write_top(tmp_path)
+    code, figures, _ = run_cli("top", tmp_path, *top_arguments(TOP_WINDOWS[1:]))
+    assert code != 0 and not figures
+
+
+# windows of bench/frames.py, as top_post.sh passes them
+SCHEDULE_WINDOWS = [(1, 0, 7.5e-6, 9.5e-6), (2, 0, 14.5e-6, 16.5e-6), (3, 0, 21.5e-6, 23.5e-6),
+                    (3, 1, 28.5e-6, 30.5e-6), (1, 1, 35.5e-6, 37.5e-6), (2, 1, 42.5e-6, 44.5e-6)]
+
+
+def run_top_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.2")
+    done = subprocess.run(["sh", ROOT / "bench" / "top_post.sh"], capture_output=True, text=True,
+                          cwd=ROOT, env=environment)
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    return done.returncode, figures, done.stderr
+
+
+@pytest.mark.parametrize("readback, pads, irr", [
+    (None, None, "46.0000"),
+    ([0x00, 0x02, 0x04, 0x06, 0x07, 0x01, 0x05, 0x00], None, "failed"),
+    (None, {(2, 0): (1, 1, 1), (2, 1): (1, 1, 1)}, "failed"),
+])
+def test_top_post_prints_failed_and_exits_0(tmp_path, readback, pads, irr):
+    from test_frames import TAP_READBACK, write_sdo
+    write_sdo(tmp_path / "sdo.txt", readback or TAP_READBACK)
+    write_top(tmp_path, windows=SCHEDULE_WINDOWS, pads=pads, stop=50.6e-6)
+    code, figures, _ = run_top_post(tmp_path)
+    assert code == 0
+    assert figures["irr_db"] == irr
+    assert figures["readback_errors"] == ("0" if readback is None else "1")
+
+
+@pytest.mark.parametrize("missing", ["sdo.txt", "top.txt"])
+def test_top_post_without_a_file_fails(tmp_path, missing):
+    from test_frames import write_sdo
+    write_sdo(tmp_path / "sdo.txt")
+    write_top(tmp_path, windows=SCHEDULE_WINDOWS, stop=50.6e-6)
+    (tmp_path / missing).unlink()
+    code, figures, _ = run_top_post(tmp_path)
+    assert code != 0 and "irr_db" not in figures
 
 
 @pytest.mark.parametrize("arguments", [
     ("top",),
+    ("top", "--readback-errors", "0"),
+    ("top", "--window", "1", "0", "2e-6", "4e-6"),
     ("plot",),
     ("ac", "--window-us", "2"),
     ("bogus",),
