@@ -362,7 +362,7 @@ def draw_stage(drawing, stage, x0, sizes, trunks):
     inverter rows' places."""
     a, y, n = stage_nets(stage)
     pieces = stage_pieces(stage)
-    lead = lambda phase: (phase + 90) % 360                  # C1 of phase k hangs on a(k+90)
+    lagging = lambda phase: (phase + 90) % 360               # C1 of phase k hangs on a(k+90)
     mid1 = lambda phase: f"s{stage}_r1m{phase}"
     mid2 = lambda phase: f"s{stage}_r2m{phase}"
 
@@ -392,7 +392,7 @@ def draw_stage(drawing, stage, x0, sizes, trunks):
     right = max(right, end1, end2)
 
     # C1 block: rows A B C D over D C B A; C2 block the same
-    c1 = lambda phase: (n(phase), a(lead(phase)))
+    c1 = lambda phase: (n(phase), a(lagging(phase)))
     c2 = lambda phase: (n(phase), y(phase))
     for element, nets, below, above in (("c1", c1, k2, k3), ("c2", c2, k3, k4)):
         unit = pieces[element][0]
