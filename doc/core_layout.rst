@@ -58,16 +58,15 @@ and units up against the table (design/tests).
 From ``signoff run signoff/core.toml`` (SIGNOFF PASS):
 
 ========================== ===============================================
-Area (lvs, core.area_um2)  170,517 um2, 480.56 x 355.23 um (0.171 mm2)
+Area (lvs, core.area_um2)  170,779 um2, 481.0 x 355.5 um (0.171 mm2)
 Devices                    48 cap_cmim units, 48 rppd halves and 12
-                           dummies, 72 nmos and 72 pmos 2-finger PCells
-                           (12 of each dummies); LVS: 120 devices and 18
+                           dummies, 54 nmos and 54 pmos 2-finger PCells
+                           (6 of each dummies); LVS: 120 devices and 18
                            ports match
-Wiring (pex, "c")          3898 fF in all, coupling included
-core_ripple (coreac)       0.65 dB at tt_27C_1v20, 0.31 at ss_m20C_1v08,
-                           0.32 at ss_m20C_1v08_lowrc, 0.60 at ff_85C_1v32
-                           (at most 2 dB); on the schematic core 0.75, 0.27,
-                           0.18 and 0.70
+Wiring (pex, "c")          3899 fF in all, coupling included
+core_ripple (coreac)       0.64 dB at tt_27C_1v20, 0.34 at ss_m20C_1v08,
+                           0.33 at ss_m20C_1v08_lowrc, 0.59 at ff_85C_1v32
+                           (at most 2 dB)
 Faults                     stage2_c1_neighbour (schematic) and
                            layout_c1_neighbour (drawing), both caught by
                            lvs:core
@@ -75,13 +74,14 @@ Run times                  extraction 2 s (``signoff extract``), DRC 7 s,
                            the whole core.toml run 11 to 14 s
 ========================== ===============================================
 
-The wiring capacitance of each net, to every other net, from
-build/extracted/core.spice:
+The wiring capacitance of each net of phase 0, to every other net, is
+listed below, from the netlist that ``signoff run signoff/core.toml``
+extracted.
 
 =============================== ==========================================
-Gate nodes n, stage 1, 2, 3     129, 170, 235 fF a phase (15 fF estimated)
-Outputs y1, y2, y3              193, 284, 237 fF a phase (40 fF estimated)
-Inputs a                        52 fF a phase
+Gate nodes n, stage 1, 2, 3     116, 157, 216 fF a phase (15 fF estimated)
+Outputs y1, y2, y3              180, 266, 217 fF a phase (40 fF estimated)
+Inputs a                        51 fF a phase
 =============================== ==========================================
 
 The largest parts are the Metal3 tracks of neighbouring phases in the
@@ -93,19 +93,6 @@ um tracks, 2.0 um trunks) took only 13 % off the total and grew the core to
 ===============================
 
 signoff/hinvpolyphase.toml gives the core its layout, so its benches
-simulate the extracted core. ``signoff run signoff/hinvpolyphase.toml``
-(SIGNOFF OPEN, 2 min 43 s) gave on it: ripple 0.48 dB worst (tt_27C_1v20;
-0.39 to 0.48 over the corners), irr 17.0 dB at every corner as on the
-schematic, irr_mismatch 0 of 40, function_tt 45.4 dB (46.0 dB on the
-schematic), function 26.3 dB at ss_m20C_1v08, supply_current 4.81 mA, thd
--49.9 dBc, pad_irr_error 0 dB, startup 0.99 us, and the stretch row noise
-32.5 nV/rtHz at ff_85C_1v32.
-bench/loops.py finds one inverter loop of 13 in the flat extracted netlist
-and stops until it learns to break loops there (signoff/pending).
-
-The schematic filter after the split (``--schematic``): ac ripple 0.58 dB
-at tt_27C_1v20 and 0.30 dB at ss_m20C_1v08 against the README's 0.57 dB,
-irr 17.0 dB at both. Idle current 4.81 mA against 4.86 mA: the inverter
-bench gives 0.370 mA a hinv at eight fingers of 2.18 um against 0.374 mA
-at six of 2.9 um, with gm 5.03 against 5.05 mS and the trip point at
-0.540 against 0.537 V.
+simulate the extracted core. The README's results table and the design
+notes (sections 6 to 8) give the figures of that run beside the
+schematic's, the mismatch spread and the crossings.

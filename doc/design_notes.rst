@@ -23,8 +23,14 @@ ff_85C_1v32          0.597 V 0.698 mA 6.26 mS 4.54 k 28.4    326 fF   42.0 fF
 
 At L = 0.5 um the slow corner keeps 35 % of the typical current and 61 %
 of its gm, far more than the eighth and the quarter expected for minimum
-length. Twelve signal inverters and the replica take 4.86 mA at typical
-(idle bench), inside the 5.0 mA budget. gm ro is lowest at ff_85C_1v32.
+length. gm ro is lowest at ff_85C_1v32.
+
+For the drawing, each device was split into eight fingers (2.18 um and
+6.53 um), so that the four phases interleave in common centroid. The
+inverter bench at tt_27C_1v20 then gave 0.370 mA, 5.03 mS and a trip point
+of 0.540 V, within 1.3 % of the six-finger figures above, which the element
+design keeps. Twelve signal inverters and the replica take 4.81 mA at
+typical (idle bench, extracted core), inside the 5.0 mA budget.
 
 2. Transmission gates
 =====================
@@ -42,7 +48,10 @@ ff_85C_1v32        53.6 ohm     58.7 ohm     5.1 ohm
 
 The sweep is ``signoff sim signoff/hinvpolyphase.toml gates --corner
 NAME`` on the schematic. The greatest resistance lies about 100 mV above
-vcm, where the nmos is nearly off and the pmos is not yet strong.
+vcm, where the nmos is nearly off and the pmos is not yet strong. The
+crossed paths of phase_switch (swap high) were swept in the same runs and
+match the straight ones: a change of 137.9 ohm at ss_m20C_1v08, 32.6 ohm at
+tt_27C_1v20 and 5.15 ohm at ff_85C_1v32.
 
 3. Design failures
 ==================
@@ -98,18 +107,53 @@ Ripple at the slow corner with first-cut poles
   the four corners at once and moved the high pole to 24.2 MHz. The ac
   bench now gives 0.27 to 0.57 dB.
 
+THD window before the outputs settled
+  The thd window of 4 to 6 us caught out0 still drifting, by 0.28 mV over
+  the window at ss_m20C_1v08 (schematic, read from a 30 us run). The run
+  now lasts 12 us and the window is 10 to 12 us, where the drift printed
+  by the bench (drift_mv) is 0.0001 mV. The worst THD moved from -50.0 to
+  -50.3 dBc on the schematic.
+
+Element check against the new zeros
+  The check of the element design held the zeros to minimax over 0.24 to
+  16 MHz within 0.05 dB, so it rejected the zeros of attempt 2, which are
+  placed over 0.2412 to 15.912 MHz and give 16.907 dB over the wider band.
+  The check now takes the band that the zeros are held to.
+
+Wiring capacitance of the drawn core
+  The extraction put 116 to 216 fF on each gate node and 180 to 266 fF on
+  each stage output (``signoff run signoff/core.toml``), against the 15 fF and 40 fF estimated for the
+  schematic. Most of it is coupling between the Metal3 tracks of
+  neighbouring phases and to the Metal4 trunks. A trial with 1.0 um track
+  and 2.0 um trunk pitches took only 13 % off and grew the core from 0.171
+  to 0.192 mm2, so the tight pitches were kept. Ripple stays under 0.5 dB
+  and function_tt falls from 46.3 to 45.6 dB (top, tt_27C_1v20).
+
+Loops in the flat extracted core
+  With the core drawn, bench/loops.py found 1 of the 13 inverter loops,
+  because it looked for hinv instances and the extracted core is one flat
+  subcircuit of single fingers. It now finds each loop by its inverter's
+  input net (xstageK_nP in the extracted core, nP inside the stage in the
+  schematic), moves the gate of every finger on that net to the break
+  node, and fails unless each loop holds the 16 fingers of hinv.
+
 4. Element design
 =================
 
 ``python3 design/elements.py`` places the zeros by minimax over 0.24 to
 16.0 MHz and refines the poles on the nodal model at the four corners,
-with the inverter and gate figures of sections 1 and 2. It predicts
-0.45 to 0.50 dB of ripple at the four corners, and the ac bench gives
-0.27 to 0.57 dB on the schematic (``signoff run``). With a stage routed to
-the 10 pF pads the model predicts up to 3.3 dB of ripple at the slow
-corners. That is a test-mode state and is not refined for. All six stage
-orders refine to 0.42 to 0.50 dB of worst-corner ripple, so the high pair
-stays first for its low source loading.
+with the inverter and gate figures of sections 1 and 2 (attempt 1 at the
+image rejection rows). It then searches the zeros on the nodal model for
+the highest least rejection over 0.3 to 13 MHz at the worst RC factor from
+0.804 to 1.224 (design/envelope.py, attempt 2), refines the poles again,
+and writes design/elements.csv from attempt 2. Attempt 2 holds 17.04 dB
+against 17.00 dB and was adopted before the core was drawn, so the element
+values are frozen at it. The nodal model predicts at most 0.62 dB of
+ripple over the RC range. With a stage routed to the 10 pF pads the model
+predicts up to 3.3 dB of ripple at the slow corners. That is a test-mode
+state and is not refined for. All six stage orders refine to 0.42 to 0.50
+dB of worst-corner ripple, so the high pair stays first for its low source
+loading.
 
 The thd bench (``signoff sim signoff/hinvpolyphase.toml thd --corner
 NAME``, schematic) puts at most 139 mV peak on the stage 1 and stage 2
@@ -155,3 +199,102 @@ runs the controller alone on the frames of the top bench, and read back
 0x00, 0x06, 0x07, 0x03 and 0x00 with no error at tt_27C_1v20 and
 ss_m20C_1v08 (``signoff sim signoff/hinvpolyphase.toml ctrl_seq --corner
 NAME``). The top bench checks the same readback at all four corners.
+
+6. Drawn core
+=============
+
+The core is drawn by layout/core.py from the kit's PCells, with the four
+phases of every element in common centroid (doc/core_layout.rst gives the
+plan). ``signoff run signoff/core.toml`` passes DRC and LVS and gives an
+area of 170,779 um2 and 3,899 fF of wiring capacitance. core_ripple on the
+extracted netlist is 0.64 dB at tt_27C_1v20, 0.34 dB at ss_m20C_1v08, 0.33
+dB at ss_m20C_1v08_lowrc and 0.59 dB at ff_85C_1v32.
+
+The filter on the extracted core (``signoff run
+signoff/hinvpolyphase.toml``) keeps every row that the schematic met. The
+changes from the schematic (``signoff sim ... --schematic``) are listed
+below, each at the corner where the row is worst.
+
+=================== ==================== ============ ============
+Row                 Corner               Schematic    Extracted
+=================== ==================== ============ ============
+irr                 ss_m20C_1v08         17.03 dB     17.03 dB
+ripple              tt_27C_1v20          0.57 dB      0.47 dB
+thd                 ss_m20C_1v08         -50.23 dBc   -50.15 dBc
+phase_margin        ss_m20C_1v08_lowrc   92.2 deg     90.9 deg
+function_tt         tt_27C_1v20          46.30 dB     45.58 dB
+function            ss_m20C_1v08         26.37 dB     26.31 dB
+noise (stretch)     ff_85C_1v32          32.17 nV     32.25 nV
+=================== ==================== ============ ============
+
+The rejection at 2 MHz at typical falls by 0.7 dB on the extracted core.
+At typical 2 MHz lies near the null of the middle zero, where a small
+shift of the zero moves the figure most, and the extraction adds 116 to
+266 fF to every gate node and stage output, much of it between
+neighbouring phases. Which part of that wiring moves the zero was not
+separated.
+
+7. Mismatch on the drawn core
+=============================
+
+The mc and pads_mc benches ran 40 fixed-seed mismatch samples at
+ss_m20C_1v08 on the extracted core in ``signoff run
+signoff/hinvpolyphase.toml``. The spread over the samples is listed
+below.
+
+=============================== ==================== ============
+Figure                          Range                Sigma
+=============================== ==================== ============
+Least image rejection, band     17.017 to 17.054 dB  0.010 dB
+Image rejection at 2 MHz        26.21 to 26.39 dB    0.043 dB
+Gain at 2 MHz                   -1.988 to -1.914 dB  0.017 dB
+Ripple                          0.423 to 0.441 dB    0.004 dB
+pad_irr_error, worst tap        0 to 0.0005 dB       0.0001 dB
+=============================== ==================== ============
+
+At this corner the RC product has moved the middle zero to 1.6 MHz, so 2
+MHz lies on the slope of the null, where a mismatch of a few tenths of a
+percent between the phases moves the rejection little. No sample reaches
+30 dB over the band (irr_pass 0 of 40), as the three-zero limit predicts.
+
+8. Crossings
+============
+
+Each block's shortest bench was run once on the extracted core at the
+crossings of the specification's ranges, outside CI, as ``signoff sim
+signoff/hinvpolyphase.toml BENCH --corner NAME --at SETTING`` (coreac from
+signoff/core.toml). The four cases are listed below with their worst
+figures.
+
+=========================== ================================ =========== =========== =========== ===========
+Bench, figure               Row limit                        A           B           C           D
+=========================== ================================ =========== =========== =========== ===========
+ac, least rejection         at least 35 dB (irr, missed)     17.01 dB    17.05 dB    17.04 dB    17.04 dB
+ac, ripple                  at most 2 dB                     0.55 dB     0.51 dB     0.17 dB     0.57 dB
+coreac, ripple              at most 2 dB                     0.43 dB     0.69 dB     0.34 dB     0.42 dB
+ac, rejection at 2 MHz      at least 35 dB (function)        25.6 dB     26.7 dB     27.5 dB     27.5 dB
+loops, least phase margin   at least 50 deg                  91.8 deg    92.3 deg    90.1 deg    91.2 deg
+startup, 1 us ramp          at most 10 us                    0.99 us     0.99 us     0.98 us     0.99 us
+startup, 10 ns ramp         none                             0.047 us    0.066 us    0.031 us    0.041 us
+pads, worst tap error       at most 2 dB                     0.00 dB     0.00 dB     0.00 dB     0.00 dB
+gates, resistance change    150 ohm budget                   80 ohm      14 ohm      23 ohm      80 ohm
+thd, worst single-ended     at most -40 dBc                  -52.0 dBc   -57.1 dBc   -54.0 dBc   -52.3 dBc
+idle, supply current        6 mA at 1.2 V, 27 C only         2.25 mA     9.79 mA     4.73 mA     2.25 mA
+ctrl_seq, readback errors   none                             0           0           0           0
+=========================== ================================ =========== =========== =========== ===========
+
+The cases are A, wcs passives at 85 C with ss devices at 1.08 V (the
+highest RC, ``--corner ss_m20C_1v08 --at temp=85``); B, ff devices at -20
+C and 1.32 V with bcs passives (the widest loop bandwidth, ``--corner
+ff_85C_1v32 --at temp=-20``); C, ff devices at 85 C and 1.08 V with bcs
+passives (``--corner ff_85C_1v32 --at vdd=1.08``); and D, ss devices with
+bcs passives at 85 C and 1.08 V (``--corner ss_m20C_1v08_lowrc --at
+temp=85``).
+
+Every block works at every crossing, and no row is missed there that is
+not missed at the corners already (irr, function). The lowest least
+rejection, 17.01 dB in case A, lies at the 13 MHz band edge. The supply
+current of 9.79 mA in case B lies outside the conditions of
+supply_current, which the specification sets at 1.2 V, typical, 27 C.
+It is recorded here for the datasheet and needs no change of the design.
+

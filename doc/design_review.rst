@@ -25,9 +25,11 @@ in signoff/pending.
        rejection at 2 MHz at the RC extremes, against 35 dB at every
        corner.
      - serious
-     - function_tt holds 35 dB at typical; function holds 20 dB at every
-       corner. The clustered-zero design is not taken, because it drops
-       the least rejection over the band from 17.0 to 8.5 dB.
+     - None in this design. function_tt holds 35 dB at typical, and
+       function stays at 35 dB at every corner and is listed as pending
+       (see L2). The clustered-zero design is not taken, because it drops
+       the least rejection over the band from 17.0 to 8.5 dB. The trim of
+       C1 and C2 by capacitor banks is the way to the row.
      - top at all four corners; design program test of the rejection at
        2 MHz at RC factors 0.804, 1.0 and 1.224.
    * - R2
@@ -74,8 +76,9 @@ in signoff/pending.
        an extracted core.
      - serious
      - Each fault is bound to a row that passes on the clean copy.
-     - C1 on the wrong neighbour in stage 2 against function_tt; the
-       hinv, layout and logic faults (to come).
+     - faults check: the tap-cross fault against function_tt; the C1 fault
+       of stage 2 and the layout slip against LVS of core (core.toml); the
+       hinv and logic faults (to come).
    * - R8
      - 150 mV at the source leaves 0.90 to 0.97 of it at the pin, and the
        differential output cancels HD2.
@@ -92,7 +95,7 @@ in signoff/pending.
      - Design band 0.24 to 16.0 MHz; wcs passives at 85 C join the
        crossings run.
      - design program test of the band edges at RC 1.224; crossings run
-       (to come).
+       on the extracted core (design notes, section 8).
    * - m1
      - No power-on reset.
      - minor
@@ -137,13 +140,14 @@ in signoff/pending.
        it.
      - minor
      - At most 300 cap_cmim units in the core.
-     - core layout (to come).
+     - the drawn core holds 48 units; its core.toml run, faults
+       included, takes under 20 s.
    * - m9
      - ff at -20 C and 1.32 V with bcs passives has the widest loop
        bandwidth.
      - minor
      - Joins the crossings run for phase margin.
-     - crossings run (to come).
+     - crossings run on the extracted core (design notes, section 8).
    * - m10
      - The loops need a break point without an ideal element in a block.
      - minor
@@ -167,3 +171,110 @@ in signoff/pending.
      - Element values include rppd head and contact resistance.
      - design program test holding spice/ to its table; top at
        tt_27C_1v20.
+
+2. Review of the first landing
+==============================
+
+The first whole-circuit landing was read as a design review, with each
+bench run at one corner. Its findings, and those of the review of the
+plan for the drawn core, are listed below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - top read only tap 3 at the pads, so sel2 never rose, and a tap
+       tied off passed top and pads unchanged.
+     - serious
+     - top steps the mux through taps 1, 2 and 3 with swap 0 and 1, 4 us
+       after each command, and prints ``irr_db = failed`` unless every
+       tap's pad reading agrees with its own stage output in amplitude
+       and image rejection; pads loops over the three taps.
+     - top and pads at all four corners; the planted tap-cross fault
+       against function_tt.
+   * - L2
+     - The review of the plan had set function to 20 dB before anything
+       was built, which a review may not do.
+     - serious
+     - function is back at 35 dB at every corner. It is met at typical
+       and missed at the RC extremes, and is listed in signoff/pending.
+     - top at all four corners.
+   * - P1
+     - With the core drawn, the C1 fault edits a schematic that the
+       benches no longer simulate, so it would not be caught.
+     - serious
+     - The C1 fault is bound to LVS of core in signoff/core.toml.
+     - faults check of signoff/core.toml.
+   * - P2
+     - A tap check that exits non-zero is counted as an error, which can
+       never catch a fault.
+     - serious
+     - A tap or readback that disagrees prints ``irr_db = failed`` and
+       the post script exits 0; only a broken simulation or a missing
+       file exits non-zero.
+     - the tap-cross fault; tests/test_measure.py and
+       tests/test_frames.py.
+   * - P3
+     - The loops bench found the inverters as hinv instances, which the
+       flat extracted core does not have.
+     - serious
+     - bench/loops.py finds each loop by its inverter's input net, moves
+       the gate of every finger on it to the break node, and fails
+       unless each loop holds the finger count of hinv.
+     - phase_margin at all four corners on the extracted core;
+       tests/test_loops.py with tests/cases/loops_extracted_core.spice.
+   * - P4
+     - A better element design found after drawing would force a
+       redraw, and a refinement over the CI corners alone misses RC
+       1.224.
+     - serious
+     - Attempt 2 was made on the schematic before drawing and judged
+       over RC 0.804 to 1.224; the element values were then frozen.
+     - doc/attempts/irr_attempt2.rst; the crossings run.
+
+The minor findings of the landing review are listed below with their
+repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 32 28
+
+   * - Finding
+     - Repair or reason for none
+     - Covered by
+   * - Every run log reports the redefinition of hinv, because the
+       replica's and the core's schematics both bring spice/hinv.spice.
+     - None needed. Both come from one file, and the extracted core
+       carries no hinv.
+     - none
+   * - The THD window of 4 to 6 us starts while out0 still drifts.
+     - The run lasts 12 us and the window is 10 to 12 us. The bench prints
+       the drift over the window (drift_mv, 0.0001 mV at ss_m20C_1v08).
+     - thd at both slow corners; the drift test in tests/test_measure.py.
+   * - The startup figure falls inside the 1 us supply ramp.
+     - startup also prints the settling after a 10 ns ramp
+       (settle_fast_us, 0.04 to 0.08 us), which shows the self-biased
+       loops themselves.
+     - startup at all four corners.
+   * - With tap 0 the pads float between 0.04 and 0.57 V.
+     - None. The pads are disconnected in normal operation by design, and
+       the datasheet will say so.
+     - none
+   * - Neither top nor pads held the pad amplitude to the direct output.
+     - top holds each tap's pad amplitude to its own stage output within
+       0.05 dB, beside the image rejection within 0.3 dB.
+     - top at all four corners; tests/test_measure.py.
+   * - The y1 and y2 nets to tap_mux carry no estimated wire load.
+     - 50 fF on y1 and 35 fF on y2 (kit cparasitic, 450 and 300 um of
+       Metal3) in spice/hinvpolyphase.spice.
+     - every bench of hinvpolyphase.toml.
+   * - The gates bench sweeps only the straight paths.
+     - It sweeps the crossed paths of phase_switch with swap high too.
+     - gates at ss_m20C_1v08 and ff_85C_1v32, and the crossings.
+
