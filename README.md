@@ -56,6 +56,7 @@ runs in the loop of the top bench.
 | startup, settling after a 1 us supply ramp | at most 10 us | 0.99 us | 0.99 us | ff_85C_1v32 | met |
 | noise (stretch), input-referred at 2 MHz | at most 30 nV/rtHz | 32.2 nV/rtHz | 32.2 nV/rtHz | ff_85C_1v32 | missed |
 | irr_typical (stretch) | at least 40 dB | 17.04 dB | 17.04 dB | tt_27C_1v20 | missed |
+| pad_irr_error_mismatch (recorded), 40 samples | at most 2 dB | 0.0005 dB | not run | ss_m20C_1v08 | met |
 | model_gain, logic and flow rows | | | | | not built, pending |
 
 The image rejection rows are out of reach for three stages of this form.
@@ -100,8 +101,8 @@ every configuration in signoff/ (core.toml for the drawn core,
 hinvpolyphase.toml for the filter). `make layout` draws the core alone and
 `make picture` redraws doc/core_layout.png. `python3 design/elements.py` prints the element
 design and rewrites design/elements.csv. CI (.ci/run) installs what it
-uses and calls `make test`. A whole CI run on a clean clone took under
-two minutes on 8 cores, against an aim of 30 minutes.
+uses and calls `make test`. A whole CI run on a clean clone took 13
+minutes on 8 cores, against an aim of 30 minutes.
 
 ## 4. Layout of the repository
 
