@@ -54,7 +54,7 @@ SEQUENCE = [
     ("SET swap=1 tap=3", command_byte(SET, swap=1, tap=3), True),
     ("STEP",             command_byte(STEP),               True),
     ("STEP",             command_byte(STEP),               True),
-    ("CLEAR",            command_byte(CLEAR),              False),
+    ("CLEAR",            command_byte(CLEAR),              True),
     ("NOP",              command_byte(NOP),                False),
 ]
 
@@ -119,8 +119,6 @@ def schedule():
         time += SETTLE
         if measured:
             swap, tap = state
-            if tap == 0:
-                raise ValueError(f"frame {number} leaves the pads off, so no window can follow it")
             windows.append(Window(tap, swap, number, time, time + WINDOW))
             time += WINDOW
     return Schedule(frames, windows, time)

@@ -24,7 +24,8 @@ SETTLE_QUIET_S  = 1e-6
 SPACING_TOL     = 1e-3
 MATCH_TOL       = 1e-6
 DRIVE_SPLIT_DB  = 10.0
-TAP_WINDOWS     = [(tap, swap) for tap in (1, 2, 3) for swap in (0, 1)]
+PADS_OFF        = (0, 0)
+TAP_WINDOWS     = [(tap, swap) for tap in (1, 2, 3) for swap in (0, 1)] + [PADS_OFF]
 STAGE_OUTPUTS   = {1: "y1_", 2: "y2_", 3: "out"}
 
 # Tap check of top. In the clean schematic runs at the four corners every pad
@@ -32,8 +33,12 @@ STAGE_OUTPUTS   = {1: "y1_", 2: "y2_", 3: "out"}
 # 0.0001 dB in image rejection. Neighbouring taps differ by at least 0.29 dB
 # in amplitude (stage 2 and 3 at ss_m20C_1v08_lowrc) and 2.56 dB in image
 # rejection (ss_m20C_1v08), so a wrong tap always lands outside.
-TAP_AMPLITUDE_TOL_DB = 0.05
-TAP_IRR_TOL_DB       = 0.3
+TAP_AMPLITUDE_TOL_DB  = 0.05
+TAP_IRR_TOL_DB        = 0.3
+
+# Pads off after CLEAR. The clean run at tt_27C_1v20 on the extracted core
+# put -152 dB of the output on the pads, and a tap left on reads 0 dB.
+PADS_OFF_ISOLATION_DB = 20.0
 
 
 class MeasureError(Exception):
@@ -475,7 +480,8 @@ def tap_windows(windows):
     found = {}
     for tap, swap, start, stop in windows:
         if (tap, swap) not in TAP_WINDOWS:
-            raise MeasureError(f"top: window of tap {tap:g} swap {swap:g}, expected taps 1 to 3 and swap 0 or 1")
+            raise MeasureError(f"top: window of tap {tap:g} swap {swap:g}, expected taps 1 to 3 with swap 0 or 1, "
+                               "and tap 0 with swap 0")
         key = (int(tap), int(swap))
         if key in found:
             raise MeasureError(f"top: two windows of tap {key[0]} swap {key[1]}")
@@ -530,6 +536,15 @@ def measure_top(folder, windows, readback_errors, f0_mhz=2.0):
         if not abs(irr_error) <= TAP_IRR_TOL_DB:
             problems.append(f"tap {tap}: pad image rejection differs from {prefix}0..270 by {irr_error:.3f} dB, "
                             f"more than {TAP_IRR_TOL_DB:g} dB")
+
+    # pads off after CLEAR: what crosses the open gates, against the output
+    pad_off, _ = window_sequences(waves, "pad", found[PADS_OFF], frequency, "top pads off")
+    out_off, _ = window_sequences(waves, "out", found[PADS_OFF], frequency, "top pads off, out")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        figures["pads_off_db"] = float(db(abs(pad_off) / abs(out_off)))
+    if not figures["pads_off_db"] <= -PADS_OFF_ISOLATION_DB:
+        problems.append(f"tap 0: the pads carry {figures['pads_off_db']:.1f} dB of the output, "
+                        f"more than -{PADS_OFF_ISOLATION_DB:g} dB")
 
     figures["irr_db"] = figures["tap3_irr_db"]
     for name, value in figures.items():

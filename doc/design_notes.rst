@@ -155,10 +155,11 @@ state and is not refined for. All six stage orders refine to 0.42 to 0.50
 dB of worst-corner ripple, so the high pair stays first for its low source
 loading.
 
-The thd bench (``signoff sim signoff/hinvpolyphase.toml thd --corner
-NAME``, schematic) puts at most 139 mV peak on the stage 1 and stage 2
-outputs at ss_m20C_1v08 and 128 mV at ss_m20C_1v08_lowrc, with 150 mV
-peak on every input pin. The swing budget is 250 mV.
+The thd bench puts at most 140 mV peak on the stage 1 and stage 2 outputs
+at ss_m20C_1v08 and 130 mV at ss_m20C_1v08_lowrc, with 150 mV peak on
+every input pin, both on the extracted core (``signoff run``) and on the
+schematic (``signoff sim signoff/hinvpolyphase.toml thd --corner NAME
+--schematic``). The swing budget is 250 mV.
 
 5. Controller
 =============
@@ -194,11 +195,19 @@ high.
 
 In the transistor benches ppf_ctrl runs in Icarus through d_cosim
 (spice/ppf_ctrl_cosim.spice). The input bridge has one threshold at vdd/2
-and the output bridge swings 0 to vdd with 2 ns edges. The ctrl_seq deck
-runs the controller alone on the frames of the top bench, and read back
-0x00, 0x06, 0x07, 0x03 and 0x00 with no error at tt_27C_1v20 and
-ss_m20C_1v08 (``signoff sim signoff/hinvpolyphase.toml ctrl_seq --corner
-NAME``). The top bench checks the same readback at all four corners.
+and the output bridge swings 0 to vdd with 2 ns edges. The top bench
+sends SET (swap 0, tap 1), STEP, STEP, SET (swap 1, tap 3), STEP, STEP,
+CLEAR and NOP, and expects the readback 0x00, 0x02, 0x04, 0x06, 0x07,
+0x03, 0x05 and 0x00. A measurement window follows each command but NOP,
+so every tap is read with both phase orders, and the window after CLEAR
+checks that the pads carry at most -20 dB of the output at 2 MHz (-152 dB
+at tt_27C_1v20 on the extracted core). The ctrl_seq deck runs the
+controller alone on the same frames and read back with no error at the
+four corners (``signoff sim signoff/hinvpolyphase.toml ctrl_seq --corner
+NAME``). The crossings of section 8 ran it on the frames before the
+window after CLEAR was added, which differ only in the time of the NOP. In a scratch copy whose CLEAR left
+tap 3 on, top printed ``irr_db = failed`` at tt_27C_1v20, from both the
+readback and the pads-off window (-0.0005 dB).
 
 6. Drawn core
 =============

@@ -195,7 +195,8 @@ plan for the drawn core, are listed below in the same form.
      - top steps the mux through taps 1, 2 and 3 with swap 0 and 1, 4 us
        after each command, and prints ``irr_db = failed`` unless every
        tap's pad reading agrees with its own stage output in amplitude
-       and image rejection; pads loops over the three taps.
+       and image rejection, and that the pads carry nothing after CLEAR;
+       pads loops over the three taps.
      - top and pads at all four corners; the planted tap-cross fault
        against function_tt.
    * - L2
@@ -263,9 +264,10 @@ repairs.
        loops themselves.
      - startup at all four corners.
    * - With tap 0 the pads float between 0.04 and 0.57 V.
-     - None. The pads are disconnected in normal operation by design, and
-       the datasheet will say so.
-     - none
+     - The pads are disconnected in normal operation by design, and their
+       DC level is not driven. top checks after CLEAR that they carry at
+       most -20 dB of the output at 2 MHz (-152 dB at tt_27C_1v20).
+     - top at all four corners; tests/test_measure.py.
    * - Neither top nor pads held the pad amplitude to the direct output.
      - top holds each tap's pad amplitude to its own stage output within
        0.05 dB, beside the image rejection within 0.3 dB.

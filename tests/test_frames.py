@@ -118,8 +118,9 @@ def test_reset_clock_and_frame_timing():
 
 def test_windows_cover_every_tap_with_both_swaps():
     plan = frames.schedule()
+    # the last window follows CLEAR, with the pads off
     assert [(window.tap, window.swap) for window in plan.windows] == [
-        (1, 0), (2, 0), (3, 0), (3, 1), (1, 1), (2, 1)]
+        (1, 0), (2, 0), (3, 0), (3, 1), (1, 1), (2, 1), (0, 0)]
     for window in plan.windows:
         # exactly four periods of 2 MHz, at least 4 us after the command
         assert (window.stop - window.start) / 1e12 == pytest.approx(4 / 2e6)
@@ -131,7 +132,8 @@ def test_windows_cover_every_tap_with_both_swaps():
     printed = subprocess.run([sys.executable, SCRIPT, "windows"], capture_output=True, text=True, check=True)
     assert printed.stdout.splitlines() == [
         "1 0 7.5e-06 9.5e-06", "2 0 1.45e-05 1.65e-05", "3 0 2.15e-05 2.35e-05",
-        "3 1 2.85e-05 3.05e-05", "1 1 3.55e-05 3.75e-05", "2 1 4.25e-05 4.45e-05"]
+        "3 1 2.85e-05 3.05e-05", "1 1 3.55e-05 3.75e-05", "2 1 4.25e-05 4.45e-05",
+        "0 0 4.95e-05 5.15e-05"]
 
 
 def test_step_wraps_from_3_to_1():
@@ -216,7 +218,7 @@ def test_check_fails_without_a_whole_waveform(tmp_path, case):
 
 
 # hand-worked readback of the tap schedule, frame starts in us
-TAP_STARTS = [2.5, 9.5, 16.5, 23.5, 30.5, 37.5, 44.5, 49.5]
+TAP_STARTS = [2.5, 9.5, 16.5, 23.5, 30.5, 37.5, 44.5, 51.5]
 TAP_READBACK = [0x00, 0x02, 0x04, 0x06, 0x07, 0x03, 0x05, 0x00]
 
 
@@ -229,7 +231,7 @@ def write_sdo(path, readback=TAP_READBACK, vdd=1.2):
             begin = start * 1e-6 + bit * 100e-9
             points += [(begin + 5e-9, level), (begin + 95e-9, level)]
         points.append((start * 1e-6 + 805e-9, 0.0))
-    points.append((52e-6, 0.0))
+    points.append((52.6e-6, 0.0))
     lines = [" time            v(sdo)"] + [f" {time:.8e}  {volts:.8e} " for time, volts in points]
     Path(path).write_text("\n".join(lines) + "\n")
 

@@ -610,6 +610,9 @@ def test_startup_missing_column_fails(tmp_path):
 
 TOP_WINDOWS = [(1, 0, 2e-6, 4e-6), (2, 0, 5e-6, 7e-6), (3, 0, 8e-6, 10e-6),
                (3, 1, 11e-6, 13e-6), (1, 1, 14e-6, 16e-6), (2, 1, 17e-6, 19e-6)]
+PADS_OFF_WINDOW = (0, 0, 20e-6, 22e-6)
+PADS_OFF_SCALE = 1e-3
+ALL_WINDOWS = TOP_WINDOWS + [PADS_OFF_WINDOW]
 TOP_STAGES = {1: "y1_", 2: "y2_", 3: "out"}
 TOP_WANTED = {1: 0.030 * np.exp(0.5j), 2: 0.045 * np.exp(-1.1j), 3: 0.040 * np.exp(2.0j)}
 TOP_IRR_DB = {1: 3.0, 2: 40.0, 3: 46.0}
@@ -624,8 +627,9 @@ def stage_sequences(tap, swap):
     return TOP_STRAY * 1j, abs(wanted) / 10 ** (TOP_IRR_DB[tap] / 20) * np.exp(0.3j)
 
 
-def write_top(folder, windows=TOP_WINDOWS, pads=None, stop=20e-6, step=4e-9):
-    """Stages per stage_sequences in each window; pads[(tap, swap)] = (stage shown, S+ scale, S- scale)."""
+def write_top(folder, windows=TOP_WINDOWS + [PADS_OFF_WINDOW], pads=None, stop=23e-6, step=4e-9):
+    """Stages per stage_sequences in each window; pads[(tap, swap)] = (stage shown, S+ scale, S- scale).
+    With tap 0 the pads show stage 3 at PADS_OFF_SCALE unless pads says otherwise."""
     pads = pads or {}
     time = np.arange(round(stop / step) + 1) * step
     plus = {name: np.zeros(time.shape, complex) for name in list(TOP_STAGES) + ["pad"]}
@@ -634,7 +638,8 @@ def write_top(folder, windows=TOP_WINDOWS, pads=None, stop=20e-6, step=4e-9):
         inside = (time >= start - 0.5e-6) & (time <= end + 0.25e-6)
         for stage in TOP_STAGES:
             plus[stage][inside], minus[stage][inside] = stage_sequences(stage, swap)
-        shown, plus_scale, minus_scale = pads.get((tap, swap), (tap, 1, 1))
+        off = (3, PADS_OFF_SCALE, PADS_OFF_SCALE)
+        shown, plus_scale, minus_scale = pads.get((tap, swap), (tap, 1, 1) if tap else off)
         plus_stage, minus_stage = stage_sequences(shown, swap)
         plus["pad"][inside], minus["pad"][inside] = plus_stage * plus_scale, minus_stage * minus_scale
     columns = []
@@ -648,7 +653,7 @@ def write_top(folder, windows=TOP_WINDOWS, pads=None, stop=20e-6, step=4e-9):
 
 def test_top_every_tap(tmp_path):
     write_top(tmp_path)
-    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    figures, problems = measure.measure_top(tmp_path, ALL_WINDOWS, 0)
     assert problems == []
     assert figures["irr_db"] == pytest.approx(46.0, abs=1e-3)
     for tap in TOP_STAGES:
@@ -658,9 +663,28 @@ def test_top_every_tap(tmp_path):
         assert figures[f"tap{tap}_irr_error_db"] == pytest.approx(0, abs=1e-4)
 
 
+def test_top_pads_off_figure(tmp_path):
+    write_top(tmp_path)
+    figures, problems = measure.measure_top(tmp_path, ALL_WINDOWS, 0)
+    assert problems == []
+    assert figures["pads_off_db"] == pytest.approx(-60.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("shown, scale_db, passed", [
+    (3, 0.0, False), (1, 0.0, False), (3, -19.0, False), (3, -21.0, True)])
+def test_top_pads_left_on_fail(tmp_path, shown, scale_db, passed):
+    scale = 10 ** (scale_db / 20)
+    write_top(tmp_path, pads={(0, 0): (shown, scale, scale)})
+    figures, problems = measure.measure_top(tmp_path, ALL_WINDOWS, 0)
+    assert (figures["irr_db"] is not None) == passed
+    assert any(problem.startswith("tap 0:") for problem in problems) != passed
+    if shown == 3:
+        assert figures["pads_off_db"] == pytest.approx(scale_db, abs=1e-3)
+
+
 def test_top_windows_in_any_order(tmp_path):
     write_top(tmp_path)
-    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS[::-1], 0)
+    figures, problems = measure.measure_top(tmp_path, ALL_WINDOWS[::-1], 0)
     assert problems == [] and figures["irr_db"] == pytest.approx(46.0, abs=1e-3)
 
 
@@ -668,7 +692,7 @@ def test_top_windows_in_any_order(tmp_path):
 def test_top_pad_amplitude_off_by_two_fails(tmp_path, scale, error_db):
     # both windows of tap 2 scaled, so its image rejection at the pads still agrees
     write_top(tmp_path, pads={(2, 0): (2, scale, scale), (2, 1): (2, scale, scale)})
-    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    figures, problems = measure.measure_top(tmp_path, ALL_WINDOWS, 0)
     assert figures["irr_db"] is None
     assert figures["tap2_amplitude_error_db"] == pytest.approx(error_db, abs=1e-3)
     assert figures["tap2_irr_error_db"] == pytest.approx(0, abs=1e-3)
@@ -679,7 +703,7 @@ def test_top_pad_amplitude_off_by_two_fails(tmp_path, scale, error_db):
 @pytest.mark.parametrize("scale, error_db", [(2.0, -6.0206), (0.5, 6.0206)])
 def test_top_pad_image_off_by_two_fails(tmp_path, scale, error_db):
     write_top(tmp_path, pads={(3, 1): (3, 1, scale)})
-    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    figures, problems = measure.measure_top(tmp_path, ALL_WINDOWS, 0)
     assert figures["irr_db"] is None
     assert figures["tap3_irr_db"] == pytest.approx(46.0 + error_db, abs=1e-3)
     assert figures["tap3_irr_error_db"] == pytest.approx(error_db, abs=1e-3)
@@ -690,7 +714,7 @@ def test_top_pad_image_off_by_two_fails(tmp_path, scale, error_db):
 def test_top_amplitude_tolerance(tmp_path, error_db, passed):
     scale = 10 ** (error_db / 20)
     write_top(tmp_path, pads={(1, 0): (1, scale, scale), (1, 1): (1, scale, scale)})
-    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    figures, problems = measure.measure_top(tmp_path, ALL_WINDOWS, 0)
     assert figures["tap1_amplitude_error_db"] == pytest.approx(error_db, abs=1e-4)
     assert (problems == []) == passed and (figures["irr_db"] is not None) == passed
 
@@ -698,7 +722,7 @@ def test_top_amplitude_tolerance(tmp_path, error_db, passed):
 @pytest.mark.parametrize("error_db, passed", [(0.25, True), (-0.25, True), (0.35, False), (-0.35, False)])
 def test_top_irr_tolerance(tmp_path, error_db, passed):
     write_top(tmp_path, pads={(2, 1): (2, 1, 10 ** (-error_db / 20))})
-    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    figures, problems = measure.measure_top(tmp_path, ALL_WINDOWS, 0)
     assert figures["tap2_irr_error_db"] == pytest.approx(error_db, abs=1e-4)
     assert (problems == []) == passed
 
@@ -707,7 +731,7 @@ def test_top_crossed_taps_fail(tmp_path):
     # sel1 and sel2 crossed: tap 1 shows stage 2 and tap 2 stage 1, tap 3 intact
     crossed = {(1, swap): (2, 1, 1) for swap in (0, 1)} | {(2, swap): (1, 1, 1) for swap in (0, 1)}
     write_top(tmp_path, pads=crossed)
-    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    figures, problems = measure.measure_top(tmp_path, ALL_WINDOWS, 0)
     assert figures["irr_db"] is None
     assert figures["tap3_irr_db"] == pytest.approx(46.0, abs=1e-3)
     assert figures["tap1_irr_db"] == pytest.approx(40.0, abs=1e-3)
@@ -719,7 +743,7 @@ def test_top_crossed_taps_fail(tmp_path):
 
 def test_top_dead_tap_fails(tmp_path):
     write_top(tmp_path, pads={(2, 0): (2, 0, 0), (2, 1): (2, 0, 0)})
-    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    figures, problems = measure.measure_top(tmp_path, ALL_WINDOWS, 0)
     assert figures["irr_db"] is None
     assert figures["tap2_pad_mv"] == pytest.approx(0, abs=1e-6)
     assert any("tap 2" in problem for problem in problems)
@@ -727,7 +751,7 @@ def test_top_dead_tap_fails(tmp_path):
 
 def test_top_readback_errors_fail(tmp_path):
     write_top(tmp_path)
-    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 3)
+    figures, problems = measure.measure_top(tmp_path, ALL_WINDOWS, 3)
     assert figures["irr_db"] is None
     assert figures["tap3_irr_db"] == pytest.approx(46.0, abs=1e-3)
     assert problems == ["sdo readback misses 3 bits"]
@@ -735,19 +759,21 @@ def test_top_readback_errors_fail(tmp_path):
 
 def test_top_swap_that_did_not_act_fails(tmp_path):
     # every swap 1 window repeats the swap 0 signals, which would read a high rejection
-    write_top(tmp_path, windows=[(tap, 0, start, stop) for tap, _, start, stop in TOP_WINDOWS])
-    figures, problems = measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+    write_top(tmp_path, windows=[(tap, 0, start, stop) for tap, _, start, stop in ALL_WINDOWS])
+    figures, problems = measure.measure_top(tmp_path, ALL_WINDOWS, 0)
     assert figures["irr_db"] is None
     assert sum("positive sequence with swap 1" in problem for problem in problems) == 6
 
 
 @pytest.mark.parametrize("windows, message", [
-    (TOP_WINDOWS[:-1], "no window of tap 2 swap 1"),
-    (TOP_WINDOWS + [(2, 1, 17e-6, 19e-6)], "two windows of tap 2 swap 1"),
-    (TOP_WINDOWS[:-1] + [(4, 1, 17e-6, 19e-6)], "tap 4 swap 1"),
-    (TOP_WINDOWS[:-1] + [(2, 0.5, 17e-6, 19e-6)], "tap 2 swap 0.5"),
-    (TOP_WINDOWS[:-1] + [(2, 1, 19e-6, 21e-6)], "outside the data"),
-    (TOP_WINDOWS[:-1] + [(2, 1, 17e-6, 18.9e-6)], "whole periods"),
+    (TOP_WINDOWS[:-1] + [PADS_OFF_WINDOW], "no window of tap 2 swap 1"),
+    (TOP_WINDOWS, "no window of tap 0 swap 0"),
+    (ALL_WINDOWS + [(2, 1, 17e-6, 19e-6)], "two windows of tap 2 swap 1"),
+    (TOP_WINDOWS[:-1] + [PADS_OFF_WINDOW, (4, 1, 17e-6, 19e-6)], "tap 4 swap 1"),
+    (TOP_WINDOWS[:-1] + [PADS_OFF_WINDOW, (2, 0.5, 17e-6, 19e-6)], "tap 2 swap 0.5"),
+    (TOP_WINDOWS + [(0, 1, 20e-6, 22e-6)], "tap 0 swap 1"),
+    (TOP_WINDOWS + [(0, 0, 22e-6, 24e-6)], "outside the data"),
+    (TOP_WINDOWS + [(0, 0, 20e-6, 21.9e-6)], "whole periods"),
 ])
 def test_top_bad_windows_fail(tmp_path, windows, message):
     write_top(tmp_path)
@@ -759,7 +785,7 @@ def test_top_bad_windows_fail(tmp_path, windows, message):
 def test_top_bad_readback_count_fails(tmp_path, count):
     write_top(tmp_path)
     with pytest.raises(measure.MeasureError, match="not a count"):
-        measure.measure_top(tmp_path, TOP_WINDOWS, count)
+        measure.measure_top(tmp_path, ALL_WINDOWS, count)
 
 
 @pytest.mark.parametrize("old, new", [("y2_90 ", "y2_99 "), ("v(out180)", "v(out18) ")])
@@ -767,19 +793,19 @@ def test_top_missing_stage_column_fails(tmp_path, old, new):
     write_top(tmp_path)
     edit_line(tmp_path / "top.txt", 0, old, new)
     with pytest.raises(measure.MeasureError, match="no column"):
-        measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+        measure.measure_top(tmp_path, ALL_WINDOWS, 0)
 
 
 def test_top_garbled_line_fails(tmp_path):
     write_top(tmp_path)
     edit_line(tmp_path / "top.txt", 50, "e-01 ", "e-01 x ")
     with pytest.raises(measure.MeasureError, match="unparsed line"):
-        measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+        measure.measure_top(tmp_path, ALL_WINDOWS, 0)
 
 
 def test_top_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="not found"):
-        measure.measure_top(tmp_path, TOP_WINDOWS, 0)
+        measure.measure_top(tmp_path, ALL_WINDOWS, 0)
 
 
 # ---------------------------------------------------------------------------
@@ -954,7 +980,7 @@ def test_cli_low_pin_prints_then_fails(tmp_path):
     assert "148" in error
 
 
-def top_arguments(windows=TOP_WINDOWS, errors="0"):
+def top_arguments(windows=ALL_WINDOWS, errors="0"):
     arguments = ["--readback-errors", errors]
     for window in windows:
         arguments += ["--window"] + [str(value) for value in window]
@@ -987,13 +1013,14 @@ def test_cli_top_readback_errors_print_failed(tmp_path):
 
 def test_cli_top_missing_window_fails(tmp_path):
     write_top(tmp_path)
-    code, figures, _ = run_cli("top", tmp_path, *top_arguments(TOP_WINDOWS[1:]))
+    code, figures, _ = run_cli("top", tmp_path, *top_arguments(ALL_WINDOWS[1:]))
     assert code != 0 and not figures
 
 
 # windows of bench/frames.py, as top_post.sh passes them
 SCHEDULE_WINDOWS = [(1, 0, 7.5e-6, 9.5e-6), (2, 0, 14.5e-6, 16.5e-6), (3, 0, 21.5e-6, 23.5e-6),
-                    (3, 1, 28.5e-6, 30.5e-6), (1, 1, 35.5e-6, 37.5e-6), (2, 1, 42.5e-6, 44.5e-6)]
+                    (3, 1, 28.5e-6, 30.5e-6), (1, 1, 35.5e-6, 37.5e-6), (2, 1, 42.5e-6, 44.5e-6),
+                    (0, 0, 49.5e-6, 51.5e-6)]
 
 
 def run_top_post(folder):
@@ -1012,7 +1039,7 @@ def run_top_post(folder):
 def test_top_post_prints_failed_and_exits_0(tmp_path, readback, pads, irr):
     from test_frames import TAP_READBACK, write_sdo
     write_sdo(tmp_path / "sdo.txt", readback or TAP_READBACK)
-    write_top(tmp_path, windows=SCHEDULE_WINDOWS, pads=pads, stop=50.6e-6)
+    write_top(tmp_path, windows=SCHEDULE_WINDOWS, pads=pads, stop=52.6e-6)
     code, figures, _ = run_top_post(tmp_path)
     assert code == 0
     assert figures["irr_db"] == irr
@@ -1023,7 +1050,7 @@ def test_top_post_prints_failed_and_exits_0(tmp_path, readback, pads, irr):
 def test_top_post_without_a_file_fails(tmp_path, missing):
     from test_frames import write_sdo
     write_sdo(tmp_path / "sdo.txt")
-    write_top(tmp_path, windows=SCHEDULE_WINDOWS, stop=50.6e-6)
+    write_top(tmp_path, windows=SCHEDULE_WINDOWS, stop=52.6e-6)
     (tmp_path / missing).unlink()
     code, figures, _ = run_top_post(tmp_path)
     assert code != 0 and "irr_db" not in figures

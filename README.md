@@ -66,7 +66,7 @@ it. Two of the three attempts are recorded (doc/attempts/). function is
 met at typical and missed at the RC extremes, where the spread of rppd and
 cap_cmim moves the zeros away from 2 MHz. The top bench reads every tap
 (1, 2 and 3) at the pads with both phase orders and holds each to its own
-stage output. The response at typical is shown in doc/response_tt.png
+stage output, and checks that the pads carry nothing after CLEAR. The response at typical is shown in doc/response_tt.png
 (`make run`, extracted core, tt_27C_1v20).
 
 Everything not met or not built yet is listed in signoff/pending, which CI
