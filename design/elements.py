@@ -310,6 +310,14 @@ def report_table(drawn):
     print()
 
 
+def report_checks(failures):
+    """Print each failed check and the verdict; the exit code of the program."""
+    for failure in failures:
+        print(f"FAIL {failure}")
+    print("checks " + ("failed" if failures else "passed"))
+    return 1 if failures else 0
+
+
 def main():
     report_normalized()
     start = first_cut()
@@ -346,10 +354,7 @@ def main():
     print(f"Wrote {TABLE}")
 
     failures += [f"attempt 2: {failure}" for failure in envelope.check(product, product_drawn)]
-    for failure in failures:
-        print(f"FAIL {failure}")
-    print("checks " + ("failed" if failures else "passed"))
-    return 1 if failures else 0
+    return report_checks(failures)
 
 
 if __name__ == "__main__":

@@ -243,11 +243,7 @@ def main():
     report_comparison({"attempt1": attempt1, "attempt2": design}, judging_conditions())
     elements.report_table(design.drawn())
 
-    failures = check(design)
-    for failure in failures:
-        print(f"FAIL {failure}")
-    print("checks " + ("failed" if failures else "passed"))
-    return 1 if failures else 0
+    return elements.report_checks(check(design))
 
 
 if __name__ == "__main__":
