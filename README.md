@@ -101,7 +101,7 @@ every configuration in signoff/ (core.toml for the drawn core,
 hinvpolyphase.toml for the filter). `make layout` draws the core alone and
 `make picture` redraws doc/core_layout.png. `python3 design/elements.py` prints the element
 design and rewrites design/elements.csv. CI (.ci/run) installs what it
-uses and calls `make test`. A whole CI run on a clean clone took 13
+uses and calls `make test`. A whole CI run on a clean clone took 9 to 13
 minutes on 8 cores, against an aim of 30 minutes.
 
 ## 4. Layout of the repository
