@@ -1,0 +1,490 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# model.py  real-number model against the transistors at 2 MHz
+# ---------------------------------------------------------------------------
+# At the corner of the run, one ngspice deck measures hinv at its self-biased
+# point, the on-resistance and side capacitance of the gates, and R and C of
+# every element of the core as the netlist draws it, and runs the whole
+# filter at 2 MHz. The model is then compiled with those figures and run in
+# Icarus at the same frequency.
+
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from loops import logical_lines, positional, spiceinit  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+PHASES = (0, 90, 180, 270)
+STAGES = (1, 2, 3)
+SPOT_HZ = 2e6
+SUPPLIES = ("vdd", "vss", "0", "gnd")
+MODEL_FILES = ("ppf_network.sv", "ppf_stage.sv", "ppf_switch.sv", "ppf_mux.sv", "ppf_model.sv")
+GAIN_BENCH = "model/gain_tb.sv"
+
+
+class ModelBenchError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Core elements from the netlist
+# ---------------------------------------------------------------------------
+# The extracted core is flat, with stage nets named xstageK_nP. The
+# schematic core holds three stage instances; flattening them one level
+# gives the same names.
+
+def drive_net(stage, phase):
+    return f"a{phase}" if stage == 1 else f"y{stage - 1}_{phase}"
+
+
+def gate_net(stage, phase):
+    return f"xstage{stage}_n{phase}"
+
+
+def output_net(stage, phase):
+    return f"y{stage}_{phase}"
+
+
+def subcircuits(text):
+    """Cards of every subcircuit by name, with its ports."""
+    found, current = {}, None
+    for is_card, words in logical_lines(text):
+        if not is_card:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            found[current] = {"ports": [word.lower() for word in positional(words)[2:]], "cards": []}
+        elif keyword == ".ends":
+            current = None
+        elif current:
+            found[current]["cards"].append([word.lower() for word in words])
+    return found
+
+
+def flat_core(text):
+    cells = subcircuits(text)
+    if "core" not in cells:
+        raise ModelBenchError("the netlist has no subcircuit core")
+    cards = []
+    for words in cells["core"]["cards"]:
+        nodes = positional(words)
+        child = nodes[-1]
+        if words[0][0] == "x" and child in cells and child.startswith("stage"):
+            inner = cells[child]
+            mapping = dict(zip(inner["ports"], nodes[1:-1]))
+            for card in inner["cards"]:
+                renamed = [f"{nodes[0]}_{card[0]}"]
+                for word in card[1:]:
+                    if "=" in word:
+                        renamed.append(word)
+                    elif word in mapping:
+                        renamed.append(mapping[word])
+                    elif word in ("rppd", "cap_cmim", "hinv") or word.startswith("sg13"):
+                        renamed.append(word)
+                    else:
+                        renamed.append(f"{nodes[0]}_{word}")
+                cards.append(renamed)
+        else:
+            cards.append(words)
+    return cards
+
+
+@dataclass
+class CoreElements:
+    resistors: dict = field(default_factory=dict)      # (kind, stage, phase): [cards]
+    capacitors: dict = field(default_factory=dict)     # (kind, stage, phase): [cards]
+    wiring: dict = field(default_factory=dict)         # parameter name: farad, four phases
+
+
+def element_value(words, key):
+    for word in words:
+        name, _, value = word.partition("=")
+        if name == key:
+            return value
+    raise ModelBenchError(f"{key} missing in '{' '.join(words)}'")
+
+
+def resistor_chains(cards):
+    """rppd cards grouped into R1 and R2 of every stage and phase."""
+    edges = {}
+    for words in cards:
+        nodes = positional(words)
+        if nodes[-1] != "rppd":
+            continue
+        if len(nodes) != 5:
+            raise ModelBenchError(f"rppd with {len(nodes) - 2} terminals: '{' '.join(words)}'")
+        first, second = nodes[1], nodes[2]
+        if first in SUPPLIES and second in SUPPLIES:
+            continue                                   # dummy
+        edges.setdefault(first, []).append((second, words))
+        edges.setdefault(second, []).append((first, words))
+
+    ends, chains, used = {}, {}, set()
+    for stage in STAGES:
+        for phase in PHASES:
+            ends[drive_net(stage, phase), gate_net(stage, phase)] = ("r1", stage, phase)
+            ends[output_net(stage, phase), gate_net(stage, phase)] = ("r2", stage, phase)
+
+    for stage in STAGES:
+        for phase in PHASES:
+            gate = gate_net(stage, phase)
+            for start_net, first_card in edges.get(gate, []):
+                path, net = [first_card], start_net
+                while (net, gate) not in ends:
+                    onward = [(other, card) for other, card in edges.get(net, []) if card is not path[-1]]
+                    if len(onward) != 1 or net in SUPPLIES:
+                        raise ModelBenchError(f"resistor path from {gate} stops at {net}")
+                    net, card = onward[0]
+                    path.append(card)
+                key = ends[net, gate]
+                if key in chains:
+                    raise ModelBenchError(f"two resistors for {key[0]} of stage {stage} phase {phase}")
+                chains[key] = path
+                used.update(id(card) for card in path)
+
+    missing = [key for key in ends.values() if key not in chains]
+    if missing:
+        kind, stage, phase = missing[0]
+        raise ModelBenchError(f"no {kind} found for stage {stage} phase {phase}")
+    stray = [words for words in cards if positional(words)[-1] == "rppd" and id(words) not in used
+             and not all(node in SUPPLIES for node in positional(words)[1:3])]
+    if stray:
+        raise ModelBenchError(f"rppd outside R1 and R2: '{' '.join(stray[0])}'")
+    return chains
+
+
+def capacitor_units(cards):
+    """cap_cmim cards grouped into C1 and C2 of every stage and phase."""
+    pairs = {}
+    for stage in STAGES:
+        for step, phase in enumerate(PHASES):
+            lagging = PHASES[(step + 1) % 4]
+            pairs[frozenset((gate_net(stage, phase), drive_net(stage, lagging)))] = ("c1", stage, phase)
+            pairs[frozenset((gate_net(stage, phase), output_net(stage, phase)))] = ("c2", stage, phase)
+
+    units = {key: [] for key in pairs.values()}
+    for words in cards:
+        nodes = positional(words)
+        if nodes[-1] != "cap_cmim":
+            continue
+        ends = frozenset(nodes[1:3])
+        if ends <= set(SUPPLIES):
+            continue                                   # dummy
+        if ends not in pairs:
+            raise ModelBenchError(f"cap_cmim outside C1 and C2: '{' '.join(words)}'")
+        units[pairs[ends]].append(words)
+    empty = [key for key, found in units.items() if not found]
+    if empty:
+        kind, stage, phase = empty[0]
+        raise ModelBenchError(f"no {kind} found for stage {stage} phase {phase}")
+    return units
+
+
+def farad(token):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
+    match = re.fullmatch(r"([-+0-9.e]+)([fpnua]?)", token.lower())
+    if not match:
+        raise ModelBenchError(f"capacitance '{token}' is not a number")
+    try:
+        return float(match.group(1)) * scale.get(match.group(2), 1.0)
+    except ValueError:
+        raise ModelBenchError(f"capacitance '{token}' is not a number") from None
+
+
+def wiring(cards, chains):
+    """Extracted wiring capacitance, lumped on the model's nodes.
+
+    Gate to own output adds to C2 and gate to the lagging drive adds to C1,
+    because both sit where those capacitors do. A net inside a resistor
+    counts half at each end. Everything else is taken to ground at both
+    ends, coupling between phases included; at 2 MHz the gates' virtual
+    ground makes that a small error."""
+    place = {drive_net(1, phase): [("DRIVE_WIRE_FARAD", 1.0)] for phase in PHASES}
+    for stage in STAGES:
+        for phase in PHASES:
+            place[gate_net(stage, phase)] = [(f"GATE_WIRE_FARAD_{stage}", 1.0)]
+            place[output_net(stage, phase)] = [(f"OUT_WIRE_FARAD_{stage}", 1.0)]
+    for (kind, stage, phase), path in chains.items():
+        start = drive_net(stage, phase) if kind == "r1" else output_net(stage, phase)
+        for words in path:
+            for node in positional(words)[1:3]:
+                if node not in place and node not in SUPPLIES:
+                    place[node] = [(name, 0.5 * weight) for end in (start, gate_net(stage, phase))
+                                   for name, weight in place[end]]
+
+    c1_pairs, c2_pairs = set(), set()
+    for stage in STAGES:
+        for step, phase in enumerate(PHASES):
+            lagging = PHASES[(step + 1) % 4]
+            c1_pairs.add((frozenset((gate_net(stage, phase), drive_net(stage, lagging))), stage))
+            c2_pairs.add((frozenset((gate_net(stage, phase), output_net(stage, phase))), stage))
+
+    totals = {}
+    for words in cards:
+        if words[0][0] != "c":
+            continue
+        nodes = positional(words)
+        if len(nodes) != 4:
+            raise ModelBenchError(f"capacitor card '{' '.join(words)}'")
+        value = farad(nodes[3])
+        ends = frozenset(nodes[1:3])
+        matched = [(f"C1_WIRE_{stage}", 1.0) for pair, stage in c1_pairs if pair == ends]
+        matched += [(f"C2_WIRE_{stage}", 1.0) for pair, stage in c2_pairs if pair == ends]
+        if not matched:
+            matched = [entry for node in nodes[1:3] for entry in place.get(node, [])]
+        for name, weight in matched:
+            totals[name] = totals.get(name, 0.0) + weight * value
+
+    return {name: value / len(PHASES) for name, value in totals.items()}
+
+
+def read_core(text):
+    cards = flat_core(text)
+    chains = resistor_chains(cards)
+    return CoreElements(chains, capacitor_units(cards), wiring(cards, chains))
+
+
+def top_wire_loads(text):
+    """Estimated wire loads of the top level on y1 and y2, as cards."""
+    cells = subcircuits(text)
+    loads = {}
+    for words in cells.get("hinvpolyphase", {"cards": []})["cards"]:
+        nodes = positional(words)
+        if nodes[-1] == "cparasitic":
+            match = re.fullmatch(r"y([12])_(\d+)", nodes[1])
+            if match and nodes[2] in SUPPLIES:
+                loads.setdefault(int(match.group(1)), []).append(words)
+    return loads
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+def passive_cards(core, wire_loads):
+    """Each element of the core as its own instance, with a source to read it."""
+    lines, reads = [], []
+    for (kind, stage, phase), path in sorted(core.resistors.items()):
+        tag = f"{kind}_{stage}_{phase}"
+        for use in ("dc", "ac"):
+            nets = [f"{use}{tag}_{index}" for index in range(len(path) + 1)]
+            for index, words in enumerate(path):
+                parameters = " ".join(word for word in words if "=" in word)
+                lines.append(f"x{use}{tag}_{index} {nets[index]} {nets[index + 1]} 0 rppd {parameters}")
+            if use == "dc":
+                lines += [f"v{use}{tag} {nets[0]} 0 dc 0.1", f"v{use}{tag}_end {nets[-1]} 0 dc 0"]
+            else:
+                lines += [f"v{use}{tag} {nets[0]} 0 dc 0 ac 1", f"v{use}{tag}_end {nets[-1]} 0 dc 0 ac 1"]
+        reads.append((tag, "resistor"))
+    for (kind, stage, phase), units in sorted(core.capacitors.items()):
+        tag = f"{kind}_{stage}_{phase}"
+        for index, words in enumerate(units):
+            parameters = " ".join(word for word in words if "=" in word)
+            lines.append(f"x{tag}_{index} cap{tag} 0 cap_cmim {parameters}")
+        lines.append(f"v{tag} cap{tag} 0 dc 0 ac 1")
+        reads.append((tag, "capacitor"))
+    for stage, cards in sorted(wire_loads.items()):
+        tag = f"wire_{stage}"
+        for index, words in enumerate(cards):
+            parameters = " ".join(word for word in words if "=" in word)
+            lines.append(f"x{tag}_{index} cap{tag} 0 cparasitic {parameters}")
+        lines.append(f"v{tag} cap{tag} 0 dc 0 ac 1")
+        reads.append((tag, "wire"))
+    return lines, reads
+
+
+def deck(header, netlist, core, wire_loads):
+    passives, reads = passive_cards(core, wire_loads)
+    omega = f"{2 * math.pi * SPOT_HZ:.6e}"
+    lines = ["model: block figures and filter gain at 2 MHz",
+             f".include {header}",
+             f".include {netlist}",
+             ".include bench/model_blocks.inc",
+             "",
+             "* core elements, one instance each",
+             *passives,
+             "",
+             ".control",
+             "op",
+             "let switch_ohm = 1m / i(vsw_a0)",
+             "echo figure switch_ohm $&switch_ohm",
+             "let mux_ohm = 1m / i(vmux_pad0)",
+             "echo figure mux_ohm $&mux_ohm"]
+    for tag, kind in reads:
+        if kind == "resistor":
+            lines += [f"let r_{tag} = 0.1 / i(vdc{tag}_end)", f"echo figure r_{tag} $&r_{tag}"]
+
+    lines += [f"ac lin 1 {SPOT_HZ:g} {SPOT_HZ:g}",
+              f"let w = {omega}",
+              "let gm = -real(i(vdrain1))",
+              "let cin = -imag(i(vgate1)) / w",
+              "let cdg = imag(i(vdrain1)) / w",
+              "let ro = -1 / real(i(vdrain2))",
+              "let cout = -imag(i(vdrain2)) / w",
+              "let cgd = imag(i(egate2)) / w",
+              "let switch_farad = -imag(i(vsw_in0) + i(vsw_a0)) / w / 2",
+              "let mux_farad = -imag(i(vmux_y2) + i(vmux_pad0)) / w / 4",
+              "let gain = abs(v(out0))",
+              "let transistor_gain_db = 20 * log10(gain)"]
+    for name in ("gm", "cin", "cdg", "ro", "cout", "cgd", "switch_farad", "mux_farad", "transistor_gain_db"):
+        lines.append(f"echo figure {name} $&{name}")
+    for tag, kind in reads:
+        if kind == "resistor":
+            lines += [f"let cb_{tag} = -imag(i(vac{tag}) + i(vac{tag}_end)) / w", f"echo figure cb_{tag} $&cb_{tag}"]
+        else:
+            lines += [f"let c_{tag} = -imag(i(v{tag})) / w", f"echo figure c_{tag} $&c_{tag}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Figures of the deck and model parameters
+# ---------------------------------------------------------------------------
+
+def read_figures(output):
+    figures = {}
+    for line in output.splitlines():
+        words = line.split()
+        if not words or words[0] != "figure":
+            continue
+        if len(words) != 3:
+            raise ModelBenchError(f"unparsed figure line '{line}'")
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise ModelBenchError(f"figure {words[1]} reads '{words[2]}'") from None
+        if not math.isfinite(value):
+            raise ModelBenchError(f"figure {words[1]} is {value}")
+        figures[words[1]] = value
+    return figures
+
+
+def parameters(figures, core, wire_loads):
+    """Model parameters, four phases averaged, SI units."""
+    def need(name):
+        if name not in figures:
+            raise ModelBenchError(f"figure {name} missing from the deck's output")
+        return figures[name]
+
+    def mean(prefix, kind, stage):
+        return sum(need(f"{prefix}_{kind}_{stage}_{phase}") for phase in PHASES) / len(PHASES)
+
+    values = {"GM": need("gm"), "RO": need("ro"), "CIN": need("cin"), "CGD": need("cgd"),
+              "CDG": need("cdg"), "COUT": need("cout"),
+              "SWITCH_OHM": need("switch_ohm"), "SWITCH_FARAD": need("switch_farad"),
+              "MUX_OHM": need("mux_ohm"), "MUX_FARAD": need("mux_farad"),
+              "SOURCE_OHM": 1e3, "LOAD_FARAD": 1e-12, "PAD_FARAD": 10e-12,
+              "DRIVE_WIRE_FARAD": core.wiring.get("DRIVE_WIRE_FARAD", 0.0)}
+    for stage in STAGES:
+        values[f"R1_{stage}"] = mean("r", "r1", stage)
+        values[f"R2_{stage}"] = mean("r", "r2", stage)
+        values[f"R1_BULK_FARAD_{stage}"] = mean("cb", "r1", stage)
+        values[f"R2_BULK_FARAD_{stage}"] = mean("cb", "r2", stage)
+        values[f"C1_{stage}"] = mean("c", "c1", stage) + core.wiring.get(f"C1_WIRE_{stage}", 0.0)
+        values[f"C2_{stage}"] = mean("c", "c2", stage) + core.wiring.get(f"C2_WIRE_{stage}", 0.0)
+        values[f"GATE_WIRE_FARAD_{stage}"] = core.wiring.get(f"GATE_WIRE_FARAD_{stage}", 0.0)
+        top = need(f"c_wire_{stage}") / len(wire_loads[stage]) if stage in wire_loads else 0.0
+        values[f"OUT_WIRE_FARAD_{stage}"] = core.wiring.get(f"OUT_WIRE_FARAD_{stage}", 0.0) + top
+    for name, value in values.items():
+        if not value > 0 and not name.endswith("FARAD") and "WIRE" not in name:
+            raise ModelBenchError(f"{name} = {value} is not positive")
+        if value < 0:
+            raise ModelBenchError(f"{name} = {value} is negative")
+    return values
+
+
+def corner_package(values, corner):
+    width = max(len(name) for name in values)
+    lines = ["// " + "-" * 75,
+             "// model_corner.sv  model parameters of one corner",
+             "// " + "-" * 75,
+             f"// Generated by bench/model.py from the block simulations at {corner}.",
+             "",
+             "package ppf_corner;",
+             ""]
+    lines += [f"    localparam real {name:<{width}} = {value:.6e};" for name, value in values.items()]
+    lines += ["", "endpackage", ""]
+    return "\n".join(lines)
+
+
+def model_gain(output):
+    found = re.findall(r"^gain_db\s*=\s*(\S+)\s*$", output, re.MULTILINE)
+    if len(found) != 1:
+        raise ModelBenchError(f"the model printed {len(found)} gain_db lines")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ModelBenchError(f"model gain_db reads '{found[0]}'") from None
+    if not math.isfinite(value):
+        raise ModelBenchError(f"model gain_db is {value}")
+    return value
+
+
+def gain_error(model_db, transistor_db):
+    return abs(model_db - transistor_db)
+
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+
+def run(command, folder, log, env=None):
+    result = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    broken = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.lower().startswith("error")]
+    if result.returncode != 0 or broken:
+        raise ModelBenchError(f"{command[0]} failed, see {log}: "
+                              + (broken[0] if broken else f"exit {result.returncode}"))
+    return result.stdout
+
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ["SIGNOFF_CORNER"]
+    except KeyError as missing:
+        print(f"model: {missing} is not set", file=sys.stderr)
+        return 2
+
+    try:
+        core = read_core(netlist.read_text())
+        wire_loads = top_wire_loads((ROOT / "spice/hinvpolyphase.spice").read_text())
+        (folder / "model_blocks.sp").write_text(deck(header, netlist, core, wire_loads))
+        (folder / ".spiceinit").write_text(spiceinit())
+        env = dict(os.environ, PDK="ihp-sg13g2")
+        output = run(["ngspice", "-b", "model_blocks.sp"], folder, folder / "model_blocks.log", env)
+        figures = read_figures(output)
+        values = parameters(figures, core, wire_loads)
+        transistor_db = figures.get("transistor_gain_db")
+        if transistor_db is None:
+            raise ModelBenchError("the filter's gain is missing from the deck's output")
+
+        (folder / "model_corner.sv").write_text(corner_package(values, corner))
+        sources = [str(folder / "model_corner.sv")] + [str(ROOT / "model" / name) for name in MODEL_FILES]
+        run(["iverilog", "-g2012", "-o", str(folder / "model_gain.vvp"), *sources, str(ROOT / GAIN_BENCH)],
+            ROOT, folder / "iverilog.log")
+        result = run(["vvp", "-n", str(folder / "model_gain.vvp"), f"+frequency_hz={SPOT_HZ:g}"],
+                     folder, folder / "model_gain.log")
+        model_db = model_gain(result)
+    except (OSError, ModelBenchError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"model_gain_db = {model_db:.4f}")
+    print(f"transistor_gain_db = {transistor_db:.4f}")
+    print(f"gain_error_db = {gain_error(model_db, transistor_db):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
