@@ -7,10 +7,13 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN_TT  := build/signoff/hinvpolyphase.sim.ac/spec
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/ppf_ctrl/base
+FLOW_LIBS    := $(FLOW_HOME)/platforms/ihp-sg13g2/lib
+DRC_DIR      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
 
 include rtl/rtl.mk
 
-.PHONY: all run test pytest signoff design layout picture clean
+.PHONY: all run test pytest signoff design layout picture flow flow-corners flow-drc clean
 
 all: rtl layout
 
@@ -45,6 +48,28 @@ picture: layout
 	$(KLAYOUT_PYTHON) layout/picture.py build/core.gds doc/core_layout.png 900
 
 # ---------------------------------------------------------------------------
+# Controller flow
+# ---------------------------------------------------------------------------
+
+# ORFS places and routes ppf_ctrl in build/flow (about a minute on two
+# threads) and prints the worst slack and the router's violations.
+flow:
+	sh flow/flow.sh
+
+flow-corners:
+	RESULTS=$(FLOW_RESULTS) \
+	SLOW_LIB_FILES=$(FLOW_LIBS)/sg13g2_stdcell_slow_1p08V_125C.lib \
+	FAST_LIB_FILES=$(FLOW_LIBS)/sg13g2_stdcell_fast_1p32V_m40C.lib \
+	openroad -no_init -no_splash -exit -threads 1 flow/corners.tcl
+
+# The kit's KLayout deck on the routed GDS, on one thread: the density step
+# starts a thread for each core unless --density_thr is given.
+flow-drc:
+	rm -rf build/flow/drc
+	$(KLAYOUT_PYTHON) $(DRC_DIR)/run_drc.py --path=$(FLOW_RESULTS)/6_final.gds \
+		--topcell=ppf_ctrl --run_dir=build/flow/drc --mp=1 --density_thr=1
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
@@ -58,4 +83,4 @@ signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
-	rm -rf build/signoff build/ppf_ctrl.vvp build/core.gds build/extracted
+	rm -rf build/signoff build/ppf_ctrl.vvp build/core.gds build/extracted build/flow
