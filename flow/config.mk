@@ -21,8 +21,8 @@ export SDC_FILE           = $(CONFIG_DIR)constraint.sdc
 # Corners
 # ---------------------------------------------------------------------------
 
-# Both Liberty lists come from the platform's own config.mk, which is read
-# after this file, so they are expanded late.
+# The Liberty lists of both corners are the platform's own (SLOW_LIB_FILES,
+# FAST_LIB_FILES).
 export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.2
 
