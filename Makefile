@@ -9,6 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN_TT  := build/signoff/hinvpolyphase.sim.ac/spec
 
 include rtl/rtl.mk
+include model/model.mk
 
 .PHONY: all run test pytest signoff design layout picture clean
 

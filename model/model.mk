@@ -1,0 +1,21 @@
+# ---------------------------------------------------------------------------
+# model.mk  Icarus build and unit tests of the real-number model
+# ---------------------------------------------------------------------------
+
+MODEL_CORNER  ?= model/corner_typical.sv
+MODEL_SOURCES := model/ppf_network.sv model/ppf_measure.sv model/ppf_stage.sv \
+                 model/ppf_switch.sv model/ppf_mux.sv model/ppf_solver.sv model/ppf_model.sv
+
+.PHONY: model model-test
+
+# gain runner at the corner given, for example
+#   make model MODEL_CORNER=build/corner_ss.sv
+#   vvp -n build/model/gain_tb.vvp +frequency_hz=2e6 +tap=2
+model: build/model/gain_tb.vvp
+
+build/model/gain_tb.vvp: $(MODEL_CORNER) $(MODEL_SOURCES) model/gain_tb.sv model/model.mk
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s gain_tb -o $@ $(MODEL_CORNER) $(MODEL_SOURCES) model/gain_tb.sv
+
+model-test:
+	$(PYTHON) -m pytest -q tests/test_model.py

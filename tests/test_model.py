@@ -1,0 +1,364 @@
+# ---------------------------------------------------------------------------
+# test_model.py  unit tests of the real-number model
+# ---------------------------------------------------------------------------
+
+import importlib.util
+import math
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "model"
+TYPICAL = MODEL / "corner_typical.sv"
+FAULT = ROOT / "tests" / "faults" / "model_zero_sign.patch"
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+kit = load("kit", ROOT / "design" / "kit.py")
+nodal = load("nodal", ROOT / "design" / "nodal.py")
+
+SOURCES = ("ppf_network.sv", "ppf_measure.sv", "ppf_stage.sv", "ppf_switch.sv", "ppf_mux.sv",
+           "ppf_solver.sv", "ppf_model.sv")
+
+CORNER_NAMES = (
+    "SWITCH_OHM", "SWITCH_FARAD", "MUX_OHM", "MUX_FARAD",
+    "R1_1", "C1_1", "R2_1", "C2_1", "R1_2", "C1_2", "R2_2", "C2_2", "R1_3", "C1_3", "R2_3", "C2_3",
+    "R1_BULK_FARAD_1", "R2_BULK_FARAD_1", "R1_BULK_FARAD_2", "R2_BULK_FARAD_2",
+    "R1_BULK_FARAD_3", "R2_BULK_FARAD_3",
+    "GM", "RO", "CIN", "CGD", "CDG", "COUT",
+    "DRIVE_WIRE_FARAD", "GATE_WIRE_FARAD_1", "GATE_WIRE_FARAD_2", "GATE_WIRE_FARAD_3",
+    "OUT_WIRE_FARAD_1", "OUT_WIRE_FARAD_2", "OUT_WIRE_FARAD_3",
+)
+
+# fixture of the benches and the tap_mux pad wire, as in the model
+SOURCE_OHM = 1.0e3
+LOAD_FARAD = 1.0e-12
+PAD_FARAD = 10.0e-12
+PAD_WIRE_FARAD = 100.0e-15
+STEP_NS = 0.5
+PHASES = (0, 90, 180, 270)
+
+
+# ---------------------------------------------------------------------------
+# Corner packages
+# ---------------------------------------------------------------------------
+
+def read_corner(path):
+    text = Path(path).read_text()
+    values = {name: float(value) for name, value in
+              re.findall(r"localparam\s+real\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*;", text)}
+    missing = [name for name in CORNER_NAMES if name not in values]
+    if missing:
+        raise ValueError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
+def corner_text(values):
+    lines = ["package ppf_corner;"]
+    lines += [f"  localparam real {name:<17} = {values[name]!r};" for name in CORNER_NAMES]
+    return "\n".join(lines + ["endpackage", ""])
+
+
+def ideal_corner(values):
+    """Effectively infinite gm, no device, bulk or wire capacitance, near-zero gates."""
+    ideal = dict(values)
+    for name in CORNER_NAMES:
+        if "FARAD" in name or name in ("CIN", "CGD", "CDG", "COUT"):
+            ideal[name] = 0.0
+    ideal.update(GM=1.0e4, RO=1.0e12, SWITCH_OHM=1.0e-3, MUX_OHM=1.0e-3)
+    return ideal
+
+
+# ---------------------------------------------------------------------------
+# Build and run
+# ---------------------------------------------------------------------------
+
+def build(folder, values, top, model=MODEL, parameters=None, bench=None):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = folder / "corner.sv"
+    corner.write_text(corner_text(values))
+    bench = bench or model / f"{top}.sv"
+    image = folder / f"{top}.vvp"
+    overrides = [f"-P{top}.{name}={value!r}" for name, value in (parameters or {}).items()]
+    subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), *overrides, str(corner),
+                    *(str(model / name) for name in SOURCES), str(bench)],
+                   check=True, capture_output=True, text=True)
+    return image
+
+
+def run(image, plusargs, output):
+    result = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True)
+    Path(output).write_text(result.stdout)
+    if result.returncode != 0:
+        raise RuntimeError(f"vvp {' '.join(plusargs)} failed:\n{result.stdout}{result.stderr}")
+    return output
+
+
+def read_figures(path, names):
+    """Each name must appear once as 'name = number' with a finite number."""
+    text = Path(path).read_text()
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise ValueError(f"{path}: {len(found)} lines for {name}")
+        value = float(found[0])
+        if not math.isfinite(value):
+            raise ValueError(f"{path}: {name} is {found[0]}")
+        figures[name] = value
+    return figures
+
+
+def periods(frequency):
+    """Settling over 12 us, the slowest pole being near 0.26 MHz, then 2 us or 2 periods."""
+    return math.ceil(12e-6 * frequency), max(2, math.ceil(2e-6 * frequency))
+
+
+def measure(image, folder, cases):
+    """cases: name to (frequency, order, tap, swap); figures of the gain runner."""
+    def one(item):
+        name, (frequency, order, tap, swap) = item
+        settle, count = periods(frequency)
+        plusargs = [f"+frequency_hz={frequency!r}", f"+tap={tap}", f"+swap={swap}",
+                    f"+settle_periods={settle}", f"+measure_periods={count}"]
+        if order < 0:
+            plusargs.append("+image")
+        names = ["gain_db", "phase_deg"] + (["pad_gain_db", "pad_phase_deg"] if tap else [])
+        return name, read_figures(run(image, plusargs, Path(folder) / f"{name}.txt"), names)
+
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        return dict(pool.map(one, cases.items()))
+
+
+def complex_figure(figures, prefix=""):
+    return 10 ** (figures[f"{prefix}gain_db"] / 20) * np.exp(1j * np.radians(figures[f"{prefix}phase_deg"]))
+
+
+def mismatch(name, model, reference, decibel, degree):
+    """A line for a model value off its reference, None when it agrees."""
+    error_db = 20 * np.log10(abs(model) / abs(reference))
+    error_deg = np.degrees(np.angle(model / reference))
+    if abs(error_db) > decibel or abs(error_deg) > degree:
+        return f"{name}: off by {error_db:+.4f} dB and {error_deg:+.3f} deg"
+    return None
+
+
+# ---------------------------------------------------------------------------
+# References
+# ---------------------------------------------------------------------------
+
+def stage_values(values, number):
+    return tuple(values[f"{name}_{number}"] for name in ("R1", "C1", "R2", "C2"))
+
+
+def ideal_product(values, frequency, order):
+    """Product of -(R2/R1)(1 - jsR1C1)/(1 + sR2C2), read as out0/in0 of the
+    positive sequence (order +1) or the image (order -1), as design/nodal.py does."""
+    product = 1.0 + 0j
+    for number in (1, 2, 3):
+        r1, c1, r2, c2 = stage_values(values, number)
+        omega = 2 * np.pi * frequency
+        product *= -(r2 / r1) * (1 + order * omega * r1 * c1) / (1 + 1j * omega * r2 * c2)
+    return product
+
+
+def network(values, tap=0, ideal=False):
+    stages = tuple(nodal.Stage(*stage_values(values, number), values[f"R1_BULK_FARAD_{number}"],
+                               values[f"R2_BULK_FARAD_{number}"]) for number in (1, 2, 3))
+    inverter = kit.Inverter(
+        values["GM"], values["RO"], values["CIN"], values["CGD"], values["CDG"], values["COUT"])
+    return nodal.Network(
+        stages, (inverter,) * 3,
+        source_resistance=0.0 if ideal else SOURCE_OHM,
+        switch_resistance=0.0 if ideal else values["SWITCH_OHM"],
+        switch_capacitance=values["SWITCH_FARAD"], load_capacitance=LOAD_FARAD,
+        mux_resistance=values["MUX_OHM"], mux_capacitance=values["MUX_FARAD"],
+        pad_capacitance=PAD_FARAD, tap=tap, drive_wire=values["DRIVE_WIRE_FARAD"],
+        pad_wire=PAD_WIRE_FARAD)
+
+
+def nodal_voltages(values, frequency, order, tap):
+    """design/nodal.py network with the model's wires, which differ by stage."""
+    circuit = nodal._build(network(values, tap), [frequency], order)
+    for number in (1, 2, 3):
+        for phase in PHASES:
+            circuit.capacitance(f"x{number}_{phase}", None, values[f"GATE_WIRE_FARAD_{number}"])
+            circuit.capacitance(f"y{number}_{phase}", None, values[f"OUT_WIRE_FARAD_{number}"])
+    voltages = circuit.solve()
+    return voltages["y3_0"][0], voltages["pad0"][0] if tap else None
+
+
+# ---------------------------------------------------------------------------
+# Ideal product check
+# ---------------------------------------------------------------------------
+
+IDEAL_FREQUENCIES = (1.0e6, 2.0e6, 5.0e6)
+
+
+def ideal_mismatches(model, folder):
+    """Lines for every frequency and order where the ideal model misses the product."""
+    values = ideal_corner(read_corner(TYPICAL))
+    image = build(folder, values, "gain_tb", model=model, parameters={"SOURCE_OHM": 1.0e-3})
+    cases = {f"ideal_{frequency / 1e6:g}MHz_{'image' if order < 0 else 'positive'}":
+             (frequency, order, 0, 0) for frequency in IDEAL_FREQUENCIES for order in (1, -1)}
+    figures = measure(image, folder, cases)
+    lines = []
+    for name, (frequency, order, _, _) in cases.items():
+        line = mismatch(name, complex_figure(figures[name]), ideal_product(values, frequency, order),
+                        0.05, 0.5)
+        if line:
+            lines.append(line)
+    return lines
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return read_corner(TYPICAL)
+
+
+def test_ideal_product_follows_the_nodal_convention(typical):
+    values = ideal_corner(typical)
+    frequency = np.array(IDEAL_FREQUENCIES)
+    result = nodal.response(network(values, ideal=True), frequency)
+    for order, reference in ((1, result.positive), (-1, result.negative)):
+        expected = np.array([ideal_product(values, f, order) for f in frequency])
+        assert np.allclose(expected, reference, rtol=1e-5, atol=0)
+
+
+def test_ideal_model_gives_the_product_of_the_stages(tmp_path):
+    assert ideal_mismatches(MODEL, tmp_path) == []
+
+
+def test_zero_on_the_wrong_neighbour_fails_the_ideal_check(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(MODEL, copy / "model")
+    with FAULT.open() as patch:
+        subprocess.run(["patch", "-p1"], cwd=copy, stdin=patch, check=True, capture_output=True)
+    assert "phase + 3" in (copy / "model" / "ppf_stage.sv").read_text()
+    lines = ideal_mismatches(copy / "model", tmp_path / "run")
+    assert len(lines) == 2 * len(IDEAL_FREQUENCIES), lines
+
+
+# ---------------------------------------------------------------------------
+# Divider of the source
+# ---------------------------------------------------------------------------
+
+def test_source_and_r1_halve_the_drive(tmp_path, typical):
+    # 1 V at DC behind 1 kohm into R1 = 1 kohm, gate held at ground by the
+    # inverter: a0 = 0.5 V and y1_0 = -(2 kohm / 1 kohm) 0.5 V = -1.0 V
+    values = dict(typical, R1_1=1.0e3, C1_1=1.0e-18, R2_1=2.0e3, GM=1.0e4, RO=1.0e12,
+                  SWITCH_OHM=1.0e-6)
+    image = build(tmp_path, values, "divider_tb", bench=MODEL / "tests" / "divider_tb.sv")
+    figures = read_figures(run(image, [], tmp_path / "divider.txt"), ["a0", "y1_0"])
+    assert figures["a0"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["y1_0"] == pytest.approx(-1.0, abs=1e-6)
+
+
+# ---------------------------------------------------------------------------
+# Phasor fit and figures
+# ---------------------------------------------------------------------------
+
+def test_phasor_fit_of_known_sines(tmp_path, typical):
+    image = build(tmp_path, typical, "phasor_tb", bench=MODEL / "tests" / "phasor_tb.sv")
+    names = [f"{kind}_{channel}" for channel in range(3) for kind in ("amplitude", "phase")]
+    figures = read_figures(run(image, [], tmp_path / "phasor.txt"), names)
+    expected = {"amplitude_0": 0.7, "phase_0": 30.0, "amplitude_1": 1.3, "phase_1": 90.0,
+                "amplitude_2": 0.25, "phase_2": -120.0}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-7), name
+
+
+def test_figures_are_read_exactly_once(tmp_path):
+    path = tmp_path / "good.txt"
+    path.write_text("gain_db = -1.757076\nphase_deg = 38.591312\nmodel/gain_tb.sv:101: $finish\n")
+    assert read_figures(path, ["gain_db", "phase_deg"]) == {"gain_db": -1.757076, "phase_deg": 38.591312}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "phase_deg = 38.5\n",
+    "gain_db = -1.7.5\nphase_deg = 38.5\n",
+    "gain_db = nan\nphase_deg = 38.5\n",
+    "gain_db = -1.75\ngain_db = -1.75\nphase_deg = 38.5\n",
+])
+def test_garbled_figures_fail(tmp_path, text):
+    path = tmp_path / "garbled.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_figures(path, ["gain_db", "phase_deg"])
+
+
+def test_missing_figures_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_figures(tmp_path / "absent.txt", ["gain_db"])
+
+
+def test_runner_without_frequency_fails(tmp_path, typical):
+    image = build(tmp_path, typical, "gain_tb")
+    with pytest.raises(RuntimeError):
+        run(image, [], tmp_path / "none.txt")
+
+
+# ---------------------------------------------------------------------------
+# Coupled network at typical
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def typical_figures(tmp_path_factory, typical):
+    folder = tmp_path_factory.mktemp("typical")
+    image = build(folder, typical, "gain_tb")
+    cases = {f"{frequency / 1e6:g}MHz_tap{tap}": (frequency, 1, tap, 0)
+             for frequency in (0.3e6, 2.0e6, 13.0e6) for tap in (0, 2)}
+    cases |= {f"2MHz_tap{tap}_image": (2.0e6, -1, tap, 0) for tap in (0, 2)}
+    cases["2MHz_tap0_swapped"] = (2.0e6, 1, 0, 1)
+    return cases, measure(image, folder, cases)
+
+
+def test_model_agrees_with_the_nodal_network(typical, typical_figures):
+    cases, figures = typical_figures
+    lines = []
+    for name, (frequency, order, tap, swap) in cases.items():
+        if swap:
+            continue
+        out, pad = nodal_voltages(typical, frequency, order, tap)
+        lines.append(mismatch(name, complex_figure(figures[name]), out, 0.05, 0.5))
+        if tap:
+            lines.append(mismatch(f"{name} pad", complex_figure(figures[name], "pad_"), pad, 0.05, 0.5))
+    assert [line for line in lines if line] == []
+
+
+def test_swap_turns_the_positive_sequence_into_the_image(typical_figures):
+    _, figures = typical_figures
+    swapped, image = figures["2MHz_tap0_swapped"], figures["2MHz_tap0_image"]
+    assert swapped["gain_db"] == pytest.approx(image["gain_db"], abs=1e-6)
+    assert swapped["phase_deg"] == pytest.approx(image["phase_deg"], abs=1e-5)
+
+
+# ---------------------------------------------------------------------------
+# Tap select at run time
+# ---------------------------------------------------------------------------
+
+def test_pads_follow_the_tap_and_return_to_rest_when_off(tmp_path, typical):
+    image = build(tmp_path, typical, "pads_tb", bench=MODEL / "tests" / "pads_tb.sv")
+    names = ["out_peak", "pad_peak", "difference_peak", "released_peak"]
+    figures = read_figures(run(image, [], tmp_path / "pads.txt"), names)
+
+    # the gate and the 10 pF pad lag by omega R C, about 1.1 % at 2 MHz
+    lag = 2 * np.pi * 2.0e6 * typical["MUX_OHM"] * (PAD_FARAD + PAD_WIRE_FARAD + 3 * typical["MUX_FARAD"])
+    assert figures["out_peak"] > 0.5
+    assert figures["pad_peak"] == pytest.approx(figures["out_peak"], rel=1e-3)
+    assert figures["difference_peak"] == pytest.approx(lag * figures["out_peak"], rel=0.05)
+    assert figures["released_peak"] < 1e-9
