@@ -46,6 +46,9 @@ module gain_tb
     real in_re, in_im, out_re, out_im, pad_re, pad_im, ratio_re, ratio_im, norm;
     int  tap, swapped, settle_periods, measure_periods, settle, total;
 
+    // plusargs
+    // The slowest pole sits near 0.26 MHz, so settling must span about 10 us
+    // whatever the frequency: 24 periods at 2 MHz, 1 period at 0.1 MHz.
     if (!$value$plusargs("frequency_hz=%f", frequency_hz) || !(frequency_hz > 0.0))
       $fatal(1, "gain_tb: +frequency_hz=F is required");
     order = $test$plusargs("image") ? -1.0 : 1.0;

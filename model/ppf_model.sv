@@ -109,11 +109,10 @@ module ppf_model
     end
 
   ppf_solver #(
-      .STEP_NS(STEP_NS)
+      .STEP_NS(STEP_NS), .OUT_NET(output_net(3))
   ) solver (
       .current0(path0 / SOURCE_OHM), .current90(path90 / SOURCE_OHM),
       .current180(path180 / SOURCE_OHM), .current270(path270 / SOURCE_OHM),
-      .out_net(output_net(3)),
       .out0, .out90, .out180, .out270, .pad0, .pad90, .pad180, .pad270
   );
 

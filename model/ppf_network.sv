@@ -99,11 +99,10 @@ package ppf_network;
   // the components v_k = V_m j^(m k). Component 3 is the conjugate of
   // component 1 for real signals and is not solved. Each component is a
   // nine-net system advanced by the trapezoidal rule,
-  //   (G + 2C/h) V[n+1] = (2C/h - G) V[n] + e (J[n+1] + J[n]),
-  // written as V[n+1] = P V[n] + q (J[n+1] + J[n]) with P and q formed when
-  // the stamps change. Backward Euler takes the first steps after that, to
-  // damp the ringing that the trapezoidal rule leaves on the stiff inverter
-  // nodes after a jump.
+  //   (G + 2C/h) V[n+1] = (2C/h - G) V[n] + J[n+1] + J[n],
+  // with J the current into the input net, and is kept as
+  // V[n+1] = P V[n] + q (J[n+1] + J[n]), P and q being formed whenever the
+  // stamps change.
 
   localparam int COMPONENTS = 3;
   localparam int SQUARE     = NETS * NETS;
@@ -125,6 +124,9 @@ package ppf_network;
   real sum_re     [0:COMPONENTS - 1];
   real sum_im     [0:COMPONENTS - 1];
   real old_weight = 1.0;
+
+  // solvers started, one allowed
+  int  solvers = 0;
 
   // j^n
   function automatic real turn_re(input int n);

@@ -7,14 +7,16 @@
 module ppf_solver
   import ppf_network::*;
 #(
-    parameter real STEP_NS = 0.5
+    parameter real STEP_NS = 0.5,
+    parameter int  OUT_NET = output_net(3)
 ) (
     input  real current0, current90, current180, current270,   // into the input nodes
-    input  int  out_net,
     output real out0, out90, out180, out270,
     output real pad0, pad90, pad180, pad270
 );
 
+  // Backward Euler takes the first steps after the stamps change, to damp
+  // the ringing that the trapezoidal rule leaves on stiff nodes after a jump.
   localparam int DAMPING_STEPS = 2;
   localparam int BANK          = COMPONENTS * NETS;
 
@@ -48,9 +50,14 @@ module ppf_solver
   // Step
   // ---------------------------------------------------------------------------
 
-  // The network is advanced 1 ps after each step instant, so inputs written
-  // at the instant itself are taken without a race.
+  // The network lives in package ppf_network, so a simulation can hold one
+  // ppf_model only. It is advanced 1 ps after each step instant, so inputs
+  // written at the instant itself are taken without a race.
   initial begin
+    solvers++;
+    if (solvers > 1)
+      $fatal(1, "ppf_solver: a second ppf_model would share the network of the first");
+
     #0.001;
     forever begin
       if (stale) begin
@@ -68,7 +75,7 @@ module ppf_solver
       #0;
       bank = 1 - bank;
 
-      phases(out_net, out0, out90, out180, out270);
+      phases(OUT_NET, out0, out90, out180, out270);
       phases(PAD, pad0, pad90, pad180, pad270);
       #(STEP_NS);
     end

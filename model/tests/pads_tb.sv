@@ -4,12 +4,12 @@
 
 `timescale 1ns/1ps
 
-// 2 MHz positive sequence, 1 V. Tap 3 for 12 us, then the last 2 us are
-// read; pads off for 4 us, then the last 1 us is read.
 module pads_tb;
 
   localparam real PI      = 3.14159265358979323846;
   localparam real STEP_NS = 0.5;
+  // steps: tap 3, of which the last are read, then pads off, of which the
+  // last are read
   localparam int  TAPPED  = 24000;
   localparam int  READ    = 4000;
   localparam int  OFF     = 8000;
@@ -43,6 +43,7 @@ module pads_tb;
       end
       if (n >= TAPPED + OFF - TAIL)
         released_peak = larger(released_peak, larger(larger($abs(pad0), pad90), larger(pad180, pad270)));
+      // 2 MHz positive sequence, 1 V
       angle = 2.0 * PI * 2.0e6 * STEP_NS * 1.0e-9 * n;
       in0   = $cos(angle);
       in90  = $cos(angle - PI / 2.0);

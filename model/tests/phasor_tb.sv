@@ -4,12 +4,12 @@
 
 `timescale 1ns/1ps
 
-// 153.846 samples a period, the 13 MHz grid at 0.5 ns, over 7.3 periods
 module phasor_tb;
 
   import ppf_measure::*;
 
   localparam real PI    = 3.14159265358979323846;
+  // 153.846 samples a period (13 MHz at 0.5 ns) over 7.3 periods
   localparam real STEP  = 2.0 * PI / 153.846;
   localparam int  COUNT = 1123;
 
