@@ -12,6 +12,7 @@ FLOW_LIBS    := $(FLOW_HOME)/platforms/ihp-sg13g2/lib
 DRC_DIR      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
 
 include rtl/rtl.mk
+include model/model.mk
 
 .PHONY: all run test pytest signoff design layout picture flow flow-corners flow-drc clean
 
