@@ -24,7 +24,7 @@ PHASES = (0, 90, 180, 270)
 STAGES = (1, 2, 3)
 SPOT_HZ = 2e6
 SUPPLIES = ("vdd", "vss", "0", "gnd")
-MODEL_FILES = ("ppf_network.sv", "ppf_stage.sv", "ppf_switch.sv", "ppf_mux.sv", "ppf_model.sv")
+MODEL_SOURCES = "model/sources.f"
 GAIN_BENCH = "model/gain_tb.sv"
 
 
@@ -470,9 +470,9 @@ def main():
             raise ModelBenchError("the filter's gain is missing from the deck's output")
 
         (folder / "model_corner.sv").write_text(corner_package(values, corner))
-        sources = [str(folder / "model_corner.sv")] + [str(ROOT / "model" / name) for name in MODEL_FILES]
-        run(["iverilog", "-g2012", "-o", str(folder / "model_gain.vvp"), *sources, str(ROOT / GAIN_BENCH)],
-            ROOT, folder / "iverilog.log")
+        sources = (ROOT / MODEL_SOURCES).read_text().split()
+        run(["iverilog", "-g2012", "-s", "gain_tb", "-o", str(folder / "model_gain.vvp"),
+             str(folder / "model_corner.sv"), *sources, GAIN_BENCH], ROOT, folder / "iverilog.log")
         result = run(["vvp", "-n", str(folder / "model_gain.vvp"), f"+frequency_hz={SPOT_HZ:g}"],
                      folder, folder / "model_gain.log")
         model_db = model_gain(result)

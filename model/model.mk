@@ -3,8 +3,9 @@
 # ---------------------------------------------------------------------------
 
 MODEL_CORNER  ?= model/corner_typical.sv
-MODEL_SOURCES := model/ppf_network.sv model/ppf_measure.sv model/ppf_stage.sv \
-                 model/ppf_switch.sv model/ppf_mux.sv model/ppf_solver.sv model/ppf_model.sv
+# model/sources.f lists the model's files in compile order; the model bench
+# reads the same list.
+MODEL_SOURCES := $(shell cat model/sources.f)
 
 .PHONY: model model-test
 
