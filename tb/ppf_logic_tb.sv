@@ -1,0 +1,449 @@
+// ---------------------------------------------------------------------------
+// ppf_logic_tb.sv  controller frames checked at the model's pads
+// ---------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module ppf_logic_tb;
+
+    // -----------------------------------------------------------------------
+    // Timing and source
+    // -----------------------------------------------------------------------
+
+    localparam real SCLK_NS       = 100.0;
+    localparam real CSN_RISE_NS   = 50.0;
+    localparam real IDLE_NS       = 150.0;
+    localparam real RESET_NS      = 2000.0;
+    localparam real PULSE_NS      = 20.0;
+    localparam real SETTLE_NS     = 4000.0;
+    localparam real SAMPLE_NS     = 2.0;
+    localparam int  PERIODS       = 2;
+    localparam real FREQUENCY     = 2.0e6;
+    localparam real AMPLITUDE     = 0.05;
+    localparam real VCM           = 0.6;
+    localparam real PI            = 3.14159265358979;
+
+    // Every stage keeps one sequence, so the other one at the pads is only
+    // numerical residue. A pad sits behind its gate and 10 pF, about 1 degree
+    // at 2 MHz, so 5 % of the stage's phasor leaves room for it and is still
+    // far below the step from one stage to the next.
+    localparam real SEQUENCE_DB   = 20.0;
+    localparam real TAP_TOLERANCE = 0.05;
+    localparam real ISOLATION_DB  = 20.0;
+
+    localparam logic [1:0] NOP   = 2'b00;
+    localparam logic [1:0] SET   = 2'b01;
+    localparam logic [1:0] STEP  = 2'b10;
+    localparam logic [1:0] CLEAR = 2'b11;
+
+    // -----------------------------------------------------------------------
+    // Controller and model
+    // -----------------------------------------------------------------------
+
+    logic       rst_n = 1'b0;
+    logic       sclk  = 1'b0;
+    logic       csn   = 1'b1;
+    logic       sdi   = 1'b0;
+    logic       sdo;
+    logic       swap;
+    logic [3:1] sel;
+
+    real in0, in90, in180, in270;
+    real out0, out90, out180, out270;
+    real pad0, pad90, pad180, pad270;
+
+    ppf_ctrl ctrl (
+        .rst_n (rst_n),
+        .sclk  (sclk),
+        .csn   (csn),
+        .sdi   (sdi),
+        .sdo   (sdo),
+        .swap  (swap),
+        .sel   (sel)
+    );
+
+    ppf_model model (
+        .in0    (in0),    .in90   (in90),   .in180  (in180),  .in270  (in270),
+        .swap   (swap),
+        .sel    (sel),
+        .out0   (out0),   .out90  (out90),  .out180 (out180), .out270 (out270),
+        .pad0   (pad0),   .pad90  (pad90),  .pad180 (pad180), .pad270 (pad270)
+    );
+
+    // positive sequence on vcm, in90 lagging in0
+    initial forever begin
+        real angle;
+        angle = 2.0 * PI * FREQUENCY * $realtime * 1.0e-9;
+        in0   = VCM + AMPLITUDE * $cos(angle);
+        in90  = VCM + AMPLITUDE * $cos(angle - PI / 2.0);
+        in180 = VCM + AMPLITUDE * $cos(angle - PI);
+        in270 = VCM + AMPLITUDE * $cos(angle - 3.0 * PI / 2.0);
+        #0.5;
+    end
+
+    // -----------------------------------------------------------------------
+    // Check count
+    // -----------------------------------------------------------------------
+
+    int checks   = 0;
+    int failures = 0;
+    string step_label = "reset";
+
+    function automatic void check(input bit passed, input string message);
+        checks++;
+        if (!passed) begin
+            failures++;
+            $display("tb: FAIL at %0.1f ns after %s: %s", $realtime, step_label, message);
+        end
+    endfunction
+
+    // -----------------------------------------------------------------------
+    // Reference model
+    // -----------------------------------------------------------------------
+    // Driven by the same pin events as the controller, bit by bit, so cut
+    // frames, csn pulses and resets need no special case.
+
+    logic       ref_swap;
+    logic [1:0] ref_tap;
+    int         ref_count;
+    logic [7:0] ref_received;
+    logic [7:0] ref_readback;
+
+    function automatic logic [2:0] execute(input logic [2:0] state, input logic [7:0] command);
+        logic [1:0] tap;
+        tap = state[2:1];
+        case (command[7:6])
+            SET:     return command[2:0];
+            STEP:    return {(tap == 2'd3) ? 2'd1 : tap + 2'd1, state[0]};
+            CLEAR:   return 3'b000;
+            default: return state;
+        endcase
+    endfunction
+
+    function automatic logic [3:1] one_hot(input logic [1:0] tap);
+        return (tap == 2'd0) ? 3'b000 : 3'b001 << (tap - 2'd1);
+    endfunction
+
+    function automatic void ref_reset();
+        ref_swap     = 1'b0;
+        ref_tap      = 2'd0;
+        ref_count    = 0;
+        ref_received = 8'd0;
+        ref_readback = 8'd0;
+    endfunction
+
+    function automatic void ref_select();
+        ref_count    = 0;
+        ref_received = 8'd0;
+        ref_readback = {5'd0, ref_tap, ref_swap};
+    endfunction
+
+    // Returns the sdo level expected before this rising sclk edge.
+    function automatic logic ref_clock(input logic bit_in);
+        logic expected;
+        expected     = ref_readback[7 - ref_count];
+        ref_received = {ref_received[6:0], bit_in};
+        ref_count++;
+        if (ref_count == 8) begin
+            {ref_tap, ref_swap} = execute({ref_tap, ref_swap}, ref_received);
+            ref_count = 0;
+        end
+        return expected;
+    endfunction
+
+    // -----------------------------------------------------------------------
+    // Pin tasks
+    // -----------------------------------------------------------------------
+
+    string read_bits;
+    string expected_bits;
+
+    task automatic check_state();
+        check(swap === ref_swap && sel === one_hot(ref_tap),
+              $sformatf("swap %b sel %b, expected swap %b sel %b", swap, sel, ref_swap, one_hot(ref_tap)));
+    endtask
+
+    task automatic select();
+        check(sdo === 1'b0, $sformatf("sdo %b before csn falls", sdo));
+        csn = 1'b0;
+        ref_select();
+        read_bits     = "";
+        expected_bits = "";
+    endtask
+
+    task automatic shift(input logic bit_in);
+        logic expected;
+        sdi = bit_in;
+        #(SCLK_NS / 2.0);
+        check_state();
+        expected      = ref_clock(bit_in);
+        read_bits     = {read_bits, $sformatf("%b", sdo)};
+        expected_bits = {expected_bits, $sformatf("%b", expected)};
+        sclk = 1'b1;
+        #(SCLK_NS / 2.0);
+        sclk = 1'b0;
+    endtask
+
+    // csn rises half a clock after the last bit, so a whole frame takes 1 us
+    task automatic deselect();
+        #(CSN_RISE_NS);
+        csn = 1'b1;
+        ref_count = 0;
+        #(IDLE_NS);
+        check(read_bits == expected_bits, $sformatf("sdo read %s, expected %s", read_bits, expected_bits));
+        check(sdo === 1'b0, $sformatf("sdo %b while csn is high", sdo));
+        check_state();
+        sdi = 1'b0;
+    endtask
+
+    task automatic send_bits(input logic [7:0] command, input int bits);
+        for (int index = 7; index > 7 - bits; index--)
+            shift(command[index]);
+    endtask
+
+    task automatic frame(input string label, input logic [7:0] command);
+        step_label = label;
+        select();
+        send_bits(command, 8);
+        deselect();
+    endtask
+
+    // the first bits of a frame, then csn high
+    task automatic cut_frame(input string label, input logic [7:0] command, input int bits);
+        step_label = label;
+        select();
+        send_bits(command, bits);
+        deselect();
+    endtask
+
+    function automatic logic [7:0] command_byte(input logic [1:0] code, input logic swap_bit = 1'b0,
+                                                input logic [1:0] tap = 2'd0);
+        return {code, 3'd0, tap, swap_bit};
+    endfunction
+
+    // -----------------------------------------------------------------------
+    // Model nodes
+    // -----------------------------------------------------------------------
+    // Index 4 * stage + phase, stage 0 being the pads. Stage 3 is the model's
+    // output port; stages 1 and 2 are read inside the model.
+
+    localparam int NODES = 16;
+
+    real node [NODES];
+
+    task automatic read_nodes();
+        node[0]  = pad0;          node[1]  = pad90;          node[2]  = pad180;          node[3]  = pad270;
+        node[4]  = model.y1_0;    node[5]  = model.y1_90;    node[6]  = model.y1_180;    node[7]  = model.y1_270;
+        node[8]  = model.y2_0;    node[9]  = model.y2_90;    node[10] = model.y2_180;    node[11] = model.y2_270;
+        node[12] = out0;          node[13] = out90;          node[14] = out180;          node[15] = out270;
+    endtask
+
+    // -----------------------------------------------------------------------
+    // Phasors
+    // -----------------------------------------------------------------------
+    // A node at A cos(wt + phi) reads A exp(j phi), from a DFT over whole
+    // periods. The positive sequence (v0 + j v90 - v180 - j v270) / 4 is the
+    // source's own order, in which each phase lags the one before it by 90
+    // degrees; the negative sequence (v0 - j v90 - v180 + j v270) / 4 is the
+    // image.
+
+    real real_part [NODES];
+    real imag_part [NODES];
+
+    task automatic measure_phasors();
+        int samples;
+        samples = $rtoi(PERIODS / FREQUENCY * 1.0e9 / SAMPLE_NS + 0.5);
+        for (int index = 0; index < NODES; index++) begin
+            real_part[index] = 0.0;
+            imag_part[index] = 0.0;
+        end
+        for (int count = 0; count < samples; count++) begin
+            real angle;
+            angle = 2.0 * PI * FREQUENCY * $realtime * 1.0e-9;
+            read_nodes();
+            for (int index = 0; index < NODES; index++) begin
+                real_part[index] += 2.0 / samples * node[index] * $cos(angle);
+                imag_part[index] -= 2.0 / samples * node[index] * $sin(angle);
+            end
+            #(SAMPLE_NS);
+        end
+    endtask
+
+    function automatic real magnitude(input real x, input real y);
+        return $sqrt(x * x + y * y);
+    endfunction
+
+    function automatic real decibels(input real ratio);
+        return 20.0 * $log10(ratio);
+    endfunction
+
+    // positive (sign 1) or negative (sign -1) sequence of one stage
+    task automatic sequence_of(input int stage, input int sign, output real x, output real y);
+        int base;
+        base = 4 * stage;
+        x = (real_part[base] - sign * imag_part[base + 1] - real_part[base + 2] + sign * imag_part[base + 3]) / 4.0;
+        y = (imag_part[base] + sign * real_part[base + 1] - imag_part[base + 2] - sign * real_part[base + 3]) / 4.0;
+    endtask
+
+    // -----------------------------------------------------------------------
+    // Pad checks
+    // -----------------------------------------------------------------------
+
+    task automatic check_pads();
+        #(SETTLE_NS);
+        measure_phasors();
+        if (ref_tap == 2'd0)
+            check_pads_off();
+        else
+            check_tap();
+    endtask
+
+    // Tap N: the sequence of the source (swap 0) or the image (swap 1) wins
+    // at the pads by SEQUENCE_DB, and the pads carry stage N and no other.
+    task automatic check_tap();
+        real positive_x, positive_y, negative_x, negative_y, image_db;
+        real pad_x, pad_y, stage_x, stage_y, error;
+        int  sign;
+
+        sequence_of(0, 1, positive_x, positive_y);
+        sequence_of(0, -1, negative_x, negative_y);
+        image_db = decibels(magnitude(negative_x, negative_y) / magnitude(positive_x, positive_y));
+        if (ref_swap)
+            check(image_db > SEQUENCE_DB, $sformatf("image at the pads %0.1f dB with swap 1", image_db));
+        else
+            check(image_db < -SEQUENCE_DB, $sformatf("image at the pads %0.1f dB with swap 0", image_db));
+
+        sign = ref_swap ? -1 : 1;
+        sequence_of(0, sign, pad_x, pad_y);
+        for (int stage = 1; stage <= 3; stage++) begin
+            sequence_of(stage, sign, stage_x, stage_y);
+            error = magnitude(pad_x - stage_x, pad_y - stage_y) / magnitude(stage_x, stage_y);
+            if (stage == ref_tap)
+                check(error <= TAP_TOLERANCE,
+                      $sformatf("pads %0.4f from stage %0d, its own", error, stage));
+            else
+                check(error > TAP_TOLERANCE,
+                      $sformatf("pads %0.4f from stage %0d, another", error, stage));
+        end
+        $display("tb: tap %0d swap %0d, pads %0.2f dB %0.1f deg, image %0.1f dB",
+                 ref_tap, ref_swap, decibels(magnitude(pad_x, pad_y) / AMPLITUDE),
+                 $atan2(pad_y, pad_x) * 180.0 / PI, image_db);
+    endtask
+
+    // Tap 0: every pad stays ISOLATION_DB under the output at 2 MHz.
+    task automatic check_pads_off();
+        real output_level, worst_db;
+        output_level = magnitude(real_part[12], imag_part[12]);
+        for (int phase = 0; phase < 4; phase++) begin
+            real level_db;
+            level_db = decibels(magnitude(real_part[phase], imag_part[phase]) / output_level);
+            check(level_db < -ISOLATION_DB, $sformatf("pad %0d at %0.1f dB of out0 with tap 0", 90 * phase, level_db));
+            if (phase == 0 || level_db > worst_db)
+                worst_db = level_db;
+        end
+        $display("tb: tap 0 swap %0d, pads at most %0.1f dB of out0", ref_swap, worst_db);
+    endtask
+
+    // -----------------------------------------------------------------------
+    // Sequence
+    // -----------------------------------------------------------------------
+
+    initial begin
+        ref_reset();
+        #(RESET_NS);
+        rst_n = 1'b1;
+        #(IDLE_NS);
+
+        // power-up state, then each tap with the source's order
+        frame("NOP after reset", command_byte(NOP));
+        check_pads();
+        frame("SET swap 0 tap 1", command_byte(SET, 1'b0, 2'd1));
+        check_pads();
+        frame("STEP to 2", command_byte(STEP));
+        check_pads();
+        frame("STEP to 3", command_byte(STEP));
+        check_pads();
+        frame("STEP from 3 to 1", command_byte(STEP));
+        check_pads();
+
+        // frames cut by csn leave the state alone
+        for (int bits = 1; bits < 8; bits++)
+            cut_frame($sformatf("SET swap 1 tap 3 cut after %0d bits", bits), command_byte(SET, 1'b1, 2'd3), bits);
+        for (int bits = 1; bits < 8; bits++)
+            cut_frame($sformatf("CLEAR cut after %0d bits", bits), command_byte(CLEAR), bits);
+        frame("NOP after cut frames", command_byte(NOP));
+
+        // a csn pulse starts the frame again
+        step_label = "csn pulse in SET swap 1 tap 3";
+        select();
+        send_bits(command_byte(SET, 1'b1, 2'd3), 3);
+        csn = 1'b1;
+        #(PULSE_NS);
+        check(sdo === 1'b0, $sformatf("sdo %b during the csn pulse", sdo));
+        csn = 1'b0;
+        ref_select();
+        send_bits(command_byte(STEP), 8);
+        deselect();
+
+        step_label = "csn pulse in CLEAR";
+        select();
+        send_bits(command_byte(CLEAR), 5);
+        csn = 1'b1;
+        #(PULSE_NS);
+        csn = 1'b0;
+        ref_select();
+        send_bits(command_byte(CLEAR), 3);
+        deselect();
+        frame("NOP after csn pulses", command_byte(NOP));
+
+        // the image order at every tap
+        frame("SET swap 1 tap 2", command_byte(SET, 1'b1, 2'd2));
+        check_pads();
+        frame("STEP to 3 with swap 1", command_byte(STEP));
+        check_pads();
+        frame("STEP from 3 to 1 with swap 1", command_byte(STEP));
+        check_pads();
+
+        // tap 0 keeps swap, and STEP leaves 0 for 1
+        frame("SET swap 1 tap 0", command_byte(SET, 1'b1, 2'd0));
+        check_pads();
+        frame("STEP from 0 to 1 with swap 1", command_byte(STEP));
+        frame("NOP with swap 1 tap 1", command_byte(NOP));
+
+        // reset in the middle of a frame clears the state and the frame
+        frame("SET swap 0 tap 3", command_byte(SET, 1'b0, 2'd3));
+        step_label = "reset in SET swap 1 tap 2";
+        select();
+        send_bits(command_byte(SET, 1'b1, 2'd2), 4);
+        rst_n = 1'b0;
+        #(PULSE_NS);
+        ref_reset();
+        check_state();
+        check(sdo === 1'b0, $sformatf("sdo %b during reset", sdo));
+        rst_n = 1'b1;
+        send_bits(command_byte(SET, 1'b1, 2'd2) << 4, 4);
+        deselect();
+        frame("NOP after reset in a frame", command_byte(NOP));
+
+        step_label = "reset in STEP, then SET swap 1 tap 3";
+        select();
+        send_bits(command_byte(STEP), 3);
+        rst_n = 1'b0;
+        #(PULSE_NS);
+        ref_reset();
+        rst_n = 1'b1;
+        send_bits(command_byte(SET, 1'b1, 2'd3), 8);
+        deselect();
+
+        // CLEAR and the first STEP after it
+        frame("CLEAR", command_byte(CLEAR));
+        check_pads();
+        frame("STEP from 0 to 1", command_byte(STEP));
+        frame("NOP after STEP from 0", command_byte(NOP));
+
+        $display("tb: %0d checks", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
