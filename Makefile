@@ -10,7 +10,7 @@ RUN_TT  := build/signoff/hinvpolyphase.sim.ac/spec
 
 include rtl/rtl.mk
 
-.PHONY: all run test pytest signoff design layout picture clean
+.PHONY: all run test pytest signoff design layout picture logic clean
 
 all: rtl layout
 
@@ -45,6 +45,15 @@ picture: layout
 	$(KLAYOUT_PYTHON) layout/picture.py build/core.gds doc/core_layout.png 900
 
 # ---------------------------------------------------------------------------
+# Controller testbench
+# ---------------------------------------------------------------------------
+
+# ppf_ctrl around the real-number model, and the reset test, in Icarus; the
+# logs go to build/logic.
+logic:
+	bash -e -o pipefail tb/logic.sh
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
@@ -58,4 +67,4 @@ signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
-	rm -rf build/signoff build/ppf_ctrl.vvp build/core.gds build/extracted
+	rm -rf build/signoff build/ppf_ctrl.vvp build/core.gds build/extracted build/logic
