@@ -16,14 +16,11 @@ RUN_DIR=${SIGNOFF_DIR:-build/logic}
 # Sources
 # ---------------------------------------------------------------------------
 
-# real-number model at typical: its corner package, then every other file
+# real-number model at typical, in the order of MODEL_SOURCES in model.mk
 MODEL_DIR=${PPF_MODEL_DIR:-model}
-MODEL_FILES=("$MODEL_DIR/corner_typical.sv")
-for file in "$MODEL_DIR"/*.sv; do
-    case $(basename "$file") in
-        corner_*) ;;
-        *) MODEL_FILES+=("$file") ;;
-    esac
+MODEL_FILES=()
+for name in corner_typical ppf_network ppf_measure ppf_stage ppf_switch ppf_mux ppf_solver ppf_model; do
+    MODEL_FILES+=("$MODEL_DIR/$name.sv")
 done
 
 RTL_FILES=(rtl/ppf_ctrl.sv)

@@ -20,13 +20,12 @@ module ppf_logic_tb;
     localparam int  PERIODS       = 2;
     localparam real FREQUENCY     = 2.0e6;
     localparam real AMPLITUDE     = 0.05;
-    localparam real VCM           = 0.6;
     localparam real PI            = 3.14159265358979;
 
-    // Every stage keeps one sequence, so the other one at the pads is only
-    // numerical residue. A pad sits behind its gate and 10 pF, about 1 degree
-    // at 2 MHz, so 5 % of the stage's phasor leaves room for it and is still
-    // far below the step from one stage to the next.
+    // Every stage of the model keeps the sequence it is given, so the other
+    // one at the pads is numerical residue. The typical model puts the pads
+    // 0.011 of a phasor from their own stage (the gate and the pad's 10 pF)
+    // and at least 0.99 from any other stage.
     localparam real SEQUENCE_DB   = 20.0;
     localparam real TAP_TOLERANCE = 0.05;
     localparam real ISOLATION_DB  = 20.0;
@@ -70,14 +69,15 @@ module ppf_logic_tb;
         .pad0   (pad0),   .pad90  (pad90),  .pad180 (pad180), .pad270 (pad270)
     );
 
-    // positive sequence on vcm, in90 lagging in0
+    // Positive sequence, in90 lagging in0. The model is small-signal and
+    // counts its voltages from vcm, so the sources swing about 0.
     initial forever begin
         real angle;
         angle = 2.0 * PI * FREQUENCY * $realtime * 1.0e-9;
-        in0   = VCM + AMPLITUDE * $cos(angle);
-        in90  = VCM + AMPLITUDE * $cos(angle - PI / 2.0);
-        in180 = VCM + AMPLITUDE * $cos(angle - PI);
-        in270 = VCM + AMPLITUDE * $cos(angle - 3.0 * PI / 2.0);
+        in0   = AMPLITUDE * $cos(angle);
+        in90  = AMPLITUDE * $cos(angle - PI / 2.0);
+        in180 = AMPLITUDE * $cos(angle - PI);
+        in270 = AMPLITUDE * $cos(angle - 3.0 * PI / 2.0);
         #0.5;
     end
 
@@ -225,17 +225,25 @@ module ppf_logic_tb;
     // Model nodes
     // -----------------------------------------------------------------------
     // Index 4 * stage + phase, stage 0 being the pads. Stage 3 is the model's
-    // output port; stages 1 and 2 are read inside the model.
+    // output port. Stages 1 and 2 are read from the network that the model
+    // solves, which lives in its package ppf_network.
 
     localparam int NODES = 16;
 
     real node [NODES];
 
     task automatic read_nodes();
-        node[0]  = pad0;          node[1]  = pad90;          node[2]  = pad180;          node[3]  = pad270;
-        node[4]  = model.y1_0;    node[5]  = model.y1_90;    node[6]  = model.y1_180;    node[7]  = model.y1_270;
-        node[8]  = model.y2_0;    node[9]  = model.y2_90;    node[10] = model.y2_180;    node[11] = model.y2_270;
-        node[12] = out0;          node[13] = out90;          node[14] = out180;          node[15] = out270;
+        node[0]  = pad0;
+        node[1]  = pad90;
+        node[2]  = pad180;
+        node[3]  = pad270;
+        for (int stage = 1; stage <= 2; stage++)
+            for (int phase = 0; phase < 4; phase++)
+                node[4 * stage + phase] = ppf_network::voltage(ppf_network::output_net(stage), phase);
+        node[12] = out0;
+        node[13] = out90;
+        node[14] = out180;
+        node[15] = out270;
     endtask
 
     // -----------------------------------------------------------------------
@@ -249,6 +257,7 @@ module ppf_logic_tb;
 
     real real_part [NODES];
     real imag_part [NODES];
+    real pad_peak  [4];
 
     task automatic measure_phasors();
         int samples;
@@ -257,6 +266,8 @@ module ppf_logic_tb;
             real_part[index] = 0.0;
             imag_part[index] = 0.0;
         end
+        for (int phase = 0; phase < 4; phase++)
+            pad_peak[phase] = 0.0;
         for (int count = 0; count < samples; count++) begin
             real angle;
             angle = 2.0 * PI * FREQUENCY * $realtime * 1.0e-9;
@@ -265,6 +276,9 @@ module ppf_logic_tb;
                 real_part[index] += 2.0 / samples * node[index] * $cos(angle);
                 imag_part[index] -= 2.0 / samples * node[index] * $sin(angle);
             end
+            for (int phase = 0; phase < 4; phase++)
+                if (!($abs(node[phase]) <= pad_peak[phase]))
+                    pad_peak[phase] = $abs(node[phase]);
             #(SAMPLE_NS);
         end
     endtask
@@ -302,7 +316,7 @@ module ppf_logic_tb;
     // at the pads by SEQUENCE_DB, and the pads carry stage N and no other.
     task automatic check_tap();
         real positive_x, positive_y, negative_x, negative_y, image_db;
-        real pad_x, pad_y, stage_x, stage_y, error;
+        real pad_x, pad_y, stage_x, stage_y, error, own, nearest;
         int  sign;
 
         sequence_of(0, 1, positive_x, positive_y);
@@ -313,35 +327,34 @@ module ppf_logic_tb;
         else
             check(image_db < -SEQUENCE_DB, $sformatf("image at the pads %0.1f dB with swap 0", image_db));
 
-        sign = ref_swap ? -1 : 1;
+        sign    = ref_swap ? -1 : 1;
+        nearest = 1.0e9;
         sequence_of(0, sign, pad_x, pad_y);
         for (int stage = 1; stage <= 3; stage++) begin
             sequence_of(stage, sign, stage_x, stage_y);
             error = magnitude(pad_x - stage_x, pad_y - stage_y) / magnitude(stage_x, stage_y);
-            if (stage == ref_tap)
-                check(error <= TAP_TOLERANCE,
-                      $sformatf("pads %0.4f from stage %0d, its own", error, stage));
-            else
-                check(error > TAP_TOLERANCE,
-                      $sformatf("pads %0.4f from stage %0d, another", error, stage));
+            if (stage == ref_tap) begin
+                own = error;
+                check(error <= TAP_TOLERANCE, $sformatf("pads %0.4f from stage %0d, its own", error, stage));
+            end else begin
+                nearest = (error < nearest) ? error : nearest;
+                check(error > TAP_TOLERANCE, $sformatf("pads %0.4f from stage %0d, another", error, stage));
+            end
         end
-        $display("tb: tap %0d swap %0d, pads %0.2f dB %0.1f deg, image %0.1f dB",
+        $display("tb: tap %0d swap %0d, pads %0.2f dB %0.1f deg, image %0.1f dB, %0.4f from own stage, %0.4f from nearest other",
                  ref_tap, ref_swap, decibels(magnitude(pad_x, pad_y) / AMPLITUDE),
-                 $atan2(pad_y, pad_x) * 180.0 / PI, image_db);
+                 $atan2(pad_y, pad_x) * 180.0 / PI, image_db, own, nearest);
     endtask
 
-    // Tap 0: every pad stays ISOLATION_DB under the output at 2 MHz.
+    // Tap 0: no pad sample in the window rises ISOLATION_DB near the source.
     task automatic check_pads_off();
-        real output_level, worst_db;
-        output_level = magnitude(real_part[12], imag_part[12]);
-        for (int phase = 0; phase < 4; phase++) begin
-            real level_db;
-            level_db = decibels(magnitude(real_part[phase], imag_part[phase]) / output_level);
-            check(level_db < -ISOLATION_DB, $sformatf("pad %0d at %0.1f dB of out0 with tap 0", 90 * phase, level_db));
-            if (phase == 0 || level_db > worst_db)
-                worst_db = level_db;
-        end
-        $display("tb: tap 0 swap %0d, pads at most %0.1f dB of out0", ref_swap, worst_db);
+        real limit;
+        limit = AMPLITUDE * 10.0 ** (-ISOLATION_DB / 20.0);
+        for (int phase = 0; phase < 4; phase++)
+            check(pad_peak[phase] < limit,
+                  $sformatf("pad %0d peaks at %0.3g V with tap 0", 90 * phase, pad_peak[phase]));
+        $display("tb: tap 0 swap %0d, pads peak at %0.3g %0.3g %0.3g %0.3g V",
+                 ref_swap, pad_peak[0], pad_peak[1], pad_peak[2], pad_peak[3]);
     endtask
 
     // -----------------------------------------------------------------------
