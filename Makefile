@@ -14,7 +14,7 @@ DRC_DIR      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
 include rtl/rtl.mk
 include model/model.mk
 
-.PHONY: all run test pytest signoff design layout picture flow flow-corners flow-drc clean
+.PHONY: all run test pytest signoff design layout picture flow flow-corners flow-drc logic clean
 
 all: rtl layout
 
@@ -71,6 +71,15 @@ flow-drc:
 		--topcell=ppf_ctrl --run_dir=build/flow/drc --mp=1 --density_thr=1
 
 # ---------------------------------------------------------------------------
+# Controller testbench
+# ---------------------------------------------------------------------------
+
+# ppf_ctrl around the real-number model, and the reset test, in Icarus; the
+# logs go to build/logic.
+logic:
+	bash -e -o pipefail tb/logic.sh
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
@@ -84,4 +93,4 @@ signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
-	rm -rf build/signoff build/ppf_ctrl.vvp build/core.gds build/extracted build/flow
+	rm -rf build/signoff build/ppf_ctrl.vvp build/core.gds build/extracted build/flow build/logic build/model
