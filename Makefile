@@ -14,7 +14,8 @@ DRC_DIR      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
 include rtl/rtl.mk
 include model/model.mk
 
-.PHONY: all run test pytest signoff design layout picture flow flow-corners flow-drc logic clean
+.PHONY: all run test pytest signoff design layout picture flow flow-corners flow-drc logic \
+        model-records thd-levels plots clean
 
 all: rtl layout
 
@@ -78,6 +79,30 @@ flow-drc:
 # logs go to build/logic.
 logic:
 	bash -e -o pipefail tb/logic.sh
+
+# ---------------------------------------------------------------------------
+# Records and datasheet plots
+# ---------------------------------------------------------------------------
+
+# Too long for CI; each records the runs that made it. The model's
+# parameters come from the model bench at each corner, the THD sweep copies
+# the thd bench's deck at the slow corners, and the plots read the last
+# `signoff run` of the filter (build/signoff/hinvpolyphase, made by
+# make test).
+RECORD_CORNERS := tt_27C_1v20,ss_m20C_1v08,ss_m20C_1v08_lowrc,ff_85C_1v32
+FILTER_RUN     := build/signoff/hinvpolyphase
+
+model-records: all
+	signoff sim signoff/hinvpolyphase.toml model --corner $(RECORD_CORNERS) --out build/records/model
+	$(PYTHON) model/records.py build/records/model/spec/model --output doc/model_records.rst \
+		--source "the model bench (signoff sim signoff/hinvpolyphase.toml model --corner NAME, extracted core)"
+
+thd-levels: all
+	signoff sim signoff/hinvpolyphase.toml thd --corner ss_m20C_1v08,ss_m20C_1v08_lowrc --out build/records/thd
+	$(PYTHON) bench/records.py thd-levels build/records/thd --output doc/thd_level.png
+
+plots:
+	$(PYTHON) bench/records.py plots $(FILTER_RUN) --output doc
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

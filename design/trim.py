@@ -122,6 +122,36 @@ def write_netlists(design, corner_name, folder):
 
 
 # ---------------------------------------------------------------------------
+# Model parameters
+# ---------------------------------------------------------------------------
+# The model bench's parameters of a corner, with R and C of this design at
+# that corner's passives and code in place of the drawn core's. Devices,
+# gates and wire loads stay those of the bench.
+
+def corner_values(design, corner_name):
+    corner = next(corner for corner in kit.CORNERS if corner.name == corner_name)
+    _, factor = trim_code(envelope.from_corner(corner).rc)
+    values = {}
+    for item in design.drawn():
+        if item.is_resistor:
+            values[f"{item.element.upper()}_{item.stage}"] = item.value(corner.passives)
+            values[f"{item.element.upper()}_BULK_FARAD_{item.stage}"] = item.parasitic
+        else:
+            scaled = drawn.draw_cmim(item.stage, item.element, item.target * factor)
+            values[f"{item.element.upper()}_{item.stage}"] = scaled.value(corner.passives)
+    return values
+
+
+def corner_package(text, values, corner_name):
+    for name, value in values.items():
+        text, count = re.subn(rf"(localparam real {name}\s*=\s*)\S+;", rf"\g<1>{value:.6e};", text)
+        if count != 1:
+            raise ValueError(f"{name} is not in the model parameters")
+    return text.replace("package ppf_corner;", f"// Attempt 3 at {corner_name}: R and C from design/trim.py.\n"
+                        "package ppf_corner;")
+
+
+# ---------------------------------------------------------------------------
 # Report
 # ---------------------------------------------------------------------------
 
@@ -165,10 +195,18 @@ def report(design, attempt2):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlists", metavar="CORNER", help="write trimmed stage netlists for CORNER")
+    parser.add_argument("--package", nargs=3, metavar=("CORNER", "BENCH_SV", "OUTPUT_SV"),
+                        help="model parameters of CORNER with this design's R and C")
     parser.add_argument("--output", type=Path, default=ROOT / "build/attempt3")
     args = parser.parse_args(argv)
 
     design = trim_design()
+    if args.package:
+        corner, source, output = args.package
+        output = Path(output)
+        output.parent.mkdir(parents=True, exist_ok=True)
+        output.write_text(corner_package(Path(source).read_text(), corner_values(design, corner), corner))
+        return 0
     if args.netlists:
         code, factor = write_netlists(design, args.netlists, args.output / args.netlists)
         print(f"{args.netlists}: code {code}, C x {factor:.4f}, netlists in {args.output / args.netlists}")
