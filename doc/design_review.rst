@@ -8,8 +8,7 @@ hinvpolyphase design review
 The architecture was reviewed before design work against the
 specification and the locked limits. Each finding below gives the case
 that failed, its severity, the fix (or the reason for none) and the test
-or run that covers it. Entries marked *to come* name work that is listed
-in signoff/pending.
+or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +53,9 @@ in signoff/pending.
        transistors at 2 MHz.
      - serious
      - The model solves the coupled four-phase network.
-     - model at all four corners and its unit tests (to come).
+     - model at all four corners (gain_error_db 0.012 to 0.021 dB); the
+       model's unit tests (tests/test_model.py), which hold it to the
+       nodal model of the coupled network.
    * - R5
      - Minimum-length gates are off at mid-rail at ss_m20C_1v08 with
        body effect.
@@ -78,7 +79,8 @@ in signoff/pending.
      - Each fault is bound to a row that passes on the clean copy.
      - faults check: the tap-cross fault against function_tt; the C1 fault
        of stage 2 and the layout slip against LVS of core (core.toml); the
-       hinv and logic faults (to come).
+       hinv width slip against model_gain; the STEP wrap against
+       logic_bench.
    * - R8
      - 150 mV at the source leaves 0.90 to 0.97 of it at the pin, and the
        differential output cancels HD2.
@@ -100,8 +102,8 @@ in signoff/pending.
      - No power-on reset.
      - minor
      - rst_n is held low through the supply ramp in top; the datasheet
-       will require it.
-     - top; datasheet (to come).
+       requires it (section 3).
+     - top; logic reset test; datasheet.
    * - m2
      - The slowest pole settles in about 0.74 us at ss_m20C_1v08.
      - minor
@@ -134,7 +136,7 @@ in signoff/pending.
      - The lowest gm ro is at ff_85C_1v32.
      - minor
      - The model takes ro at every corner.
-     - inverter bench; model (to come).
+     - inverter bench; model at all four corners.
    * - m8
      - Extraction of many MIM units is slow and the layout fault repeats
        it.
@@ -159,12 +161,13 @@ in signoff/pending.
      - rst_n must clear the bit counter and the sdo register.
      - minor
      - It does; sdo is low while csn is high.
-     - ctrl_seq and top readback; logic_reset (to come).
+     - ctrl_seq and top readback; logic, whose testbench resets in the
+       middle of a frame and whose reset test checks every output.
    * - m12
      - One sclk period must serve the flow and the benches.
      - minor
      - 100 ns in both.
-     - top frames; flow (to come).
+     - top frames; flow (sclk 100 ns in flow/constraint.sdc).
    * - m13
      - function_tt has about 5 % RC margin at 2 MHz.
      - minor

@@ -122,3 +122,15 @@ def test_mismatch_samples(tmp_path):
         bench_records.sample_figures(tmp_path, "mc", "ss_m20C_1v08")
     with pytest.raises(bench_records.RecordError):
         bench_records.sample_figures(tmp_path, "mc", "ff_85C_1v32")
+
+
+def test_sweep_csv_round_trip(tmp_path):
+    found = rows([-1, -2, -1.5, -3, -9], [-80, -20, -46, -21, -60])
+    found[0]["pad_gain_db"] = -2.5
+    model_records.write_csv(found, tmp_path / "sweep.csv")
+    back = model_records.read_csv(tmp_path / "sweep.csv")
+    assert back[0] == found[0]
+    assert back[1:] == found[1:]
+    (tmp_path / "sweep.csv").write_text("corner,tap,frequency_hz,sign,gain_db,pad_gain_db\ntt,0,1e6,1,x,\n")
+    with pytest.raises(model_records.RecordError):
+        model_records.read_csv(tmp_path / "sweep.csv")
