@@ -113,6 +113,7 @@ def plot_mismatch(run, output, corner="ss_m20C_1v08"):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.5), dpi=90)
     for axis, column, title in zip(axes, (0, 1), ("least over 0.3 to 13 MHz", "at 2 MHz")):
         axis.hist(rows[:, column], bins=12, color="0.45")
+        axis.xaxis.set_major_locator(plt.MaxNLocator(5))
         axis.set_xlabel("image rejection (dB)")
         axis.set_ylabel("samples")
         axis.set_title(f"{title}, {len(rows)} samples", fontsize=10)

@@ -137,6 +137,39 @@ Loops in the flat extracted core
   schematic), moves the gate of every finger on that net to the break
   node, and fails unless each loop holds the 16 fingers of hinv.
 
+Model solve too slow in Icarus
+  The first model solved the whole four-phase network, 36 nodes, with a
+  dense matrix in loops at every step. Icarus spends 0.3 to 0.5 us on a
+  statement, so 40,000 steps took about 45 s. The four phases are equal,
+  so the network now splits exactly into symmetric components, two real
+  and one complex system of nine nets each, advanced by the trapezoidal
+  rule. A 2 MHz run of 16 us takes 1.6 s. Every refactor checks that the
+  four phases match and stops with an error when they do not.
+
+Model file list read ahead of its package
+  The model bench first compiled the corner's parameter package followed
+  by ``-c model/sources.f``. iverilog reads a command file ahead of the
+  files named on the line, so ppf_model met ppf_corner before it was
+  declared and stopped with a syntax error. The bench now reads the list
+  and passes every file in order.
+
+Power ring beside a pin of ppf_ctrl
+  With a core margin of 17.3 um, a via stack of the power ring came within
+  a Metal3 spacing of the sclk pin at the die edge, and the detailed
+  router needed 26 iterations and twice the run time. The margin is now 21
+  um on every side.
+
+Unknown check of a concatenation
+  In Icarus 13, $isunknown of a concatenation returned 1 with every bit
+  known, so the first reset test counted unknowns on a clean controller.
+  The test now checks sdo, swap and sel one by one.
+
+Tap sweep without 2 MHz
+  The first tap sweep of the model records used 16 equal ratios from 0.1
+  to 100 MHz, which hold no point within 5 % of 2 MHz, and the record
+  stopped after the sweep. Both sweeps now add 2 MHz itself, and the
+  record takes only that point as the 2 MHz figure.
+
 4. Element design
 =================
 
@@ -306,4 +339,35 @@ rejection, 17.01 dB in case A, lies at the 13 MHz band edge. The supply
 current of 9.79 mA in case B lies outside the conditions of
 supply_current, which the specification sets at 1.2 V, typical, 27 C.
 It is recorded here for the datasheet and needs no change of the design.
+
+9. Model, controller testbench and flow
+=======================================
+
+The model bench (bench/model.py) runs at each corner in one ngspice deck:
+hinv at its trip point as in the inverter bench, phase_switch and tap_mux
+gates with 1 mV across them at a common level of their own replica, every
+rppd and cap_cmim of the core as the netlist draws it, and the whole
+filter at 2 MHz. R1, R2 and their rppd bulk capacitance are found as
+chains from each gate net, C1 and C2 as the cap_cmim units between each
+gate and its lagging drive or its output. The extracted wiring is lumped
+on the model's nodes, gate to own output into C2 and gate to lagging drive
+into C1, and the rest to ground at both ends, four phases averaged. The
+nodal model of design/nodal.py with the same figures came within 0.02 dB
+of the transistors at every corner, and the SystemVerilog model agrees
+with it within 0.001 dB (tests/test_model.py).
+
+The hinv width slip of tests/faults/hinv_width.patch (nmos 1.744 um for
+17.44 um) moves the model's gm from 5.03 to 1.50 mS at tt_27C_1v20, while
+the drawn core keeps its devices. In a scratch copy the bench printed
+gain_error_db = 1.157 (model -2.999 dB, transistors -1.842 dB).
+
+The controller testbench runs 425 checks against a reference model of the
+state and reads every tap at the model's pads with both phase orders. With
+swap 0 the image at the pads is at least 120 dB under the wanted signal
+and with swap 1 at least 120 dB over it, because the model's phases are
+exact. Each tap's pad reading is within 0.011 dB of its own stage and at
+least 0.99 dB from every other. The STEP wrap fault gave failures = 138 in
+a scratch copy. The reset test runs 200 cycles with sclk, csn and sdi
+unknown and 5000 with random values, with a fixed seed, and checks sdo,
+swap and sel at every cycle.
 

@@ -1,0 +1,312 @@
+==========================================================
+hinvpolyphase: inverter-based polyphase filter, SG13G2
+==========================================================
+
+1. Description
+==============
+
+hinvpolyphase is a three-stage active-RC polyphase filter for the low-IF
+receiver of a radio chip on IHP SG13G2. It takes the four phases of a
+quadrature IF, passes positive frequencies from 0.3 to 13 MHz and
+attenuates the image at negative frequencies. Every amplifier is a CMOS
+inverter of sg13_lv devices (hinv), used as a transconductor and biased at
+its trip point by its own feedback resistor, so the filter runs from one
+1.2 V rail with no op-amp and no bias network. Each stage realises
+H(s) = -(R2/R1)(1 - jsR1C1)/(1 + sR2C2), with C1 of each phase hung on the
+neighbouring phase, which places the stage's zero at negative frequency.
+The elements are the kit's rppd resistors and cap_cmim capacitors.
+
+A replica inverter with its input tied to its output sets the input common
+mode (vcm) at the trip point of the stage inverters. A test mode reverses
+the input phase order and routes the output of any stage to four test
+pads, so that a tester with one quadrature source reads the image
+rejection. The serial controller ppf_ctrl sets the test mode. The block
+diagram is shown below.
+
+::
+
+   in0   ---+  +--------------+   +---------+   +---------+   +---------+
+   in90  ---+--| phase_switch |---| stage1  |---| stage2  |---| stage3  |---+--- out0..out270
+   in180 ---+  +------^-------+   +----+----+   +----+----+   +----+----+   |
+   in270 ---+         | swap           |  y1         |  y2         |  y3    |
+                      |                +-------------+-------------+--------+
+    sclk csn sdi  +---+------+                       |
+    rst_n sdo ----| ppf_ctrl |--- sel[3:1] ------> tap_mux ------------------- pad0..pad270
+                  +----------+
+                  replica (input tied to output) -------------------------- vcm
+
+The figures of this datasheet come from the runs listed below. Each table
+names its run and whether its figures come from the model, the schematic
+or the extracted layout. In every transistor run the core is the
+extracted netlist of the drawn core, and the replica, phase_switch and
+tap_mux are simulated from their schematics, because they are not drawn.
+
+=============== ==================================================================
+Run             Command
+=============== ==================================================================
+Sign-off        ``signoff run signoff/hinvpolyphase.toml`` (the run that CI makes)
+Core            ``signoff run signoff/core.toml`` (the drawn core alone)
+THD levels      ``make thd-levels`` (the thd deck of the slow corners at six levels)
+Model records   ``make model-records`` (the model over 0.1 to 100 MHz)
+=============== ==================================================================
+
+2. Pins
+=======
+
+The pins of the filter (spice/hinvpolyphase.spice) and of its controller
+(rtl/ppf_ctrl.sv) are listed below.
+
+=========================== ========= ================================================
+Pin                         Direction Function
+=========================== ========= ================================================
+in0, in90, in180, in270     input     IF phases, in90 lagging in0 for the wanted signal
+out0, out90, out180, out270 output    filter outputs, stage 3
+pad0, pad90, pad180, pad270 output    test pads, the tapped stage's outputs
+vcm                         output    input common mode, the replica's trip point
+rst_n                       input     controller reset, active low, asynchronous
+sclk                        input     serial clock, rising edge samples sdi
+csn                         input     frame select, active low
+sdi                         input     serial data in, MSB first
+sdo                         output    serial data out, launched on falling sclk
+vdd, vss                    supply    1.2 V rail and ground
+=========================== ========= ================================================
+
+swap and sel[3:1] run from ppf_ctrl to phase_switch and tap_mux inside the
+IP. The analog blocks make their own complementary gate drive from them.
+
+3. Operating conditions
+=======================
+
+The IP is specified and simulated under the conditions below.
+
+=============================== ============ ============ ============ ==========
+Parameter                       Min          Typ          Max          Unit
+=============================== ============ ============ ============ ==========
+Supply voltage vdd              1.08         1.20         1.32         V
+Temperature                     -20          27           85           C
+Source impedance, each phase                 1                         kohm
+Load on each output                          1                         pF
+Load on each pad                             10                        pF
+Input amplitude, each pin                                 150          mV peak
+Serial clock sclk                                         10           MHz
+=============================== ============ ============ ============ ==========
+
+The sources must ride on vcm, which lies between 0.49 and 0.60 V over the
+corners (inverter bench, schematic). The IP has no power-on reset, so
+rst_n must be held low until the supply has settled. The filter's outputs
+settle within 1 us of a 1 us supply ramp (section 4). After a command of
+the test mode, readings at the pads must wait 4 us for the slowest pole to
+settle.
+
+4. Electrical characteristics
+=============================
+
+The figures below come from the sign-off run on the extracted core. A
+blank cell is a corner at which the specification does not judge the
+row. Corners are named by process, temperature and supply. The two slow
+corners differ in their passives, wcs at ss_m20C_1v08 and bcs at
+ss_m20C_1v08_lowrc (bcs also at ff_85C_1v32).
+
+======================================== ========= ========= ========= ========= ============ =========
+Parameter                                tt 27 C   ss -20 C  ss -20 C  ff 85 C   Limit        Status
+                                         1.20 V    1.08 V    1.08 V    1.32 V
+                                                   wcs       bcs
+======================================== ========= ========= ========= ========= ============ =========
+Image rejection, least over 0.3-13 MHz   17.04 dB  17.03 dB  17.05 dB  17.04 dB  35 dB min    missed
+Image rejection at 2 MHz                 45.67 dB  26.32 dB  26.71 dB  27.52 dB
+Gain at 2 MHz, positive frequency        -1.78 dB  -1.96 dB  -2.33 dB  -2.04 dB
+Passband ripple, 0.3-13 MHz              0.47 dB   0.43 dB   0.44 dB   0.40 dB   2 dB max     met
+THD, 150 mV peak a pin, 2 MHz                      -50.15    -50.45              -40 dBc max  met
+                                                   dBc       dBc
+Phase margin, least of 13 loops          91.4 deg  91.7 deg  90.9 deg  91.1 deg  50 deg min   met
+Image rejection at the pads, error       0.00 dB   0.00 dB   0.00 dB   0.00 dB   2 dB max     met
+Supply current, idle                     4.81 mA                                 6 mA max     met
+Settling after a 1 us supply ramp        0.99 us   0.99 us   0.99 us   0.99 us   10 us max    met
+Whole circuit, image rejection at pads   45.58 dB  26.31 dB  26.72 dB  27.53 dB  35 dB min    missed
+Input-referred noise at 2 MHz            28.06     25.53     28.15     32.25     30 max       missed
+                                         nV/rtHz   nV/rtHz   nV/rtHz   nV/rtHz   (stretch)
+======================================== ========= ========= ========= ========= ============ =========
+
+The whole-circuit row runs ppf_ctrl in Icarus through d_cosim and reads
+every tap at the pads with both phase orders. Its limit is met at typical
+(function_tt) and missed at the other corners (function). Noise is an
+estimate from .noise, referred to the input with the positive-sequence
+gain. The stretch row of 40 dB image rejection at typical is missed with
+17.04 dB.
+
+Under mismatch, 40 samples with a fixed seed at ss_m20C_1v08 (sign-off
+run, extracted core) gave a least rejection over the band of 17.02 to
+17.05 dB, so no sample reached 30 dB, against 37 of 40 required. The
+rejection at 2 MHz spread from 26.21 to 26.39 dB, and the pad reading
+stayed within 0.0005 dB of the direct output.
+
+The drawn core alone (core run, extracted layout) keeps its ripple at
+0.64 dB (tt_27C_1v20), 0.34 dB (ss_m20C_1v08), 0.33 dB
+(ss_m20C_1v08_lowrc) and 0.59 dB (ff_85C_1v32), against 2 dB.
+
+The response at both signs of frequency and the image rejection over the
+band are shown below for the four corners (sign-off run, extracted core).
+
+.. image:: response_corners.png
+
+.. image:: rejection_band.png
+
+The mismatch spread of the image rejection is shown below (sign-off run,
+extracted core, ss_m20C_1v08).
+
+.. image:: mismatch.png
+
+THD against the input level at the slow corners is shown below (THD
+levels run, extracted core). The level at each pin is set from an AC run
+as in the thd bench. The worst single-ended THD stays under -48 dBc up to
+300 mV peak. At 150 mV the figures equal those of the sign-off run.
+
+.. image:: thd_level.png
+
+5. Test mode
+============
+
+ppf_ctrl receives 8-bit frames on sdi, MSB first, while csn is low,
+sampled on rising sclk at up to 10 MHz. A frame acts on its eighth bit,
+and csn high clears a partial frame. The commands are listed below.
+
+============ ======= =====================================================
+Bits 7:6     Name    Action
+============ ======= =====================================================
+00           NOP     none
+01           SET     swap = bit 0, tap = bits 2:1 (0 pads off, 1 to 3 stage)
+10           STEP    tap = 1, 2, 3, 1 and so on, from 0 to 1
+11           CLEAR   swap = 0, tap = 0
+============ ======= =====================================================
+
+With swap 0 the filter passes the tester's quadrature source as the wanted
+signal. With swap 1 phase_switch exchanges in90 and in270, so the same
+source reaches the filter as the image. The image rejection of the tapped
+stage is the ratio of the two pad readings at the same frequency. The pads
+carry the stage outputs through tap_mux gates of 77 ohm at typical and
+143 ohm at the slow corners (model bench of the sign-off run, schematic).
+Their reading agrees with the direct output within 0.0017 dB in amplitude
+and 0.0001 dB in image rejection at every corner (sign-off run, top
+bench, extracted core).
+
+6. Registers
+============
+
+The controller holds the state below. rst_n clears every register, the
+bit counter and the sdo shift register, so the pads are off and the phase
+order is normal after reset.
+
+=========== ====== ======= ===============================================
+Register    Bits   Reset   Function
+=========== ====== ======= ===============================================
+swap        1      0       input phase order, 1 exchanges in90 and in270
+sel[3:1]    3      000     one-hot tap, sel[N] puts stage N on the pads
+count       3      000     bit counter of the frame, cleared by csn high
+received    7      0       frame bits shifted in, cleared by csn high
+readback    7      0       sdo shift register, cleared by csn high
+=========== ====== ======= ===============================================
+
+During each frame sdo shifts out the state held when the frame began, as
+the byte below, MSB first. sdo is low while csn is high.
+
+======= =================================================
+Bits    Content
+======= =================================================
+7:3     0
+2:1     tap, the binary form of sel[3:1] (0 pads off)
+0       swap
+======= =================================================
+
+7. Real-number model
+====================
+
+model/ holds a SystemVerilog real-number model of the filter, one module
+a stage with its zero, pole, hinv two-port and rppd bulk capacitance, the
+phase switch and the tap mux with their on-resistance, and the source,
+load and pad capacitances. It solves the coupled four-phase network with
+the trapezoidal rule at a fixed 0.5 ns step. The model bench takes its
+parameters at each corner from simulations of hinv, of the gates and of
+every element of the extracted core, made in the same run, and compares
+the model's gain at 2 MHz with the extracted transistors. Its figures in
+the sign-off run are listed below.
+
+==================== ============== ============== ============== ==========
+Corner               Model          Transistors    Error          Limit
+==================== ============== ============== ============== ==========
+tt_27C_1v20          -1.782 dB      -1.800 dB      0.018 dB       0.5 dB
+ss_m20C_1v08         -1.959 dB      -1.970 dB      0.012 dB       0.5 dB
+ss_m20C_1v08_lowrc   -2.322 dB      -2.338 dB      0.015 dB       0.5 dB
+ff_85C_1v32          -2.037 dB      -2.058 dB      0.021 dB       0.5 dB
+==================== ============== ============== ============== ==========
+
+The model's long records (model records run) are kept in
+doc/model_records.rst: the response from 0.1 to 100 MHz at both signs of
+frequency at every corner, and each tap read at the pads.
+
+8. Controller
+=============
+
+ppf_ctrl is checked in Icarus by a self-checking testbench around the
+model (tb/), which sends SET, STEP, CLEAR and NOP frames, partial frames
+cut by csn, csn toggles and a reset in the middle of a frame, reads back
+sdo after every frame and checks at the model's pads that swap reverses
+the phase order and that each tap shows its own stage. A reset test holds
+rst_n low with the other inputs unknown and then random, and checks every
+output for unknown values. The block is placed and routed with the kit's
+stock OpenROAD flow (flow/, doc/flow.rst). The figures of the sign-off run
+are listed below.
+
+=============================== ============= ============= ==========
+Figure                          Value         Limit         Status
+=============================== ============= ============= ==========
+Failed checks, testbench        0 of 425      0             met
+Unknown outputs, reset test     0 of 5200     0             met
+Setup slack, slow and fast      28.415 ns     0 ns min      met
+Hold slack, slow and fast       0.190 ns      0 ns min      met
+Detailed-route violations       0             0             met
+=============================== ============= ============= ==========
+
+The slack is the worst over the slow and fast Liberty corners with a 5 %
+derate and sclk at 10 MHz. The kit's KLayout DRC of the routed block
+reports no error in its main and extra tables and nine errors of global
+minimum density, which are checked at chip level (doc/flow.rst, section
+4).
+
+9. Layout
+=========
+
+The core is drawn by layout/core.py from the kit's PCells and covers
+481.00 x 355.45 um (0.171 mm2). Each stage is a column. The four phases
+of every inverter and resistor are interleaved as A B C D D C B A with
+dummies at the row ends, and each capacitor is two units in a 2 x 4
+common-centroid block. The core run reports no DRC error, an LVS match
+and 3,899 fF of extracted wiring capacitance. The core is shown below
+(doc/core_layout.rst gives the plan). The replica, phase_switch and
+tap_mux are not drawn. ppf_ctrl is routed in a die of 150.24 x 150.36 um.
+
+.. image:: core_layout.png
+
+10. Not met
+===========
+
+The rows below are not met. Each stands in signoff/pending with its best
+figure.
+
+====================== ============== ============== ================================================
+Row                    Limit          Best           Reason
+====================== ============== ============== ================================================
+irr                    35 dB min      17.03 dB       Three zeros of this form hold at most 17.04 dB
+                                                     over the band at the RC spread of the kit, and
+                                                     18.9 dB with a perfect trim. Out of reach by
+                                                     analysis, with three recorded attempts
+                                                     (doc/attempts/).
+irr_mismatch           37 of 40       0 of 40        Every sample is held near 17.0 dB by the same
+                                                     limit.
+function               35 dB min      26.31 dB       The zeros placed for the whole band leave about
+                                                     26 dB at 2 MHz at the RC extremes. A trim of C1
+                                                     and C2 (attempt 3) gives 41.8 dB or more on the
+                                                     schematic and is not adopted.
+noise (stretch)        30 nV/rtHz     32.25 nV/rtHz  At ff_85C_1v32. The first stage's gain of 0.68
+                                                     raises the noise of the stages behind it.
+irr_typical (stretch)  40 dB min      17.04 dB       Same limit as irr.
+====================== ============== ============== ================================================
