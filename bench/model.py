@@ -283,20 +283,15 @@ def passive_cards(core, wire_loads):
             else:
                 lines += [f"v{use}{tag} {nets[0]} 0 dc 0 ac 1", f"v{use}{tag}_end {nets[-1]} 0 dc 0 ac 1"]
         reads.append((tag, "resistor"))
-    for (kind, stage, phase), units in sorted(core.capacitors.items()):
-        tag = f"{kind}_{stage}_{phase}"
-        for index, words in enumerate(units):
-            parameters = " ".join(word for word in words if "=" in word)
-            lines.append(f"x{tag}_{index} cap{tag} 0 cap_cmim {parameters}")
-        lines.append(f"v{tag} cap{tag} 0 dc 0 ac 1")
-        reads.append((tag, "capacitor"))
-    for stage, cards in sorted(wire_loads.items()):
-        tag = f"wire_{stage}"
+    groups = [(f"{kind}_{stage}_{phase}", units, "cap_cmim", "capacitor")
+              for (kind, stage, phase), units in sorted(core.capacitors.items())]
+    groups += [(f"wire_{stage}", cards, "cparasitic", "wire") for stage, cards in sorted(wire_loads.items())]
+    for tag, cards, model, kind in groups:
         for index, words in enumerate(cards):
             parameters = " ".join(word for word in words if "=" in word)
-            lines.append(f"x{tag}_{index} cap{tag} 0 cparasitic {parameters}")
+            lines.append(f"x{tag}_{index} cap{tag} 0 {model} {parameters}")
         lines.append(f"v{tag} cap{tag} 0 dc 0 ac 1")
-        reads.append((tag, "wire"))
+        reads.append((tag, kind))
     return lines, reads
 
 
@@ -348,6 +343,16 @@ def deck(header, netlist, core, wire_loads):
 # Figures of the deck and model parameters
 # ---------------------------------------------------------------------------
 
+def number(name, token):
+    try:
+        value = float(token)
+    except ValueError:
+        raise ModelBenchError(f"{name} reads '{token}'") from None
+    if not math.isfinite(value):
+        raise ModelBenchError(f"{name} is {value}")
+    return value
+
+
 def read_figures(output):
     figures = {}
     for line in output.splitlines():
@@ -356,13 +361,7 @@ def read_figures(output):
             continue
         if len(words) != 3:
             raise ModelBenchError(f"unparsed figure line '{line}'")
-        try:
-            value = float(words[2])
-        except ValueError:
-            raise ModelBenchError(f"figure {words[1]} reads '{words[2]}'") from None
-        if not math.isfinite(value):
-            raise ModelBenchError(f"figure {words[1]} is {value}")
-        figures[words[1]] = value
+        figures[words[1]] = number(f"figure {words[1]}", words[2])
     return figures
 
 
@@ -418,13 +417,7 @@ def model_gain(output):
     found = re.findall(r"^gain_db\s*=\s*(\S+)\s*$", output, re.MULTILINE)
     if len(found) != 1:
         raise ModelBenchError(f"the model printed {len(found)} gain_db lines")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise ModelBenchError(f"model gain_db reads '{found[0]}'") from None
-    if not math.isfinite(value):
-        raise ModelBenchError(f"model gain_db is {value}")
-    return value
+    return number("model gain_db", found[0])
 
 
 def gain_error(model_db, transistor_db):
