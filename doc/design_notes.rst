@@ -352,13 +352,16 @@ chains from each gate net, C1 and C2 as the cap_cmim units between each
 gate and its lagging drive or its output. The extracted wiring is lumped
 on the model's nodes, gate to own output into C2 and gate to lagging drive
 into C1, and the rest to ground at both ends, four phases averaged. The
-nodal model of design/nodal.py with the same figures came within 0.02 dB
-of the transistors at every corner, and the SystemVerilog model agrees
+nodal model of design/nodal.py with the figures of ``signoff sim
+signoff/hinvpolyphase.toml model --corner NAME`` came within 0.02 dB of
+the transistors (extracted core) at every corner, and the SystemVerilog model agrees
 with it within 0.001 dB (tests/test_model.py).
 
 The hinv width slip of tests/faults/hinv_width.patch (nmos 1.744 um for
 17.44 um) moves the model's gm from 5.03 to 1.50 mS at tt_27C_1v20, while
-the drawn core keeps its devices. In a scratch copy the bench printed
+the drawn core keeps its devices. In a scratch copy with the patch
+applied, ``signoff sim signoff/hinvpolyphase.toml model --corner
+tt_27C_1v20`` printed
 gain_error_db = 1.157 (model -2.999 dB, transistors -1.842 dB).
 
 The controller testbench runs 425 checks against a reference model of the

@@ -142,7 +142,7 @@ their results are kept in doc/ with the runs that made them.
 | `make design` | prints the element design and rewrites design/elements.csv |
 
 `python3 design/trim.py` prints the trimmed design of the third attempt.
-A whole CI run on a clean clone took CI_TIME on 8 cores, against an aim of
+A whole CI run on a clean clone took 404 s on 8 cores, against an aim of
 30 minutes.
 
 ## 4. Layout of the repository
