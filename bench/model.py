@@ -251,16 +251,17 @@ def read_core(text):
     return CoreElements(chains, capacitor_units(cards), wiring(cards, chains))
 
 
-def top_wire_loads(text):
-    """Estimated wire loads of the top level on y1 and y2, as cards."""
-    cells = subcircuits(text)
+def wire_loads(top_text, netlist_text):
+    """Estimated wire loads, as cards: the top level's on y1 and y2, and
+    tap_mux's on the pads, which the gate bench of tap_mux also sees."""
     loads = {}
-    for words in cells.get("hinvpolyphase", {"cards": []})["cards"]:
-        nodes = positional(words)
-        if nodes[-1] == "cparasitic":
-            match = re.fullmatch(r"y([12])_(\d+)", nodes[1])
-            if match and nodes[2] in SUPPLIES:
-                loads.setdefault(int(match.group(1)), []).append(words)
+    for text, cell, pattern in ((top_text, "hinvpolyphase", r"(y[12])_\d+"),
+                                (netlist_text, "tap_mux", r"(pad)\d+")):
+        for words in subcircuits(text).get(cell, {"cards": []})["cards"]:
+            nodes = positional(words)
+            match = re.fullmatch(pattern, nodes[1]) if len(nodes) > 2 else None
+            if nodes[-1] == "cparasitic" and match and nodes[2] in SUPPLIES:
+                loads.setdefault(match.group(1), []).append(words)
     return loads
 
 
@@ -268,7 +269,7 @@ def top_wire_loads(text):
 # Deck
 # ---------------------------------------------------------------------------
 
-def passive_cards(core, wire_loads):
+def passive_cards(core, loads):
     """Each element of the core as its own instance, with a source to read it."""
     lines, reads = [], []
     for (kind, stage, phase), path in sorted(core.resistors.items()):
@@ -285,7 +286,7 @@ def passive_cards(core, wire_loads):
         reads.append((tag, "resistor"))
     groups = [(f"{kind}_{stage}_{phase}", units, "cap_cmim", "capacitor")
               for (kind, stage, phase), units in sorted(core.capacitors.items())]
-    groups += [(f"wire_{stage}", cards, "cparasitic", "wire") for stage, cards in sorted(wire_loads.items())]
+    groups += [(f"wire_{place}", cards, "cparasitic", "wire") for place, cards in sorted(loads.items())]
     for tag, cards, model, kind in groups:
         for index, words in enumerate(cards):
             parameters = " ".join(word for word in words if "=" in word)
@@ -295,8 +296,8 @@ def passive_cards(core, wire_loads):
     return lines, reads
 
 
-def deck(header, netlist, core, wire_loads):
-    passives, reads = passive_cards(core, wire_loads)
+def deck(header, netlist, core, loads):
+    passives, reads = passive_cards(core, loads)
     omega = f"{2 * math.pi * SPOT_HZ:.6e}"
     lines = ["model: block figures and filter gain at 2 MHz",
              f".include {header}",
@@ -325,7 +326,7 @@ def deck(header, netlist, core, wire_loads):
               "let cout = -imag(i(vdrain2)) / w",
               "let cgd = imag(i(egate2)) / w",
               "let switch_farad = -imag(i(vsw_in0) + i(vsw_a0)) / w / 2",
-              "let mux_farad = -imag(i(vmux_y2) + i(vmux_pad0)) / w / 4",
+              "let mux_farad = -imag(i(vmux_y2) + i(vmux_pad0)) / w",
               "let gain = abs(v(out0))",
               "let transistor_gain_db = 20 * log10(gain)"]
     for name in ("gm", "cin", "cdg", "ro", "cout", "cgd", "switch_farad", "mux_farad", "transistor_gain_db"):
@@ -365,7 +366,7 @@ def read_figures(output):
     return figures
 
 
-def parameters(figures, core, wire_loads):
+def parameters(figures, core, loads):
     """Model parameters, four phases averaged, SI units."""
     def need(name):
         if name not in figures:
@@ -375,10 +376,17 @@ def parameters(figures, core, wire_loads):
     def mean(prefix, kind, stage):
         return sum(need(f"{prefix}_{kind}_{stage}_{phase}") for phase in PHASES) / len(PHASES)
 
+    def per_wire(place):
+        return need(f"c_wire_{place}") / len(loads[place]) if place in loads else 0.0
+
+    # The gate bench of tap_mux drives one stage output and one pad, with
+    # four gate sides and the pad's wire load between them.
+    pad_wire = per_wire("pad")
     values = {"GM": need("gm"), "RO": need("ro"), "CIN": need("cin"), "CGD": need("cgd"),
               "CDG": need("cdg"), "COUT": need("cout"),
               "SWITCH_OHM": need("switch_ohm"), "SWITCH_FARAD": need("switch_farad"),
-              "MUX_OHM": need("mux_ohm"), "MUX_FARAD": need("mux_farad"),
+              "MUX_OHM": need("mux_ohm"), "MUX_FARAD": (need("mux_farad") - pad_wire) / 4,
+              "PAD_WIRE_FARAD": pad_wire,
               "SOURCE_OHM": 1e3, "LOAD_FARAD": 1e-12, "PAD_FARAD": 10e-12,
               "DRIVE_WIRE_FARAD": core.wiring.get("DRIVE_WIRE_FARAD", 0.0)}
     for stage in STAGES:
@@ -389,8 +397,7 @@ def parameters(figures, core, wire_loads):
         values[f"C1_{stage}"] = mean("c", "c1", stage) + core.wiring.get(f"C1_WIRE_{stage}", 0.0)
         values[f"C2_{stage}"] = mean("c", "c2", stage) + core.wiring.get(f"C2_WIRE_{stage}", 0.0)
         values[f"GATE_WIRE_FARAD_{stage}"] = core.wiring.get(f"GATE_WIRE_FARAD_{stage}", 0.0)
-        top = need(f"c_wire_{stage}") / len(wire_loads[stage]) if stage in wire_loads else 0.0
-        values[f"OUT_WIRE_FARAD_{stage}"] = core.wiring.get(f"OUT_WIRE_FARAD_{stage}", 0.0) + top
+        values[f"OUT_WIRE_FARAD_{stage}"] = core.wiring.get(f"OUT_WIRE_FARAD_{stage}", 0.0) + per_wire(f"y{stage}")
     for name, value in values.items():
         if not value > 0 and not name.endswith("FARAD") and "WIRE" not in name:
             raise ModelBenchError(f"{name} = {value} is not positive")
@@ -451,13 +458,13 @@ def main():
 
     try:
         core = read_core(netlist.read_text())
-        wire_loads = top_wire_loads((ROOT / "spice/hinvpolyphase.spice").read_text())
-        (folder / "model_blocks.sp").write_text(deck(header, netlist, core, wire_loads))
+        loads = wire_loads((ROOT / "spice/hinvpolyphase.spice").read_text(), netlist.read_text())
+        (folder / "model_blocks.sp").write_text(deck(header, netlist, core, loads))
         (folder / ".spiceinit").write_text(spiceinit())
         env = dict(os.environ, PDK="ihp-sg13g2")
         output = run(["ngspice", "-b", "model_blocks.sp"], folder, folder / "model_blocks.log", env)
         figures = read_figures(output)
-        values = parameters(figures, core, wire_loads)
+        values = parameters(figures, core, loads)
         transistor_db = figures.get("transistor_gain_db")
         if transistor_db is None:
             raise ModelBenchError("the filter's gain is missing from the deck's output")

@@ -234,7 +234,7 @@ the sign-off run are listed below.
 Corner               Model          Transistors    Error          Limit
 ==================== ============== ============== ============== ==========
 tt_27C_1v20          -1.782 dB      -1.800 dB      0.018 dB       0.5 dB
-ss_m20C_1v08         -1.959 dB      -1.970 dB      0.012 dB       0.5 dB
+ss_m20C_1v08         -1.958 dB      -1.970 dB      0.012 dB       0.5 dB
 ss_m20C_1v08_lowrc   -2.322 dB      -2.338 dB      0.015 dB       0.5 dB
 ff_85C_1v32          -2.037 dB      -2.058 dB      0.021 dB       0.5 dB
 ==================== ============== ============== ============== ==========

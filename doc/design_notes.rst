@@ -164,6 +164,15 @@ Unknown check of a concatenation
   known, so the first reset test counted unknowns on a clean controller.
   The test now checks sdo, swap and sel one by one.
 
+Pad wire counted twice in the model
+  The first model bench divided the side capacitance of the tap_mux gate
+  bench by its four gate sides, although the pad side also holds the 100
+  fF pad wire of spice/tap_mux.spice, and the model added that wire again
+  on every pad. Each stage output thus carried 25 fF too much and each pad
+  75 fF. The bench now measures the pad wire at the corner, takes it out of
+  the gate figure (398 fF a side at typical, against 423 fF) and hands it
+  to the model as PAD_WIRE_FARAD.
+
 Tap sweep without 2 MHz
   The first tap sweep of the model records used 16 equal ratios from 0.1
   to 100 MHz, which hold no point within 5 % of 2 MHz, and the record

@@ -15,6 +15,7 @@ module ppf_model
     parameter real MUX_FARAD         = ppf_corner::MUX_FARAD,
     parameter real LOAD_FARAD        = 1.0e-12,
     parameter real PAD_FARAD         = 10.0e-12,
+    parameter real PAD_WIRE_FARAD    = ppf_corner::PAD_WIRE_FARAD,
     parameter real R1_1              = ppf_corner::R1_1,
     parameter real C1_1              = ppf_corner::C1_1,
     parameter real R2_1              = ppf_corner::R2_1,
@@ -91,7 +92,7 @@ module ppf_model
   ) stage3 ();
 
   ppf_mux #(
-      .OHM(MUX_OHM), .FARAD(MUX_FARAD)
+      .OHM(MUX_OHM), .FARAD(MUX_FARAD), .WIRE_FARAD(PAD_WIRE_FARAD)
   ) mux (
       .sel
   );

@@ -282,21 +282,6 @@ package ppf_network;
   endtask
 
   // node voltages from the components, v_k = V0 + (-1)^k V2 + 2 Re(V1 j^k)
-  task automatic phases(input int net, output real v0, output real v90, output real v180,
-                        output real v270);
-    int  start;
-    real common, alternate, re, im;
-    start = bank * COMPONENTS * NETS;
-    common = state_re[start + net];
-    re = state_re[start + NETS + net];
-    im = state_im[start + NETS + net];
-    alternate = state_re[start + 2 * NETS + net];
-    v0 = common + alternate + 2.0 * re;
-    v90 = common - alternate - 2.0 * im;
-    v180 = common + alternate - 2.0 * re;
-    v270 = common - alternate + 2.0 * im;
-  endtask
-
   function automatic real voltage(input int net, input int phase);
     int  start;
     real common, alternate, re, im;
@@ -312,5 +297,13 @@ package ppf_network;
       default: return common - alternate + 2.0 * im;
     endcase
   endfunction
+
+  task automatic phases(input int net, output real v0, output real v90, output real v180,
+                        output real v270);
+    v0 = voltage(net, 0);
+    v90 = voltage(net, 1);
+    v180 = voltage(net, 2);
+    v270 = voltage(net, 3);
+  endtask
 
 endpackage

@@ -29,8 +29,7 @@ def load(name, path):
 kit = load("kit", ROOT / "design" / "kit.py")
 nodal = load("nodal", ROOT / "design" / "nodal.py")
 
-SOURCES = ("ppf_network.sv", "ppf_measure.sv", "ppf_stage.sv", "ppf_switch.sv", "ppf_mux.sv",
-           "ppf_solver.sv", "ppf_model.sv")
+SOURCES = tuple(Path(name).name for name in (MODEL / "sources.f").read_text().split())
 
 CORNER_NAMES = (
     "SWITCH_OHM", "SWITCH_FARAD", "MUX_OHM", "MUX_FARAD",
@@ -39,14 +38,13 @@ CORNER_NAMES = (
     "R1_BULK_FARAD_3", "R2_BULK_FARAD_3",
     "GM", "RO", "CIN", "CGD", "CDG", "COUT",
     "DRIVE_WIRE_FARAD", "GATE_WIRE_FARAD_1", "GATE_WIRE_FARAD_2", "GATE_WIRE_FARAD_3",
-    "OUT_WIRE_FARAD_1", "OUT_WIRE_FARAD_2", "OUT_WIRE_FARAD_3",
+    "OUT_WIRE_FARAD_1", "OUT_WIRE_FARAD_2", "OUT_WIRE_FARAD_3", "PAD_WIRE_FARAD",
 )
 
-# fixture of the benches and the tap_mux pad wire, as in the model
+# fixture of the benches, as in the model
 SOURCE_OHM = 1.0e3
 LOAD_FARAD = 1.0e-12
 PAD_FARAD = 10.0e-12
-PAD_WIRE_FARAD = 100.0e-15
 STEP_NS = 0.5
 PHASES = (0, 90, 180, 270)
 
@@ -187,7 +185,7 @@ def network(values, tap=0, ideal=False):
         switch_capacitance=values["SWITCH_FARAD"], load_capacitance=LOAD_FARAD,
         mux_resistance=values["MUX_OHM"], mux_capacitance=values["MUX_FARAD"],
         pad_capacitance=PAD_FARAD, tap=tap, drive_wire=values["DRIVE_WIRE_FARAD"],
-        pad_wire=PAD_WIRE_FARAD)
+        pad_wire=values["PAD_WIRE_FARAD"])
 
 
 def nodal_voltages(values, frequency, order, tap):
@@ -357,7 +355,7 @@ def test_pads_follow_the_tap_and_return_to_rest_when_off(tmp_path, typical):
     figures = read_figures(run(image, [], tmp_path / "pads.txt"), names)
 
     # the gate and the 10 pF pad lag by omega R C, about 1.1 % at 2 MHz
-    lag = 2 * np.pi * 2.0e6 * typical["MUX_OHM"] * (PAD_FARAD + PAD_WIRE_FARAD + 3 * typical["MUX_FARAD"])
+    lag = 2 * np.pi * 2.0e6 * typical["MUX_OHM"] * (PAD_FARAD + typical["PAD_WIRE_FARAD"] + 3 * typical["MUX_FARAD"])
     assert figures["out_peak"] > 0.5
     assert figures["pad_peak"] == pytest.approx(figures["out_peak"], rel=1e-3)
     assert figures["difference_peak"] == pytest.approx(lag * figures["out_peak"], rel=0.05)

@@ -104,21 +104,27 @@ def test_no_core_fails():
         model.read_core((ROOT / "spice/stage1.spice").read_text())
 
 
-def test_top_wire_loads():
-    loads = model.top_wire_loads((ROOT / "spice/hinvpolyphase.spice").read_text())
-    assert sorted(loads) == [1, 2]
+def test_wire_loads():
+    loads = model.wire_loads((ROOT / "spice/hinvpolyphase.spice").read_text(),
+                             (ROOT / "spice/tap_mux.spice").read_text())
+    assert sorted(loads) == ["pad", "y1", "y2"]
     assert all(len(cards) == 4 for cards in loads.values())
-    assert "c=50f" in loads[1][0]
+    assert "c=50f" in loads["y1"][0]
+    assert "c=100f" in loads["pad"][0]
+    assert model.wire_loads("", "") == {}
 
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 
+LOADS = {"y1": ["a"] * 4, "y2": ["b"] * 4, "pad": ["c"] * 4}
+
+
 def figures_for(scale=1.0):
     figures = {"gm": 5e-3, "ro": 6.6e3, "cin": 300e-15, "cgd": 30e-15, "cdg": 118e-15, "cout": 41e-15,
-               "switch_ohm": 77.0, "switch_farad": 810e-15, "mux_ohm": 77.0, "mux_farad": 420e-15,
-               "c_wire_1": 200e-15, "c_wire_2": 140e-15}
+               "switch_ohm": 77.0, "switch_farad": 810e-15, "mux_ohm": 77.0, "mux_farad": 1780e-15,
+               "c_wire_y1": 200e-15, "c_wire_y2": 140e-15, "c_wire_pad": 400e-15}
     for stage in (1, 2, 3):
         for step, phase in enumerate(PHASES):
             figures[f"r_r1_{stage}_{phase}"] = 1000.0 * stage + step      # 1000.0 to 1003.0, mean + 1.5
@@ -132,8 +138,7 @@ def figures_for(scale=1.0):
 
 def test_parameters_average_phases():
     core = model.CoreElements(wiring={"C1_WIRE_2": 10e-15, "OUT_WIRE_FARAD_1": 5e-15})
-    loads = {1: ["a"] * 4, 2: ["b"] * 4}
-    values = model.parameters(figures_for(), core, loads)
+    values = model.parameters(figures_for(), core, LOADS)
     assert values["R1_2"] == pytest.approx(2001.5)
     assert values["C1_2"] == pytest.approx(1.01e-12)
     assert values["C1_1"] == pytest.approx(1e-12)
@@ -141,18 +146,20 @@ def test_parameters_average_phases():
     assert values["OUT_WIRE_FARAD_2"] == pytest.approx(35e-15)
     assert values["OUT_WIRE_FARAD_3"] == 0.0
     assert values["SOURCE_OHM"] == 1e3
+    assert values["PAD_WIRE_FARAD"] == pytest.approx(100e-15)
+    assert values["MUX_FARAD"] == pytest.approx(420e-15)       # (1780 - 100) / 4
 
 
 def test_missing_figure_fails():
     figures = figures_for()
     del figures["cb_r2_3_270"]
     with pytest.raises(model.ModelBenchError, match="cb_r2_3_270 missing"):
-        model.parameters(figures, model.CoreElements(), {1: ["a"] * 4, 2: ["b"] * 4})
+        model.parameters(figures, model.CoreElements(), LOADS)
 
 
 def test_negative_capacitance_fails():
     with pytest.raises(model.ModelBenchError, match="not positive"):
-        model.parameters(figures_for(scale=-1.0), model.CoreElements(), {1: ["a"] * 4, 2: ["b"] * 4})
+        model.parameters(figures_for(scale=-1.0), model.CoreElements(), LOADS)
 
 
 def test_read_figures():
@@ -188,4 +195,4 @@ def test_corner_package_names():
 def test_negative_wiring_fails():
     core = model.CoreElements(wiring={"DRIVE_WIRE_FARAD": -1e-15})
     with pytest.raises(model.ModelBenchError, match="negative"):
-        model.parameters(figures_for(), core, {1: ["a"] * 4, 2: ["b"] * 4})
+        model.parameters(figures_for(), core, LOADS)
