@@ -28,6 +28,8 @@ PASSIVE_FIGURES = {
     ("bcs", -20):  ((1221.04, 9256.41, 37679.3), (0.543110, 2.16604, 6.62511)),
     ("bcs", 85):   ((1235.22, 9418.80, 38365.9), (0.543317, 2.16687, 6.62763)),
     ("wcs", 85):   ((1495.02, 11497.2, 46876.9), (0.663343, 2.64697, 8.09794)),
+    ("wcs", 27):   ((1483.04, 11374.4, 46362.1), (0.663200, 2.64640, 8.09620)),
+    ("bcs", 27):   ((1226.13, 9319.01, 37945.3), (0.543200, 2.16640, 6.62620)),
 }
 
 # rppd subcircuit constants (resistors_mod.lib)
@@ -163,6 +165,44 @@ GATE_TABLE = {
 }
 
 
+# Trim gates, bench/switch.sp: one nmos and one pmos of 10/0.5 um at the
+# replica's level, per um of each device's width. The capacitance is that of
+# a whole gate (both channel ends on one node, nmos and pmos together) per um
+# of device width, on and off. The tester's columns are the same devices at
+# 27 C and 1.20 V with the corner's process.
+#   corner                  node V   nmos     pmos      on     off    tester: nmos  pmos
+#                                    ohm um   ohm um    fF/um  fF/um          ohm um ohm um
+SWITCH_TABLE = {
+    "tt_27C_1v20":        (0.540,  4750.5,  77948,   6.023, 1.137,  4750.5,  77948),
+    "ss_m20C_1v08":       (0.492,  7840.3,  509850,  4.403, 1.160,  6082.3,  130540),
+    "ss_m20C_1v08_lowrc": (0.492,  7840.3,  509850,  4.403, 1.160,  6082.3,  130540),
+    "ff_85C_1v32":        (0.600,  4212.5,  34149,   6.691, 1.115,  3920.0,  50528),
+}
+
+
+@dataclass(frozen=True)
+class Switch:
+    """A transmission gate's figures per um of device width."""
+    nmos_ohm_um: float
+    pmos_ohm_um: float
+    on_farad_um: float
+    off_farad_um: float
+
+    def resistance(self, nmos_um, pmos_um):
+        return 1 / (nmos_um / self.nmos_ohm_um + pmos_um / self.pmos_ohm_um)
+
+    def capacitance(self, nmos_um, pmos_um, on):
+        return (nmos_um + pmos_um) * (self.on_farad_um if on else self.off_farad_um)
+
+
+def switch(corner, tester=False):
+    """Trim gate figures at the corner, or at the tester's 27 C and 1.20 V."""
+    _, nmos, pmos, on_ff, off_ff, tester_nmos, tester_pmos = SWITCH_TABLE[corner]
+    if tester:
+        nmos, pmos = tester_nmos, tester_pmos
+    return Switch(nmos, pmos, on_ff * 1e-15, off_ff * 1e-15)
+
+
 def gate(corner):
     """On-resistance (ohm) and capacitance a side (F) of one gate."""
     ohm, side_ff = GATE_TABLE[corner]
@@ -197,6 +237,19 @@ class Corner:
     @property
     def gate(self):
         return gate(self.name)
+
+    @property
+    def switch(self):
+        return switch(self.name)
+
+    @property
+    def tester_switch(self):
+        return switch(self.name, tester=True)
+
+    @property
+    def tester_passives(self):
+        """Passives of the corner's sections at the tester's 27 C."""
+        return PASSIVES[(self.passive_section, 27)]
 
     @property
     def rc(self):

@@ -17,6 +17,7 @@ class Stage:
     c2: float
     r1_parasitic: float = 0.0      # rppd to bulk, half at each end
     r2_parasitic: float = 0.0
+    gate_capacitance: float = 0.0  # trim gates on the gate node, to ground
 
 
 @dataclass(frozen=True)
@@ -151,7 +152,7 @@ def _build(network, frequency, sequence):
             for end in (out, gate):
                 circuit.capacitance(end, None, stage.r2_parasitic / 2)
             circuit.two_port(gate, out, inverter.admittance(circuit.omega))
-            circuit.capacitance(gate, None, network.gate_wire)
+            circuit.capacitance(gate, None, network.gate_wire + stage.gate_capacitance)
             circuit.capacitance(out, None, network.output_wire)
 
             # tap_mux gate of this stage, on or off
