@@ -14,7 +14,7 @@ DRC_DIR      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
 include rtl/rtl.mk
 include model/model.mk
 
-.PHONY: all run test pytest signoff design layout picture flow flow-corners flow-drc logic \
+.PHONY: all run test pytest signoff design design-search layout picture flow flow-corners flow-drc logic \
         model-records model-typical thd-levels plots clean
 
 all: rtl layout
@@ -31,8 +31,14 @@ run: all
 	cat $(RUN_TT)/table.md
 	$(PYTHON) bench/measure.py plot $(RUN_TT)/ac/tt_27C_1v20 --output doc/response_tt.png
 
+# design/wide.json holds the zeros and poles that design-search placed (a
+# few seconds of nodal model); design writes the element table, the trim
+# tables and the stage netlists from it.
 design:
-	$(PYTHON) design/elements.py
+	cd design && $(PYTHON) wide.py
+
+design-search:
+	cd design && $(PYTHON) wide.py --search
 
 # ---------------------------------------------------------------------------
 # Drawn core

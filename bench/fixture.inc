@@ -2,7 +2,8 @@
 * fixture.inc  filter with its sources' impedance and its loads
 * ---------------------------------------------------------------------------
 * The deck supplies vdd, the sources s0 to s270 (riding on vcm) and the
-* control levels swapd, sel1d, sel2d and sel3d.
+* control levels swapd, sel1d, sel2d, sel3d and trim0d to trim3d
+* (bench/trim_lines.inc, or the controller).
 
 .include spice/hinvpolyphase.spice
 
@@ -15,9 +16,13 @@ rswap swapd swap 100
 rsel1 sel1d sel1 100
 rsel2 sel2d sel2 100
 rsel3 sel3d sel3 100
+rtrim0 trim0d trim0 100
+rtrim1 trim1d trim1 100
+rtrim2 trim2d trim2 100
+rtrim3 trim3d trim3 100
 
 xdut in0 in90 in180 in270 out0 out90 out180 out270 pad0 pad90 pad180 pad270
-+ vcm swap sel1 sel2 sel3 vdd 0 hinvpolyphase
++ vcm swap sel1 sel2 sel3 trim0 trim1 trim2 trim3 vdd 0 hinvpolyphase
 
 * loads
 cout0   out0   0 1p

@@ -15,7 +15,7 @@ from scipy.optimize import minimize
 import kit
 import nodal
 import placement
-from drawn import SEGMENT_MOST_UM, GRID_UM, draw_stage, write_table
+from drawn import SEGMENT_MOST_UM, GRID_UM, draw_stage
 
 HERE = Path(__file__).resolve().parent
 TABLE = HERE / "elements.csv"
@@ -341,19 +341,8 @@ def main():
     report_table(drawn)
     failures = [f"attempt 1: {failure}" for failure in check(design, drawn)]
 
-    # The drawn product is attempt 2, which holds more rejection over the
-    # whole RC envelope. Attempt 1 above is kept as its record prints it.
-    # envelope imports this module, so it is imported here.
-    import envelope
-    product = envelope.envelope_design()
-    product_drawn = product.drawn()
-    envelope.report_design(product)
-    report_table(product_drawn)
-
-    write_table(product_drawn, TABLE)
-    print(f"Wrote {TABLE}")
-
-    failures += [f"attempt 2: {failure}" for failure in envelope.check(product, product_drawn)]
+    # Attempts 2 (design/envelope.py) and 3 (design/trim.py) and the product
+    # (design/wide.py, the table) build on this module and print their own.
     return report_checks(failures)
 
 

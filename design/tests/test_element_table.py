@@ -38,9 +38,9 @@ def test_cmim_square_on_grid():
 # elements.csv
 # ---------------------------------------------------------------------------
 
-def test_table_is_current(refined):
+def test_table_is_current(product):
     table = drawn.read_table(elements.TABLE)
-    fresh = refined.drawn()
+    fresh = product.drawn()
     assert [(item.stage, item.element) for item in table] == [(item.stage, item.element) for item in fresh]
     for row, item in zip(table, fresh):
         assert row.w_um == pytest.approx(item.w_um, abs=0.011)

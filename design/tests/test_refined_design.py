@@ -7,9 +7,7 @@ from dataclasses import replace
 
 import pytest
 
-import drawn
 import elements
-import envelope
 import kit
 
 
@@ -76,24 +74,12 @@ def _swap_first(design):
     return elements.Design(tuple(pairs))
 
 
-def test_main_writes_the_product_and_fails_on_either_attempt(attempt1, refined, monkeypatch, tmp_path, capsys):
-    table = tmp_path / "elements.csv"
-    monkeypatch.setattr(elements, "TABLE", table)
+def test_main_fails_on_attempt_1(attempt1, monkeypatch, capsys):
     monkeypatch.setattr(elements, "compare_orders", lambda: [])
     monkeypatch.setattr(elements, "refine", lambda design: attempt1)
-    monkeypatch.setattr(envelope, "envelope_design", lambda: refined)
     assert elements.main() == 0
     assert "checks passed" in capsys.readouterr().out
-    written = drawn.read_table(table)
-    assert [row.value() for row in written] == pytest.approx([item.value() for item in refined.drawn()], rel=1e-6)
-    assert written[0].l_um != attempt1.drawn()[0].l_um
 
     monkeypatch.setattr(elements, "refine", lambda design: _swap_first(attempt1))
     assert elements.main() == 1
     assert "FAIL attempt 1:" in capsys.readouterr().out
-
-    monkeypatch.setattr(elements, "refine", lambda design: attempt1)
-    monkeypatch.setattr(envelope, "envelope_design", lambda: _swap_first(refined))
-    assert elements.main() == 1
-    output = capsys.readouterr().out
-    assert "FAIL attempt 2:" in output and "FAIL attempt 1:" not in output
