@@ -4,6 +4,7 @@ ac: filter response at both signs of frequency
 * ---------------------------------------------------------------------------
 
 .include bench/fixture.inc
+.include bench/trim_lines.inc
 
 vsupply vdd 0 {vdd}
 
@@ -22,6 +23,7 @@ vsel3 sel3d 0 0
 .control
 set wr_singlescale
 set wr_vecnames
+.include bench/trim_search.inc
 
 ac dec 50 100k 100meg
 wrdata ac_pos.txt v(out0) v(out90) v(out180) v(out270)

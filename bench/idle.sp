@@ -4,14 +4,15 @@ idle: supply current with the inputs at vcm
 * ---------------------------------------------------------------------------
 
 .include bench/fixture.inc
+.include bench/trim_lines.inc
 
 * 1 us supply ramp
-vsupply vdd 0 pwl(0 0 1u {vdd})
+vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 
-vs0   s0   vcm dc 0
-vs90  s90  vcm dc 0
-vs180 s180 vcm dc 0
-vs270 s270 vcm dc 0
+vs0   s0   vcm dc 0 ac 1 0
+vs90  s90  vcm dc 0 ac 1 -90
+vs180 s180 vcm dc 0 ac 1 -180
+vs270 s270 vcm dc 0 ac 1 -270
 
 * power-up state: normal order, pads off
 vswap swapd 0 0
@@ -21,6 +22,7 @@ vsel3 sel3d 0 0
 
 .control
 option method=gear reltol=1e-4
+.include bench/trim_search.inc
 
 * The current is read from a transient, because a failed operating point
 * would turn into a transient one without notice.

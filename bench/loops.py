@@ -171,7 +171,6 @@ def open_loops(text):
 def control(breaks, vdd):
     """ngspice commands: a voltage and a current injection per loop."""
     cmds = ["set wr_singlescale", "set wr_vecnames"]
-    plot = 0
 
     for name, path, ret in breaks:
         vsrc = f"v.{path}.vbrk_{name}"
@@ -187,18 +186,16 @@ def control(breaks, vdd):
         cmds += [f"alter @{vsrc}[acmag] = 1",
                  f"alter @{isrc}[acmag] = 0",
                  "ac dec 20 100k 10g",
-                 f"let tv = -v({ret}) / v({gate})"]
-        plot += 1
-        voltage_plot = f"ac{plot}"
+                 f"let tv = -v({ret}) / v({gate})",
+                 "set voltage_plot = $curplot"]
 
         cmds += [f"alter @{vsrc}[acmag] = 0",
                  f"alter @{isrc}[acmag] = 1",
                  "ac dec 20 100k 10g",
                  f"let ti = -(1 + i({vsrc})) / i({vsrc})",
-                 f"let tv = {voltage_plot}.tv",
+                 "let tv = {$voltage_plot}.tv",
                  f"wrdata loop_{name}.txt tv ti",
                  f"alter @{isrc}[acmag] = 0"]
-        plot += 1
 
     return cmds
 
@@ -208,18 +205,20 @@ def deck(header, cells, breaks, vdd):
              f".include {header}",
              f".include {cells}",
              ".include bench/fixture.inc",
+             ".include bench/trim_lines.inc",
              "",
              "vsupply vdd 0 {vdd}",
-             "vs0   s0   vcm dc 0",
-             "vs90  s90  vcm dc 0",
-             "vs180 s180 vcm dc 0",
-             "vs270 s270 vcm dc 0",
+             "vs0   s0   vcm dc 0 ac 0 0",
+             "vs90  s90  vcm dc 0 ac 0 -90",
+             "vs180 s180 vcm dc 0 ac 0 -180",
+             "vs270 s270 vcm dc 0 ac 0 -270",
              "vswap swapd 0 0",
              "vsel1 sel1d 0 0",
              "vsel2 sel2d 0 0",
              "vsel3 sel3d 0 0",
              "",
-             ".control"]
+             ".control",
+             ".include bench/trim_search.inc"]
     lines += control(breaks, vdd)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -268,6 +267,12 @@ def main():
         for line in errors[:5]:
             print(line, file=sys.stderr)
         return 1
+
+    codes = [line for line in run.stdout.splitlines() if line.startswith("trim_code = ")]
+    if len(codes) != 1:
+        print(f"loops: {len(codes)} trim codes in {folder / 'loops.log'}, expected one", file=sys.stderr)
+        return 1
+    print(codes[0], flush=True)
 
     written = sorted(folder.glob("loop_*.txt"))
     if len(written) != len(breaks):

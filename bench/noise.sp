@@ -4,6 +4,7 @@ noise: output noise at 2 MHz, referred to the input
 * ---------------------------------------------------------------------------
 
 .include bench/fixture.inc
+.include bench/trim_lines.inc
 
 vsupply vdd 0 {vdd}
 
@@ -23,12 +24,13 @@ vsel3 sel3d 0 0
 .control
 set wr_singlescale
 set wr_vecnames
+.include bench/trim_search.inc
 
 ac dec 20 1meg 4meg
 wrdata ac_pos.txt v(out0) v(out90) v(out180) v(out270)
 
 noise v(out0) vs0 dec 20 1meg 4meg
-setplot noise1
+setplot previous
 wrdata noise.txt onoise_spectrum
 .endc
 .end

@@ -4,6 +4,7 @@ pads: image rejection at 2 MHz at the pads against each tap's own stage outputs
 * ---------------------------------------------------------------------------
 
 .include bench/fixture.inc
+.include bench/trim_lines.inc
 
 .param swapon = 0 tap = 3
 
@@ -24,6 +25,7 @@ vsel3 sel3d 0 {tap == 3 ? vdd : 0}
 .control
 set wr_singlescale
 set wr_vecnames
+.include bench/trim_search.inc
 
 foreach step 1 2 3
 

@@ -4,15 +4,16 @@ startup: settling of vcm and every stage after a 1 us and a 10 ns supply ramp
 * ---------------------------------------------------------------------------
 
 .include bench/fixture.inc
+.include bench/trim_lines.inc
 
 .param ramp = 1u
 
-vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
-vs0   s0   vcm dc 0
-vs90  s90  vcm dc 0
-vs180 s180 vcm dc 0
-vs270 s270 vcm dc 0
+vs0   s0   vcm dc 0 ac 1 0
+vs90  s90  vcm dc 0 ac 1 -90
+vs180 s180 vcm dc 0 ac 1 -180
+vs270 s270 vcm dc 0 ac 1 -270
 
 vswap swapd 0 0
 vsel1 sel1d 0 0
@@ -23,6 +24,7 @@ vsel3 sel3d 0 0
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
+.include bench/trim_search.inc
 
 * Start from a dead circuit, not from its operating point. The 1 us ramp
 * is the specified one. The 10 ns ramp shows the self-biased loops alone,

@@ -4,6 +4,7 @@ thd: distortion at 150 mV peak on every input pin, 2 MHz
 * ---------------------------------------------------------------------------
 
 .include bench/fixture.inc
+.include bench/trim_lines.inc
 
 vsupply vdd 0 {vdd}
 
@@ -23,6 +24,7 @@ vsel3 sel3d 0 0
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
+.include bench/trim_search.inc
 
 * The 1 kohm source and the input admittance leave 0.90 to 0.97 of the
 * source at the pin. Scale the source so that the pin carries 150 mV peak,

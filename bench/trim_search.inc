@@ -2,13 +2,18 @@
 * trim_search.inc  tester's trim search, control lines
 * ---------------------------------------------------------------------------
 * Included inside .control after the deck has set up its circuit. The deck
-* must hold vsupply, vs0 to vs270 (with an AC part), vswap, vsel1 to vsel3
-* and vtrim0 to vtrim3 as bench/fixture.inc names them, and .param trimbit0
-* to trimbit3. The part is trimmed as the tester does it: 27 C, 1.20 V, a
+* must hold vsupply, vs0 to vs270, vswap, vsel1 to vsel3 and vtrim0 to
+* vtrim3 as bench/fixture.inc and bench/trim_lines.inc name them. The part is trimmed as the tester does it: 27 C, 1.20 V, a
 * 2.00 MHz positive sequence, swap set, tap 3 on the pads, every code, and
 * the code with the smallest image at the pads is kept. The deck's own
-* temperature, supply and control levels come back afterwards, so every
-* analysis after this runs at the corner with the code found.
+* temperature, supply, control levels and AC sources come back afterwards,
+* so every analysis after this runs at the corner with the code found.
+
+* Every vector lives in the const plot, so it outlives each analysis's plot.
+setplot const
+let trim_image = 0
+let trim_wanted = 0
+let trim_reading = 0
 
 * tester's condition
 set trim_temp = $temp
@@ -17,6 +22,14 @@ let trim_swap = @vswap[dc]
 let trim_sel1 = @vsel1[dc]
 let trim_sel2 = @vsel2[dc]
 let trim_sel3 = @vsel3[dc]
+let trim_mag0 = @vs0[acmag]
+let trim_mag90 = @vs90[acmag]
+let trim_mag180 = @vs180[acmag]
+let trim_mag270 = @vs270[acmag]
+let trim_phase0 = @vs0[acphase]
+let trim_phase90 = @vs90[acphase]
+let trim_phase180 = @vs180[acphase]
+let trim_phase270 = @vs270[acphase]
 option temp=27
 alter vsupply dc = 1.2
 alter vsel1 dc = 0
@@ -79,6 +92,14 @@ alter vswap dc = $&trim_swap
 alter vsel1 dc = $&trim_sel1
 alter vsel2 dc = $&trim_sel2
 alter vsel3 dc = $&trim_sel3
+alter @vs0[acmag] = $&trim_mag0
+alter @vs90[acmag] = $&trim_mag90
+alter @vs180[acmag] = $&trim_mag180
+alter @vs270[acmag] = $&trim_mag270
+alter @vs0[acphase] = $&trim_phase0
+alter @vs90[acphase] = $&trim_phase90
+alter @vs180[acphase] = $&trim_phase180
+alter @vs270[acphase] = $&trim_phase270
 alter vtrim0 dc = trim_vdd * trim_b0
 alter vtrim1 dc = trim_vdd * trim_b1
 alter vtrim2 dc = trim_vdd * trim_b2
