@@ -16,6 +16,7 @@ PHASES          = (0, 90, 180, 270)
 BAND_HZ         = (0.3e6, 13e6)
 SPOT_HZ         = 2e6
 IRR_PASS_DB     = 30.0
+FUNCTION_DB     = 35.0
 PIN_MIN_MV      = 148.0
 HARMONICS       = range(2, 10)
 MIN_PERIODS     = 4
@@ -337,6 +338,17 @@ def measure_pads(folder):
     return figures
 
 
+def measure_pads_mc(folder):
+    """Pad figures, and whether the tester reads at least FUNCTION_DB on tap 3.
+    A swap that did not act leaves no reading to judge."""
+    figures = measure_pads(folder)
+    if figures["tap3_irr_error_db"] is None:
+        figures["function_pass"] = None
+    else:
+        figures["function_pass"] = 1.0 if figures["tap3_irr_pad_db"] >= FUNCTION_DB else 0.0
+    return figures
+
+
 # ---------------------------------------------------------------------------
 # Distortion
 # ---------------------------------------------------------------------------
@@ -609,8 +621,9 @@ def measure_loops(folder):
 # Command line
 # ---------------------------------------------------------------------------
 
-KINDS = ("ac", "mc", "pads", "thd", "noise", "startup", "top", "loops", "plot")
-FOLDER_ONLY = {"ac": measure_ac, "mc": measure_mc, "pads": measure_pads, "noise": measure_noise,
+KINDS = ("ac", "mc", "pads", "pads_mc", "thd", "noise", "startup", "top", "loops", "plot")
+FOLDER_ONLY = {"ac": measure_ac, "mc": measure_mc, "pads": measure_pads, "pads_mc": measure_pads_mc,
+               "noise": measure_noise,
                "startup": measure_startup, "loops": measure_loops}
 
 

@@ -2,6 +2,8 @@ top: whole circuit with ppf_ctrl, every tap read at the pads at 2 MHz
 * ---------------------------------------------------------------------------
 * top.sp  filter, test mode and controller together
 * ---------------------------------------------------------------------------
+* Run by bench/top.py after its trim search, with the frames that write the
+* code found and the controller's d_cosim path filled in.
 
 .include bench/fixture.inc
 .include spice/ppf_ctrl_cosim.spice
@@ -16,9 +18,10 @@ vs90  s90  vcm dc 0 sin(0 0.05 2meg 0 0 -90)
 vs180 s180 vcm dc 0 sin(0 0.05 2meg 0 0 -180)
 vs270 s270 vcm dc 0 sin(0 0.05 2meg 0 0 -270)
 
-* controller drives swap and the mux through the fixture's 100 ohm
+* controller drives swap, the mux and the trim through the fixture's 100 ohm
 xframes rst_n sclk csn sdi 0 top_frames
-xctrl rst_n sclk csn sdi sdo swapd sel1d sel2d sel3d vdd 0 ppf_ctrl_cosim
+xctrl rst_n sclk csn sdi sdo swapd sel1d sel2d sel3d trim0d trim1d trim2d trim3d vdd 0
++ ppf_ctrl_cosim
 csdo sdo 0 10p
 
 * pads and the three stage outputs that each tap is held to
