@@ -14,7 +14,7 @@ DRC_DIR      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
 include rtl/rtl.mk
 include model/model.mk
 
-.PHONY: all run test pytest signoff design design-search layout picture flow flow-corners flow-drc logic \
+.PHONY: all run test pytest signoff release design design-search layout picture flow flow-corners flow-drc logic \
         model-records model-typical thd-levels plots clean
 
 all: rtl layout
@@ -23,11 +23,19 @@ all: rtl layout
 # Main job: response at typical
 # ---------------------------------------------------------------------------
 
-# signoff sim exits non-zero when a row is missed, and irr is missed by
-# design (signoff/pending), so its status is not taken. The plot step fails
-# when the run left no response behind.
+# signoff sim exits 1 when a row is missed as well as when a run breaks.
+# irr and irr_typical miss by design (signoff/pending), so a run whose every
+# row was measured ends cleanly and names the rows missed; a row left
+# unmeasured, or no row at all, stops the job.
 run: all
-	-signoff sim signoff/hinvpolyphase.toml ac --corner tt_27C_1v20
+	@mkdir -p build
+	@signoff sim signoff/hinvpolyphase.toml ac --corner tt_27C_1v20 > build/run_ac.log 2>&1; \
+	status=$$?; cat build/run_ac.log; \
+	if grep -q "not measured" build/run_ac.log || ! grep -q "^row " build/run_ac.log; then \
+		echo "run: the ac bench did not measure every row" >&2; exit 1; fi; \
+	missed=$$(sed -n 's/^row \([a-z_]*\), missed.*/\1/p' build/run_ac.log | tr '\n' ' '); \
+	if [ $$status -ne 0 ] && [ -z "$$missed" ]; then echo "run: signoff sim exited $$status" >&2; exit 1; fi; \
+	echo "rows missed at tt_27C_1v20: $${missed:-none} (signoff/pending gives each reason)"
 	cat $(RUN_TT)/table.md
 	$(PYTHON) bench/measure.py plot $(RUN_TT)/ac/tt_27C_1v20 --output doc/response_tt.png
 
@@ -130,6 +138,11 @@ pytest:
 signoff: all
 	cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# The release bars: nothing may be open but the rows that the lock marks out
+# of reach. Both configurations are run whole.
+release: all
+	for config in $(CONFIGS); do signoff run $$config --release || exit 1; done
 
 clean:
 	rm -rf build/signoff build/ppf_ctrl.vvp build/core.gds build/extracted build/flow build/logic build/model

@@ -89,6 +89,52 @@ def plot_corners(run, response_png, rejection_png):
 
 
 # ---------------------------------------------------------------------------
+# Trim search as the tester sees it
+# ---------------------------------------------------------------------------
+
+SEARCH_LINE = re.compile(r"^trim search: code (\d+) image (\S+) rejection (\S+) dB$")
+CODE_LINE = re.compile(r"^trim_code = (\d+)$")
+
+
+def search_readings(log):
+    """Rejection at the pads of every code and the code kept, from a run log."""
+    text = Path(log).read_text() if Path(log).is_file() else ""
+    readings = {}
+    for match in map(SEARCH_LINE.match, text.splitlines()):
+        if match:
+            readings[int(match.group(1))] = float(match.group(3))
+    codes = [int(match.group(1)) for match in map(CODE_LINE.match, text.splitlines()) if match]
+    if sorted(readings) != list(range(16)) or len(codes) != 1:
+        raise RecordError(f"{log}: {len(readings)} search readings and {len(codes)} codes, expected 16 and 1")
+    images = {code: float(match.group(2)) for code, match in
+              ((int(m.group(1)), m) for m in map(SEARCH_LINE.match, text.splitlines()) if m)}
+    if min(images, key=images.get) != codes[0]:
+        raise RecordError(f"{log}: code {codes[0]} kept, but code {min(images, key=images.get)} has the smallest image")
+    return readings, codes[0]
+
+
+def plot_trim(run, output):
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=(8, 4.5), dpi=90)
+    kept = {}
+    for corner, folder in corner_folders(run, "ac").items():
+        readings, code = search_readings(folder / "run.log")
+        codes = sorted(readings)
+        line, = axis.plot(codes, [readings[code_] for code_ in codes], marker=".", label=f"{corner}, code {code}")
+        axis.plot([code], [readings[code]], marker="o", markersize=9, fillstyle="none", color=line.get_color())
+        kept[corner] = (code, readings[code])
+    axis.axhline(IRR_LIMIT_DB, color="k", linewidth=0.8, linestyle=":", label="35 dB")
+    axis.set_xlabel("TRIM code")
+    axis.set_ylabel("image rejection at the pads (dB)")
+    axis.set_xticks(range(16))
+    axis.set_title("Trim search at 27 C and 1.20 V, 2.00 MHz, tap 3, extracted core")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(loc="upper right", fontsize=8)
+    save(figure, output)
+    return kept
+
+
+# ---------------------------------------------------------------------------
 # Mismatch spread
 # ---------------------------------------------------------------------------
 
@@ -219,6 +265,8 @@ def main(argv=None):
     try:
         if args.command == "plots":
             plot_corners(args.run, args.output / "response_corners.png", args.output / "rejection_band.png")
+            for corner, (code, reading) in plot_trim(args.run, args.output / "trim_search.png").items():
+                print(f"trim search {corner}: code {code}, {reading:.2f} dB at the pads at 27 C")
             rows = plot_mismatch(args.run, args.output / "mismatch.png")
             print(f"mismatch: least rejection {rows[:, 0].min():.3f} to {rows[:, 0].max():.3f} dB, "
                   f"at 2 MHz {rows[:, 1].min():.2f} to {rows[:, 1].max():.2f} dB")

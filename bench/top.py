@@ -9,6 +9,7 @@
 # A wrong readback or tap prints irr_db = failed and exits 0, so a planted
 # fault shows as a failing figure; a broken simulation exits 1.
 
+import argparse
 import os
 import re
 import subprocess
@@ -62,7 +63,42 @@ def tool(arguments, allowed=(0,)):
     return result.stdout
 
 
-def main():
+def post(folder, vdd, table):
+    """Readback, windows and the figure of a finished transient, printed."""
+    readback = tool(["bench/frames.py", "check", str(folder), "--vdd", str(vdd), "--table", str(table)],
+                    allowed=(0, 1))
+    print(readback, end="", flush=True)
+    errors = re.search(r"^readback_errors = (\d+)$", readback, re.MULTILINE)
+    if not errors:
+        raise TopError("frames.py check printed no readback count")
+    windows = []
+    for line in tool(["bench/frames.py", "windows", "--table", str(table)]).splitlines():
+        fields = line.split()
+        if len(fields) != 4:
+            raise TopError(f"garbled window line {line!r}")
+        windows += ["--window", *fields]
+    if not windows:
+        raise TopError("frames.py windows printed no window")
+    print(tool(["bench/measure.py", "top", str(folder), "--readback-errors", errors.group(1), *windows]),
+          end="", flush=True)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="trim search, then the whole circuit with ppf_ctrl")
+    parser.add_argument("--post", type=Path, metavar="RUN_DIR",
+                        help="judge a finished run folder only (sdo.txt, top.txt, top_frames.csv)")
+    options = parser.parse_args(arguments)
+    if options.post is not None:
+        try:
+            post(options.post, os.environ["SIGNOFF_VDD"], options.post / "top_frames.csv")
+        except KeyError:
+            print("top: SIGNOFF_VDD is not set", file=sys.stderr)
+            return 2
+        except (OSError, TopError) as error:
+            print(f"top: {error}", file=sys.stderr)
+            return 1
+        return 0
+
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -94,23 +130,7 @@ def main():
         (folder / "top.sp").write_text(deck)
         simulate(folder, "top.sp", env)
 
-        # readback, windows and the figure
-        readback = tool(["bench/frames.py", "check", str(folder), "--vdd", vdd, "--table", str(table)],
-                        allowed=(0, 1))
-        print(readback, end="", flush=True)
-        errors = re.search(r"^readback_errors = (\d+)$", readback, re.MULTILINE)
-        if not errors:
-            raise TopError("frames.py check printed no readback count")
-        windows = []
-        for line in tool(["bench/frames.py", "windows", "--table", str(table)]).splitlines():
-            fields = line.split()
-            if len(fields) != 4:
-                raise TopError(f"garbled window line {line!r}")
-            windows += ["--window", *fields]
-        if not windows:
-            raise TopError("frames.py windows printed no window")
-        print(tool(["bench/measure.py", "top", str(folder), "--readback-errors", errors.group(1), *windows]),
-              end="", flush=True)
+        post(folder, vdd, table)
     except (OSError, TopError) as error:
         print(f"top: {error}", file=sys.stderr)
         return 1

@@ -283,3 +283,102 @@ repairs.
      - It sweeps the crossed paths of phase_switch with swap high too.
      - gates at ss_m20C_1v08 and ff_85C_1v32, and the crossings.
 
+
+3. Review of the capacitor-bank plan
+====================================
+
+The plan of the per-die trim and the programmable IF band was reviewed
+before its design work, by hand calculation and the nodal model of the
+four-phase network. The trim is built now; the capacitor banks and the
+BAND register are the next work, and their findings are marked so. Each
+finding that concerns the trim names its test or run below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - Off capacitor groups held at a quiet node load the filter and
+       raise the ripple of setting 0 from 0.44 to 4.1 dB at
+       ss_m20C_1v08.
+     - serious
+     - Next work (capacitor banks). An off group is to be shorted, its
+       switch-side plate held at its other plate's node.
+     - Not built yet; listed in signoff/pending with the banks.
+   * - B2
+     - Neither trim form fits stage 1: series segments would put about
+       15 pF of gates on its gate nodes, parallel branches about
+       65 Mohm of rppd.
+     - serious
+     - Stage 1 follows TRIM[3:2] at the centre of each group of four
+       codes (steps of 11 to 14 %, within 6 % of the fine code), stages 2
+       and 3 take the whole code. Each gate is sized at ss_m20C_1v08 to
+       0.15 of its own segment, so the trim gates hold 0.8, 2.1 and
+       0.9 pF on a gate node of stages 1, 2 and 3 at worst (ff_85C_1v32).
+       The zeros are placed for each stage's own residual after the
+       search.
+     - design/tests/test_trim.py (coverage and largest step of every
+       stage, gates on every gate node at every corner and code, gate
+       share of its segment); ripple, core_ripple and function at every
+       corner.
+   * - B3
+     - Trimmed stages landed before the redraw fail LVS of the old
+       drawing, and moving the core back to its schematic would put
+       rows met on the extracted core into pending.
+     - serious
+     - The trimmed stages land with the redrawn core; trial designs ran
+       on the schematic in scratch copies.
+     - signoff/core.toml (drc, lvs, pex, core_ripple) and
+       signoff/hinvpolyphase.toml on every landing.
+   * - B4
+     - The searches and the larger core could take CI past its time.
+     - serious
+     - Every search is one-frequency AC points inside one deck
+       (bench/trim_search.inc, 32 points); top searches with AC before
+       its transient and writes the code through the controller; the
+       core stays under three times the devices it had before.
+     - CI's own time on a clean clone, recorded in the README.
+
+The minor findings of this review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 32 28
+
+   * - Finding
+     - Repair or reason for none
+     - Covered by
+   * - The middle zero sat at 1.975 MHz, off the 2 MHz trim tone.
+     - The wide design places the middle zero at 2.000 MHz exactly.
+     - design/tests/test_trim.py (wide check).
+   * - A part is trimmed at 1.20 V and runs from 1.08 to 1.32 V.
+     - Every search runs at 27 C and 1.20 V with the corner's process
+       and passives, every measurement at the corner's own supply and
+       temperature. The element design predicts the drift after the
+       trim (gates and rppd) at every corner.
+     - every bench that prints trim_code; design/tests/test_trim.py
+       (2 MHz rejection after the search at least 40 dB at every corner,
+       the crossing and RC 0.804 to 1.224).
+   * - A stuck lowest trim bit in one phase leaves 35 dB met, and a
+       schematic patch of a drawn block is never simulated.
+     - The trim fault is a slip in the element program that the
+       netlists and the drawing both follow. Half of one phase's top
+       segment read 43.5 dB at ss_m20C_1v08_lowrc on the schematic, still
+       above 35 dB, so the planted slip doubles phase 90's whole R1 trim
+       chain (24.7 dB at that corner).
+     - tests/faults/trim_segment_phase.patch, bound to function.
+   * - The least capacitance puts 261 mV peak on y2 against the 250 mV
+       swing budget.
+     - Next work (capacitor banks); the wide setting is unchanged in
+       capacitance.
+     - thd prints inner_peak_mv at both slow corners.
+   * - After a BAND change, readings must wait for the slowest pole.
+     - Next work (BAND). TRIM sits in flops like sel; after a TRIM
+       write the top bench waits 4 us before any reading.
+     - logic_bench (TRIM outputs against the reference after every
+       frame); top at every corner.

@@ -6,6 +6,7 @@ import importlib.util
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -347,6 +348,21 @@ def test_pads_crossed_taps_fail_by_value(tmp_path):
     write_pads(tmp_path, {1: 40.0, 2: 3.0}, shown={1: 2, 2: 1})
     figures = measure.measure_pads(tmp_path)
     assert figures["irr_error_db"] == pytest.approx(37.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("reading, passed", [(36.0, 1.0), (34.0, 0.0), (17.5, 0.0), (70.0, 1.0)])
+def test_pads_mc_function_pass(tmp_path, reading, passed):
+    # the tester's tap 3 reading against 35 dB, the direct figure left as it is
+    write_pads(tmp_path, {3: reading})
+    figures = measure.measure_pads_mc(tmp_path)
+    assert figures["tap3_irr_pad_db"] == pytest.approx(reading, abs=1e-4)
+    assert figures["function_pass"] == passed
+
+
+def test_pads_mc_swap_that_did_not_act_has_no_pass(tmp_path):
+    write_pads(tmp_path)
+    (tmp_path / "pads_tap3_swap.txt").write_text((tmp_path / "pads_tap3_pos.txt").read_text())
+    assert measure.measure_pads_mc(tmp_path)["function_pass"] is None
 
 
 def test_pads_swap_that_did_not_act_fails(tmp_path):
@@ -1017,16 +1033,17 @@ def test_cli_top_missing_window_fails(tmp_path):
     assert code != 0 and not figures
 
 
-# windows of bench/frames.py, as top_post.sh passes them
+# windows of bench/frames.py, as bench/top.py passes them
 SCHEDULE_WINDOWS = [(1, 0, 7.5e-6, 9.5e-6), (2, 0, 14.5e-6, 16.5e-6), (3, 0, 21.5e-6, 23.5e-6),
                     (3, 1, 28.5e-6, 30.5e-6), (1, 1, 35.5e-6, 37.5e-6), (2, 1, 42.5e-6, 44.5e-6),
                     (0, 0, 49.5e-6, 51.5e-6)]
 
 
 def run_top_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.2")
-    done = subprocess.run(["sh", ROOT / "bench" / "top_post.sh"], capture_output=True, text=True,
-                          cwd=ROOT, env=environment)
+    environment = dict(os.environ, SIGNOFF_VDD="1.2")
+    shutil.copy(ROOT / "bench" / "top_frames.csv", folder / "top_frames.csv")
+    done = subprocess.run([sys.executable, ROOT / "bench" / "top.py", "--post", str(folder)],
+                          capture_output=True, text=True, cwd=ROOT, env=environment)
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
     return done.returncode, figures, done.stderr
 
