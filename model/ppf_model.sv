@@ -51,6 +51,7 @@ module ppf_model
     input  real        in0, in90, in180, in270,
     input  logic       swap,
     input  logic [3:1] sel,
+    input  logic [3:0] trim,
     output real        out0, out90, out180, out270,
     output real        pad0, pad90, pad180, pad270
 );

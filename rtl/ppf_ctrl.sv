@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// ppf_ctrl.sv  serial controller for phase order and test taps
+// ppf_ctrl.sv  serial controller for phase order, taps and trim
 // ---------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -11,7 +11,8 @@ module ppf_ctrl (
     input  logic       sdi,
     output logic       sdo,
     output logic       swap,
-    output logic [3:1] sel
+    output logic [3:1] sel,
+    output logic [3:0] trim
 );
 
     localparam logic [1:0] NOP   = 2'b00;
@@ -19,11 +20,19 @@ module ppf_ctrl (
     localparam logic [1:0] STEP  = 2'b10;
     localparam logic [1:0] CLEAR = 2'b11;
 
+    // TRIM writes use frames 0x10 to 0x1F of the NOP space. Frames 0x20 to
+    // 0x3F stay free for the BAND register and act as NOP until then.
+    localparam logic [3:0] TRIM_WRITE = 4'b0001;
+
+    // code of nominal RC
+    localparam logic [3:0] TRIM_NOMINAL = 4'd6;
+
     logic       reset_n;
     logic       frame_rst_n;
     logic [2:0] count;
     logic [6:0] received;
     logic [1:0] code;
+    logic [3:0] prefix;
     logic [1:0] tap_field;
     logic [1:0] tap;
     logic [6:0] readback;
@@ -48,6 +57,7 @@ module ppf_ctrl (
 
     // frame fields on the eighth bit (bit 0 is sdi itself)
     assign code      = received[6:5];
+    assign prefix    = received[6:3];
     assign tap_field = received[1:0];
 
     // Tap is kept one-hot in flops, so the analog switch drive cannot glitch
@@ -70,9 +80,12 @@ module ppf_ctrl (
         if (!reset_n) begin
             swap <= 1'b0;
             sel  <= 3'b000;
+            trim <= TRIM_NOMINAL;
         end else if (count == 3'd7) begin
             case (code)
-                NOP: ;
+                NOP:
+                    if (prefix == TRIM_WRITE)
+                        trim <= {received[2:0], sdi};
                 SET: begin
                     swap <= sdi;
                     sel  <= decode(tap_field);
@@ -87,7 +100,7 @@ module ppf_ctrl (
         end
     end
 
-    // Readback byte {5'b0, tap, swap}, MSB first, launched on falling sclk.
+    // Readback byte {1'b0, trim, tap, swap}, MSB first, launched on falling sclk.
     // Bit 7 is always 0 and is what the cleared register shows before the
     // first falling edge. Bits 6:0 are loaded on the falling edge after the
     // first bit, when the state cannot change until the eighth.
@@ -95,7 +108,7 @@ module ppf_ctrl (
         if (!frame_rst_n)
             readback <= 7'd0;
         else if (count == 3'd1)
-            readback <= {4'd0, tap, swap};
+            readback <= {trim, tap, swap};
         else
             readback <= {readback[5:0], 1'b0};
     end
