@@ -35,6 +35,9 @@ module ppf_logic_tb;
     localparam logic [1:0] STEP  = 2'b10;
     localparam logic [1:0] CLEAR = 2'b11;
 
+    localparam logic [3:0] TRIM_WRITE = 4'b0001;
+    localparam logic [3:0] TRIM_RESET = 4'd6;
+
     // -----------------------------------------------------------------------
     // Controller and model
     // -----------------------------------------------------------------------
@@ -46,6 +49,7 @@ module ppf_logic_tb;
     logic       sdo;
     logic       swap;
     logic [3:1] sel;
+    logic [3:0] trim;
 
     real in0, in90, in180, in270;
     real out0, out90, out180, out270;
@@ -58,13 +62,15 @@ module ppf_logic_tb;
         .sdi   (sdi),
         .sdo   (sdo),
         .swap  (swap),
-        .sel   (sel)
+        .sel   (sel),
+        .trim  (trim)
     );
 
     ppf_model model (
         .in0    (in0),    .in90   (in90),   .in180  (in180),  .in270  (in270),
         .swap   (swap),
         .sel    (sel),
+        .trim   (trim),
         .out0   (out0),   .out90  (out90),  .out180 (out180), .out270 (out270),
         .pad0   (pad0),   .pad90  (pad90),  .pad180 (pad180), .pad270 (pad270)
     );
@@ -105,18 +111,20 @@ module ppf_logic_tb;
 
     logic       ref_swap;
     logic [1:0] ref_tap;
+    logic [3:0] ref_trim;
     int         ref_count;
     logic [7:0] ref_received;
     logic [7:0] ref_readback;
 
-    function automatic logic [2:0] execute(input logic [2:0] state, input logic [7:0] command);
+    // state {trim, tap, swap}
+    function automatic logic [6:0] execute(input logic [6:0] state, input logic [7:0] command);
         logic [1:0] tap;
         tap = state[2:1];
         case (command[7:6])
-            SET:     return command[2:0];
-            STEP:    return {(tap == 2'd3) ? 2'd1 : tap + 2'd1, state[0]};
-            CLEAR:   return 3'b000;
-            default: return state;
+            SET:     return {state[6:3], command[2:0]};
+            STEP:    return {state[6:3], (tap == 2'd3) ? 2'd1 : tap + 2'd1, state[0]};
+            CLEAR:   return {state[6:3], 3'b000};
+            default: return (command[7:4] == TRIM_WRITE) ? {command[3:0], state[2:0]} : state;
         endcase
     endfunction
 
@@ -124,18 +132,21 @@ module ppf_logic_tb;
         return (tap == 2'd0) ? 3'b000 : 3'b001 << (tap - 2'd1);
     endfunction
 
+    // A reset inside a frame starts the frame again, so the bits after it
+    // read back the reset state, TRIM included.
     function automatic void ref_reset();
         ref_swap     = 1'b0;
         ref_tap      = 2'd0;
+        ref_trim     = TRIM_RESET;
         ref_count    = 0;
         ref_received = 8'd0;
-        ref_readback = 8'd0;
+        ref_readback = {1'b0, ref_trim, ref_tap, ref_swap};
     endfunction
 
     function automatic void ref_select();
         ref_count    = 0;
         ref_received = 8'd0;
-        ref_readback = {5'd0, ref_tap, ref_swap};
+        ref_readback = {1'b0, ref_trim, ref_tap, ref_swap};
     endfunction
 
     // Returns the sdo level expected before this rising sclk edge.
@@ -145,7 +156,7 @@ module ppf_logic_tb;
         ref_received = {ref_received[6:0], bit_in};
         ref_count++;
         if (ref_count == 8) begin
-            {ref_tap, ref_swap} = execute({ref_tap, ref_swap}, ref_received);
+            {ref_trim, ref_tap, ref_swap} = execute({ref_trim, ref_tap, ref_swap}, ref_received);
             ref_count = 0;
         end
         return expected;
@@ -159,8 +170,9 @@ module ppf_logic_tb;
     string expected_bits;
 
     task automatic check_state();
-        check(swap === ref_swap && sel === one_hot(ref_tap),
-              $sformatf("swap %b sel %b, expected swap %b sel %b", swap, sel, ref_swap, one_hot(ref_tap)));
+        check(swap === ref_swap && sel === one_hot(ref_tap) && trim === ref_trim,
+              $sformatf("swap %b sel %b trim %b, expected swap %b sel %b trim %b",
+                        swap, sel, trim, ref_swap, one_hot(ref_tap), ref_trim));
     endtask
 
     task automatic select();
@@ -219,6 +231,10 @@ module ppf_logic_tb;
     function automatic logic [7:0] command_byte(input logic [1:0] code, input logic swap_bit = 1'b0,
                                                 input logic [1:0] tap = 2'd0);
         return {code, 3'd0, tap, swap_bit};
+    endfunction
+
+    function automatic logic [7:0] trim_byte(input logic [3:0] value);
+        return {TRIM_WRITE, value};
     endfunction
 
     // -----------------------------------------------------------------------
@@ -361,11 +377,25 @@ module ppf_logic_tb;
     // Sequence
     // -----------------------------------------------------------------------
 
+    // NOP space outside the TRIM writes
+    logic [7:0] reserved [6] = '{8'h20, 8'h2F, 8'h30, 8'h3F, 8'h0F, 8'h01};
+
+    task automatic check_fixed(input logic fixed_swap, input logic [3:1] fixed_sel, input logic [3:0] fixed_trim);
+        check(swap === fixed_swap && sel === fixed_sel && trim === fixed_trim,
+              $sformatf("swap %b sel %b trim %b, expected swap %b sel %b trim %b",
+                        swap, sel, trim, fixed_swap, fixed_sel, fixed_trim));
+    endtask
+
+    task automatic check_read(input string expected);
+        check(read_bits == expected, $sformatf("sdo read %s, expected %s", read_bits, expected));
+    endtask
+
     initial begin
         ref_reset();
         #(RESET_NS);
         rst_n = 1'b1;
         #(IDLE_NS);
+        check_fixed(1'b0, 3'b000, TRIM_RESET);
 
         // power-up state, then each tap with the source's order
         frame("NOP after reset", command_byte(NOP));
@@ -378,6 +408,35 @@ module ppf_logic_tb;
         check_pads();
         frame("STEP from 3 to 1", command_byte(STEP));
         check_pads();
+
+        // every TRIM code, each read back by the next frame
+        for (int value = 0; value < 16; value++)
+            frame($sformatf("TRIM %0d", value), trim_byte(value));
+        frame("NOP after TRIM 15", command_byte(NOP));
+
+        // readback of two codes against fixed bits, tap 1 swap 0
+        frame("TRIM 4'b1010", trim_byte(4'b1010));
+        frame("NOP after TRIM 4'b1010", command_byte(NOP));
+        check_read("01010010");
+        frame("TRIM 4'b0101", trim_byte(4'b0101));
+        frame("NOP after TRIM 4'b0101", command_byte(NOP));
+        check_read("00101010");
+
+        // reserved frames and cut TRIM frames change nothing
+        frame("TRIM 4'b1001", trim_byte(4'b1001));
+        frame("SET swap 1 tap 2", command_byte(SET, 1'b1, 2'd2));
+        foreach (reserved[index])
+            frame($sformatf("reserved 0x%02h", reserved[index]), reserved[index]);
+        for (int bits = 1; bits < 8; bits++)
+            cut_frame($sformatf("TRIM 0 cut after %0d bits", bits), trim_byte(4'd0), bits);
+        check_fixed(1'b1, 3'b010, 4'b1001);
+        check_pads();
+
+        // CLEAR leaves TRIM
+        frame("CLEAR with TRIM 4'b1001", command_byte(CLEAR));
+        check_fixed(1'b0, 3'b000, 4'b1001);
+        frame("NOP after CLEAR", command_byte(NOP));
+        check_read("01001000");
 
         // frames cut by csn leave the state alone
         for (int bits = 1; bits < 8; bits++)
@@ -432,6 +491,7 @@ module ppf_logic_tb;
         #(PULSE_NS);
         ref_reset();
         check_state();
+        check_fixed(1'b0, 3'b000, TRIM_RESET);
         check(sdo === 1'b0, $sformatf("sdo %b during reset", sdo));
         rst_n = 1'b1;
         send_bits(command_byte(SET, 1'b1, 2'd2) << 4, 4);

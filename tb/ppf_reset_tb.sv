@@ -12,6 +12,8 @@ module ppf_reset_tb;
     localparam int  RANDOM_CYCLES  = 5000;
     localparam int  SEED           = 1;
 
+    localparam logic [3:0] TRIM_RESET = 4'd6;
+
     logic       rst_n = 1'b0;
     logic       sclk  = 1'bx;
     logic       csn   = 1'bx;
@@ -19,6 +21,7 @@ module ppf_reset_tb;
     logic       sdo;
     logic       swap;
     logic [3:1] sel;
+    logic [3:0] trim;
 
     ppf_ctrl ctrl (
         .rst_n (rst_n),
@@ -27,7 +30,8 @@ module ppf_reset_tb;
         .sdi   (sdi),
         .sdo   (sdo),
         .swap  (swap),
-        .sel   (sel)
+        .sel   (sel),
+        .trim  (trim)
     );
 
     int checks   = 0;
@@ -38,10 +42,11 @@ module ppf_reset_tb;
     // $isunknown of a concatenation as 1 even when every bit is known.
     task automatic check_outputs(input string phase);
         checks++;
-        if ($isunknown(sdo) || $isunknown(swap) || $isunknown(sel)
-                || sdo !== 1'b0 || swap !== 1'b0 || sel !== 3'b000) begin
+        if ($isunknown(sdo) || $isunknown(swap) || $isunknown(sel) || $isunknown(trim)
+                || sdo !== 1'b0 || swap !== 1'b0 || sel !== 3'b000 || trim !== TRIM_RESET) begin
             unknowns++;
-            $display("tb: FAIL at %0.1f ns with %s inputs: sdo %b swap %b sel %b", $realtime, phase, sdo, swap, sel);
+            $display("tb: FAIL at %0.1f ns with %s inputs: sdo %b swap %b sel %b trim %b",
+                     $realtime, phase, sdo, swap, sel, trim);
         end
     endtask
 

@@ -109,10 +109,19 @@ def test_reset_test_passes_on_the_controller(tmp_path):
 @pytest.mark.parametrize("reset, kept", [
     ("readback <= 7'd0;", "readback <= readback;"),
     ("swap <= 1'b0;\n            sel  <= 3'b000;", "swap <= sdi;\n            sel  <= 3'b000;"),
+    ("trim <= TRIM_NOMINAL;", "trim <= trim;"),
 ])
 def test_reset_test_counts_an_output_left_unknown(tmp_path, reset, kept):
     text = (ROOT / "rtl" / "ppf_ctrl.sv").read_text()
     assert reset in text
     rtl = tmp_path / "ppf_ctrl.sv"
     rtl.write_text(text.replace(reset, kept, 1))
+    assert icarus_reset_count(tmp_path, rtl) > 0
+
+
+def test_reset_test_counts_a_wrong_trim_code(tmp_path):
+    text = (ROOT / "rtl" / "ppf_ctrl.sv").read_text()
+    assert "localparam logic [3:0] TRIM_NOMINAL = 4'd6;" in text
+    rtl = tmp_path / "ppf_ctrl.sv"
+    rtl.write_text(text.replace("TRIM_NOMINAL = 4'd6;", "TRIM_NOMINAL = 4'd9;", 1))
     assert icarus_reset_count(tmp_path, rtl) > 0
