@@ -33,9 +33,9 @@ def number(word):
     return float(match[1]) * UNITS.get(match[2], 1.0)
 
 
-def stimulus():
+def stimulus(include=ROOT / "bench" / "top_frames.inc"):
     """{pin: (times, volts)} of the PWL sources, with vdd = 1, and the resistors."""
-    text = (ROOT / "bench" / "top_frames.inc").read_text().replace("\n+", " ")
+    text = Path(include).read_text().replace("\n+", " ")
     sources = {}
     for name, body in re.findall(r"(?m)^v(\w+) \w+_source vss pwl\(([^)]*)\)", text):
         values = [number(word) for word in body.split()]
@@ -58,9 +58,9 @@ def level(wave, time):
     return np.interp(time, *wave) > 0.5
 
 
-def decoded_frames():
+def decoded_frames(include=ROOT / "bench" / "top_frames.inc"):
     """Bytes that a receiver sampling sdi on rising sclk while csn is low takes in."""
-    sources, _ = stimulus()
+    sources, _ = stimulus(include)
     events = [(time, "sclk") for time in crossings(sources["sclk"], True)]
     events += [(time, "csn") for time in crossings(sources["csn"], False)]
     received, bits = [], []
@@ -79,6 +79,8 @@ def command(byte):
     code = byte >> 6
     if code == 0b01:
         return ("SET", byte & 1, byte >> 1 & 3)
+    if byte >> 4 == 0b0001:
+        return ("TRIM", byte & 15)
     return {0b00: ("NOP",), 0b10: ("STEP",), 0b11: ("CLEAR",)}[code]
 
 
@@ -88,7 +90,7 @@ def command(byte):
 
 def test_frames_decode_to_the_command_sequence():
     assert [command(byte) for byte in decoded_frames()] == [
-        ("SET", 0, 1), ("STEP",), ("STEP",), ("SET", 1, 3), ("STEP",), ("STEP",), ("CLEAR",), ("NOP",)]
+        ("TRIM", 6), ("SET", 0, 1), ("STEP",), ("STEP",), ("SET", 1, 3), ("STEP",), ("STEP",), ("CLEAR",), ("NOP",)]
 
 
 def test_pins_swing_rail_to_rail_through_100_ohm():
@@ -109,11 +111,12 @@ def test_reset_clock_and_frame_timing():
     assert level(sources["rst_n"], 0.0) == 0 and level(sources["csn"], 0.0) == 1
     starts = crossings(sources["csn"], False)
     assert starts[0] == pytest.approx(2.501e-6)
-    edges = crossings(sources["sclk"], True)
-    assert len(edges) == 64
-    assert np.diff(edges.reshape(8, 8), axis=1) == pytest.approx(100e-9)
-    # every frame waits at least 4 us after its eighth bit
-    assert np.all(starts[1:] - edges.reshape(8, 8)[:-1, -1] >= 4e-6)
+    edges = crossings(sources["sclk"], True).reshape(9, 8)
+    assert np.diff(edges, axis=1) == pytest.approx(100e-9)
+    # SET follows the TRIM write in the next 1 us slot, and every later
+    # frame waits at least 4 us after the eighth bit of the one before
+    assert starts[1] - starts[0] == pytest.approx(1e-6)
+    assert np.all(starts[2:] - edges[1:-1, -1] >= 4e-6)
 
 
 def test_windows_cover_every_tap_with_both_swaps():
@@ -125,41 +128,63 @@ def test_windows_cover_every_tap_with_both_swaps():
         # exactly four periods of 2 MHz, at least 4 us after the command
         assert (window.stop - window.start) / 1e12 == pytest.approx(4 / 2e6)
         frame = plan.frames[window.frame - 1]
-        assert frame.after == (window.swap, window.tap)
+        assert (frame.after.swap, frame.after.tap) == (window.swap, window.tap)
         assert window.start - frames.rising_edge(frame, 7) >= 4e-6 * 1e12
         later = [other.start for other in plan.frames[window.frame:]]
         assert window.stop <= min(later, default=plan.stop)
     printed = subprocess.run([sys.executable, SCRIPT, "windows"], capture_output=True, text=True, check=True)
     assert printed.stdout.splitlines() == [
-        "1 0 7.5e-06 9.5e-06", "2 0 1.45e-05 1.65e-05", "3 0 2.15e-05 2.35e-05",
-        "3 1 2.85e-05 3.05e-05", "1 1 3.55e-05 3.75e-05", "2 1 4.25e-05 4.45e-05",
-        "0 0 4.95e-05 5.15e-05"]
+        "1 0 8.5e-06 1.05e-05", "2 0 1.55e-05 1.75e-05", "3 0 2.25e-05 2.45e-05",
+        "3 1 2.95e-05 3.15e-05", "1 1 3.65e-05 3.85e-05", "2 1 4.35e-05 4.55e-05",
+        "0 0 5.05e-05 5.25e-05"]
 
 
 def test_step_wraps_from_3_to_1():
     plan = frames.schedule()
     wraps = [frame for before, frame in zip(plan.frames, plan.frames[1:])
-             if frame.byte >> 6 == frames.STEP and before.after[1] == 3]
-    assert [frame.after for frame in wraps] == [(1, 1)]
+             if frame.byte >> 6 == frames.STEP and before.after.tap == 3]
+    assert [frame.after for frame in wraps] == [(1, 1, 6)]
 
 
 def test_readback_is_the_previous_state():
-    # hand-worked: reset, SET 0 1, STEP, STEP, SET 1 3, STEP wraps to 1, STEP, CLEAR, NOP
+    # hand-worked: reset, TRIM 6, SET 0 1, STEP, STEP, SET 1 3, STEP wraps
+    # to 1, STEP, CLEAR, NOP, with trim 6 in bits 6:3
     assert [frame.expected for frame in frames.schedule().frames] == [
-        0x00, 0x02, 0x04, 0x06, 0x07, 0x03, 0x05, 0x00]
+        0x30, 0x30, 0x32, 0x34, 0x36, 0x37, 0x33, 0x35, 0x30]
 
 
 @pytest.mark.parametrize("state, byte, after", [
-    ((1, 2), 0x00, (1, 2)),
-    ((0, 0), 0x47, (1, 3)),
-    ((1, 3), 0x42, (0, 1)),
-    ((1, 0), 0x80, (1, 1)),
-    ((0, 1), 0x80, (0, 2)),
-    ((0, 3), 0x80, (0, 1)),
-    ((1, 3), 0xC0, (0, 0)),
+    ((1, 2, 6), 0x00, (1, 2, 6)),
+    ((0, 0, 6), 0x47, (1, 3, 6)),
+    ((1, 3, 6), 0x42, (0, 1, 6)),
+    ((1, 0, 6), 0x80, (1, 1, 6)),
+    ((0, 1, 6), 0x80, (0, 2, 6)),
+    ((0, 3, 6), 0x80, (0, 1, 6)),
+    ((1, 3, 9), 0xC0, (0, 0, 9)),
+    ((1, 2, 6), 0x1A, (1, 2, 10)),
+    ((0, 3, 6), 0x10, (0, 3, 0)),
+    ((0, 3, 6), 0x1F, (0, 3, 15)),
+    ((1, 2, 9), 0x20, (1, 2, 9)),
+    ((1, 2, 9), 0x2F, (1, 2, 9)),
+    ((1, 2, 9), 0x3F, (1, 2, 9)),
+    ((1, 2, 9), 0x0F, (1, 2, 9)),
 ])
 def test_command_table(state, byte, after):
     assert frames.execute(state, byte) == after
+
+
+def test_trim_byte():
+    assert [frames.trim_byte(code) for code in (0, 0b1010, 0b0101, 15)] == [0x10, 0x1A, 0x15, 0x1F]
+    for code in (-1, 16):
+        with pytest.raises(ValueError):
+            frames.trim_byte(code)
+
+
+def test_readback_carries_trim_in_bits_6_to_3():
+    assert frames.readback((0, 0, 0b1010)) == 0b0101_0000
+    assert frames.readback((0, 0, 0b0101)) == 0b0010_1000
+    assert frames.readback((1, 2, 0b1010)) == 0b0101_0101
+    assert frames.readback((1, 3, 0b0101)) == 0b0010_1111
 
 
 def test_generated_files_are_current(tmp_path):
@@ -218,8 +243,14 @@ def test_check_fails_without_a_whole_waveform(tmp_path, case):
 
 
 # hand-worked readback of the tap schedule, frame starts in us
-TAP_STARTS = [2.5, 9.5, 16.5, 23.5, 30.5, 37.5, 44.5, 51.5]
-TAP_READBACK = [0x00, 0x02, 0x04, 0x06, 0x07, 0x03, 0x05, 0x00]
+TAP_STARTS = [2.5, 3.5, 10.5, 17.5, 24.5, 31.5, 38.5, 45.5, 52.5]
+TAP_READBACK = [0x30, 0x30, 0x32, 0x34, 0x36, 0x37, 0x33, 0x35, 0x30]
+
+
+def tap_readback(trim):
+    """TAP_READBACK after a TRIM write of another code; the first frame
+    still reads the reset code."""
+    return TAP_READBACK[:1] + [byte & 0x07 | trim << 3 for byte in TAP_READBACK[1:]]
 
 
 def write_sdo(path, readback=TAP_READBACK, vdd=1.2):
@@ -231,7 +262,7 @@ def write_sdo(path, readback=TAP_READBACK, vdd=1.2):
             begin = start * 1e-6 + bit * 100e-9
             points += [(begin + 5e-9, level), (begin + 95e-9, level)]
         points.append((start * 1e-6 + 805e-9, 0.0))
-    points.append((52.6e-6, 0.0))
+    points.append((53.6e-6, 0.0))
     lines = [" time            v(sdo)"] + [f" {time:.8e}  {volts:.8e} " for time, volts in points]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -242,7 +273,7 @@ def test_check_passes_the_tap_schedule(tmp_path):
     assert done.returncode == 0 and errors(done) == 0
 
 
-@pytest.mark.parametrize("frame, wrong, count", [(3, 0x02, 2), (6, 0x05, 2), (8, 0x01, 1)])
+@pytest.mark.parametrize("frame, wrong, count", [(4, 0x32, 2), (7, 0x35, 2), (9, 0x31, 1), (2, 0x50, 2)])
 def test_check_fails_a_wrong_tap_readback(tmp_path, frame, wrong, count):
     readback = list(TAP_READBACK)
     readback[frame - 1] = wrong
@@ -253,3 +284,77 @@ def test_check_fails_a_wrong_tap_readback(tmp_path, frame, wrong, count):
 
 def test_check_fails_without_vdd(tmp_path):
     assert check(tmp_path, "frames_sdo_good.txt", vdd=None).returncode == 2
+
+
+# ---------------------------------------------------------------------------
+# Run-time TRIM code
+# ---------------------------------------------------------------------------
+
+def write_run_time(tmp_path, code):
+    include, table = tmp_path / "frames.inc", tmp_path / "frames.csv"
+    subprocess.run([sys.executable, SCRIPT, "write", "--trim", str(code), "--include", include,
+                    "--table", table], check=True)
+    return include, table
+
+
+@pytest.mark.parametrize("code", [0b1010, 0b0101])
+def test_run_time_code_is_written_first_and_read_back(tmp_path, code):
+    include, table = write_run_time(tmp_path, code)
+    assert decoded_frames(include)[:2] == [0x10 | code, 0x42]
+    assert include.read_text().splitlines()[0] == f"* generated by python3 bench/frames.py write --trim {code}, do not edit"
+    bits = {row["name"]: int(row["value"]) for row in frames.read_table(table)
+            if row["kind"] == "sdo" and row["frame"] == "2"}
+    assert [bits[f"bit{bit}"] for bit in range(7, -1, -1)] == [0] + [code >> bit & 1 for bit in (3, 2, 1, 0)] + [0, 0, 0]
+
+
+def test_run_time_windows_follow_the_table(tmp_path):
+    _, table = write_run_time(tmp_path, 0b1010)
+    run_time = subprocess.run([sys.executable, SCRIPT, "windows", "--table", table],
+                              capture_output=True, text=True, check=True)
+    committed = subprocess.run([sys.executable, SCRIPT, "windows"], capture_output=True, text=True, check=True)
+    assert run_time.stdout == committed.stdout and len(run_time.stdout.splitlines()) == 7
+
+
+@pytest.mark.parametrize("code, read, count", [(0b1010, 0b1010, 0), (0b1010, 0b0101, 32), (0b0101, 0b0101, 0)])
+def test_check_reads_the_run_time_code(tmp_path, code, read, count):
+    # the reversed code misses all four trim bits in each of the 8 frames after the write
+    _, table = write_run_time(tmp_path, code)
+    write_sdo(tmp_path / "sdo.txt", tap_readback(read))
+    done = check(tmp_path, None, table=table)
+    assert done.returncode == (1 if count else 0) and errors(done) == count
+
+
+def test_write_refuses_a_code_out_of_range(tmp_path):
+    done = subprocess.run([sys.executable, SCRIPT, "write", "--trim", "16", "--include", tmp_path / "frames.inc",
+                           "--table", tmp_path / "frames.csv"], capture_output=True, text=True)
+    assert done.returncode == 2 and not (tmp_path / "frames.inc").exists()
+
+
+def windows(table):
+    return subprocess.run([sys.executable, SCRIPT, "windows", "--table", table], capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("window,2,tap=1 swap=0,8.5e-06", "window,2,tap=one swap=0,8.5e-06"),
+    ("window,2,tap=1 swap=0,8.5e-06,1.05e-05", "window,2,tap=1 swap=0,8.5e-06,"),
+    ("window,3,tap=2 swap=0,1.55e-05", "window,3,tap=2 swap=0,9.5e-06"),
+    ("kind,frame,name", "sort,frame,name"),
+])
+def test_windows_fail_on_a_garbled_table(tmp_path, old, new):
+    text = (ROOT / "bench" / "top_frames.csv").read_text()
+    assert old in text
+    (tmp_path / "frames.csv").write_text(text.replace(old, new, 1))
+    done = windows(tmp_path / "frames.csv")
+    assert done.returncode == 2 and done.stdout == ""
+
+
+def test_windows_and_check_fail_without_a_table(tmp_path):
+    done = windows(tmp_path / "absent.csv")
+    assert done.returncode == 2 and done.stdout == ""
+    lines = (ROOT / "bench" / "top_frames.csv").read_text().splitlines()
+    (tmp_path / "frames.csv").write_text("\n".join(line for line in lines if not line.startswith("window")) + "\n")
+    done = windows(tmp_path / "frames.csv")
+    assert done.returncode == 2 and done.stdout == ""
+    write_sdo(tmp_path / "sdo.txt")
+    done = check(tmp_path, None, table=tmp_path / "absent.csv")
+    assert done.returncode == 2 and "readback_errors" not in done.stdout

@@ -1018,9 +1018,9 @@ def test_cli_top_missing_window_fails(tmp_path):
 
 
 # windows of bench/frames.py, as top_post.sh passes them
-SCHEDULE_WINDOWS = [(1, 0, 7.5e-6, 9.5e-6), (2, 0, 14.5e-6, 16.5e-6), (3, 0, 21.5e-6, 23.5e-6),
-                    (3, 1, 28.5e-6, 30.5e-6), (1, 1, 35.5e-6, 37.5e-6), (2, 1, 42.5e-6, 44.5e-6),
-                    (0, 0, 49.5e-6, 51.5e-6)]
+SCHEDULE_WINDOWS = [(1, 0, 8.5e-6, 10.5e-6), (2, 0, 15.5e-6, 17.5e-6), (3, 0, 22.5e-6, 24.5e-6),
+                    (3, 1, 29.5e-6, 31.5e-6), (1, 1, 36.5e-6, 38.5e-6), (2, 1, 43.5e-6, 45.5e-6),
+                    (0, 0, 50.5e-6, 52.5e-6)]
 
 
 def run_top_post(folder):
@@ -1033,13 +1033,13 @@ def run_top_post(folder):
 
 @pytest.mark.parametrize("readback, pads, irr", [
     (None, None, "46.0000"),
-    ([0x00, 0x02, 0x04, 0x06, 0x07, 0x01, 0x05, 0x00], None, "failed"),
+    ([0x30, 0x30, 0x32, 0x34, 0x36, 0x37, 0x31, 0x35, 0x30], None, "failed"),
     (None, {(2, 0): (1, 1, 1), (2, 1): (1, 1, 1)}, "failed"),
 ])
 def test_top_post_prints_failed_and_exits_0(tmp_path, readback, pads, irr):
     from test_frames import TAP_READBACK, write_sdo
     write_sdo(tmp_path / "sdo.txt", readback or TAP_READBACK)
-    write_top(tmp_path, windows=SCHEDULE_WINDOWS, pads=pads, stop=52.6e-6)
+    write_top(tmp_path, windows=SCHEDULE_WINDOWS, pads=pads, stop=53.6e-6)
     code, figures, _ = run_top_post(tmp_path)
     assert code == 0
     assert figures["irr_db"] == irr
@@ -1050,7 +1050,7 @@ def test_top_post_prints_failed_and_exits_0(tmp_path, readback, pads, irr):
 def test_top_post_without_a_file_fails(tmp_path, missing):
     from test_frames import write_sdo
     write_sdo(tmp_path / "sdo.txt")
-    write_top(tmp_path, windows=SCHEDULE_WINDOWS, stop=52.6e-6)
+    write_top(tmp_path, windows=SCHEDULE_WINDOWS, stop=53.6e-6)
     (tmp_path / missing).unlink()
     code, figures, _ = run_top_post(tmp_path)
     assert code != 0 and "irr_db" not in figures
