@@ -11,7 +11,7 @@ ctrl_seq: ppf_ctrl alone through d_cosim on the top bench's frames
 vsupply vdd 0 pwl(0 0 1u {vdd})
 
 xframes rst_n sclk csn sdi 0 top_frames
-xctrl rst_n sclk csn sdi sdo swap sel1 sel2 sel3 vdd 0 ppf_ctrl_cosim
+xctrl rst_n sclk csn sdi sdo swap sel1 sel2 sel3 trim0 trim1 trim2 trim3 vdd 0 ppf_ctrl_cosim
 
 * output loads
 csdo  sdo  0 100f
@@ -19,6 +19,10 @@ cswap swap 0 100f
 csel1 sel1 0 100f
 csel2 sel2 0 100f
 csel3 sel3 0 100f
+ctrim0 trim0 0 100f
+ctrim1 trim1 0 100f
+ctrim2 trim2 0 100f
+ctrim3 trim3 0 100f
 
 .tran 1n {frames_stop}
 

@@ -4,7 +4,7 @@
 * The Icarus design is built by make rtl. ngspice cannot expand $ROOT, so a
 * deck run by hand must have it replaced with the project's root first.
 
-.subckt ppf_ctrl_cosim rst_n sclk csn sdi sdo swap sel1 sel2 sel3 vdd vss
+.subckt ppf_ctrl_cosim rst_n sclk csn sdi sdo swap sel1 sel2 sel3 trim0 trim1 trim2 trim3 vdd vss
 
 * input bridge
 * One threshold at vdd/2, with no unknown window. A window passes x to
@@ -14,12 +14,15 @@ ain [rst_n sclk csn sdi] [rst_n_d sclk_d csn_d sdi_d] ppf_ctrl_in
 + rise_delay=100p fall_delay=100p
 
 * controller
-* delay stands for the flops' clock-to-output time
-acosim [rst_n_d sclk_d csn_d sdi_d] [sdo_d swap_d sel3_d sel2_d sel1_d] ppf_ctrl_logic
+* delay stands for the flops' clock-to-output time. The outputs map in the
+* module's port order (sdo, swap, sel[3:1], trim[3:0]), each vector MSB first.
+acosim [rst_n_d sclk_d csn_d sdi_d]
++ [sdo_d swap_d sel3_d sel2_d sel1_d trim3_d trim2_d trim1_d trim0_d] ppf_ctrl_logic
 .model ppf_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ppf_ctrl.vvp"] delay=500p
 
 * output bridge
-aout [sdo_d swap_d sel1_d sel2_d sel3_d] [sdo swap sel1 sel2 sel3] ppf_ctrl_out
+aout [sdo_d swap_d sel1_d sel2_d sel3_d trim0_d trim1_d trim2_d trim3_d]
++ [sdo swap sel1 sel2 sel3 trim0 trim1 trim2 trim3] ppf_ctrl_out
 .model ppf_ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=2n t_fall=2n
 .ends ppf_ctrl_cosim
