@@ -25,7 +25,7 @@ Corners                     slow (sg13g2_stdcell_slow_1p08V_125C) and fast
 Hold repair margin          0.2 ns (HOLD_SLACK_MARGIN)
 Die                         150.24 x 150.36 um
 Core                        108.00 x 105.84 um, 28 rows of 3.78 um
-Placement density           0.35, utilization 17 %
+Placement density           0.35, utilization 21 %
 Routing tracks              0.48 um in x and 0.42 um in y on Metal1 to Metal5
 Routing layers              Metal2 to Metal5, layer adjustment 0.3
 Clock tree                  at most 8 sinks a cluster, buffers 100 um apart
@@ -54,28 +54,28 @@ Input transition            0.5 ns on every input
 Output load                 20 fF on every output
 sdi, csn, rst_n             20 ns max and 1 ns min after the falling edge
 sdo                         10 ns max and 0 ns min before the rising edge
-swap, sel[3:1]              20 ns max and 0 ns min before the rising edge
+swap, sel[3:1], trim[3:0]   20 ns max and 0 ns min before the rising edge
 =========================== ==================================================
 
 csn and rst_n reach the asynchronous clears of the flops, so their release
-is timed as recovery and removal against both clock edges. swap and sel set
-the analog switches, and their output delay only bounds how long they take
-to settle.
+is timed as recovery and removal against both clock edges. swap, sel and
+trim set the analog switches, and their output delay only bounds how long
+they take to settle.
 
 3. Results
 ==========
 
 The figures below come from the run
-``signoff sim signoff/hinvpolyphase.toml flow --corner tt_27C_1v20 --out build/signoff-flow``,
-which met all three rows. The slack at each corner comes from
+``signoff sim signoff/hinvpolyphase.toml flow --out build/signoff-flow``
+on the controller with its TRIM register, which met all three rows. The slack at each corner comes from
 ``make flow-corners`` (flow/corners.tcl), which loads 6_final.odb, the final
 SDC and the extracted SPEF in OpenROAD with both corners defined.
 
 =========================== ============= ============= ========================
 Figure                      slow          fast          Printed
 =========================== ============= ============= ========================
-Setup slack                 28.415 ns     29.263 ns     setup_slack_ns = 28.415
-Hold slack                  0.543 ns      0.190 ns      hold_slack_ns = 0.189753
+Setup slack                 28.882 ns     29.452 ns     setup_slack_ns = 28.8824
+Hold slack                  0.566 ns      0.196 ns      hold_slack_ns = 0.19618
 Detailed-route violations                               route_violations = 0
 =========================== ============= ============= ========================
 
@@ -85,17 +85,21 @@ finish__timing__setup__ws and finish__timing__hold__ws of the flow's
 5_2_route.json. A missing key, a value that is not a number or an
 unreadable report stops the script with an error.
 
-The worst hold path runs from received[1] to sel[1] at the fast corner,
-with 0.19 ns of slack against the 0.2 ns repair margin. The worst setup
+The worst hold path runs from received[0] to sel[3] at the fast corner,
+with 0.196 ns of slack against the 0.2 ns repair margin, and the paths
+into trim[1] and trim[2] are within a picosecond of it. The worst setup
 check is the recovery of the clears after rst_n at the slow corner, so the
 setup slack is set by the input delay (30 ns from the input to the rising
-edge) rather than by the logic.
+edge) rather than by the logic. The trim outputs are constrained like sel.
+report_checks on the same database and SPEF gives them at least 78.6 ns
+of setup slack and 0.39 ns of hold slack, and check_setup finds no
+unconstrained endpoint.
 
-The routed block holds 107 cells besides the fillers: 21 flops, 36 gates,
-3 inverters, 15 clock buffers and inverters and 32 buffers added for ports
+The routed block holds 135 cells besides the fillers: 25 flops, 48 gates,
+6 inverters, 15 clock buffers and inverters and 41 buffers added for ports
 and timing repair. The router's antenna check found no violation, and the
 Liberty slew, capacitance and fanout limits are met. The whole run takes
-50 to 60 s on two threads.
+about 45 s on two threads.
 
 4. KLayout DRC
 ==============
@@ -113,19 +117,19 @@ error for each of the nine rules listed below.
 =========================== ============= ============= =====================
 Rule                        Layer         Density       Least allowed
 =========================== ============= ============= =====================
-AFil.g                      Activ         12.58 %       35 %
-GFil.g                      GatPoly       11.22 %       15 %
-M1.j                        Metal1        10.16 %       35 %
-M2.j                        Metal2        1.60 %        35 %
-M3.j                        Metal3        1.38 %        35 %
-M4.j                        Metal4        0.45 %        35 %
+AFil.g                      Activ         12.93 %       35 %
+GFil.g                      GatPoly       11.07 %       15 %
+M1.j                        Metal1        10.73 %       35 %
+M2.j                        Metal2        1.82 %        35 %
+M3.j                        Metal3        1.84 %        35 %
+M4.j                        Metal4        0.46 %        35 %
 M5.j                        Metal5        1.00 %        35 %
 TM1.c                       TopMetal1     15.73 %       25 %
 TM2.c                       TopMetal2     15.98 %       25 %
 =========================== ============= ============= =====================
 
 These are the global density rules, which the deck measures over the whole
-top cell. Here that cell is a 150 um block at 17 % utilization with no fill,
+top cell. Here that cell is a 150 um block at 21 % utilization with no fill,
 so every layer falls short. The rules apply to the finished chip, where the
 block is a small part of the area and the chip's Activ, GatPoly and metal
 fill is inserted over everything at once, so they are checked at chip level
