@@ -211,13 +211,18 @@ on rising sclk. A frame acts on its eighth bit, and csn high clears a
 partial frame. The commands are listed below.
 
 ============ ======= ==============================================
-Bits 7:6     Name    Action
+Bits 7:4     Name    Action
 ============ ======= ==============================================
-00           NOP     none
-01           SET     swap = bit 0, tap = bits 2:1 (0 pads off)
-10           STEP    tap 1, 2, 3, 1 and so on, from 0 to 1
-11           CLEAR   swap = 0, tap = 0
+0000         NOP     none
+0001         TRIM    trim = bits 3:0
+001x         NOP     none (0x20 to 0x3F, kept for BAND)
+01xx         SET     swap = bit 0, tap = bits 2:1 (0 pads off)
+10xx         STEP    tap 1, 2, 3, 1 and so on, from 0 to 1
+11xx         CLEAR   swap = 0, tap = 0, trim kept
 ============ ======= ==============================================
+
+trim[3:0] drives the resistor trim switches and is held in flops, like
+sel. rst_n sets it to 6, the code of nominal RC.
 
 During each frame sdo shifts out the state held when the frame began, as
 the byte below, MSB first. It is launched on falling sclk and is low while
@@ -226,7 +231,8 @@ csn is high.
 ======= =======
 Bits    Content
 ======= =======
-7:3     0
+7       0
+6:3     trim
 2:1     tap
 0       swap
 ======= =======
@@ -246,8 +252,11 @@ checks that the pads carry at most -20 dB of the output at 2 MHz (-152 dB
 at tt_27C_1v20 on the extracted core). The ctrl_seq deck runs the
 controller alone on the same frames and read back with no error at the
 four corners (``signoff sim signoff/hinvpolyphase.toml ctrl_seq --corner
-NAME``). The crossings of section 8 ran it on the frames before the
-window after CLEAR was added, which differ only in the time of the NOP. In a scratch copy whose CLEAR left
+NAME``), on the frames before the TRIM write was added. The crossings of section 8 ran it on the frames before the
+window after CLEAR was added, which differ only in the time of the NOP.
+On the frames that begin with a TRIM write of 6, ctrl_seq read back with
+no error at tt_27C_1v20, and a deck run by hand with a TRIM write of 9
+showed trim0 and trim3 high and trim1 and trim2 low. In a scratch copy whose CLEAR left
 tap 3 on, top printed ``irr_db = failed`` at tt_27C_1v20, from both the
 readback and the pads-off window (-0.0005 dB).
 
