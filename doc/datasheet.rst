@@ -14,7 +14,10 @@ its trip point by its own feedback resistor, so the filter runs from one
 1.2 V rail with no op-amp and no bias network. Each stage realises
 H(s) = -(R2/R1)(1 - jsR1C1)/(1 + sR2C2), with C1 of each phase hung on the
 neighbouring phase, which places the stage's zero at negative frequency.
-The elements are the kit's rppd resistors and cap_cmim capacitors.
+The elements are the kit's rppd resistors and cap_cmim capacitors. R1
+and R2 of every stage carry trim segments under a 4-bit code, TRIM, which
+takes out the spread of the RC product of rppd and cap_cmim on each die,
+so that the middle zero lands on 2.00 MHz.
 
 A replica inverter with its input tied to its output sets the input common
 mode (vcm) at the trip point of the stage inverters. A test mode reverses
@@ -71,8 +74,9 @@ sdo                         output    serial data out, launched on falling sclk
 vdd, vss                    supply    1.2 V rail and ground
 =========================== ========= ================================================
 
-swap and sel[3:1] run from ppf_ctrl to phase_switch and tap_mux inside the
-IP. The analog blocks make their own complementary gate drive from them.
+swap, sel[3:1] and trim[3:0] run from ppf_ctrl to phase_switch, tap_mux
+and the core inside the IP. The analog blocks make their own
+complementary gate drive from them.
 
 3. Operating conditions
 =======================
@@ -95,8 +99,9 @@ The sources must ride on vcm, which lies between 0.49 and 0.60 V over the
 corners (inverter bench, schematic). The IP has no power-on reset, so
 rst_n must be held low until the supply has settled. The filter's outputs
 settle within 1 us of a 1 us supply ramp (section 4). After a command of
-the test mode, readings at the pads must wait 4 us for the slowest pole to
-settle.
+the test mode or a TRIM write, readings at the pads must wait 4 us for the
+slowest pole to settle. The trim code of each die must be written after
+every reset (section 6).
 
 4. Electrical characteristics
 =============================
@@ -171,12 +176,14 @@ sampled on rising sclk at up to 10 MHz. A frame acts on its eighth bit,
 and csn high clears a partial frame. The commands are listed below.
 
 ============ ======= =====================================================
-Bits 7:6     Name    Action
+Bits 7:4     Name    Action
 ============ ======= =====================================================
-00           NOP     none
-01           SET     swap = bit 0, tap = bits 2:1 (0 pads off, 1 to 3 stage)
-10           STEP    tap = 1, 2, 3, 1 and so on, from 0 to 1
-11           CLEAR   swap = 0, tap = 0
+0000         NOP     none
+0001         TRIM    trim = bits 3:0
+001x         NOP     none (0x20 to 0x3F, kept for the band register)
+01xx         SET     swap = bit 0, tap = bits 2:1 (0 pads off, 1 to 3 stage)
+10xx         STEP    tap = 1, 2, 3, 1 and so on, from 0 to 1
+11xx         CLEAR   swap = 0, tap = 0, trim kept
 ============ ======= =====================================================
 
 With swap 0 the filter passes the tester's quadrature source as the wanted
@@ -189,7 +196,67 @@ Their reading agrees with the direct output within 0.0017 dB in amplitude
 and 0.0001 dB in image rejection at every corner (sign-off run, top
 bench, extracted core).
 
-6. Registers
+6. Trim
+=======
+
+R1 and R2 of every stage are a fixed part and trim segments towards the
+stage's gate node, each segment shorted by a transmission gate while its
+bit is clear. R1 and R2 share the code, so the stage gains and the bias
+do not move. In stages 2 and 3 the code spans R from 0.817 to 1.244 of
+nominal in 15 equal steps of 0.0285 of nominal, which covers the RC
+product of rppd and cap_cmim from 1.224 down to 0.804. Stage 1 follows
+TRIM[3:2] alone, at the centre of each group of four codes, because gates
+fine enough for its 9 to 14 kohm would load its gate nodes too much. Each
+gate is sized at ss_m20C_1v08 to 0.15 of its own segment, and the gates on
+any gate node hold at most 2.1 pF (ff_85C_1v32, stage 2). The zeros of the
+filter are placed for what each stage keeps after the trim, and the middle
+zero sits on 2.00 MHz.
+
+The R factor of each stage at every code, at typical, is given below
+(design/trim_codes.csv, element design program, with the other corners).
+
+==== ======== ======== ======== ======== ======== ========
+Code Stage 1  Stage 1  Stage 2  Stage 2  Stage 3  Stage 3
+     R1       R2       R1       R2       R1       R2
+==== ======== ======== ======== ======== ======== ========
+0    0.8595   0.8598   0.8168   0.8170   0.8169   0.8171
+1    0.8595   0.8598   0.8453   0.8455   0.8454   0.8455
+2    0.8595   0.8598   0.8738   0.8739   0.8738   0.8740
+3    0.8595   0.8598   0.9022   0.9023   0.9023   0.9024
+4    0.9734   0.9735   0.9307   0.9309   0.9307   0.9308
+5    0.9734   0.9735   0.9591   0.9594   0.9592   0.9593
+6    0.9734   0.9735   0.9876   0.9878   0.9876   0.9877
+7    0.9734   0.9735   1.0161   1.0162   1.0161   1.0162
+8    1.0870   1.0873   1.0446   1.0447   1.0446   1.0447
+9    1.0870   1.0873   1.0730   1.0731   1.0730   1.0732
+10   1.0870   1.0873   1.1015   1.1015   1.1015   1.1016
+11   1.0870   1.0873   1.1299   1.1299   1.1299   1.1301
+12   1.2009   1.2010   1.1584   1.1585   1.1584   1.1585
+13   1.2009   1.2010   1.1868   1.1870   1.1868   1.1870
+14   1.2009   1.2010   1.2153   1.2154   1.2153   1.2154
+15   1.2009   1.2010   1.2438   1.2438   1.2437   1.2439
+==== ======== ======== ======== ======== ======== ========
+
+Each die is trimmed once on the tester, as follows.
+
+1. Hold the part at 27 C and 1.20 V and apply a 2.00 MHz positive-sequence
+   tone (in90 lagging in0) on vcm through the 1 kohm source.
+2. Send SET with swap 1 and tap 3 (0x47).
+3. For each code from 0 to 15, send TRIM (0x10 plus the code), wait 4 us
+   and read the amplitude at the four pads, which is the image of the
+   whole filter.
+4. Keep the code with the smallest image and store it in the chip's own
+   non-volatile memory.
+
+The code must be written after every reset, which sets TRIM to 6, the
+code nearest nominal RC. rppd moves by 1.1 % from 27 to 85 C, and the
+design allows for that drift and the gates' after the trim. The codes
+that the sign-off run found at each corner, and the image rejection that
+the tester reads at each code, are shown in section 4 and below.
+
+TRIM_PLOT_PLACEHOLDER
+
+7. Registers
 ============
 
 The controller holds the state below. rst_n clears every register, the
@@ -201,6 +268,7 @@ Register    Bits   Reset   Function
 =========== ====== ======= ===============================================
 swap        1      0       input phase order, 1 exchanges in90 and in270
 sel[3:1]    3      000     one-hot tap, sel[N] puts stage N on the pads
+trim[3:0]   4      0110    resistor trim code, 6 is nominal RC
 count       3      000     bit counter of the frame, cleared by csn high
 received    7      0       frame bits shifted in, cleared by csn high
 readback    7      0       sdo shift register, cleared by csn high
@@ -212,12 +280,13 @@ the byte below, MSB first. sdo is low while csn is high.
 ======= =================================================
 Bits    Content
 ======= =================================================
-7:3     0
+7       0
+6:3     trim
 2:1     tap, the binary form of sel[3:1] (0 pads off)
 0       swap
 ======= =================================================
 
-7. Real-number model
+8. Real-number model
 ====================
 
 model/ holds a SystemVerilog real-number model of the filter, one module
@@ -243,7 +312,7 @@ The model's long records (model records run) are kept in
 doc/model_records.rst: the response from 0.1 to 100 MHz at both signs of
 frequency at every corner, and each tap read at the pads.
 
-8. Controller
+9. Controller
 =============
 
 ppf_ctrl is checked in Icarus by a self-checking testbench around the
@@ -272,8 +341,8 @@ reports no error in its main and extra tables and nine errors of global
 minimum density, which are checked at chip level (doc/flow.rst, section
 4).
 
-9. Layout
-=========
+10. Layout
+==========
 
 The core is drawn by layout/core.py from the kit's PCells and covers
 481.00 x 355.45 um (0.171 mm2). Each stage is a column. The four phases
@@ -286,7 +355,7 @@ tap_mux are not drawn. ppf_ctrl is routed in a die of 150.24 x 150.36 um.
 
 .. image:: core_layout.png
 
-10. Not met
+11. Not met
 ===========
 
 The rows below are not met. Each stands in signoff/pending with its best

@@ -179,6 +179,36 @@ Tap sweep without 2 MHz
   stopped after the sweep. Both sweeps now add 2 MHz itself, and the
   record takes only that point as the 2 MHz figure.
 
+Trim search readings lost between analyses
+  The first trim search kept its readings in vectors made after each AC
+  point, which live in that point's plot, so the next point could not
+  compare with them and every code read empty. The search now makes its
+  vectors in the const plot before the first point (bench/trim_search.inc).
+
+Loop and noise plots named by count
+  loops.py named the plot of each voltage injection ac1, ac3 and so on,
+  and the noise deck read its spectrum from noise1. The 32 AC points of the
+  trim search come first, so both read a plot of the search. loops.py now
+  keeps the plot name ($curplot) after each injection, and the noise deck
+  takes the plot before the integrated noise.
+
+Trim fault too small to miss 35 dB
+  The trim fault first drew phase 90's top segment of every R1 and R2 at
+  half its value. Mismatch in one phase is rejected again by the stages
+  behind it, so the pads still read 44.2 dB at ss_m20C_1v08_lowrc (code
+  15, ``signoff sim ... pads --schematic`` in a scratch copy), and 43.5 dB
+  with R1 alone. Doubling phase 90's whole R1 trim chain reads 24.7 dB
+  there, 30.5 dB at ff_85C_1v32 and 34.9 dB at tt_27C_1v20, so
+  tests/faults/trim_segment_phase.patch is that slip.
+
+Trim gates narrower than drawn in the bench
+  bench/switch.sp measures 2.5 um fingers. A scratch run of the nmos at
+  ss_m20C_1v08 at the gate node's level read 7.81 kohm um with 2.5 um
+  fingers, 6.31 with 8 um and 5.64 with 14 um, the widths the trim gates
+  are drawn with. The gates sized from the bench are therefore on the
+  safe side of the 0.15 share of their segment, and the code table
+  overstates a shorted segment's remainder by under 0.3 % of R.
+
 4. Element design
 =================
 
