@@ -145,17 +145,25 @@ def write_table(drawn, path):
     Path(path).write_text(table_text(drawn))
 
 
-def read_table(path):
-    """Rows of elements.csv as Drawn, with the drawn value checked."""
+def generated_rows(path, columns):
+    """CSV rows of a table that make design writes, banner and columns checked;
+    comment lines after the banner are passed over."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing, run make design")
     lines = path.read_text().splitlines()
     if not lines or lines[0] != GENERATED:
         raise ValueError(f"{path}: first line is not the generated banner")
-    reader = csv.DictReader(lines[1:])
-    if tuple(reader.fieldnames or ()) != COLUMNS:
-        raise ValueError(f"{path}: columns {reader.fieldnames}, expected {COLUMNS}")
+    reader = csv.DictReader(line for line in lines[1:] if not line.startswith("#"))
+    if tuple(reader.fieldnames or ()) != tuple(columns):
+        raise ValueError(f"{path}: columns {reader.fieldnames}, expected {tuple(columns)}")
+    return reader
+
+
+def read_table(path):
+    """Rows of elements.csv as Drawn, with the drawn value checked."""
+    path = Path(path)
+    reader = generated_rows(path, COLUMNS)
 
     drawn = []
     for number, row in enumerate(reader, start=3):
