@@ -4,28 +4,13 @@
 # ---------------------------------------------------------------------------
 # Run with $PYTHON_EXE (the klayout module): python layout/core.py [GDS].
 #
-# The stages stand side by side in signal order, each a column. From the
-# bottom up a column holds the inverters (an nmos and a pmos row between the
-# vss and vdd rails), channel 1, the R1 row, the R2 row, channel 2, the C1
-# block, channel 3, the C2 block and channel 4. Each channel holds horizontal
-# Metal3 tracks: the lower tracks serve the row below, the upper tracks the
-# row above, and a device reaches its track by a straight Metal2 stub. The
-# tracks end on vertical Metal4 trunks in the gaps between the columns: the
-# gap left of a stage holds its inputs, its gate nets n0..n270 and vss, the
-# gap right of it its outputs (see plan). The rails, the ptap under vss and
-# the ntap under vdd run across the whole core.
-#
-# Inside a stage the four phases interleave in common centroid: the 2-finger
-# PCells of the inverters in the order A B C D D C B A twice, the rppd halves
-# A B C D D C B A along a row, the cap_cmim units in 2 x 4 blocks of rows
-# A B C D and D C B A; dummies with every terminal on a rail end the
-# inverter and resistor rows.
-#
-# The connections below are the drawing's own, never read from a netlist;
-# sizes come from design/elements.csv (through design/drawn.py, halves and
-# units) and from spice/hinv.spice (width, length, fingers).
+# The connections below are the drawing's own, never read from a netlist.
+# Sizes come from design/elements.csv and design/trim_elements.csv (through
+# design/drawn.py and design/resistor_trim.py), from spice/hinv.spice and,
+# for the trimb drivers, from the stage netlists.
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -36,9 +21,12 @@ sys.path[:0] = [str(ROOT / "design"), str(KIT), str(KIT / "pycell4klayout-api" /
 import klayout.db as db          # noqa: E402
 import sg13g2_pycell_lib         # noqa: E402,F401  registers SG13_dev
 import drawn                     # noqa: E402
+import resistor_trim as trim     # noqa: E402
 
 PHASES = (0, 90, 180, 270)
 COMMON_CENTROID = (0, 90, 180, 270, 270, 180, 90, 0)    # A B C D D C B A
+CHAINS = ("r1", "r2")
+TRIM_BITS = (0, 1, 2, 3)
 
 # layers (GDS layer, datatype)
 ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
@@ -49,13 +37,19 @@ TEXT = {METAL1: (8, 25), METAL4: (50, 25)}
 # drawing rules of this script, um
 TRACK_W, TRACK_PITCH = 0.30, 0.70      # Metal3 tracks
 STUB_W = 0.30                          # Metal2 stubs
+JUMPER_W = 0.26                        # Metal2 jumpers inside a gate block
 VIA = 0.19                             # Via1 to Via3
-TRUNK_W, TRUNK_PITCH = 0.50, 1.20      # Metal4 trunks
+CONTACT = 0.16
+TRUNK_W, TRUNK_PITCH = 0.50, 1.20      # Metal4 trunks in the gaps
+TIE_W, TIE_PITCH = 0.30, 0.80          # Metal4 ties inside a column
 MOS_PITCH = 2.80                       # one 2-finger PCell to the next
 MOS_GAP = 2.40                         # nmos active to pmos active
-PIECE_GAP = 0.80                       # rppd halves, bounding boxes apart
+GATE_SPACE = 0.80                      # trim gate PCells, actives apart
+LINE_W, LINE_PITCH = 0.30, 0.60        # Metal1 trim and trimb lines
+PIECE_GAP = 0.80                       # rppd pieces, bounding boxes apart
 UNIT_GAP = 1.20                        # cap_cmim units, Metal5 plates apart
 RAIL_H = 1.00
+BUS_Y, BUS_PITCH = 7.60, 0.70          # Metal3 trim bus over the inverter rows
 
 
 # ---------------------------------------------------------------------------
@@ -76,9 +70,34 @@ def inverter_size():
 
 
 def stage_pieces(stage):
-    """Halves and units of every element of a stage, from the element table."""
+    """Halves and units of every fixed element of a stage, from the element table."""
     table = drawn.read_table(ROOT / "design" / "elements.csv")
     return {item.element: drawn.pieces(item) for item in table if item.stage == stage}
+
+
+def trim_segments(stage):
+    """Trim segments of a stage, (chain, bit, phase) -> Segment, from the trim table."""
+    return {key[1:]: segment for key, segment in trim.read_trim_table().items() if key[0] == stage}
+
+
+def driver_size(stage, bits):
+    """nmos and pmos of each trimb driver in the stage netlist: (width, length)."""
+    sizes = {}
+    for name, (_, _, parameters) in drawn.spice_instances(ROOT / "spice" / f"stage{stage}.spice").items():
+        match = re.fullmatch(r"xm([np])_trimb(\d)", name)
+        if match:
+            if int(parameters.get("ng", "1")) != 1:
+                raise ValueError(f"stage {stage} {name}: the drawing takes one finger a driver")
+            sizes[(match.group(1), int(match.group(2)))] = tuple(
+                round(drawn.spice_number(parameters[key]) * 1e6, 3) for key in ("w", "l"))
+    missing = [(kind, bit) for kind in "np" for bit in bits if (kind, bit) not in sizes]
+    if missing:
+        raise ValueError(f"stage {stage}: no trimb driver {missing}")
+    return sizes
+
+
+def um(value):
+    return f"{value:.3f}u"
 
 
 # ---------------------------------------------------------------------------
@@ -131,12 +150,28 @@ class Drawing:
         cell = self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=2, vn_rows=2)
         self.place(cell, x, y)
 
+    def metal1_to_metal4(self, x, y):
+        """Single cuts from Metal1 to Metal4, for a line narrower than the kit's stack."""
+        for cut, lower, upper in ((VIA1, METAL1, METAL2), (VIA2, METAL2, METAL3), (VIA3, METAL3, METAL4)):
+            self.via(cut, lower, upper, x, y, pad=0.40)
+
+    def jumper(self, x, y1, y2):
+        """Metal2 from one Metal1 point to another straight above or below it."""
+        self.via(VIA1, METAL1, METAL2, x, y1, pad=0.30)
+        self.via(VIA1, METAL1, METAL2, x, y2, pad=0.30)
+        self.box(METAL2, x - JUMPER_W / 2, y1, x + JUMPER_W / 2, y2)
+
+    def contact(self, x, y):
+        self.box(CONT, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
+
 
 class Channel:
-    """Horizontal Metal3 tracks; lower tracks serve the row below, upper the row above."""
+    """Horizontal Metal3 tracks; lower tracks serve the row below, upper the
+    row above. A track is named by its net, or by a key that several nets
+    share where their spans never meet."""
 
     def __init__(self, lower, upper):
-        self.names = [("lower", net) for net in lower] + [("upper", net) for net in upper]
+        self.names = [("lower", key) for key in lower] + [("upper", key) for key in upper]
         self.height = (len(self.names) + 1) * TRACK_PITCH
         self.bottom = None
         self.spans = {}
@@ -149,35 +184,43 @@ class Channel:
     def top(self):
         return self.bottom + self.height
 
-    def track_y(self, side, net):
-        return self.bottom + TRACK_PITCH * (1 + self.names.index((side, net)))
+    def track_y(self, side, track):
+        return self.bottom + TRACK_PITCH * (1 + self.names.index((side, track)))
 
-    def reach(self, side, net, x):
-        low, high = self.spans.get((side, net), (x, x))
-        self.spans[(side, net)] = (min(low, x), max(high, x))
+    def reach(self, side, net, x, track=None):
+        key = (side, track or net, net)
+        low, high = self.spans.get(key, (x, x))
+        self.spans[key] = (min(low, x), max(high, x))
 
-    def connect(self, drawing, side, net, x, y_pin):
+    def connect(self, drawing, side, net, x, y_pin, track=None):
         """Metal2 stub from a pin's Via1 or stack at (x, y_pin) to the track."""
-        y = self.track_y(side, net)
+        y = self.track_y(side, track or net)
         end = y + TRACK_W / 2 if side == "lower" else y - TRACK_W / 2
         drawing.box(METAL2, x - STUB_W / 2, y_pin, x + STUB_W / 2, end)
         drawing.box(VIA2, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-        self.reach(side, net, x)
+        self.reach(side, net, x, track)
 
     def draw(self, drawing, trunks):
-        for (side, net), (low, high) in self.spans.items():
-            y = self.track_y(side, net)
+        shared = {}
+        for (side, track, net), (low, high) in self.spans.items():
+            y = self.track_y(side, track)
             if net in trunks:
                 x = trunks[net].x
                 trunks[net].reach(y)
                 drawing.box(VIA3, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
                 low, high = min(low, x), max(high, x)
             drawing.box(METAL3, low - 0.25, y - TRACK_W / 2, high + 0.25, y + TRACK_W / 2)
+            shared.setdefault((side, track), []).append((low, high, net))
+        for (side, track), spans in shared.items():
+            spans.sort()
+            for (_, high, net), (low, _, other) in zip(spans, spans[1:]):
+                if low - high < 0.25 + 0.25 + 0.25:
+                    raise RuntimeError(f"{net} and {other} meet on the {side} track {track}")
 
 
 class Trunk:
-    def __init__(self, net, x):
-        self.net, self.x = net, x
+    def __init__(self, net, x, width=TRUNK_W):
+        self.net, self.x, self.width = net, x, width
         self.low = self.high = None
 
     def reach(self, y):
@@ -187,21 +230,59 @@ class Trunk:
     def draw(self, drawing, label=None):
         if self.low is None:
             raise RuntimeError(f"trunk {self.net} connects nothing")
-        drawing.box(METAL4, self.x - TRUNK_W / 2, self.low - 0.3, self.x + TRUNK_W / 2, self.high + 0.3)
+        drawing.box(METAL4, self.x - self.width / 2, self.low - 0.3, self.x + self.width / 2, self.high + 0.3)
         if label:
             drawing.label(METAL4, label, self.x, (self.low + self.high) / 2)
+
+
+def place_ties(channels, nets, left, right):
+    """A Metal4 tie for each net on tracks of more than one side or channel.
+    Its x keeps the net off every other net on a shared track, then
+    lengthens the tracks least, then lies nearest the middle of its pins."""
+    spans = {}
+    for channel in channels:
+        for (side, track, net), (low, high) in channel.spans.items():
+            spans.setdefault((id(channel), side, track), []).append([net, low, high])
+    ties, taken = {}, []
+    for net in nets:
+        own = [(key, entry) for key, entries in spans.items() for entry in entries if entry[0] == net]
+        if not own:
+            raise RuntimeError(f"{net} reaches no track")
+        middle = sum(low + high for _, (_, low, high) in own) / (2 * len(own))
+        best = None
+        for step in range(int((right - left) / 0.05) + 1):
+            x = round(left + step * 0.05, 3)
+            if any(abs(x - other) < TIE_PITCH for other in taken):
+                continue
+            clear = all(max(high, x) + 0.75 <= other_low or other_high + 0.75 <= min(low, x)
+                        for key, (_, low, high) in own
+                        for name, other_low, other_high in spans[key] if name != net)
+            if not clear:
+                continue
+            stretch = sum(max(0.0, low - x) + max(0.0, x - high) for _, (_, low, high) in own)
+            cost = (round(stretch, 3), abs(x - middle))
+            if best is None or cost < best[0]:
+                best = (cost, x)
+        if best is None:
+            raise RuntimeError(f"no place for the tie of {net}")
+        x = best[1]
+        for _, entry in own:
+            entry[1], entry[2] = min(entry[1], x), max(entry[2], x)
+        taken.append(x)
+        ties[net] = Trunk(net, x, TIE_W)
+    return ties
 
 
 # ---------------------------------------------------------------------------
 # Inverters
 # ---------------------------------------------------------------------------
 
-def mos_geometry(drawing, cell):
-    """Source, drain, source Metal1 strips and the gate fingers of a 2-finger PCell, as x spans."""
+def mos_geometry(drawing, cell, fingers=2):
+    """Source and drain Metal1 strips and the gate fingers of a PCell, as x spans."""
     strips = sorted({(round(box.left, 3), round(box.right, 3)) for box in drawing.shapes(cell, METAL1)})
     gates = sorted({(round(box.left, 3), round(box.right, 3)) for box in drawing.shapes(cell, GATPOLY)})
-    if len(strips) != 3 or len(gates) != 2:
-        raise RuntimeError(f"{cell.name}: expected 3 strips and 2 gates, found {strips} {gates}")
+    if len(strips) != fingers + 1 or len(gates) != fingers:
+        raise RuntimeError(f"{cell.name}: expected {fingers + 1} strips and {fingers} gates, found {strips} {gates}")
     return strips, gates
 
 
@@ -275,36 +356,186 @@ def rppd_cell(drawing, piece):
 
 
 def heads(drawing, cell):
-    """Centres of the two heads (Metal1 pins) of an rppd PCell."""
+    """Centres of the two heads (Metal1 pins) of an rppd PCell, left first."""
     pins = drawing.shapes(cell, (8, 2))
     if len(pins) != 2:
         raise RuntimeError(f"{cell.name}: {len(pins)} head pins")
     return [(box.center().x, box.center().y) for box in pins]
 
 
-def draw_resistor_row(drawing, x0, y0, element, halves, channel, side, nets, mirror):
-    """Halves of one element in the order A B C D D C B A with a dummy at each
-    end, bounding boxes from y0 up. nets(phase, half) gives the two head nets.
-    The heads sit at the PCell's bottom (odd b); a mirrored row has them on top.
-    Returns the row's right end and its height."""
-    cells = [rppd_cell(drawing, piece) for piece in halves]
-    boxes = [cell.dbbox() for cell in cells]
-    width = max(box.width() for box in boxes)
-    height = max(box.height() for box in boxes)
-    slots = [("dummy", 0)] + [(phase, 0) for phase in PHASES] + [(phase, 1) for phase in reversed(PHASES)] + [("dummy", 0)]
+def row_size(drawing, pieces):
+    """Pitch and height of a row of rppd pieces."""
+    boxes = [rppd_cell(drawing, piece).dbbox() for piece in pieces]
+    return max(box.width() for box in boxes) + PIECE_GAP, max(box.height() for box in boxes)
+
+
+def draw_resistor_row(drawing, x0, y_heads, slots, channel, side, heads_up, keys=None):
+    """rppd pieces from x0, their heads on y_heads (odd b puts both heads at
+    one end); a row with its heads up is mirrored. slots hold (piece, (left
+    head's net, right head's net)); keys name the shared tracks. Returns the
+    row's right end."""
+    keys = keys or {}
+    pitch, _ = row_size(drawing, [piece for piece, _ in slots])
     x = x0
-    for phase, half in slots:
-        cell = cells[half]
+    for piece, nets in slots:
+        cell = rppd_cell(drawing, piece)
         box = cell.dbbox()
-        origin_y = y0 - box.bottom if not mirror else y0 + box.top
-        trans = drawing.place(cell, x - box.left, origin_y, mirror)
-        pin_nets = ("vss", "vss") if phase == "dummy" else nets(phase, half)
-        for (hx, hy), net in zip(heads(drawing, cell), pin_nets):
+        origin_y = y_heads + box.bottom if heads_up else y_heads - box.bottom
+        trans = drawing.place(cell, x - box.left, origin_y, heads_up)
+        for (hx, hy), net in zip(heads(drawing, cell), nets):
             point = trans * db.DPoint(hx, hy)
             drawing.via(VIA1, METAL1, METAL2, point.x, point.y, pad=0.30)
-            channel.connect(drawing, side, net, point.x, point.y)
-        x += width + PIECE_GAP
-    return x, height
+            channel.connect(drawing, side, net, point.x, point.y, keys.get(net, net))
+        x += pitch
+    return x
+
+
+def fixed_slots(halves, start, middle, end):
+    """Halves of a fixed element A B C D D C B A, a dummy at each end."""
+    dummy = ("vss", "vss")
+    return ([(halves[0], dummy)] + [(halves[0], (start(phase), middle(phase))) for phase in PHASES]
+            + [(halves[1], (middle(phase), end(phase))) for phase in reversed(PHASES)] + [(halves[1], dummy)])
+
+
+def trim_slots(segments, chain, bits, node, far, inner):
+    """Pieces of a chain's trim segments, the highest bit first: a segment's
+    far pieces A B C D, then its near pieces D C B A, so that each node
+    between segments joins neighbouring pieces. A dummy at each end."""
+    slots = []
+    for bit in reversed(bits):
+        for phase in PHASES:
+            segment = segments[(chain, bit, phase)]
+            slots.append((segment.pieces[1], (far(chain, bit, phase),
+                                              node(chain, bit, phase) if segment.parallel else inner(chain, bit, phase))))
+        for phase in reversed(PHASES):
+            segment = segments[(chain, bit, phase)]
+            near = node(chain, bit, phase)
+            slots.append((segment.pieces[0], (far(chain, bit, phase) if segment.parallel else inner(chain, bit, phase), near)))
+    return [(slots[0][0], ("vss", "vss"))] + slots + [(slots[-1][0], ("vss", "vss"))]
+
+
+# ---------------------------------------------------------------------------
+# Trim gates
+# ---------------------------------------------------------------------------
+# A gate block holds, from the bottom: the vss rail over a ptap strip, the
+# trimb lines, the nmos row (actives aligned at the top), a gap for the
+# source and drain straps, the pmos row (aligned at the bottom), the trim
+# lines and the vdd rail over an ntap strip. r1 gates take their pins down to
+# the channel below, r2 gates up to the channel above.
+
+def gate_items(bits):
+    """Left to right: a dummy, the gates from the highest bit, r1 then r2,
+    phases A B C D and D C B A in turn, the drivers, a dummy."""
+    items = [("dummy", None)]
+    groups = [(bit, chain) for bit in reversed(bits) for chain in CHAINS]
+    for index, (bit, chain) in enumerate(groups):
+        order = PHASES if index % 2 == 0 else tuple(reversed(PHASES))
+        items += [("gate", (chain, bit, phase)) for phase in order]
+    return items + [("driver", bit) for bit in bits] + [("dummy", None)]
+
+
+def gate_row(drawing, segments, bits, drivers):
+    """PCells of a gate block and their places from its left end; returns
+    them with the nmos and pmos row heights and the block's width."""
+    length = trim.GATE_L_UM
+    gates = [segment.gate for segment in segments.values()]
+    high_n = max([gate.nmos_finger_um for gate in gates] + [drivers[("n", bit)][0] for bit in bits])
+    high_p = max([gate.pmos_finger_um for gate in gates] + [drivers[("p", bit)][0] for bit in bits])
+    row, x = [], 0.0
+    for kind, key in gate_items(bits):
+        if kind == "gate":
+            gate = segments[key].gate
+            fingers, wn, wp, ln = gate.fingers, gate.nmos_finger_um, gate.pmos_finger_um, length
+        elif kind == "driver":
+            (wn, ln), (wp, _) = drivers[("n", key)], drivers[("p", key)]
+            fingers = 1
+        else:
+            fingers, wn, wp, ln = 1, high_n, high_p, length
+        nmos = drawing.pcell("nmos", w=um(fingers * wn), l=um(ln), ng=fingers)
+        pmos = drawing.pcell("pmos", w=um(fingers * wp), l=um(ln), ng=fingers)
+        if mos_geometry(drawing, nmos, fingers) != mos_geometry(drawing, pmos, fingers):
+            raise RuntimeError(f"{kind} {key}: nmos and pmos PCells differ in finger places")
+        active = max(box.right for box in drawing.shapes(nmos, ACTIV))
+        row.append((kind, key, x, nmos, pmos, fingers, wn, wp))
+        x += active + GATE_SPACE
+    return row, high_n, high_p, x - GATE_SPACE
+
+
+def gate_frame(y0, count, high_n, high_p):
+    """Heights in a gate block of count bits from y0."""
+    frame = {"vss": y0}
+    frame["trimb"] = [y0 + RAIL_H + 0.45 + index * LINE_PITCH for index in range(count)]
+    frame["nmos"] = frame["trimb"][-1] + 0.70 + high_n          # nmos active tops
+    frame["pmos"] = frame["nmos"] + MOS_GAP                     # pmos active bottoms
+    frame["trim"] = [frame["pmos"] + high_p + 0.70 + index * LINE_PITCH for index in range(count)]
+    frame["vdd"] = frame["trim"][-1] + 0.60
+    frame["top"] = frame["vdd"] + RAIL_H
+    return frame
+
+
+def draw_gates(drawing, x0, frame, row, width, bits, node, far, ports, keys):
+    """The gate block of a stage. ports maps a chain to its channel and side."""
+    vss, vdd = frame["vss"] + RAIL_H / 2, frame["vdd"] + RAIL_H / 2
+    y_via = frame["nmos"] + MOS_GAP / 2
+    for kind, key, offset, nmos, pmos, fingers, wn, wp in row:
+        x = x0 + offset
+        y_n = frame["nmos"] - wn
+        drawing.place(nmos, x, y_n)
+        drawing.place(pmos, x, frame["pmos"])
+        strips, gates = mos_geometry(drawing, nmos, fingers)
+        centre = lambda span: x + (span[0] + span[1]) / 2
+
+        if kind == "gate":
+            chain, bit, phase = key
+            near, drain = node(chain, bit, phase), far(chain, bit, phase)
+            channel, side = ports[chain]
+            line_n, line_p = frame["trimb"][bits.index(bit)], frame["trim"][bits.index(bit)]
+            # straps from nmos to pmos, sources on the near node, drains on the far one
+            for index, (left, right) in enumerate(strips):
+                drawing.box(METAL1, x + left, frame["nmos"] - 0.2, x + right, frame["pmos"] + 0.2)
+                drawing.via(VIA1, METAL1, METAL2, centre((left, right)), y_via, pad=0.30)
+                net = near if index % 2 == 0 else drain
+                channel.connect(drawing, side, net, centre((left, right)), y_via, keys.get(net, net))
+            # nmos gates down to their trimb line, pmos gates up to their trim line
+            g_left, g_right = x + gates[0][0], x + gates[-1][1]
+            drawing.box(GATPOLY, g_left, line_n - 0.20, g_right, y_n - 0.10)
+            drawing.box(GATPOLY, g_left, frame["pmos"] + wp + 0.10, g_right, line_p + 0.20)
+            for finger in gates:
+                drawing.contact(centre(finger), line_n)
+                drawing.contact(centre(finger), line_p)
+
+        elif kind == "driver":
+            line_n, line_p = frame["trimb"][bits.index(key)], frame["trim"][bits.index(key)]
+            source, drain = strips
+            gx = centre(gates[0])
+            # one gate through the gap, up to its trim line
+            drawing.box(GATPOLY, x + gates[0][0], frame["nmos"], x + gates[0][1], frame["pmos"])
+            drawing.box(GATPOLY, x + gates[0][0], frame["pmos"] + wp, x + gates[0][1], line_p)
+            drawing.box(GATPOLY, gx - 0.15, line_p - 0.15, gx + 0.15, line_p + 0.15)
+            drawing.contact(gx, line_p)
+            # drains joined, down to the trimb line; sources to the rails
+            drawing.box(METAL1, x + drain[0], frame["nmos"] - 0.2, x + drain[1], frame["pmos"] + 0.2)
+            drawing.jumper(centre(drain), y_via, line_n)
+            drawing.jumper(centre(source), y_n + 0.2, vss)
+            drawing.jumper(centre(source), frame["pmos"] + wp - 0.2, vdd)
+
+        else:
+            # every terminal joined beside the gap, then to its rail
+            for edge, sign, rail in ((frame["nmos"], 1, vss), (frame["pmos"], -1, vdd)):
+                drawing.box(GATPOLY, x + gates[0][0], edge + sign * 0.10, x + gates[0][1], edge + sign * 0.70)
+                drawing.contact(centre(gates[0]), edge + sign * 0.40)
+                drawing.box(METAL1, x + strips[0][0], edge - sign * 0.20, x + strips[-1][1], edge + sign * 0.55)
+                drawing.jumper(centre(strips[0]), edge + sign * 0.25, rail)
+
+    # rails, taps, lines and the n-well
+    right = x0 + width
+    drawing.box(METAL1, x0, frame["vss"], right, frame["vss"] + RAIL_H)
+    drawing.box(METAL1, x0, frame["vdd"], right, frame["vdd"] + RAIL_H)
+    drawing.place(drawing.pcell("ptap1", w=f"{width:.2f}u", l="0.78u"), x0, frame["vss"] + 0.11)
+    drawing.place(drawing.pcell("ntap1", w=f"{width:.2f}u", l="1u"), x0, frame["vdd"])
+    for y in frame["trimb"] + frame["trim"]:
+        drawing.box(METAL1, x0, y - LINE_W / 2, right, y + LINE_W / 2)
+    drawing.box(NWELL, x0 - 0.6, frame["pmos"] - 0.6, right + 0.6, frame["vdd"] + RAIL_H + 0.5)
 
 
 # ---------------------------------------------------------------------------
@@ -356,19 +587,45 @@ def stage_nets(stage):
     return a, (lambda phase: f"y{stage}_{phase}"), (lambda phase: f"s{stage}_n{phase}")
 
 
+def trim_nets(stage, bits):
+    """Nodes of the trim chains and the tracks that they share. A node sits
+    before its bit's segment, and the gate node after the highest bit's."""
+    _, _, n = stage_nets(stage)
+    later = dict(zip(bits, bits[1:] + (None,)))
+    node = lambda chain, bit, phase: n(phase) if bit is None else f"s{stage}_{chain}t{bit}_{phase}"
+    far = lambda chain, bit, phase: node(chain, later[bit], phase)
+    inner = lambda chain, bit, phase: f"s{stage}_{chain}t{bit}m{phase}"
+    keys = {}
+    for chain in CHAINS:
+        for bit in bits:
+            for phase in PHASES:
+                keys[node(chain, bit, phase)] = f"{'odd' if bit % 2 else 'even'}{phase}"
+                keys[inner(chain, bit, phase)] = f"inner{phase}"
+    return node, far, inner, keys
+
+
 def draw_stage(drawing, stage, x0, sizes, trunks):
     """One stage column from x0; trunks maps the nets that leave the column
     to their Metal4 trunks. Returns the column's right end, top and the
     inverter rows' places."""
     a, y, n = stage_nets(stage)
     pieces = stage_pieces(stage)
+    segments = trim_segments(stage)
+    bits = tuple(sorted({bit for _, bit, _ in segments}))
+    node, far, inner, keys = trim_nets(stage, bits)
     lagging = lambda phase: (phase + 90) % 360               # C1 of phase k hangs on a(k+90)
     mid1 = lambda phase: f"s{stage}_r1m{phase}"
     mid2 = lambda phase: f"s{stage}_r2m{phase}"
+    first = lambda chain: (lambda phase: node(chain, bits[0], phase))
 
+    shared = lambda names: [f"{name}{phase}" for name in names for phase in PHASES]
+    resistor_tracks = [n(p) for p in PHASES] + shared(("even", "odd", "inner")) + ["vss"]
+    gate_tracks = [n(p) for p in PHASES] + shared(("even", "odd"))
     k1 = Channel([n(p) for p in PHASES] + [y(p) for p in PHASES],
-                 [a(p) for p in PHASES] + [n(p) for p in PHASES] + [mid1(p) for p in PHASES] + ["vss"])
-    k2 = Channel([y(p) for p in PHASES] + [n(p) for p in PHASES] + [mid2(p) for p in PHASES] + ["vss"],
+                 [a(p) for p in PHASES] + [mid1(p) for p in PHASES] + [first("r1")(p) for p in PHASES] + ["vss"])
+    k_r1 = Channel(resistor_tracks, gate_tracks)
+    k_r2 = Channel(gate_tracks, resistor_tracks)
+    k2 = Channel([y(p) for p in PHASES] + [mid2(p) for p in PHASES] + [first("r2")(p) for p in PHASES] + ["vss"],
                  [n(p) for p in PHASES] + [a(p) for p in PHASES])
     k3 = Channel([n(p) for p in PHASES] + [a(p) for p in PHASES],
                  [n(p) for p in PHASES] + [y(p) for p in PHASES])
@@ -381,15 +638,42 @@ def draw_stage(drawing, stage, x0, sizes, trunks):
         phase = int(net[1:])
         k1.connect(drawing, "lower", n(phase) if net[0] == "n" else y(phase), px, py)
 
-    # R1 heads down into channel 1, R2 heads up into channel 2
-    r1 = lambda phase, half: (a(phase), mid1(phase)) if half == 0 else (mid1(phase), n(phase))
-    r2 = lambda phase, half: (y(phase), mid2(phase)) if half == 0 else (mid2(phase), n(phase))
-    end1, h1 = draw_resistor_row(drawing, x0 + 1.0, top + 0.5, "r1", pieces["r1"], k1, "upper", r1, False)
-    y_r2 = top + 0.5 + h1 + 1.5
-    h2 = max(cell.dbbox().height() for cell in (rppd_cell(drawing, piece) for piece in pieces["r2"]))
-    top = k2.place(y_r2 + h2 + 0.5)
-    end2, _ = draw_resistor_row(drawing, x0 + 1.0, y_r2, "r2", pieces["r2"], k2, "lower", r2, True)
-    right = max(right, end1, end2)
+    # R1: fixed halves heads down into channel 1, trim segments heads up
+    slots_f1 = fixed_slots(pieces["r1"], a, mid1, first("r1"))
+    slots_t1 = trim_slots(segments, "r1", bits, node, far, inner)
+    _, height_f1 = row_size(drawing, [piece for piece, _ in slots_f1])
+    _, height_t1 = row_size(drawing, [piece for piece, _ in slots_t1])
+    y_t1 = top + 0.5 + height_f1 + 1.5 + height_t1
+    top = k_r1.place(y_t1 + 0.5)
+    ends = [draw_resistor_row(drawing, x0 + 1.0, k1.top + 0.5, slots_f1, k1, "upper", False),
+            draw_resistor_row(drawing, x0 + 1.0, y_t1, slots_t1, k_r1, "lower", True, keys)]
+
+    # gates between the two trim channels
+    row, high_n, high_p, width = gate_row(drawing, segments, bits, driver_size(stage, bits))
+    frame = gate_frame(top + 0.3, len(bits), high_n, high_p)
+    top = k_r2.place(frame["top"] + 1.0)
+    draw_gates(drawing, x0 + 1.0, frame, row, width, bits, node, far, {"r1": (k_r1, "upper"), "r2": (k_r2, "lower")}, keys)
+    ends.append(x0 + 1.0 + width)
+    for net, y_line, height in ([("vss", frame["vss"] + RAIL_H / 2, RAIL_H), ("vdd", frame["vdd"] + RAIL_H / 2, RAIL_H)]
+                                + [(f"trim{bit}", y_line, LINE_W) for bit, y_line in zip(bits, frame["trim"])]):
+        trunk = trunks[net]
+        drawing.box(METAL1, trunk.x - 0.35, y_line - height / 2, x0 + 1.0, y_line + height / 2)
+        if height == RAIL_H:
+            drawing.stack("Metal1", "Metal4", trunk.x, y_line)
+        else:
+            drawing.metal1_to_metal4(trunk.x, y_line)
+        trunk.reach(y_line)
+
+    # R2: trim segments heads down, fixed halves heads up into channel 2
+    slots_t2 = trim_slots(segments, "r2", bits, node, far, inner)
+    slots_f2 = fixed_slots(pieces["r2"], y, mid2, first("r2"))
+    _, height_t2 = row_size(drawing, [piece for piece, _ in slots_t2])
+    _, height_f2 = row_size(drawing, [piece for piece, _ in slots_f2])
+    y_f2 = top + 0.5 + height_t2 + 1.5 + height_f2
+    top = k2.place(y_f2 + 0.5)
+    ends += [draw_resistor_row(drawing, x0 + 1.0, k_r2.top + 0.5, slots_t2, k_r2, "upper", False, keys),
+             draw_resistor_row(drawing, x0 + 1.0, y_f2, slots_f2, k2, "lower", True)]
+    right = max([right] + ends)
 
     # C1 block: rows A B C D over D C B A; C2 block the same
     c1 = lambda phase: (n(phase), a(lagging(phase)))
@@ -404,8 +688,14 @@ def draw_stage(drawing, stage, x0, sizes, trunks):
         right = max(right, x0 + width)
         top = above.top
 
-    for channel in (k1, k2, k3, k4):
-        channel.draw(drawing, trunks)
+    # ties of the trim nodes between their tracks, then every track
+    channels = (k1, k_r1, k_r2, k2, k3, k4)
+    tied = [node(chain, bit, phase) for chain in CHAINS for bit in reversed(bits) for phase in PHASES]
+    ties = place_ties(channels, tied, x0 + 1.0, right - 0.5)
+    for channel in channels:
+        channel.draw(drawing, {**trunks, **ties})
+    for tie in ties.values():
+        tie.draw(drawing)
     return right, top, rows
 
 
@@ -418,16 +708,18 @@ def trunk_gap(x0, nets):
 def plan(drawing, sizes):
     """Places of the gaps and columns. Gap s (right of stage s) holds the
     outputs of stage s as that stage's tracks reach them (net@left), the gate
-    nets and vss of stage s + 1, and the same outputs again as the tracks of
-    stage s + 1 reach them (net@right). So the tracks of two stages never meet
-    in a gap; Metal3 jumpers across the inverter rows join the two copies."""
+    nets, vss, vdd and trim lines of stage s + 1, and the same outputs again
+    as the tracks of stage s + 1 reach them (net@right). So the tracks of two
+    stages never meet in a gap; Metal3 jumpers across the inverter rows join
+    the two copies."""
     gaps, columns = [], []
     x = 0.0
     for stage in (0, 1, 2, 3):
         outputs = [f"a{p}" for p in PHASES] if stage == 0 else [f"y{stage}_{p}" for p in PHASES]
         nets = [] if stage == 0 else [f"{net}@left" for net in outputs]
         if stage < 3:
-            nets += [f"s{stage + 1}_n{p}" for p in PHASES] + ["vss"] + [f"{net}@right" for net in outputs]
+            nets += [f"s{stage + 1}_n{p}" for p in PHASES] + ["vss", "vdd"] + [f"trim{bit}" for bit in TRIM_BITS]
+            nets += [f"{net}@right" for net in outputs]
         trunks, x = trunk_gap(x, nets)
         gaps.append(trunks)
         if stage < 3:
@@ -465,18 +757,31 @@ def draw_core(path):
                 drawing.box(VIA3, trunk.x - VIA / 2, y - VIA / 2, trunk.x + VIA / 2, y + VIA / 2)
             drawing.box(METAL3, pair["left"].x - 0.25, y - TRACK_W / 2, pair["right"].x + 0.25, y + TRACK_W / 2)
 
-    # trunks, port labels, vss trunks down to the rail
-    for gap in gaps:
+    # trim bus over the inverter rows, joining the trim trunks of every gap
+    for bit in TRIM_BITS:
+        y = BUS_Y + bit * BUS_PITCH
+        bus = [gap[f"trim{bit}"] for gap in gaps if f"trim{bit}" in gap]
+        for trunk in bus:
+            trunk.reach(y)
+            drawing.box(VIA3, trunk.x - VIA / 2, y - VIA / 2, trunk.x + VIA / 2, y + VIA / 2)
+        drawing.box(METAL3, bus[0].x - 0.25, y - TRACK_W / 2, bus[-1].x + 0.25, y + TRACK_W / 2)
+
+    # trunks, port labels, vss and vdd trunks down to the rails
+    y_tap, y_p = rows["y_tap"], rows["y_p"]
+    for index, gap in enumerate(gaps):
         for net, trunk in gap.items():
             name, _, side = net.partition("@")
             if name == "vss":
                 trunk.reach(0.5)
                 drawing.stack("Metal1", "Metal4", trunk.x, 0.5)
-            port = name.startswith("a") and side == "right" or name.startswith("y") and side == "left"
+            if name == "vdd":
+                trunk.reach(y_tap + RAIL_H / 2)
+                drawing.stack("Metal1", "Metal4", trunk.x, y_tap + RAIL_H / 2)
+            port = (name.startswith("a") and side == "right" or name.startswith("y") and side == "left"
+                    or name.startswith("trim") and index == 0)
             trunk.draw(drawing, name if port else None)
 
     # rails, taps and the n-well, across the core
-    y_tap, y_p = rows["y_tap"], rows["y_p"]
     drawing.box(METAL1, 0, 0, width, RAIL_H)
     drawing.box(METAL1, 0, y_tap, width, y_tap + RAIL_H)
     drawing.label(METAL1, "vss", 0.5, RAIL_H / 2)
@@ -495,12 +800,16 @@ def draw_core(path):
 def column_width(drawing, stage, sizes):
     """Width of a stage column: the widest of its rows."""
     pieces = stage_pieces(stage)
+    segments = trim_segments(stage)
+    bits = tuple(sorted({bit for _, bit, _ in segments}))
     fingers = sizes["nmos"][2]
-    mos = 1.0 + (2 * fingers + 2) * MOS_PITCH        # four phases of fingers / 2 PCells, two dummies
-    rows = [mos]
+    rows = [1.0 + (2 * fingers + 2) * MOS_PITCH]      # four phases of fingers / 2 PCells, two dummies
     for element in ("r1", "r2"):
-        width = max(rppd_cell(drawing, piece).dbbox().width() for piece in pieces[element])
-        rows.append(1.0 + 10 * (width + PIECE_GAP))
+        rows.append(1.0 + 10 * row_size(drawing, pieces[element])[0])
+    for chain in CHAINS:
+        trimmed = [piece for (name, _, _), segment in segments.items() if name == chain for piece in segment.pieces]
+        rows.append(1.0 + (8 * len(bits) + 2) * row_size(drawing, trimmed)[0])
+    rows.append(2.0 + gate_row(drawing, segments, bits, driver_size(stage, bits))[3])
     for element in ("c1", "c2"):
         rows.append(4 * (pieces[element][0].w_um + 1.2 + UNIT_GAP))
     return max(rows)
