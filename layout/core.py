@@ -26,7 +26,7 @@ import resistor_trim as trim     # noqa: E402
 PHASES = (0, 90, 180, 270)
 COMMON_CENTROID = (0, 90, 180, 270, 270, 180, 90, 0)    # A B C D D C B A
 CHAINS = ("r1", "r2")
-TRIM_BITS = (0, 1, 2, 3)
+TRIM_BITS = tuple(range(trim.BITS))
 
 # layers (GDS layer, datatype)
 ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
