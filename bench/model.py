@@ -4,9 +4,10 @@
 # ---------------------------------------------------------------------------
 # At the corner of the run, one ngspice deck measures hinv at its self-biased
 # point, the on-resistance and side capacitance of the gates, and R and C of
-# every element of the core as the netlist draws it, and runs the whole
-# filter at 2 MHz. The model is then compiled with those figures and run in
-# Icarus at the same frequency.
+# every element of the core as the netlist draws it. The same deck trims the
+# whole filter as the tester does and runs it at 2 MHz with the code found.
+# The model is then compiled with those figures and the corner's trim factors
+# and run in Icarus at the same frequency and code.
 
 import math
 import os
@@ -16,14 +17,18 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from loops import logical_lines, positional, spiceinit  # noqa: E402
-
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "design"))
+from loops import logical_lines, positional, spiceinit  # noqa: E402
+import resistor_trim  # noqa: E402
+
 PHASES = (0, 90, 180, 270)
 STAGES = (1, 2, 3)
 SPOT_HZ = 2e6
 SUPPLIES = ("vdd", "vss", "0", "gnd")
+CHAINS = ("r1", "r2")
+TRIM_CODES = 16
 MODEL_SOURCES = "model/sources.f"
 GAIN_BENCH = "model/gain_tb.sv"
 
@@ -98,9 +103,10 @@ def flat_core(text):
 
 @dataclass
 class CoreElements:
-    resistors: dict = field(default_factory=dict)      # (kind, stage, phase): [cards]
+    resistors: dict = field(default_factory=dict)      # (kind, stage, phase): [[cards in parallel]]
     capacitors: dict = field(default_factory=dict)     # (kind, stage, phase): [cards]
     wiring: dict = field(default_factory=dict)         # parameter name: farad, four phases
+    gates: dict = field(default_factory=dict)          # (kind, stage, phase): [MOS cards]
 
 
 def element_value(words, key):
@@ -112,8 +118,12 @@ def element_value(words, key):
 
 
 def resistor_chains(cards):
-    """rppd cards grouped into R1 and R2 of every stage and phase."""
-    edges = {}
+    """rppd cards grouped into R1 and R2 of every stage and phase.
+
+    A chain is a list of sections in series, from the gate node outwards, and
+    a section holds the pieces that join the same two nets, so the halves of
+    a segment give two sections and its doubles one section of two."""
+    sections = {}
     for words in cards:
         nodes = positional(words)
         if nodes[-1] != "rppd":
@@ -123,8 +133,13 @@ def resistor_chains(cards):
         first, second = nodes[1], nodes[2]
         if first in SUPPLIES and second in SUPPLIES:
             continue                                   # dummy
-        edges.setdefault(first, []).append((second, words))
-        edges.setdefault(second, []).append((first, words))
+        if first == second:
+            raise ModelBenchError(f"rppd with both ends on {first}: '{' '.join(words)}'")
+        sections.setdefault(frozenset((first, second)), []).append(words)
+    touching = {}
+    for pair in sections:
+        for net in pair:
+            touching.setdefault(net, []).append(pair)
 
     ends, chains, used = {}, {}, set()
     for stage in STAGES:
@@ -135,29 +150,63 @@ def resistor_chains(cards):
     for stage in STAGES:
         for phase in PHASES:
             gate = gate_net(stage, phase)
-            for start_net, first_card in edges.get(gate, []):
-                path, net = [first_card], start_net
+            for start in touching.get(gate, []):
+                path, passed, pair = [], set(), start
+                net = next(iter(pair - {gate}))
+                path.append(sections[pair])
+                passed.add(pair)
                 while (net, gate) not in ends:
-                    onward = [(other, card) for other, card in edges.get(net, []) if card is not path[-1]]
-                    if len(onward) != 1 or net in SUPPLIES:
+                    onward = [other for other in touching.get(net, []) if other not in passed]
+                    if len(onward) != 1 or net in SUPPLIES or len(touching[net]) != 2:
                         raise ModelBenchError(f"resistor path from {gate} stops at {net}")
-                    net, card = onward[0]
-                    path.append(card)
+                    pair = onward[0]
+                    net = next(iter(pair - {net}))
+                    path.append(sections[pair])
+                    passed.add(pair)
                 key = ends[net, gate]
                 if key in chains:
                     raise ModelBenchError(f"two resistors for {key[0]} of stage {stage} phase {phase}")
                 chains[key] = path
-                used.update(id(card) for card in path)
+                used.update(id(card) for section in path for card in section)
 
     missing = [key for key in ends.values() if key not in chains]
     if missing:
         kind, stage, phase = missing[0]
         raise ModelBenchError(f"no {kind} found for stage {stage} phase {phase}")
-    stray = [words for words in cards if positional(words)[-1] == "rppd" and id(words) not in used
-             and not all(node in SUPPLIES for node in positional(words)[1:3])]
+    stray = [words for pieces in sections.values() for words in pieces if id(words) not in used]
     if stray:
         raise ModelBenchError(f"rppd outside R1 and R2: '{' '.join(stray[0])}'")
     return chains
+
+
+def chain_nets(path):
+    return {node for section in path for card in section for node in positional(card)[1:3]}
+
+
+def trim_gates(cards, chains):
+    """MOS cards across the nets of one chain, the trim gates. Any other
+    device on a net inside a chain is an error."""
+    inside, gates = {}, {key: [] for key in chains}
+    for key, path in chains.items():
+        nets = chain_nets(path)
+        for net in nets:
+            inside[net] = key
+        _, stage, phase = key
+        for end in (drive_net(stage, phase), output_net(stage, phase), gate_net(stage, phase)):
+            inside.pop(end, None)
+    for words in cards:
+        nodes = positional(words)
+        if nodes[-1] in ("rppd", "cap_cmim") or words[0][0] == "c":
+            continue
+        owners = {inside[node] for node in nodes[1:-1] if node in inside}
+        if not owners:
+            continue
+        is_mos = nodes[-1].startswith("sg13_") and nodes[-1].endswith("mos") and len(nodes) == 6
+        key = owners.pop() if len(owners) == 1 else None
+        if not is_mos or key is None or not {nodes[1], nodes[3]} <= chain_nets(chains[key]):
+            raise ModelBenchError(f"device on a resistor chain: '{' '.join(words)}'")
+        gates[key].append(words)
+    return gates
 
 
 def capacitor_units(cards):
@@ -213,11 +262,10 @@ def wiring(cards, chains):
             place[output_net(stage, phase)] = [(f"OUT_WIRE_FARAD_{stage}", 1.0)]
     for (kind, stage, phase), path in chains.items():
         start = drive_net(stage, phase) if kind == "r1" else output_net(stage, phase)
-        for words in path:
-            for node in positional(words)[1:3]:
-                if node not in place and node not in SUPPLIES:
-                    place[node] = [(name, 0.5 * weight) for end in (start, gate_net(stage, phase))
-                                   for name, weight in place[end]]
+        for node in sorted(chain_nets(path)):
+            if node not in place and node not in SUPPLIES:
+                place[node] = [(name, 0.5 * weight) for end in (start, gate_net(stage, phase))
+                               for name, weight in place[end]]
 
     c1_pairs, c2_pairs = set(), set()
     for stage in STAGES:
@@ -248,7 +296,7 @@ def wiring(cards, chains):
 def read_core(text):
     cards = flat_core(text)
     chains = resistor_chains(cards)
-    return CoreElements(chains, capacitor_units(cards), wiring(cards, chains))
+    return CoreElements(chains, capacitor_units(cards), wiring(cards, chains), trim_gates(cards, chains))
 
 
 def wire_loads(top_text, netlist_text):
@@ -276,9 +324,10 @@ def passive_cards(core, loads):
         tag = f"{kind}_{stage}_{phase}"
         for use in ("dc", "ac"):
             nets = [f"{use}{tag}_{index}" for index in range(len(path) + 1)]
-            for index, words in enumerate(path):
-                parameters = " ".join(word for word in words if "=" in word)
-                lines.append(f"x{use}{tag}_{index} {nets[index]} {nets[index + 1]} 0 rppd {parameters}")
+            for index, section in enumerate(path):
+                for piece, words in enumerate(section):
+                    parameters = " ".join(word for word in words if "=" in word)
+                    lines.append(f"x{use}{tag}_{index}_{piece} {nets[index]} {nets[index + 1]} 0 rppd {parameters}")
             if use == "dc":
                 lines += [f"v{use}{tag} {nets[0]} 0 dc 0.1", f"v{use}{tag}_end {nets[-1]} 0 dc 0"]
             else:
@@ -308,6 +357,7 @@ def deck(header, netlist, core, loads):
              *passives,
              "",
              ".control",
+             ".include bench/trim_search.inc",
              "op",
              "let switch_ohm = 1m / i(vsw_a0)",
              "echo figure switch_ohm $&switch_ohm",
@@ -406,18 +456,56 @@ def parameters(figures, core, loads):
     return values
 
 
-def corner_package(values, corner):
+def trim_factors(table, corner):
+    """Rows of R factors by code, R1 and R2 of stages 1 to 3, at the corner."""
+    if corner not in table:
+        raise ModelBenchError(f"the trim code table has no corner {corner}")
+    codes = table[corner]
+    if sorted(codes) != list(range(TRIM_CODES)):
+        raise ModelBenchError(f"the trim code table lacks codes at {corner}")
+    return [[codes[code][f"stage{stage}_{chain}"] for stage in STAGES for chain in CHAINS]
+            for code in range(TRIM_CODES)]
+
+
+def corner_package(values, corner, factors, code):
     width = max(len(name) for name in values)
     lines = ["// " + "-" * 75,
              "// model_corner.sv  model parameters of one corner",
              "// " + "-" * 75,
-             f"// Generated by bench/model.py from the block simulations at {corner}.",
+             f"// Generated by bench/model.py from the block simulations at {corner}",
+             f"// and the trim factors of design/trim_codes.csv at {corner}.",
              "",
              "package ppf_corner;",
              ""]
     lines += [f"    localparam real {name:<{width}} = {value:.6e};" for name, value in values.items()]
-    lines += ["", "endpackage", ""]
+    lines += ["",
+              "    // the tester's code, searched in the same run",
+              f"    localparam int  {'TRIM_CODE':<{width}} = {code};",
+              "",
+              "    // R of a chain at a code over its nominal R (chain 1 is R1, 2 is R2), a row",
+              "    // holding R1 and R2 of stages 1, 2 and 3",
+              "    function automatic real trim_factor(input int stage, input int chain, input int code);",
+              "        real row [0:5];",
+              "        case (code)"]
+    for index, row in enumerate(factors):
+        lines.append(f"            {f'{index}:':<8} row = '{{{', '.join(f'{value:.5f}' for value in row)}}};")
+    lines += ["            default: row = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0};",
+              "        endcase",
+              "        return stage < 1 || stage > 3 || chain < 1 || chain > 2 ? 0.0 : row[2 * stage + chain - 3];",
+              "    endfunction",
+              "", "endpackage", ""]
     return "\n".join(lines)
+
+
+def trim_code(output):
+    """The code of the deck's trim search, from its one 'trim_code = N' line."""
+    found = re.findall(r"^trim_code\s*=\s*(.*?)\s*$", output, re.MULTILINE)
+    if len(found) != 1:
+        raise ModelBenchError(f"the deck printed {len(found)} trim_code lines")
+    value = number("trim_code", found[0])
+    if value != int(value) or not 0 <= value < TRIM_CODES:
+        raise ModelBenchError(f"trim_code {found[0]} is no code from 0 to {TRIM_CODES - 1}")
+    return int(value)
 
 
 def model_gain(output):
@@ -468,15 +556,18 @@ def main():
         transistor_db = figures.get("transistor_gain_db")
         if transistor_db is None:
             raise ModelBenchError("the filter's gain is missing from the deck's output")
+        code = trim_code(output)
+        print(f"trim_code = {code}", flush=True)
 
-        (folder / "model_corner.sv").write_text(corner_package(values, corner))
+        factors = trim_factors(resistor_trim.read_code_table(), corner)
+        (folder / "model_corner.sv").write_text(corner_package(values, corner, factors, code))
         sources = (ROOT / MODEL_SOURCES).read_text().split()
         run(["iverilog", "-g2012", "-s", "gain_tb", "-o", str(folder / "model_gain.vvp"),
              str(folder / "model_corner.sv"), *sources, GAIN_BENCH], ROOT, folder / "iverilog.log")
-        result = run(["vvp", "-n", str(folder / "model_gain.vvp"), f"+frequency_hz={SPOT_HZ:g}"],
-                     folder, folder / "model_gain.log")
+        result = run(["vvp", "-n", str(folder / "model_gain.vvp"), f"+frequency_hz={SPOT_HZ:g}",
+                      f"+trim={code}"], folder, folder / "model_gain.log")
         model_db = model_gain(result)
-    except (OSError, ModelBenchError) as error:
+    except (OSError, ValueError, ModelBenchError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

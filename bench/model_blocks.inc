@@ -2,9 +2,11 @@
 * model_blocks.inc  block benches of the model's parameters
 * ---------------------------------------------------------------------------
 * bench/model.py includes this after the corner's header and cells netlist,
-* and adds one instance of every core element.
+* adds one instance of every core element and runs bench/trim_search.inc
+* before its analyses.
 
 .include bench/fixture.inc
+.include bench/trim_lines.inc
 .include bench/inverter.inc
 
 vsupply vdd 0 {vdd}

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,8 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import model  # noqa: E402
+import resistor_trim  # noqa: E402
 
 PHASES = (0, 90, 180, 270)
+CASES = ROOT / "tests" / "cases"
 
 
 def schematic_core():
@@ -21,12 +24,28 @@ def schematic_core():
                      for name in ("core.spice", "stage1.spice", "stage2.spice", "stage3.spice"))
 
 
-def flat_text(extra=()):
-    """The schematic core flattened, written back as one flat subcircuit."""
+def flat_text(extra=(), without=None):
+    """The schematic core flattened, written back as one flat subcircuit,
+    less the cards whose names match without."""
     cards = model.flat_core(schematic_core())
-    ports = "a0 a90 a180 a270 y1_0 y1_90 y1_180 y1_270 y2_0 y2_90 y2_180 y2_270 y3_0 y3_90 y3_180 y3_270 vdd vss"
-    body = [" ".join(card) for card in cards] + list(extra)
-    return "\n".join([f".subckt core {ports}", *body, ".ends core"])
+    ports = ("a0 a90 a180 a270 y1_0 y1_90 y1_180 y1_270 y2_0 y2_90 y2_180 y2_270 y3_0 y3_90 y3_180 y3_270 "
+             "trim0 trim1 trim2 trim3 vdd vss")
+    body = [" ".join(card) for card in cards if not (without and re.fullmatch(without, card[0]))]
+    return "\n".join([f".subckt core {ports}", *body, *extra, ".ends core"])
+
+
+def designed_sections(stage, chain):
+    """Pieces a section of one chain, from the gate node out: the trim
+    segments from the highest bit, then the two fixed halves."""
+    segments = resistor_trim.read_trim_table()
+    counts = []
+    for bit in sorted(resistor_trim.STAGE_BITS[stage], reverse=True):
+        counts += [2] if segments[stage, chain, bit, 0].parallel else [1, 1]
+    return counts + [1, 1]
+
+
+# R1 of stage 2, phase 0, in the schematic and in tests/cases/model_trim_chain.spice
+STAGE2_R1_0 = r"xstage2_x(r1|r1t\d|mn_r1t\d|mp_r1t\d)_0[ab]?"
 
 
 # ---------------------------------------------------------------------------
@@ -39,11 +58,62 @@ def test_schematic_chains_and_units():
     assert len(core.capacitors) == 24
     for stage in (1, 2, 3):
         for phase in PHASES:
-            r1 = core.resistors["r1", stage, phase]
-            assert len(r1) == 2
-            assert all(re.search(r"l=", " ".join(card)) for card in r1)
+            for chain in ("r1", "r2"):
+                sections = core.resistors[chain, stage, phase]
+                assert [len(section) for section in sections] == designed_sections(stage, chain)
+                assert all(re.search(r"l=", " ".join(card)) for section in sections for card in section)
+                # an nmos and a pmos across every segment
+                assert len(core.gates[chain, stage, phase]) == 2 * len(resistor_trim.STAGE_BITS[stage])
             assert len(core.capacitors["c1", stage, phase]) == 2
     assert core.wiring == {}
+
+
+def test_chain_runs_from_the_gate_to_the_far_end():
+    sections = model.read_core(schematic_core()).resistors["r2", 1, 90]
+    first, last = sections[0][0], sections[-1][0]
+    assert "xstage1_n90" in model.positional(first)[1:3]
+    assert "y1_90" in model.positional(last)[1:3]
+    # bit 2 of R2 in stage 1 is two doubles in parallel between the same nets
+    doubles = next(section for section in sections if len(section) == 2)
+    assert len({frozenset(model.positional(card)[1:3]) for card in doubles}) == 1
+
+
+def test_extracted_chain_with_parallel_pieces_and_gates():
+    case = [line for line in (CASES / "model_trim_chain.spice").read_text().splitlines()
+            if line and not line.startswith("*")]
+    core = model.read_core(flat_text(case, without=STAGE2_R1_0))
+    schematic = model.read_core(schematic_core())
+    sections = core.resistors["r1", 2, 0]
+    assert [len(section) for section in sections] == designed_sections(2, "r1")
+
+    def pieces(chain):
+        return [sorted(" ".join(sorted(word for word in card if word.startswith(("l=", "w=", "b="))))
+                       for card in section) for section in chain]
+
+    assert pieces(sections) == pieces(schematic.resistors["r1", 2, 0])
+    assert {card[0] for section in sections for card in section} == {f"x{number}" for number in range(901, 911)}
+    # one line a finger: 4 + 2 + 1 + 1 nmos and as many pmos
+    assert sorted(card[0] for card in core.gates["r1", 2, 0]) == [f"x{number}" for number in range(911, 927)]
+    assert core.gates["r2", 2, 0] == schematic.gates["r2", 2, 0]
+    # the capacitor inside the chain counts half at y1_0 and half at the gate
+    assert core.wiring["OUT_WIRE_FARAD_1"] == pytest.approx(0.5 * 3.2e-15 / 4)
+    assert core.wiring["GATE_WIRE_FARAD_2"] == pytest.approx(0.5 * 3.2e-15 / 4)
+
+
+def test_device_inside_a_chain_fails():
+    case = [line for line in (CASES / "model_trim_chain.spice").read_text().splitlines()
+            if line and not line.startswith("*")]
+    stray = "X990 a_2011_n4410# xstage2_trimb1 vss vss sg13_lv_nmos w=1u l=0.5u"
+    with pytest.raises(model.ModelBenchError, match="device on a resistor chain"):
+        model.read_core(flat_text(case + [stray], without=STAGE2_R1_0))
+
+
+def test_parallel_piece_to_elsewhere_fails():
+    # a double whose second piece lands on another net leaves a branch
+    text = flat_text().replace("xstage2_xr1t0_0b xstage2_r1t0_0 xstage2_r1t1_0",
+                               "xstage2_xr1t0_0b xstage2_r1t0_0 xstage2_r1t1m0")
+    with pytest.raises(model.ModelBenchError, match="stops at"):
+        model.read_core(text)
 
 
 def test_c1_hangs_on_the_lagging_drive():
@@ -60,13 +130,15 @@ def test_flat_and_schematic_agree():
     hierarchical = model.read_core(schematic_core())
     assert flat.resistors.keys() == hierarchical.resistors.keys()
     for key in flat.resistors:
-        assert [card[1:] for card in flat.resistors[key]] == [card[1:] for card in hierarchical.resistors[key]]
+        assert ([[card[1:] for card in section] for section in flat.resistors[key]]
+                == [[card[1:] for card in section] for section in hierarchical.resistors[key]])
+        assert flat.gates[key] == hierarchical.gates[key]
 
 
 def test_wiring_lumps():
     # the mid net of stage 1, phase 0, R1 counts half at the drive and half at the gate
-    mid = next(model.positional(card)[2] for card in model.read_core(schematic_core()).resistors["r1", 1, 0]
-               if model.positional(card)[1] == "a0")
+    mid = next(model.positional(card)[2] for section in model.read_core(schematic_core()).resistors["r1", 1, 0]
+               for card in section if model.positional(card)[1] == "a0")
     extra = ["cw1 xstage1_n0 y1_0 4f",        # beside C2 of stage 1
              "cw2 xstage3_n0 y2_90 8f",        # beside C1 of stage 3
              "cw3 a0 a90 8f",                  # between drive phases, to ground at both ends
@@ -185,11 +257,156 @@ def test_gain_error_both_orders():
     assert model.gain_error(-3.0, -1.5) == pytest.approx(1.5)
 
 
+# factor of code c, stage s, chain k (1 for R1): 1 + c / 100 + s / 10 + k / 1000
+FACTORS = [[1 + code / 100 + stage / 10 + chain / 1000 for stage in (1, 2, 3) for chain in (1, 2)]
+           for code in range(16)]
+
+
 def test_corner_package_names():
-    text = model.corner_package({"GM": 5e-3, "R1_1": 12727.7}, "tt_27C_1v20")
+    text = model.corner_package({"GM": 5e-3, "R1_1": 12727.7}, "tt_27C_1v20", FACTORS, 7)
     assert "package ppf_corner;" in text
     assert re.search(r"localparam real GM\s+= 5.000000e-03;", text)
+    assert re.search(r"localparam int\s+TRIM_CODE\s+= 7;", text)
     assert "tt_27C_1v20" in text
+
+
+def test_corner_package_factor_by_stage_chain_and_code(tmp_path):
+    package = tmp_path / "corner.sv"
+    package.write_text(model.corner_package({"GM": 5e-3}, "tt_27C_1v20", FACTORS, 7))
+    bench = tmp_path / "factors_tb.sv"
+    bench.write_text("module factors_tb;\n  initial begin\n"
+                     + "".join(f'    $display("f_{stage}_{chain}_{code} = %.5f", ppf_corner::trim_factor({stage}, {chain}, {code}));\n'
+                               for stage in (1, 2, 3) for chain in (1, 2) for code in (1, 8))
+                     + '    $display("f_4_1_1 = %.5f", ppf_corner::trim_factor(4, 1, 1));\n'
+                     + "  end\nendmodule\n")
+    subprocess.run(["iverilog", "-g2012", "-s", "factors_tb", "-o", str(tmp_path / "factors.vvp"), str(package),
+                    str(bench)], check=True, capture_output=True)
+    output = subprocess.run(["vvp", "-n", str(tmp_path / "factors.vvp")], check=True, capture_output=True,
+                            text=True).stdout
+    found = dict(re.findall(r"^(f_\S+) = (\S+)$", output, re.M))
+    for stage in (1, 2, 3):
+        for chain in (1, 2):
+            for code in (1, 8):
+                expected = 1 + code / 100 + stage / 10 + chain / 1000
+                assert float(found[f"f_{stage}_{chain}_{code}"]) == pytest.approx(expected, abs=1e-5)
+    assert float(found["f_4_1_1"]) == 0.0
+
+
+def test_trim_factors_of_the_code_table():
+    table = resistor_trim.read_code_table()
+    rows = model.trim_factors(table, "ss_m20C_1v08")
+    assert len(rows) == 16
+    assert rows[8] == [table["ss_m20C_1v08"][8][f"stage{stage}_{chain}"] for stage in (1, 2, 3) for chain in ("r1", "r2")]
+    # stage 1 follows bits 2 and 3 only, the others every bit
+    assert rows[1][0] == rows[0][0] and rows[1][2] > rows[0][2]
+    assert rows[15][2] > 1.2 and rows[0][2] < 0.85
+    with pytest.raises(model.ModelBenchError, match="no corner"):
+        model.trim_factors(table, "tt_85C_1v20")
+    short = {"tt_27C_1v20": {code: table["tt_27C_1v20"][code] for code in range(15)}}
+    with pytest.raises(model.ModelBenchError, match="lacks codes"):
+        model.trim_factors(short, "tt_27C_1v20")
+
+
+# ---------------------------------------------------------------------------
+# Trim code of the deck
+# ---------------------------------------------------------------------------
+
+SEARCH = "trim search: code 6 image 0.00699 rejection 41.3 dB\n"
+
+
+def test_trim_code_line():
+    assert model.trim_code(SEARCH + "trim_code = 7\nfigure gm 5e-3\n") == 7
+    assert model.trim_code("trim_code = 0\n") == 0
+    assert model.trim_code("trim_code = 15\n") == 15
+
+
+@pytest.mark.parametrize("output", [
+    SEARCH,
+    "",
+    "trim_code =\n",
+    "trim_code = seven\n",
+    "trim_code = 6.5\n",
+    "trim_code = 16\n",
+    "trim_code = -1\n",
+    "trim_code = nan\n",
+    "trim_code = 7\ntrim_code = 7\n",
+])
+def test_missing_or_garbled_trim_code_fails(output):
+    with pytest.raises(model.ModelBenchError, match="trim_code"):
+        model.trim_code(output)
+
+
+def test_deck_searches_the_code_before_its_analyses(tmp_path):
+    core = model.read_core(schematic_core())
+    text = model.deck(tmp_path / "header.spice", tmp_path / "cells.spice", core, {})
+    lines = text.splitlines()
+    control = lines.index(".control")
+    assert lines[control + 1] == ".include bench/trim_search.inc"
+    assert lines.index("op") > control + 1
+    assert ".include bench/trim_lines.inc" in (ROOT / "bench" / "model_blocks.inc").read_text()
+    # every piece is its own instance, the two of a double between the same nets
+    pieces = [line.split() for line in lines if line.startswith("xdcr1_2_0_")]
+    assert len(pieces) == sum(designed_sections(2, "r1"))
+    doubles = [words for words in pieces if words[0].startswith("xdcr1_2_0_6_")]
+    assert len(doubles) == 2 and doubles[0][1:3] == doubles[1][1:3]
+
+
+# ---------------------------------------------------------------------------
+# Bench run on canned simulator output
+# ---------------------------------------------------------------------------
+
+def canned_figures():
+    lines = [f"figure {name} {value!r}" for name, value in figures_for().items()]
+    return "\n".join(lines + ["figure transistor_gain_db -1.8839"]) + "\n"
+
+
+def bench_run(tmp_path, monkeypatch, deck_output, model_output="gain_db = -1.9361\n"):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(schematic_core())
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_27C_1v20")
+    commands = []
+
+    def fake_run(command, folder, log, env=None):
+        commands.append(command)
+        return {"ngspice": deck_output, "iverilog": "", "vvp": model_output}[command[0]]
+
+    monkeypatch.setattr(model, "run", fake_run)
+    return model.main(), commands
+
+
+def test_bench_runs_the_model_at_the_code_found(tmp_path, monkeypatch, capsys):
+    status, commands = bench_run(tmp_path, monkeypatch, SEARCH + "trim_code = 7\n" + canned_figures())
+    assert status == 0
+    assert "+trim=7" in commands[-1]
+    printed = capsys.readouterr().out
+    assert "trim_code = 7" in printed.splitlines()
+    assert "gain_error_db = 0.0522" in printed.splitlines()
+    package = (tmp_path / "model_corner.sv").read_text()
+    assert re.search(r"localparam int\s+TRIM_CODE\s+= 7;", package)
+    assert "0.97343, 0.97351, 1.01607, 1.01621, 1.01613, 1.01623" in package
+
+
+@pytest.mark.parametrize("code_line", ["", "trim_code = x\n", "trim_code = 3\ntrim_code = 4\n"])
+def test_bench_without_a_readable_code_fails(tmp_path, monkeypatch, code_line):
+    status, commands = bench_run(tmp_path, monkeypatch, SEARCH + code_line + canned_figures())
+    assert status == 1
+    assert [command[0] for command in commands] == ["ngspice"]
+
+
+def test_bench_fails_when_the_deck_fails(tmp_path, monkeypatch):
+    def broken(command, folder, log, env=None):
+        raise model.ModelBenchError("ngspice failed, see model_blocks.log: exit 1")
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(schematic_core())
+    for name, value in (("HEADER", tmp_path / "header.spice"), ("NETLIST", netlist), ("DIR", tmp_path),
+                        ("CORNER", "tt_27C_1v20")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    monkeypatch.setattr(model, "run", broken)
+    assert model.main() == 1
 
 
 def test_negative_wiring_fails():
