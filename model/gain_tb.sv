@@ -4,10 +4,11 @@
 
 `timescale 1ns/1ps
 
-// Plusargs: +frequency_hz=F (required), +image for the negative order,
-// +tap=N to read stage N at the pads, +swap=1, and +settle_periods and
-// +measure_periods (24 and 8 by default). The slowest pole is near 0.26 MHz,
-// so settling should span at least 10 us: at 0.1 MHz, 1 period is enough.
+// Plusargs: +frequency_hz=F and +trim=CODE (both required), +image for the
+// negative order, +tap=N to read stage N at the pads, +swap=1, and
+// +settle_periods and +measure_periods (24 and 8 by default). The slowest
+// pole is near 0.26 MHz, so settling should span at least 10 us: at 0.1 MHz,
+// 1 period is enough.
 module gain_tb
   import ppf_measure::*;
 #(
@@ -25,11 +26,12 @@ module gain_tb
   real        pad0, pad90, pad180, pad270;
   logic       swap = 1'b0;
   logic [3:1] sel = '0;
+  logic [3:0] trim = '0;
 
   ppf_model #(
       .STEP_NS(STEP_NS), .SOURCE_OHM(SOURCE_OHM), .LOAD_FARAD(LOAD_FARAD), .PAD_FARAD(PAD_FARAD)
   ) dut (
-      .in0, .in90, .in180, .in270, .swap, .sel,
+      .in0, .in90, .in180, .in270, .swap, .sel, .trim,
       .out0, .out90, .out180, .out270, .pad0, .pad90, .pad180, .pad270
   );
 
@@ -44,13 +46,15 @@ module gain_tb
   initial begin
     real frequency_hz, per_step, angle, order, last_in0;
     real in_re, in_im, out_re, out_im, pad_re, pad_im, ratio_re, ratio_im, norm;
-    int  tap, swapped, settle_periods, measure_periods, settle, total;
+    int  tap, swapped, code, settle_periods, measure_periods, settle, total;
 
     // plusargs
     // The slowest pole sits near 0.26 MHz, so settling must span about 10 us
     // whatever the frequency: 24 periods at 2 MHz, 1 period at 0.1 MHz.
     if (!$value$plusargs("frequency_hz=%f", frequency_hz) || !(frequency_hz > 0.0))
       $fatal(1, "gain_tb: +frequency_hz=F is required");
+    if (!$value$plusargs("trim=%d", code) || code < 0 || code > 15)
+      $fatal(1, "gain_tb: +trim=CODE, 0 to 15, is required");
     order = $test$plusargs("image") ? -1.0 : 1.0;
     if (!$value$plusargs("tap=%d", tap))
       tap = 0;
@@ -64,6 +68,7 @@ module gain_tb
       $fatal(1, "gain_tb: tap 0 to 3, settle_periods 0 or more, measure_periods 1 or more");
 
     swap = swapped != 0;
+    trim = code[3:0];
     sel = tap == 0 ? 3'b000 : 3'b001 << (tap - 1);
     per_step = 2.0 * PI * frequency_hz * STEP_NS * 1.0e-9;
     settle = $rtoi(settle_periods / (frequency_hz * STEP_NS * 1.0e-9) + 0.5);

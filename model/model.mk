@@ -11,7 +11,7 @@ MODEL_SOURCES := $(shell cat model/sources.f)
 
 # gain runner at the corner given, for example
 #   make model MODEL_CORNER=build/corner_ss.sv
-#   vvp -n build/model/gain_tb.vvp +frequency_hz=2e6 +tap=2
+#   vvp -n build/model/gain_tb.vvp +frequency_hz=2e6 +trim=7 +tap=2
 model: build/model/gain_tb.vvp
 
 build/model/gain_tb.vvp: $(MODEL_CORNER) $(MODEL_SOURCES) model/gain_tb.sv model/model.mk

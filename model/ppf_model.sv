@@ -51,11 +51,16 @@ module ppf_model
     input  real        in0, in90, in180, in270,
     input  logic       swap,
     input  logic [3:1] sel,
+    input  logic [3:0] trim,
     output real        out0, out90, out180, out270,
     output real        pad0, pad90, pad180, pad270
 );
 
-  real path0, path90, path180, path270;
+  real        path0, path90, path180, path270;
+  logic [3:0] code;
+
+  // An unknown trim bit reads as clear, as an unknown sel bit does in ppf_mux.
+  assign code = {trim[3] === 1'b1, trim[2] === 1'b1, trim[1] === 1'b1, trim[0] === 1'b1};
 
   // ---------------------------------------------------------------------------
   // Blocks
@@ -73,7 +78,9 @@ module ppf_model
       .R1_BULK(R1_BULK_FARAD_1), .R2_BULK(R2_BULK_FARAD_1),
       .GM(GM), .RO(RO), .CIN(CIN), .CGD(CGD), .CDG(CDG), .COUT(COUT),
       .GATE_WIRE(GATE_WIRE_FARAD_1), .OUT_WIRE(OUT_WIRE_FARAD_1)
-  ) stage1 ();
+  ) stage1 (
+      .code
+  );
 
   ppf_stage #(
       .NUMBER(2), .DRIVE_NET(output_net(1)),
@@ -81,7 +88,9 @@ module ppf_model
       .R1_BULK(R1_BULK_FARAD_2), .R2_BULK(R2_BULK_FARAD_2),
       .GM(GM), .RO(RO), .CIN(CIN), .CGD(CGD), .CDG(CDG), .COUT(COUT),
       .GATE_WIRE(GATE_WIRE_FARAD_2), .OUT_WIRE(OUT_WIRE_FARAD_2)
-  ) stage2 ();
+  ) stage2 (
+      .code
+  );
 
   ppf_stage #(
       .NUMBER(3), .DRIVE_NET(output_net(2)),
@@ -89,7 +98,9 @@ module ppf_model
       .R1_BULK(R1_BULK_FARAD_3), .R2_BULK(R2_BULK_FARAD_3),
       .GM(GM), .RO(RO), .CIN(CIN), .CGD(CGD), .CDG(CDG), .COUT(COUT),
       .GATE_WIRE(GATE_WIRE_FARAD_3), .OUT_WIRE(OUT_WIRE_FARAD_3)
-  ) stage3 ();
+  ) stage3 (
+      .code
+  );
 
   ppf_mux #(
       .OHM(MUX_OHM), .FARAD(MUX_FARAD), .WIRE_FARAD(PAD_WIRE_FARAD)

@@ -9,7 +9,7 @@ module ppf_stage
 #(
     parameter int  NUMBER     = 1,
     parameter int  DRIVE_NET  = DRIVE,
-    parameter real R1         = 30.0e3,
+    parameter real R1         = 30.0e3,   // whole chain, every trim segment in
     parameter real C1         = 2.71e-12,
     parameter real R2         = 30.0e3,
     parameter real C2         = 2.71e-12,
@@ -23,9 +23,11 @@ module ppf_stage
     parameter real COUT       = 0.0,
     parameter real GATE_WIRE  = 0.0,
     parameter real OUT_WIRE   = 0.0
-) ();
+) (
+    input logic [3:0] code
+);
 
-  // H(s) = -(R2/R1)(1 - jsR1C1)/(1 + sR2C2), zero at -ZERO_HZ
+  // H(s) = -(R2/R1)(1 - jsR1C1)/(1 + sR2C2), zero at -ZERO_HZ, whole chains
   localparam real PI      = 3.14159265358979323846;
   localparam real ZERO_HZ = 1.0 / (2.0 * PI * R1 * C1);
   localparam real POLE_HZ = 1.0 / (2.0 * PI * R2 * C2);
@@ -33,6 +35,50 @@ module ppf_stage
 
   localparam int GATE_NET   = gate_net(NUMBER);
   localparam int OUTPUT_NET = output_net(NUMBER);
+  localparam int FULL_CODE  = 15;
+
+  // ---------------------------------------------------------------------------
+  // Trim
+  // ---------------------------------------------------------------------------
+
+  // R1 and R2 as stamped, 0 before the first code
+  real r1_ohm = 0.0;
+  real r2_ohm = 0.0;
+
+  // The code table gives R against nominal, and R1 and R2 are the whole
+  // chains, so the ratio to code 15 (every segment in) scales them.
+  function automatic real chain_ohm(input real whole, input int chain, input logic [3:0] at);
+    return whole * ppf_corner::trim_factor(NUMBER, chain, at)
+         / ppf_corner::trim_factor(NUMBER, chain, FULL_CODE);
+  endfunction
+
+  task automatic retrim(input logic [3:0] at);
+    real r1, r2;
+    int  drive, gate, out;
+    r1 = chain_ohm(R1, 1, at);
+    r2 = chain_ohm(R2, 2, at);
+    if (!(r1 > 0.0) || !(r2 > 0.0))
+      $fatal(1, "ppf_stage: stage %0d has no trim factor for code %0d", NUMBER, at);
+    if (r1 == r1_ohm && r2 == r2_ohm)
+      return;
+    for (int phase = 0; phase < PHASES; phase++) begin
+      drive = node(DRIVE_NET, phase);
+      gate  = node(GATE_NET, phase);
+      out   = node(OUTPUT_NET, phase);
+      if (r1_ohm > 0.0) begin
+        conductance(drive, gate, -1.0 / r1_ohm);
+        conductance(out, gate, -1.0 / r2_ohm);
+      end
+      conductance(drive, gate, 1.0 / r1);
+      conductance(out, gate, 1.0 / r2);
+    end
+    r1_ohm = r1;
+    r2_ohm = r2;
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Fixed stamps
+  // ---------------------------------------------------------------------------
 
   initial begin
     int drive, lagging, gate, out;
@@ -42,12 +88,8 @@ module ppf_stage
       gate    = node(GATE_NET, phase);
       out     = node(OUTPUT_NET, phase);
 
-      // input branch, C1 from the lagging drive point (k + 90)
-      conductance(drive, gate, 1.0 / R1);
+      // C1 from the lagging drive point (k + 90), C2 across the inverter
       capacitance(lagging, gate, C1);
-
-      // feedback branch
-      conductance(out, gate, 1.0 / R2);
       capacitance(out, gate, C2);
 
       // rppd bulk, half at each end
@@ -66,6 +108,10 @@ module ppf_stage
       capacitance(gate, GROUND, GATE_WIRE);
       capacitance(out, GROUND, OUT_WIRE);
     end
+    retrim(code);
   end
+
+  always @(code)
+    retrim(code);
 
 endmodule

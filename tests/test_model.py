@@ -7,6 +7,7 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -28,6 +29,8 @@ def load(name, path):
 
 kit = load("kit", ROOT / "design" / "kit.py")
 nodal = load("nodal", ROOT / "design" / "nodal.py")
+sys.path.insert(0, str(ROOT / "design"))
+import resistor_trim  # noqa: E402
 
 SOURCES = tuple(Path(name).name for name in (MODEL / "sources.f").read_text().split())
 
@@ -47,6 +50,8 @@ LOAD_FARAD = 1.0e-12
 PAD_FARAD = 10.0e-12
 STEP_NS = 0.5
 PHASES = (0, 90, 180, 270)
+FULL_CODE = 15
+COLUMNS = tuple(f"stage{stage}_{chain}" for stage in (1, 2, 3) for chain in ("r1", "r2"))
 
 
 # ---------------------------------------------------------------------------
@@ -63,10 +68,36 @@ def read_corner(path):
     return values
 
 
-def corner_text(values):
+def read_factors(path):
+    """Rows of the package's trim_factor, code 0 first."""
+    rows = {int(code): [float(value) for value in row.split(",")]
+            for code, row in re.findall(r"^\s*(\d+):\s+row = '\{([^}]*)\};", Path(path).read_text(), re.M)}
+    if sorted(rows) != list(range(16)) or any(len(row) != 6 for row in rows.values()):
+        raise ValueError(f"{path}: trim_factor lacks codes or columns")
+    return [rows[code] for code in range(16)]
+
+
+def corner_text(values, factors):
     lines = ["package ppf_corner;"]
     lines += [f"  localparam real {name:<17} = {values[name]!r};" for name in CORNER_NAMES]
+    lines += ["  function automatic real trim_factor(input int stage, input int chain, input int code);",
+              "    real row [0:5];",
+              "    case (code)"]
+    lines += [f"      {code}: row = '{{{', '.join(repr(value) for value in row)}}};"
+              for code, row in enumerate(factors)]
+    lines += ["      default: row = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0};",
+              "    endcase",
+              "    return row[2 * stage + chain - 3];",
+              "  endfunction"]
     return "\n".join(lines + ["endpackage", ""])
+
+
+def trimmed(values, factors, code):
+    """Corner values with R1 and R2 of every stage at the code."""
+    scaled = dict(values)
+    for column, name in enumerate(f"{kind}_{stage}" for stage in (1, 2, 3) for kind in ("R1", "R2")):
+        scaled[name] = values[name] * factors[code][column] / factors[FULL_CODE][column]
+    return scaled
 
 
 def ideal_corner(values):
@@ -83,11 +114,11 @@ def ideal_corner(values):
 # Build and run
 # ---------------------------------------------------------------------------
 
-def build(folder, values, top, model=MODEL, parameters=None, bench=None):
+def build(folder, values, top, model=MODEL, parameters=None, bench=None, factors=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner = folder / "corner.sv"
-    corner.write_text(corner_text(values))
+    corner.write_text(corner_text(values, factors or read_factors(TYPICAL)))
     bench = bench or model / f"{top}.sv"
     image = folder / f"{top}.vvp"
     overrides = [f"-P{top}.{name}={value!r}" for name, value in (parameters or {}).items()]
@@ -126,11 +157,11 @@ def periods(frequency):
 
 
 def measure(image, folder, cases):
-    """cases: name to (frequency, order, tap, swap); figures of the gain runner."""
+    """cases: name to (frequency, order, tap, swap, code); figures of the gain runner."""
     def one(item):
-        name, (frequency, order, tap, swap) = item
+        name, (frequency, order, tap, swap, code) = item
         settle, count = periods(frequency)
-        plusargs = [f"+frequency_hz={frequency!r}", f"+tap={tap}", f"+swap={swap}",
+        plusargs = [f"+frequency_hz={frequency!r}", f"+tap={tap}", f"+swap={swap}", f"+trim={code}",
                     f"+settle_periods={settle}", f"+measure_periods={count}"]
         if order < 0:
             plusargs.append("+image")
@@ -211,10 +242,10 @@ def ideal_mismatches(model, folder):
     values = ideal_corner(read_corner(TYPICAL))
     image = build(folder, values, "gain_tb", model=model, parameters={"SOURCE_OHM": 1.0e-3})
     cases = {f"ideal_{frequency / 1e6:g}MHz_{'image' if order < 0 else 'positive'}":
-             (frequency, order, 0, 0) for frequency in IDEAL_FREQUENCIES for order in (1, -1)}
+             (frequency, order, 0, 0, FULL_CODE) for frequency in IDEAL_FREQUENCIES for order in (1, -1)}
     figures = measure(image, folder, cases)
     lines = []
-    for name, (frequency, order, _, _) in cases.items():
+    for name, (frequency, order, _, _, _) in cases.items():
         line = mismatch(name, complex_figure(figures[name]), ideal_product(values, frequency, order),
                         0.05, 0.5)
         if line:
@@ -307,7 +338,65 @@ def test_missing_figures_file_fails(tmp_path):
 def test_runner_without_frequency_fails(tmp_path, typical):
     image = build(tmp_path, typical, "gain_tb")
     with pytest.raises(RuntimeError):
-        run(image, [], tmp_path / "none.txt")
+        run(image, ["+trim=15"], tmp_path / "none.txt")
+
+
+@pytest.mark.parametrize("plusargs", [[], ["+trim=16"], ["+trim=-1"]])
+def test_runner_without_a_trim_code_fails(tmp_path, typical, plusargs):
+    image = build(tmp_path, typical, "gain_tb")
+    with pytest.raises(RuntimeError):
+        run(image, ["+frequency_hz=2e6", *plusargs], tmp_path / "none.txt")
+
+
+# ---------------------------------------------------------------------------
+# Trim
+# ---------------------------------------------------------------------------
+
+def test_typical_package_carries_the_code_table():
+    table = resistor_trim.read_code_table()["tt_27C_1v20"]
+    expected = [[table[code][column] for column in COLUMNS] for code in range(16)]
+    assert read_factors(TYPICAL) == expected
+    code = re.findall(r"localparam\s+int\s+TRIM_CODE\s*=\s*(\d+);", TYPICAL.read_text())
+    assert len(code) == 1 and 0 <= int(code[0]) < 16
+
+
+def test_code_15_is_the_whole_chain(tmp_path, typical):
+    # A table of ones leaves R1 and R2 at the package's whole chains at every
+    # code, as the model was before the trim.
+    plusargs = ["+frequency_hz=2e6", "+tap=2", "+trim=15"]
+    outputs = []
+    for name, factors in (("table", read_factors(TYPICAL)), ("ones", [[1.0] * 6] * 16)):
+        image = build(tmp_path / name, typical, "gain_tb", factors=factors)
+        text = Path(run(image, plusargs, tmp_path / f"{name}.txt")).read_text()
+        outputs.append([line for line in text.splitlines() if " = " in line])
+    assert len(outputs[0]) == 4
+    assert outputs[0] == outputs[1]
+
+
+@pytest.mark.parametrize("first, then", [(1, 8), (8, 1)])
+def test_trim_bits_in_order(tmp_path, typical, first, then):
+    # the table's codes 1 and 8 differ in every stage, so a reversed bit order
+    # reads the other code's R
+    factors = read_factors(TYPICAL)
+    assert all(abs(factors[1][column] / factors[8][column] - 1) > 0.05 for column in range(6))
+
+    values = dict(typical, C1_1=1.0e-18, GM=1.0e4, RO=1.0e12, SWITCH_OHM=1.0e-6)
+    image = build(tmp_path, values, "trim_tb", bench=MODEL / "tests" / "trim_tb.sv")
+    names = [f"{label}_{name}" for label in ("first", "then")
+             for name in ("a0", "y1_0", "r1_1", "r2_1", "r1_2", "r2_2", "r1_3", "r2_3")]
+    figures = read_figures(run(image, [f"+trim={first}", f"+then={then}"], tmp_path / "trim.txt"), names)
+    for label, code in (("first", first), ("then", then)):
+        expected = trimmed(values, factors, code)
+        for stage in (1, 2, 3):
+            for kind in ("R1", "R2"):
+                assert figures[f"{label}_{kind.lower()}_{stage}"] == pytest.approx(
+                    expected[f"{kind}_{stage}"], rel=1e-9), (label, kind, stage)
+
+        # 1 V behind 1 kohm into R1 of stage 1, gate held at ground
+        r1, r2 = expected["R1_1"], expected["R2_1"]
+        a0 = r1 / (SOURCE_OHM + values["SWITCH_OHM"] + r1)
+        assert figures[f"{label}_a0"] == pytest.approx(a0, abs=1e-6), label
+        assert figures[f"{label}_y1_0"] == pytest.approx(-r2 / r1 * a0, abs=1e-6), label
 
 
 # ---------------------------------------------------------------------------
@@ -318,20 +407,22 @@ def test_runner_without_frequency_fails(tmp_path, typical):
 def typical_figures(tmp_path_factory, typical):
     folder = tmp_path_factory.mktemp("typical")
     image = build(folder, typical, "gain_tb")
-    cases = {f"{frequency / 1e6:g}MHz_tap{tap}": (frequency, 1, tap, 0)
+    cases = {f"{frequency / 1e6:g}MHz_tap{tap}": (frequency, 1, tap, 0, FULL_CODE)
              for frequency in (0.3e6, 2.0e6, 13.0e6) for tap in (0, 2)}
-    cases |= {f"2MHz_tap{tap}_image": (2.0e6, -1, tap, 0) for tap in (0, 2)}
-    cases["2MHz_tap0_swapped"] = (2.0e6, 1, 0, 1)
+    cases |= {f"2MHz_tap{tap}_image": (2.0e6, -1, tap, 0, FULL_CODE) for tap in (0, 2)}
+    cases |= {f"2MHz_tap2_code{code}": (2.0e6, 1, 2, 0, code) for code in (0, 7)}
+    cases["2MHz_tap0_swapped"] = (2.0e6, 1, 0, 1, FULL_CODE)
     return cases, measure(image, folder, cases)
 
 
 def test_model_agrees_with_the_nodal_network(typical, typical_figures):
     cases, figures = typical_figures
+    factors = read_factors(TYPICAL)
     lines = []
-    for name, (frequency, order, tap, swap) in cases.items():
+    for name, (frequency, order, tap, swap, code) in cases.items():
         if swap:
             continue
-        out, pad = nodal_voltages(typical, frequency, order, tap)
+        out, pad = nodal_voltages(trimmed(typical, factors, code), frequency, order, tap)
         lines.append(mismatch(name, complex_figure(figures[name]), out, 0.05, 0.5))
         if tap:
             lines.append(mismatch(f"{name} pad", complex_figure(figures[name], "pad_"), pad, 0.05, 0.5))
