@@ -41,11 +41,12 @@ def test_read_run():
             model_records.read_run(garbled, ("gain_db",))
 
 
-def rows(positive, image, corner="tt_27C_1v20", frequencies=(0.2e6, 0.5e6, 2e6, 10e6, 20e6)):
+def rows(positive, image, corner="tt_27C_1v20", frequencies=(0.2e6, 0.5e6, 2e6, 10e6, 20e6), code=7):
     found = []
     for frequency, up, down in zip(frequencies, positive, image):
-        found.append({"corner": corner, "tap": 0, "frequency_hz": frequency, "sign": 1, "gain_db": up})
-        found.append({"corner": corner, "tap": 0, "frequency_hz": frequency, "sign": -1, "gain_db": down})
+        for sign, gain in ((1, up), (-1, down)):
+            found.append({"corner": corner, "trim_code": code, "tap": 0, "frequency_hz": frequency, "sign": sign,
+                          "gain_db": gain})
     return found
 
 
@@ -81,6 +82,26 @@ def test_uneven_signs_fail():
 def test_missing_parameters_fail(tmp_path):
     with pytest.raises(model_records.RecordError, match="no model parameters"):
         model_records.packages_in(tmp_path)
+
+
+def test_trim_code_of_a_package(tmp_path):
+    package = tmp_path / "model_corner.sv"
+    package.write_text("package ppf_corner;\n    localparam real GM = 5e-3;\n    localparam int  TRIM_CODE = 12;\n"
+                       "endpackage\n")
+    assert model_records.trim_code_of(package) == 12
+    for garbled in ("", "    localparam int TRIM_CODE = 16;\n", "    localparam int TRIM_CODE = x;\n",
+                    "    localparam int TRIM_CODE = 3;\n    localparam int TRIM_CODE = 3;\n"):
+        package.write_text(f"package ppf_corner;\n{garbled}endpackage\n")
+        with pytest.raises(model_records.RecordError, match="TRIM_CODE"):
+            model_records.trim_code_of(package)
+
+
+def test_one_code_a_corner():
+    found = rows([-1, -2, -1.5, -3, -9], [-80, -20, -46, -21, -60])
+    assert model_records.corner_code(found, "tt_27C_1v20") == 7
+    found[3]["trim_code"] = 8
+    with pytest.raises(model_records.RecordError, match="trim codes"):
+        model_records.corner_code(found, "tt_27C_1v20")
 
 
 # ---------------------------------------------------------------------------
@@ -131,6 +152,10 @@ def test_sweep_csv_round_trip(tmp_path):
     back = model_records.read_csv(tmp_path / "sweep.csv")
     assert back[0] == found[0]
     assert back[1:] == found[1:]
-    (tmp_path / "sweep.csv").write_text("corner,tap,frequency_hz,sign,gain_db,pad_gain_db\ntt,0,1e6,1,x,\n")
+    (tmp_path / "sweep.csv").write_text("corner,trim_code,tap,frequency_hz,sign,gain_db,pad_gain_db\n"
+                                        "tt,7,0,1e6,1,x,\n")
+    with pytest.raises(model_records.RecordError):
+        model_records.read_csv(tmp_path / "sweep.csv")
+    (tmp_path / "sweep.csv").write_text("corner,tap,frequency_hz,sign,gain_db,pad_gain_db\ntt,0,1e6,1,-1,\n")
     with pytest.raises(model_records.RecordError):
         model_records.read_csv(tmp_path / "sweep.csv")
