@@ -363,15 +363,63 @@ on the model's nodes, gate to own output into C2 and gate to lagging drive
 into C1, and the rest to ground at both ends, four phases averaged. The
 nodal model of design/nodal.py with the figures of ``signoff sim
 signoff/hinvpolyphase.toml model --corner NAME`` came within 0.02 dB of
-the transistors (extracted core) at every corner, and the SystemVerilog model agrees
-with it within 0.001 dB (tests/test_model.py).
+the transistors (extracted core, before the resistor trim) at every
+corner, and the SystemVerilog model agrees with it within 0.001 dB
+(tests/test_model.py).
+
+With the resistor trim, a chain is read as sections in series from the
+gate net outwards. A section holds every rppd piece between the same two
+nets, so a segment drawn as halves gives two sections and one drawn as
+doubles in parallel gives one. The bench copies every piece, with the
+same series and parallel arrangement, and measures the whole chain with
+every segment in. The MOS devices whose drain and source both lie on one
+chain are taken as its trim gates, and any other device on a net inside a
+chain stops the bench. Before its analyses the deck runs
+bench/trim_search.inc, so the filter is trimmed as the tester trims it and
+then measured at the corner with the code found. The bench prints that
+``trim_code``, writes the corner's row of design/trim_codes.csv into the
+model's package, and runs the model at the same code. The model scales
+each stage's whole chains by factor(code) / factor(15), so that code 15
+gives the chains as measured. The TRIM input of ppf_model is read like
+sel, with an unknown bit taken as clear.
+
+The table below gives the model bench on the schematic core (``signoff
+sim signoff/hinvpolyphase.toml model --corner NAME --schematic``, one
+corner at a time). The drawn core does not carry the trim yet, so the
+extracted core was not run.
+
+================== ========= ============== ================== ===============
+Corner             Trim code Model, dB      Transistors, dB    Error, dB
+================== ========= ============== ================== ===============
+tt_27C_1v20        7         -1.9361        -1.8839            0.0522
+ss_m20C_1v08       0         -2.2112        -2.1945            0.0166
+ss_m20C_1v08_lowrc 15        -2.0883        -1.9704            0.1178
+ff_85C_1v32        15        -1.9293        -1.8250            0.1044
+================== ========= ============== ================== ===============
+
+The model leaves out the capacitance of the trim gates, because lumping
+it on the gate node moves the model away from the transistors. With the
+kit figures of design/kit.py at tt_27C_1v20 and code 7 (0.49, 0.47 and
+0.20 pF on the gate nodes of stages 1 to 3), the model's gain went from
+-1.936 to -1.956 dB against -1.884 dB on the transistors. The gates sit
+inside the chains instead, and their effect there is the largest part of
+the error at code 15. In a scratch copy of the ss_m20C_1v08_lowrc deck
+with the trim gates of stages 2 and 3 removed (they are off at code 15),
+the transistors gave -2.066 dB and the error fell from 0.118 to 0.022 dB.
+Over codes 0, 3, 7, 11 and 15 at that corner the error rose with the
+segments in, from 0.011 to 0.122 dB.
 
 The hinv width slip of tests/faults/hinv_width.patch (nmos 1.744 um for
 17.44 um) moves the model's gm from 5.03 to 1.50 mS at tt_27C_1v20, while
 the drawn core keeps its devices. In a scratch copy with the patch
 applied, ``signoff sim signoff/hinvpolyphase.toml model --corner
 tt_27C_1v20`` printed
-gain_error_db = 1.157 (model -2.999 dB, transistors -1.842 dB).
+gain_error_db = 1.157 (model -2.999 dB, transistors -1.842 dB), on the
+extracted core before the resistor trim. On the schematic core the slip
+reaches the core's own inverters as well, and the error stays at 0.122
+dB. A scratch copy whose core kept an unpatched copy of hinv, as the
+drawn core does, gave gain_error_db = 1.214 at trim code 7 (model -3.139
+dB, transistors -1.925 dB).
 
 The controller testbench runs 425 checks against a reference model of the
 state and reads every tap at the model's pads with both phase orders. With
