@@ -77,7 +77,8 @@ if trim_code < 0
 end
 echo "trim_code = $&trim_code"
 
-* the corner again, with the code found
+* the corner again, with the code found; alter sets the code now, and
+* alterparam keeps it for a deck that resets its circuit later
 let trim_b0 = trim_code - 2 * floor(trim_code / 2)
 let trim_b1 = floor(trim_code / 2) - 2 * floor(trim_code / 4)
 let trim_b2 = floor(trim_code / 4) - 2 * floor(trim_code / 8)
