@@ -30,7 +30,9 @@ csdo sdo 0 10p
 + v(xdut.y1_0) v(xdut.y1_90) v(xdut.y1_180) v(xdut.y1_270)
 + v(xdut.y2_0) v(xdut.y2_90) v(xdut.y2_180) v(xdut.y2_270)
 + v(out0) v(out90) v(out180) v(out270)
-.tran 2n {frames_stop} 0 2n
+* 5 ns holds 100 points a 2 MHz period. With the drawn core a 2 ns step
+* took twice the time and moved irr_db by 0.3 dB at tt_27C_1v20.
+.tran 5n {frames_stop} 0 5n
 
 .control
 set wr_singlescale
