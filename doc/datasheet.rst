@@ -47,7 +47,7 @@ tap_mux are simulated from their schematics, because they are not drawn.
 =============== ==================================================================
 Run             Command
 =============== ==================================================================
-Sign-off        ``signoff run signoff/hinvpolyphase.toml`` (the run that CI makes)
+Release         ``make release`` (``signoff run --release`` on both configurations, the benches that CI runs)
 Core            ``signoff run signoff/core.toml`` (the drawn core alone)
 THD levels      ``make thd-levels`` (the thd deck of the slow corners at six levels)
 Model records   ``make model-records`` (the model over 0.1 to 100 MHz)
@@ -106,7 +106,7 @@ every reset (section 6).
 4. Electrical characteristics
 =============================
 
-The figures below come from the sign-off run on the extracted core. A
+The figures below come from the release run on the extracted core. A
 blank cell is a corner at which the specification does not judge the
 row. Corners are named by process, temperature and supply. The two slow
 corners differ in their passives, wcs at ss_m20C_1v08 and bcs at
@@ -117,46 +117,52 @@ Parameter                                tt 27 C   ss -20 C  ss -20 C  ff 85 C  
                                          1.20 V    1.08 V    1.08 V    1.32 V
                                                    wcs       bcs
 ======================================== ========= ========= ========= ========= ============ =========
-Image rejection, least over 0.3-13 MHz   17.04 dB  17.03 dB  17.05 dB  17.04 dB  35 dB min    missed
-Image rejection at 2 MHz                 45.67 dB  26.32 dB  26.71 dB  27.52 dB
-Gain at 2 MHz, positive frequency        -1.78 dB  -1.96 dB  -2.33 dB  -2.04 dB
-Passband ripple, 0.3-13 MHz              0.47 dB   0.43 dB   0.44 dB   0.40 dB   2 dB max     met
-THD, 150 mV peak a pin, 2 MHz                      -50.15    -50.45              -40 dBc max  met
+TRIM code found by the search            7         0         15        15
+Image rejection, least over 0.3-13 MHz   18.31 dB  18.25 dB  18.40 dB  18.38 dB  35 dB min    missed
+Image rejection at 2 MHz                 46.08 dB  48.74 dB  43.96 dB  42.27 dB
+Gain at 2 MHz, positive frequency        -1.91 dB  -2.24 dB  -1.98 dB  -1.84 dB
+Passband ripple, 0.3-13 MHz              0.54 dB   0.79 dB   0.26 dB   0.81 dB   2 dB max     met
+THD, 150 mV peak a pin, 2 MHz                      -50.51    -50.25              -40 dBc max  met
                                                    dBc       dBc
-Phase margin, least of 13 loops          91.4 deg  91.7 deg  90.9 deg  91.1 deg  50 deg min   met
+Phase margin, least of 13 loops          84.1 deg  82.2 deg  85.8 deg  87.8 deg  50 deg min   met
 Image rejection at the pads, error       0.00 dB   0.00 dB   0.00 dB   0.00 dB   2 dB max     met
 Supply current, idle                     4.81 mA                                 6 mA max     met
-Settling after a 1 us supply ramp        0.99 us   0.99 us   0.99 us   0.99 us   10 us max    met
-Whole circuit, image rejection at pads   45.58 dB  26.31 dB  26.72 dB  27.53 dB  35 dB min    missed
-Input-referred noise at 2 MHz            28.06     25.53     28.15     32.25     30 max       missed
+Settling after a 1 us supply ramp        0.99 us   1.02 us   0.99 us   0.99 us   10 us max    met
+Whole circuit, image rejection at pads   45.76 dB  49.14 dB  43.90 dB  42.08 dB  35 dB min    met
+Input-referred noise at 2 MHz            28.57     26.48     27.97     32.38     30 max       missed
                                          nV/rtHz   nV/rtHz   nV/rtHz   nV/rtHz   (stretch)
 ======================================== ========= ========= ========= ========= ============ =========
 
-The whole-circuit row runs ppf_ctrl in Icarus through d_cosim and reads
-every tap at the pads with both phase orders. Its limit is met at typical
-(function_tt) and missed at the other corners (function). Noise is an
-estimate from .noise, referred to the input with the positive-sequence
-gain. The stretch row of 40 dB image rejection at typical is missed with
-17.04 dB.
+Every bench trims the part as the tester does (section 6) at 27 C and
+1.20 V with the corner's process and passives, and then measures at the
+corner's own temperature and supply. The whole-circuit row runs ppf_ctrl
+in Icarus through d_cosim, writes the code found through the controller
+and reads every tap at the pads with both phase orders. It is met at
+every corner (function_tt and function). Noise is an estimate from
+.noise, referred to the input with the positive-sequence gain. The
+stretch row of 40 dB image rejection at typical is missed with 18.31 dB,
+because three zeros hold at most 18.9 dB over the band.
 
 Under mismatch, 40 samples with a fixed seed at ss_m20C_1v08 (sign-off
-run, extracted core) gave a least rejection over the band of 17.02 to
-17.05 dB, so no sample reached 30 dB, against 37 of 40 required. The
-rejection at 2 MHz spread from 26.21 to 26.39 dB, and the pad reading
-stayed within 0.0005 dB of the direct output.
+run, extracted core), each trimmed for itself, gave a least rejection over
+the band of 18.22 to 18.28 dB, so no sample reached 30 dB, against 37 of
+40 required (irr_mismatch, out of reach). The tester's reading at 2 MHz at
+the pads spread from 48.38 to 49.57 dB, so all 40 samples hold 35 dB
+(function_mc, at least 37 of 40), and the pad reading stayed within
+0.0015 dB of the direct output. Every sample found code 0.
 
 The drawn core alone (core run, extracted layout) keeps its ripple at
-0.64 dB (tt_27C_1v20), 0.34 dB (ss_m20C_1v08), 0.33 dB
-(ss_m20C_1v08_lowrc) and 0.59 dB (ff_85C_1v32), against 2 dB.
+0.54 dB (tt_27C_1v20), 0.79 dB (ss_m20C_1v08), 0.26 dB
+(ss_m20C_1v08_lowrc) and 0.81 dB (ff_85C_1v32), against 2 dB.
 
 The response at both signs of frequency and the image rejection over the
-band are shown below for the four corners (sign-off run, extracted core).
+band are shown below for the four corners (release run, extracted core).
 
 .. image:: response_corners.png
 
 .. image:: rejection_band.png
 
-The mismatch spread of the image rejection is shown below (sign-off run,
+The mismatch spread of the image rejection is shown below (release run,
 extracted core, ss_m20C_1v08).
 
 .. image:: mismatch.png
@@ -164,7 +170,7 @@ extracted core, ss_m20C_1v08).
 THD against the input level at the slow corners is shown below (THD
 levels run, extracted core). The level at each pin is set from an AC run
 as in the thd bench. The worst single-ended THD stays under -48 dBc up to
-300 mV peak. At 150 mV the figures equal those of the sign-off run.
+300 mV peak. At 150 mV the figures equal those of the release run.
 
 .. image:: thd_level.png
 
@@ -191,9 +197,9 @@ signal. With swap 1 phase_switch exchanges in90 and in270, so the same
 source reaches the filter as the image. The image rejection of the tapped
 stage is the ratio of the two pad readings at the same frequency. The pads
 carry the stage outputs through tap_mux gates of 77 ohm at typical and
-143 ohm at the slow corners (model bench of the sign-off run, schematic).
+143 ohm at the slow corners (model bench of the release run, schematic).
 Their reading agrees with the direct output within 0.0017 dB in amplitude
-and 0.0001 dB in image rejection at every corner (sign-off run, top
+and 0.0001 dB in image rejection at every corner (release run, top
 bench, extracted core).
 
 6. Trim
@@ -251,10 +257,14 @@ Each die is trimmed once on the tester, as follows.
 The code must be written after every reset, which sets TRIM to 6, the
 code nearest nominal RC. rppd moves by 1.1 % from 27 to 85 C, and the
 design allows for that drift and the gates' after the trim. The codes
-that the sign-off run found at each corner, and the image rejection that
+that the release run found at each corner, and the image rejection that
 the tester reads at each code, are shown in section 4 and below.
 
-TRIM_PLOT_PLACEHOLDER
+The tester's reading at every code is shown below for the four corners,
+with the code that each keeps circled (release run, extracted core, the
+search of the ac bench).
+
+.. image:: trim_search.png
 
 7. Registers
 ============
@@ -295,17 +305,21 @@ phase switch and the tap mux with their on-resistance, and the source,
 load and pad capacitances. It solves the coupled four-phase network with
 the trapezoidal rule at a fixed 0.5 ns step. The model bench takes its
 parameters at each corner from simulations of hinv, of the gates and of
-every element of the extracted core, made in the same run, and compares
-the model's gain at 2 MHz with the extracted transistors. Its figures in
-the sign-off run are listed below.
+every element of the extracted core, made in the same run, finds the trim
+code as the tester does, and compares the model's gain at 2 MHz at that
+code with the extracted transistors. The model takes each stage's R at
+the code from the code table of section 6 at the corner. The trim gates'
+capacitance is not in the model, which accounts for most of the error at
+code 15. Its figures in
+the release run are listed below.
 
 ==================== ============== ============== ============== ==========
 Corner               Model          Transistors    Error          Limit
 ==================== ============== ============== ============== ==========
-tt_27C_1v20          -1.782 dB      -1.800 dB      0.018 dB       0.5 dB
-ss_m20C_1v08         -1.958 dB      -1.970 dB      0.012 dB       0.5 dB
-ss_m20C_1v08_lowrc   -2.322 dB      -2.338 dB      0.015 dB       0.5 dB
-ff_85C_1v32          -2.037 dB      -2.058 dB      0.021 dB       0.5 dB
+tt_27C_1v20          -1.978 dB      -1.921 dB      0.057 dB       0.5 dB
+ss_m20C_1v08         -2.245 dB      -2.240 dB      0.005 dB       0.5 dB
+ss_m20C_1v08_lowrc   -2.130 dB      -1.978 dB      0.152 dB       0.5 dB
+ff_85C_1v32          -1.982 dB      -1.849 dB      0.134 dB       0.5 dB
 ==================== ============== ============== ============== ==========
 
 The model's long records (model records run) are kept in
@@ -316,22 +330,23 @@ frequency at every corner, and each tap read at the pads.
 =============
 
 ppf_ctrl is checked in Icarus by a self-checking testbench around the
-model (tb/), which sends SET, STEP, CLEAR and NOP frames, partial frames
+model (tb/), which sends TRIM at every code, SET, STEP, CLEAR, NOP and the
+reserved frames of the NOP space, partial frames
 cut by csn, csn toggles and a reset in the middle of a frame, reads back
 sdo after every frame and checks at the model's pads that swap reverses
 the phase order and that each tap shows its own stage. A reset test holds
 rst_n low with the other inputs unknown and then random, and checks every
 output for unknown values. The block is placed and routed with the kit's
-stock OpenROAD flow (flow/, doc/flow.rst). The figures of the sign-off run
+stock OpenROAD flow (flow/, doc/flow.rst). The figures of the release run
 are listed below.
 
 =============================== ============= ============= ==========
 Figure                          Value         Limit         Status
 =============================== ============= ============= ==========
-Failed checks, testbench        0 of 425      0             met
+Failed checks, testbench        0 of 864      0             met
 Unknown outputs, reset test     0 of 5200     0             met
-Setup slack, slow and fast      28.415 ns     0 ns min      met
-Hold slack, slow and fast       0.190 ns      0 ns min      met
+Setup slack, slow and fast      28.882 ns     0 ns min      met
+Hold slack, slow and fast       0.196 ns      0 ns min      met
 Detailed-route violations       0             0             met
 =============================== ============= ============= ==========
 
@@ -345,11 +360,12 @@ minimum density, which are checked at chip level (doc/flow.rst, section
 ==========
 
 The core is drawn by layout/core.py from the kit's PCells and covers
-481.00 x 355.45 um (0.171 mm2). Each stage is a column. The four phases
-of every inverter and resistor are interleaved as A B C D D C B A with
-dummies at the row ends, and each capacitor is two units in a 2 x 4
-common-centroid block. The core run reports no DRC error, an LVS match
-and 3,899 fF of extracted wiring capacitance. The core is shown below
+494.4 x 439.1 um (0.217 mm2). Each stage is a column. The four phases
+of every inverter, resistor, trim segment and trim gate are interleaved
+as A B C D D C B A with dummies at the row ends, and each capacitor is
+two units in a 2 x 4 common-centroid block. The core run reports no DRC
+error, an LVS match, 800 extracted devices and 6,733 fF of extracted
+wiring capacitance. The core is shown below
 (doc/core_layout.rst gives the plan). The replica, phase_switch and
 tap_mux are not drawn. ppf_ctrl is routed in a die of 150.24 x 150.36 um.
 
@@ -364,18 +380,13 @@ figure.
 ====================== ============== ============== ================================================
 Row                    Limit          Best           Reason
 ====================== ============== ============== ================================================
-irr                    35 dB min      17.03 dB       Three zeros of this form hold at most 17.04 dB
-                                                     over the band at the RC spread of the kit, and
-                                                     18.9 dB with a perfect trim. Out of reach by
-                                                     analysis, with three recorded attempts
-                                                     (doc/attempts/).
-irr_mismatch           37 of 40       0 of 40        Every sample is held near 17.0 dB by the same
+irr                    35 dB min      18.25 dB       Three zeros of this form hold at most 18.9 dB
+                                                     over the band even with a perfect trim. Out of
+                                                     reach by analysis, with three recorded
+                                                     attempts (doc/attempts/).
+irr_mismatch           37 of 40       0 of 40        Every sample is held near 18.3 dB by the same
                                                      limit.
-function               35 dB min      26.31 dB       The zeros placed for the whole band leave about
-                                                     26 dB at 2 MHz at the RC extremes. A trim of C1
-                                                     and C2 (attempt 3) gives 41.8 dB or more on the
-                                                     schematic and is not adopted.
-noise (stretch)        30 nV/rtHz     32.25 nV/rtHz  At ff_85C_1v32. The first stage's gain of 0.68
+noise (stretch)        30 nV/rtHz     32.38 nV/rtHz  At ff_85C_1v32. The first stage's gain of 0.65
                                                      raises the noise of the stages behind it.
-irr_typical (stretch)  40 dB min      17.04 dB       Same limit as irr.
+irr_typical (stretch)  40 dB min      18.31 dB       Same limit as irr.
 ====================== ============== ============== ================================================

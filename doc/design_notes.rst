@@ -227,6 +227,14 @@ state and is not refined for. All six stage orders refine to 0.42 to 0.50
 dB of worst-corner ripple, so the high pair stays first for its low source
 loading.
 
+The product is now the trimmed wide design of design/wide.py (``make
+design`` writes design/elements.csv, design/trim_elements.csv,
+design/trim_codes.csv and the three stage netlists from design/wide.json;
+``make design-search`` places the zeros and poles again). It keeps the
+element spread and the equal split of attempt 2, and adds the resistor
+trim of section 10. Attempts 1 and 2 are still printed by design/elements.py
+and design/envelope.py, attempt 3 by design/trim.py.
+
 The thd bench puts at most 140 mV peak on the stage 1 and stage 2 outputs
 at ss_m20C_1v08 and 130 mV at ss_m20C_1v08_lowrc, with 150 mV peak on
 every input pin, both on the extracted core (``signoff run``) and on the
@@ -460,8 +468,12 @@ dB. A scratch copy whose core kept an unpatched copy of hinv, as the
 drawn core does, gave gain_error_db = 1.214 at trim code 7 (model -3.139
 dB, transistors -1.925 dB).
 
-The controller testbench runs 425 checks against a reference model of the
-state and reads every tap at the model's pads with both phase orders. With
+The controller testbench runs 864 checks against a reference model of the
+state and reads every tap at the model's pads with both phase orders. It
+writes TRIM at every code, checks the reset value 6, CLEAR, the reserved
+frames of the NOP space and the readback of the trim bits, and holds the
+trim outputs to the reference after every frame. The TRIM bit order fault
+gave failures = 162 in a scratch copy. With
 swap 0 the image at the pads is at least 120 dB under the wanted signal
 and with swap 1 at least 120 dB over it, because the model's phases are
 exact. Each tap's pad reading is within 0.011 dB of its own stage and at
@@ -470,3 +482,45 @@ a scratch copy. The reset test runs 200 cycles with sclk, csn and sdi
 unknown and 5000 with random values, with a fixed seed, and checks sdo,
 swap and sel at every cycle.
 
+10. Per-die trim
+================
+
+The trim is planned by design/resistor_trim.py and the zeros and poles by
+design/wide.py, on the nodal model of design/nodal.py with the switch
+figures of bench/switch.sp (``signoff sim signoff/hinvpolyphase.toml
+switch --corner NAME``) at every corner and at the tester's 27 C and 1.20
+V. Each segment is 2^bit x 0.0285 of nominal R, widened by its gate's
+on-resistance at typical so that a shorted segment loses exactly its step,
+and each gate is sized at ss_m20C_1v08 to 0.15 of its segment, where the
+nmos reads 7.84 kohm um at the gate node's 0.49 V and the pmos 510 kohm
+um. The gates drift from 6.08 to 7.84 kohm um between the tester's
+condition and ss_m20C_1v08, which raises R by up to 1.2 % at code 0, while
+rppd falls by about 0.9 % from 27 to -20 C.
+
+The tester's search in the nodal model puts every stage's zero, after the
+drift to its corner, within the factors below of its design value, over
+the four corners, the crossing of wcs passives at 85 C and 22 RC factors
+from 0.804 to 1.224.
+
+======= ================ ================
+Stage   Least factor     Largest factor
+======= ================ ================
+1       0.9475           1.0675
+2       0.9874           1.0199
+3       0.9876           1.0205
+======= ================ ================
+
+The middle zero is held at 2.00 MHz, and the high and low zeros are placed
+by minimax over 0.3 to 13 MHz with each zero anywhere in its span: 9.601
+and 0.4265 MHz, holding 17.99 dB in the worst case of the spans. The poles
+were then refined over the four corners, each at the code that its search
+found. The nodal model predicts 47.6 to 86.4 dB of image rejection at 2
+MHz after the search and at most 0.93 dB of ripple (the crossing) over
+those conditions (``make design``).
+
+On the schematic core, before the core was redrawn, top read 47.9, 48.9,
+47.0 and 44.3 dB at the pads at tt_27C_1v20, ss_m20C_1v08,
+ss_m20C_1v08_lowrc and ff_85C_1v32 with codes 7, 0, 15 and 15 (``signoff
+sim signoff/hinvpolyphase.toml top --corner NAME --schematic``), and
+pads_mc read 48.1 to 49.8 dB at tap 3 in all 40 mismatch samples at
+ss_m20C_1v08, each trimmed for itself (code 0 in every sample).

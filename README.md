@@ -25,74 +25,88 @@ source reads the image rejection.
 
 ## 1. Results
 
-The core is drawn (layout/core.py) and signed off alone by `signoff run
-signoff/core.toml`: DRC and LVS are clean, and the core covers 170,779
-um2 (0.171 mm2, 481 x 355 um) with 3,899 fF of extracted wiring
-capacitance. Its own row, core_ripple, is 0.33 to 0.64 dB on the
-extracted netlist over the four corners (at most 2 dB). The core is shown
-in doc/core_layout.png and described in doc/core_layout.rst.
+R1 and R2 of every stage carry a 4-bit resistor trim (TRIM), which takes
+the spread of the RC product of rppd and cap_cmim out of each die. A
+tester trims once, at 27 C and 1.20 V, with a 2.00 MHz positive-sequence
+tone, swap set and tap 3, keeping the code with the smallest image at the
+pads; the code is written through ppf_ctrl after every reset. Every bench
+that simulates the filter finds its own code in that way (one-frequency
+AC points at 27 C and 1.20 V) and then measures at its corner, and prints
+the code it found: 7 at tt_27C_1v20, 0 at ss_m20C_1v08 and 15 at
+ss_m20C_1v08_lowrc and ff_85C_1v32 in the sign-off run.
 
-The table below gives the worst corner of the four for every row of the
-specification. The extracted column comes from `signoff run
-signoff/hinvpolyphase.toml` (the run that CI makes), in which every bench
-simulates the extracted core with the replica, phase_switch and tap_mux
-from their schematics (they are not drawn), so signoff labels the rows
-"schematic". The schematic column comes from `signoff sim
-signoff/hinvpolyphase.toml BENCH --corner NAME --schematic`, one bench at
-one corner. Every analog block is transistors of the kit, and ppf_ctrl
-runs in the loop of the top bench. The model column comes from `make
-model-records` (doc/model_records.rst): the real-number model with the
-parameters that the model bench simulates at each corner, swept at 32
-frequencies, so its least rejection over the band is that of the sweep
-points. The model is linear and has no figure for distortion, stability,
-current, start-up or noise.
+The core is drawn with the trim (layout/core.py) and signed off alone by
+`signoff run signoff/core.toml`: DRC and LVS are clean, and the core
+covers 216,888 um2 (0.217 mm2, 494 x 439 um) with 800 extracted devices
+and 6,733 fF of extracted wiring capacitance. Its own row, core_ripple, is
+0.26 to 0.81 dB on the extracted netlist over the four corners (at most 2
+dB). The core is shown in doc/core_layout.png and described in
+doc/core_layout.rst.
 
-| Row | Limit | Extracted core | Schematic | Model | Worst corner | Status |
-|---|---|---|---|---|---|---|
-| irr, least image rejection over 0.3 to 13 MHz | at least 35 dB | 17.03 dB | 17.03 dB | 17.05 dB | ss_m20C_1v08 | missed, out of reach |
-| irr_mismatch, samples at 30 dB, 40 samples | at least 37 of 40 | 0 of 40 | 0 of 40 | | ss_m20C_1v08 | missed, out of reach |
-| ripple, 0.3 to 13 MHz | at most 2 dB | 0.47 dB | 0.57 dB | 0.45 dB | tt_27C_1v20 | met |
-| thd, 150 mV peak per pin, 2 MHz, worst single-ended | at most -40 dBc | -50.2 dBc | -50.2 dBc | | ss_m20C_1v08 | met |
-| phase_margin, every inverter loop, pads loaded | at least 50 deg | 90.9 deg | 92.2 deg | | ss_m20C_1v08_lowrc | met |
-| pad_irr_error, 2 MHz, each of the three taps | at most 2 dB | 0.00 dB | 0.00 dB | 0.00 dB (tap 3) | every corner | met |
-| supply_current, idle | at most 6 mA | 4.81 mA | 4.81 mA | | tt_27C_1v20 | met |
-| function_tt, image rejection at 2 MHz at the pads | at least 35 dB | 45.6 dB | 46.3 dB | 45.1 dB | tt_27C_1v20 | met |
-| function, image rejection at 2 MHz at the pads | at least 35 dB | 26.3 dB | 26.4 dB | 26.3 dB | ss_m20C_1v08 | missed, pending |
-| startup, settling after a 1 us supply ramp | at most 10 us | 0.99 us | 0.99 us | | ff_85C_1v32 | met |
-| model_gain, model against transistors at 2 MHz | at most 0.5 dB | 0.021 dB | | | ff_85C_1v32 | met |
-| logic_bench, failed checks of the controller testbench | 0 | 0 of 425 | | | (RTL) | met |
-| logic_reset, unknown outputs in the reset test | 0 | 0 of 5200 | | | (RTL) | met |
-| flow_setup_slack, slow and fast, 5 % derate | at least 0 ns | 28.415 ns | | | (routed) | met |
-| flow_hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.190 ns | | | (routed) | met |
-| flow_violations, detailed route | 0 | 0 | | | (routed) | met |
-| noise (stretch), input-referred at 2 MHz | at most 30 nV/rtHz | 32.2 nV/rtHz | 32.2 nV/rtHz | | ff_85C_1v32 | missed |
-| irr_typical (stretch) | at least 40 dB | 17.04 dB | 17.04 dB | 17.05 dB | tt_27C_1v20 | missed |
-| pad_irr_error_mismatch (recorded), 40 samples | at most 2 dB | 0.0005 dB | not run | | ss_m20C_1v08 | met |
+The table below gives the worst corner of the four for every row. The
+extracted-core column comes from `make release` (`signoff run
+signoff/hinvpolyphase.toml --release`, which runs the same benches as CI),
+in which every bench simulates the extracted core with the replica,
+phase_switch and tap_mux from their schematics (they are not drawn), so
+signoff labels the rows "schematic". Every analog block is transistors of
+the kit, and ppf_ctrl runs in the loop of the top bench. The model column
+comes from `make model-records` (doc/model_records.rst): the real-number
+model with the parameters that the model bench simulates at each corner,
+at the code that its own search found, swept at 32 frequencies, so its
+least rejection over the band is that of the sweep points. The model is
+linear and has no figure for distortion, stability, current, start-up or
+noise.
 
-The image rejection rows are out of reach for three stages of this form.
-The least rejection that three zeros can hold over 0.3 to 13 MHz at RC
-factors from 0.804 to 1.224 is 17.04 dB, and the measured figure equals
-it. Three attempts are recorded in doc/attempts/. The third, a trim of C1
-and C2 that takes out the RC spread, raised the worst case to 18.67 dB on
-the schematic and is not adopted; 35 dB needs five stages even with trim.
-function is met at typical and missed at the RC extremes, where the spread
-of rppd and cap_cmim moves the zeros away from 2 MHz. The top bench reads
-every tap (1, 2 and 3) at the pads with both phase orders and holds each
-to its own stage output, and checks that the pads carry nothing after
-CLEAR. The response at typical is shown in doc/response_tt.png (`make
-run`, extracted core, tt_27C_1v20). doc/datasheet.rst gives every figure
-at every corner, with the plots.
+| Row | Limit | Extracted core | Model | Worst corner | Status |
+|---|---|---|---|---|---|
+| irr, least image rejection over 0.3 to 13 MHz | at least 35 dB | 18.25 dB | 18.44 dB | ss_m20C_1v08 | missed, out of reach |
+| irr_mismatch, samples at 30 dB, 40 samples | at least 37 of 40 | 0 of 40 | | ss_m20C_1v08 | missed, out of reach |
+| ripple, 0.3 to 13 MHz | at most 2 dB | 0.81 dB | 0.65 dB | ff_85C_1v32 | met |
+| thd, 150 mV peak per pin, 2 MHz, worst single-ended | at most -40 dBc | -50.2 dBc | | ss_m20C_1v08_lowrc | met |
+| phase_margin, every inverter loop, pads loaded | at least 50 deg | 82.2 deg | | ss_m20C_1v08 | met |
+| pad_irr_error, 2 MHz, each of the three taps | at most 2 dB | 0.00 dB | 0.00 dB (tap 3) | every corner | met |
+| supply_current, idle | at most 6 mA | 4.81 mA | | tt_27C_1v20 | met |
+| function_tt, image rejection at 2 MHz at the pads | at least 35 dB | 45.8 dB (code 7) | 47.7 dB | tt_27C_1v20 | met |
+| function, image rejection at 2 MHz at the pads | at least 35 dB | 42.1 dB (code 15); 45.8, 49.1 and 43.9 dB at the others | 46.0 dB | ff_85C_1v32 | met |
+| function_mc, samples at 35 dB, 40 samples each trimmed for itself | at least 37 of 40 | 40 of 40 | | ss_m20C_1v08 | met |
+| startup, settling after a 1 us supply ramp | at most 10 us | 1.02 us | | ss_m20C_1v08 | met |
+| model_gain, model against transistors at 2 MHz | at most 0.5 dB | 0.152 dB | | ss_m20C_1v08_lowrc | met |
+| logic_bench, failed checks of the controller testbench | 0 | 0 of 864 | | (RTL) | met |
+| logic_reset, unknown outputs in the reset test | 0 | 0 of 5200 | | (RTL) | met |
+| flow_setup_slack, slow and fast, 5 % derate | at least 0 ns | 28.882 ns | | (routed) | met |
+| flow_hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.196 ns | | (routed) | met |
+| flow_violations, detailed route | 0 | 0 | | (routed) | met |
+| noise (stretch), input-referred at 2 MHz | at most 30 nV/rtHz | 32.4 nV/rtHz | | ff_85C_1v32 | missed |
+| irr_typical (stretch) | at least 40 dB | 18.31 dB | 18.44 dB | tt_27C_1v20 | missed |
+| pad_irr_error_mismatch (recorded), 40 samples | at most 2 dB | 0.0015 dB | | ss_m20C_1v08 | met |
+
+function is met at every corner through the trim. function_mc is the
+project's own row of the trimmed part under mismatch. The image rejection
+rows over the band are out of reach for three stages of this form: three
+zeros hold at most 18.9 dB over 0.3 to 13 MHz even with a perfect trim, and
+35 dB needs five stages. The three recorded attempts are in doc/attempts/,
+and the lock marks irr and irr_mismatch out of reach, so they stand
+printed as unmet with their best figures. The top bench reads every tap
+(1, 2 and 3) at the pads with both phase orders and holds each to its own
+stage output, checks that the pads carry nothing after CLEAR, and reads
+back every command, the TRIM write included. The response at typical is
+shown in doc/response_tt.png (`make run`, extracted core, tt_27C_1v20),
+and the tester's view of the search in doc/trim_search.png. doc/datasheet.rst
+gives every figure at every corner, with the plots.
 
 The model bench simulates hinv, the gates and every element of the core
-at the corner of the run, compiles the model with those figures and
-compares its gain at 2 MHz with the extracted transistors. The controller
-is checked in Icarus around the model (tb/) and routed with the kit's
-stock OpenROAD flow (flow/, doc/flow.rst). Five planted faults are caught
-by `make test`: the crossed tap selects (function_tt), the STEP that wraps
-to 0 (logic_bench) and the hinv width slip (model_gain) in
-signoff/hinvpolyphase.toml, and the stage 2 C1 slip and the layout slip
-(LVS of core) in signoff/core.toml.
+at the corner of the run, finds its trim code as the tester does, and
+compares the model's gain at 2 MHz at that code with the extracted
+transistors. The controller is checked in Icarus around the model (tb/)
+and routed with the kit's stock OpenROAD flow (flow/, doc/flow.rst). Seven
+planted faults are caught: in signoff/hinvpolyphase.toml the crossed tap
+selects (function_tt), the phase 90 trim chain slip of the element
+program, which the netlists and the drawing both follow (function), the
+STEP that wraps to 0 and the TRIM outputs in reversed bit order
+(logic_bench), and the hinv width slip (model_gain); in signoff/core.toml
+the stage 2 C1 slip and the layout slip (LVS of core).
 
+`make release` ends SIGNOFF PASS on both configurations (RELEASE_NOTE).
 Everything not met is listed in signoff/pending, which CI prints.
 
 ## 2. Tools
@@ -139,9 +153,12 @@ their results are kept in doc/ with the runs that made them.
 | `make model-records` | model sweeps at every corner, doc/model_records.rst |
 | `make thd-levels` | THD against input level at the slow corners, doc/thd_level.png |
 | `make plots` | datasheet plots from the last `signoff run` of the filter |
-| `make design` | prints the element design and rewrites design/elements.csv |
+| `make design` | writes the element table, the trim tables and the stage netlists from design/wide.json, and checks the design |
+| `make design-search` | places the zeros and poles of the wide design again (design/wide.json) |
+| `make release` | `signoff run --release` on every configuration |
 
-`python3 design/trim.py` prints the trimmed design of the third attempt.
+`python3 design/trim.py` prints the C1 and C2 trim of the third attempt, and
+`python3 design/envelope.py` the second.
 A whole CI run on a clean clone took 404 s on 8 cores, against an aim of
 30 minutes.
 
