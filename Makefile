@@ -33,7 +33,7 @@ run: all
 	status=$$?; cat build/run_ac.log; \
 	if grep -q "not measured" build/run_ac.log || ! grep -q "^row " build/run_ac.log; then \
 		echo "run: the ac bench did not measure every row" >&2; exit 1; fi; \
-	missed=$$(sed -n 's/^row \([a-z_]*\), missed.*/\1/p' build/run_ac.log | tr '\n' ' '); \
+	missed=$$(sed -n 's/^row \([a-z_]*\), missed.*/\1/p' build/run_ac.log | paste -sd ' ' -); \
 	if [ $$status -ne 0 ] && [ -z "$$missed" ]; then echo "run: signoff sim exited $$status" >&2; exit 1; fi; \
 	echo "rows missed at tt_27C_1v20: $${missed:-none} (signoff/pending gives each reason)"
 	cat $(RUN_TT)/table.md

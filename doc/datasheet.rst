@@ -390,3 +390,7 @@ noise (stretch)        30 nV/rtHz     32.38 nV/rtHz  At ff_85C_1v32. The first s
                                                      raises the noise of the stages behind it.
 irr_typical (stretch)  40 dB min      18.31 dB       Same limit as irr.
 ====================== ============== ============== ================================================
+
+The lock marks irr and irr_mismatch out of reach, so they may stand at a
+release. The release run ends SIGNOFF PASS on the drawn core and SIGNOFF
+OPEN on the filter, where these two rows are the only open items.

@@ -106,7 +106,14 @@ STEP that wraps to 0 and the TRIM outputs in reversed bit order
 (logic_bench), and the hinv width slip (model_gain); in signoff/core.toml
 the stage 2 C1 slip and the layout slip (LVS of core).
 
-`make release` ends SIGNOFF PASS on both configurations (RELEASE_NOTE).
+`make release` (`signoff run --release` on both configurations, 20
+minutes on 8 cores) ends SIGNOFF PASS on signoff/core.toml and SIGNOFF
+OPEN, with exit 0, on signoff/hinvpolyphase.toml. The only items open
+there are irr and irr_mismatch, which the lock marks out of reach. The
+sign-off command gives OPEN, not PASS, at a release while any row marked
+out of reach stands (tried on a scratch copy of core.toml with one such
+row: OPEN with the row pending, FAIL without), so the filter is not
+signed off as a release; signoff/pending keeps that as a 'tool:' row.
 Everything not met is listed in signoff/pending, which CI prints.
 
 ## 2. Tools
