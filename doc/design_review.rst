@@ -316,9 +316,9 @@ finding that concerns the trim names its test or run below.
        65 Mohm of rppd.
      - serious
      - Stage 1 follows TRIM[3:2] at the centre of each group of four
-       codes (steps of 11 to 14 %, within 6 % of the fine code), stages 2
+       codes (steps of 10 to 14 %, within 6 % of the fine code), stages 2
        and 3 take the whole code. Each gate is sized at ss_m20C_1v08 to
-       0.15 of its own segment, so the trim gates hold 0.8, 2.1 and
+       0.15 of its own segment, so the trim gates hold 1.2, 2.1 and
        0.9 pF on a gate node of stages 1, 2 and 3 at worst (ff_85C_1v32).
        The zeros are placed for each stage's own residual after the
        search.

@@ -166,8 +166,10 @@ their results are kept in doc/ with the runs that made them.
 
 `python3 design/trim.py` prints the C1 and C2 trim of the third attempt, and
 `python3 design/envelope.py` the second.
-A whole CI run on a clean clone took 404 s on 8 cores, against an aim of
-30 minutes.
+A whole CI run on a clean clone with an empty HOME took 1155 s on 8
+cores (commit e998ca1), against a budget of 25 minutes. Most of it is the
+top bench, about 3 minutes a corner on the extracted core, which the trim
+fault reruns at the four corners one after another.
 
 ## 4. Layout of the repository
 
