@@ -377,6 +377,16 @@ The minor findings of this review are listed below.
      - Next work (capacitor banks); the wide setting is unchanged in
        capacitance.
      - thd prints inner_peak_mv at both slow corners.
+   * - No bench checks every trim code on the transistors. The benches
+       measure the code their search keeps (0, 7 or 15 at the corners),
+       and the search readings of all 16 codes are printed and plotted
+       but not judged, so a trim bit swapped or stuck in one stage that
+       the schematic and the drawing both follow would pass codes 0, 7
+       and 15 unseen.
+     - Open. A bench that finds the three image nulls at every code and
+       holds their frequencies to the code table is the planned check.
+     - Not covered yet; the logic bench covers the controller's outputs
+       at every code, LVS covers the drawing against the schematic.
    * - After a BAND change, readings must wait for the slowest pole.
      - Next work (BAND). TRIM sits in flops like sel; after a TRIM
        write the top bench waits 4 us before any reading.
