@@ -558,6 +558,10 @@ def measure_top(folder, windows, readback_errors, f0_mhz=2.0):
         problems.append(f"tap 0: the pads carry {figures['pads_off_db']:.1f} dB of the output, "
                         f"more than -{PADS_OFF_ISOLATION_DB:g} dB")
 
+    # worst pad reading against its own stage, the pad_irr_error of the test mode
+    errors = [figures[f"tap{tap}_irr_error_db"] for tap in STAGE_OUTPUTS]
+    figures["tap_irr_error_db"] = max(map(abs, errors)) if all(map(math.isfinite, errors)) else math.nan
+
     figures["irr_db"] = figures["tap3_irr_db"]
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -757,11 +757,36 @@ def test_top_crossed_taps_fail(tmp_path):
     assert sum("tap 2" in problem for problem in problems) == 2
 
 
+@pytest.mark.parametrize("first, second", [(2.0, 0.5), (0.5, 2.0), (1.5, 1.0), (1.0, 0.7)])
+def test_top_worst_tap_error(tmp_path, first, second):
+    # tap 1 and tap 2 images scaled unequally, in both orders and both signs
+    write_top(tmp_path, pads={(1, 1): (1, 1, first), (2, 1): (2, 1, second)})
+    figures, _ = measure.measure_top(tmp_path, ALL_WINDOWS, 0)
+    errors = [-20 * math.log10(first), -20 * math.log10(second)]
+    assert figures["tap1_irr_error_db"] == pytest.approx(errors[0], abs=1e-3)
+    assert figures["tap_irr_error_db"] == pytest.approx(max(map(abs, errors)), abs=1e-3)
+
+
+def test_top_crossed_taps_error_figure(tmp_path):
+    # tap 1 reads stage 2 (40 dB) against stage 1 (3 dB), so the figure is 37 dB
+    crossed = {(1, swap): (2, 1, 1) for swap in (0, 1)} | {(2, swap): (1, 1, 1) for swap in (0, 1)}
+    write_top(tmp_path, pads=crossed)
+    figures, _ = measure.measure_top(tmp_path, ALL_WINDOWS, 0)
+    assert figures["tap_irr_error_db"] == pytest.approx(37.0, abs=1e-3)
+
+
+def test_top_clean_tap_error_is_zero(tmp_path):
+    write_top(tmp_path)
+    figures, problems = measure.measure_top(tmp_path, ALL_WINDOWS, 0)
+    assert problems == [] and figures["tap_irr_error_db"] == pytest.approx(0, abs=1e-4)
+
+
 def test_top_dead_tap_fails(tmp_path):
     write_top(tmp_path, pads={(2, 0): (2, 0, 0), (2, 1): (2, 0, 0)})
     figures, problems = measure.measure_top(tmp_path, ALL_WINDOWS, 0)
     assert figures["irr_db"] is None
     assert figures["tap2_pad_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["tap_irr_error_db"] is None
     assert any("tap 2" in problem for problem in problems)
 
 
