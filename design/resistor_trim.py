@@ -171,6 +171,14 @@ def segment_weight(stage, bit):
     return 2 ** bit
 
 
+def gate_line(stage, chain, bit):
+    """TRIM bit whose trim and trimb lines drive the gate of a segment. The
+    stage netlists and the drawn core both take it from here."""
+    if chain not in CHAINS or bit not in STAGE_BITS.get(stage, ()):
+        raise ValueError(f"stage {stage} has no {chain} segment of bit {bit}")
+    return bit
+
+
 def design_segments(stage, chain, nominal):
     """Every phase's trim segments of one chain, bit 0 first."""
     segments = []

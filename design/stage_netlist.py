@@ -34,11 +34,15 @@ def chain_lines(stage, chain, phase, start, gate_node, fixed, segments):
     halves = drawn.rppd_halves(fixed)
     middle = f"{chain}m{phase}"
     nodes = [f"{chain}t{segment.bit}_{phase}" for segment in segments] + [gate_node]
+    sizing = kit.switch(trim.SIZING_CORNER)
+    lines.append(f"* fixed part, {fixed.value() / 1e3:.3f} kohm in two halves")
     lines.append(rppd_card(f"x{chain}_{phase}a", start, middle, halves[0]))
     lines.append(rppd_card(f"x{chain}_{phase}b", middle, nodes[0], halves[1]))
     for index, segment in enumerate(segments):
         near, far = nodes[index], nodes[index + 1]
         name = f"x{chain}t{segment.bit}_{phase}"
+        kind = "doubles in parallel" if segment.parallel else "halves"
+        lines.append(f"* bit {segment.bit} segment, {segment.value():.1f} ohm as {kind}")
         if segment.parallel:
             lines.append(rppd_card(name + "a", near, far, segment.pieces[0]))
             lines.append(rppd_card(name + "b", near, far, segment.pieces[1]))
@@ -47,9 +51,13 @@ def chain_lines(stage, chain, phase, start, gate_node, fixed, segments):
             lines.append(rppd_card(name + "a", near, inner, segment.pieces[0]))
             lines.append(rppd_card(name + "b", inner, far, segment.pieces[1]))
         gate = segment.gate
-        lines.append(mos_card(f"xmn_{chain}t{segment.bit}_{phase}", far, f"trimb{segment.bit}", near, "vss",
+        line = trim.gate_line(stage, chain, segment.bit)
+        ohm = gate.resistance(sizing)
+        lines.append(f"* bit {segment.bit} gate, {ohm:.1f} ohm at {trim.SIZING_CORNER}, "
+                     f"{ohm / segment.value():.3f} of its segment, pmos at half width")
+        lines.append(mos_card(f"xmn_{chain}t{segment.bit}_{phase}", far, f"trimb{line}", near, "vss",
                               "sg13_lv_nmos", gate.fingers, gate.nmos_finger_um, trim.GATE_L_UM))
-        lines.append(mos_card(f"xmp_{chain}t{segment.bit}_{phase}", far, f"trim{segment.bit}", near, "vdd",
+        lines.append(mos_card(f"xmp_{chain}t{segment.bit}_{phase}", far, f"trim{line}", near, "vdd",
                               "sg13_lv_pmos", gate.fingers, gate.pmos_finger_um, trim.GATE_L_UM))
     return lines
 
@@ -57,15 +65,8 @@ def chain_lines(stage, chain, phase, start, gate_node, fixed, segments):
 def describe_chain(trimmed, chain):
     segments = trimmed.chain(chain)
     fixed = trimmed.fixed[chain]
-    parts = [f"{chain.upper()} {trimmed.nominal[chain] / 1e3:.2f} kohm nominal: fixed {fixed.value() / 1e3:.3f} kohm"]
-    for segment in segments:
-        gate = segment.gate
-        ohm = gate.resistance(kit.switch(trim.SIZING_CORNER))
-        kind = "doubles in parallel" if segment.parallel else "halves"
-        parts.append(f"*   bit {segment.bit}: {segment.value():7.1f} ohm as {kind}, gate {gate.nmos_um:.2f}/{trim.GATE_L_UM}"
-                     f" and {gate.pmos_um:.2f}/{trim.GATE_L_UM} um in {gate.fingers}, {ohm:6.1f} ohm at "
-                     f"{trim.SIZING_CORNER} ({ohm / segment.value():.3f} of the segment)")
-    return parts
+    return (f"{chain.upper()} {trimmed.nominal[chain] / 1e3:.2f} kohm nominal: fixed {fixed.value() / 1e3:.3f} kohm, "
+            f"segments of {segments[0].value():.1f} to {segments[-1].value():.1f} ohm")
 
 
 def stage_text(number, product):
@@ -94,8 +95,7 @@ def stage_text(number, product):
         f"* Zero at -{pair.zero / 1e6:.4f} MHz, pole at {pair.pole / 1e6:.4f} MHz, gain {pair.gain:.3f}.",
         "*",
     ]
-    for chain in trim.CHAINS:
-        out += ["* " + line if not line.startswith("*") else line for line in describe_chain(trimmed, chain)]
+    out += ["* " + describe_chain(trimmed, chain) for chain in trim.CHAINS]
     out += [
         "",
         f".subckt stage{number} a0 a90 a180 a270 y0 y90 y180 y270 {trim_ports} vdd vss",

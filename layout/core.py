@@ -473,7 +473,7 @@ def gate_frame(y0, count, high_n, high_p):
     return frame
 
 
-def draw_gates(drawing, x0, frame, row, width, bits, node, far, ports, keys):
+def draw_gates(drawing, stage, x0, frame, row, width, bits, node, far, ports, keys):
     """The gate block of a stage. ports maps a chain to its channel and side."""
     vss, vdd = frame["vss"] + RAIL_H / 2, frame["vdd"] + RAIL_H / 2
     y_via = frame["nmos"] + MOS_GAP / 2
@@ -489,7 +489,8 @@ def draw_gates(drawing, x0, frame, row, width, bits, node, far, ports, keys):
             chain, bit, phase = key
             near, drain = node(chain, bit, phase), far(chain, bit, phase)
             channel, side = ports[chain]
-            line_n, line_p = frame["trimb"][bits.index(bit)], frame["trim"][bits.index(bit)]
+            line = bits.index(trim.gate_line(stage, chain, bit))
+            line_n, line_p = frame["trimb"][line], frame["trim"][line]
             # straps from nmos to pmos, sources on the near node, drains on the far one
             for index, (left, right) in enumerate(strips):
                 drawing.box(METAL1, x + left, frame["nmos"] - 0.2, x + right, frame["pmos"] + 0.2)
@@ -652,7 +653,7 @@ def draw_stage(drawing, stage, x0, sizes, trunks):
     row, high_n, high_p, width = gate_row(drawing, segments, bits, driver_size(stage, bits))
     frame = gate_frame(top + 0.3, len(bits), high_n, high_p)
     top = k_r2.place(frame["top"] + 1.0)
-    draw_gates(drawing, x0 + 1.0, frame, row, width, bits, node, far, {"r1": (k_r1, "upper"), "r2": (k_r2, "lower")}, keys)
+    draw_gates(drawing, stage, x0 + 1.0, frame, row, width, bits, node, far, {"r1": (k_r1, "upper"), "r2": (k_r2, "lower")}, keys)
     ends.append(x0 + 1.0 + width)
     for net, y_line, height in ([("vss", frame["vss"] + RAIL_H / 2, RAIL_H), ("vdd", frame["vdd"] + RAIL_H / 2, RAIL_H)]
                                 + [(f"trim{bit}", y_line, LINE_W) for bit, y_line in zip(bits, frame["trim"])]):

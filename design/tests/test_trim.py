@@ -253,3 +253,24 @@ def test_nominal_code_is_the_controller_reset(product):
     assert (ROOT / "bench" / "trim_lines.inc").read_text().count(
         f"trimbit0 = {nearest & 1} trimbit1 = {nearest >> 1 & 1} trimbit2 = {nearest >> 2 & 1} "
         f"trimbit3 = {nearest >> 3 & 1}") == 1
+
+
+def test_each_segment_has_its_own_line():
+    for stage, bits in trim.STAGE_BITS.items():
+        for chain in trim.CHAINS:
+            assert [trim.gate_line(stage, chain, bit) for bit in bits] == list(bits)
+    with pytest.raises(ValueError):
+        trim.gate_line(1, "r1", 0)
+    with pytest.raises(ValueError):
+        trim.gate_line(2, "r3", 1)
+
+
+def test_every_trim_gate_carries_its_reason():
+    for stage in (1, 2, 3):
+        lines = (ROOT / "spice" / f"stage{stage}.spice").read_text().splitlines()
+        gates = [index for index, line in enumerate(lines) if re.match(r"xm[np]_r[12]t\d_\d+ ", line)]
+        assert len(gates) == 2 * 2 * 4 * len(trim.STAGE_BITS[stage])
+        for index in gates[::2]:
+            bit = lines[index].split()[0][7]
+            assert re.fullmatch(rf"\* bit {bit} gate, [\d.]+ ohm at {trim.SIZING_CORNER}, "
+                                r"0\.1\d\d of its segment, pmos at half width", lines[index - 1])
