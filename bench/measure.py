@@ -12,6 +12,12 @@ from pathlib import Path
 
 import numpy as np
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "design"))
+from frames import TRIM_NOMINAL                  # noqa: E402
+from resistor_trim import CODES, read_code_table  # noqa: E402
+
 PHASES          = (0, 90, 180, 270)
 BAND_HZ         = (0.3e6, 13e6)
 SPOT_HZ         = 2e6
@@ -36,6 +42,11 @@ STAGE_OUTPUTS   = {1: "y1_", 2: "y2_", 3: "out"}
 # rejection (ss_m20C_1v08), so a wrong tap always lands outside.
 TAP_AMPLITUDE_TOL_DB  = 0.05
 TAP_IRR_TOL_DB        = 0.3
+
+# Null search of codes. A window holds its null when the least of the
+# response lies inside it and at least 20 dB under both ends.
+CODE_STAGES     = (1, 2, 3)
+NULL_DEPTH      = 2.0
 
 # Pads off after CLEAR. The clean run at tt_27C_1v20 on the extracted core
 # put -152 dB of the output on the pads, and a tap left on reads 0 dB.
@@ -291,6 +302,79 @@ def plot_response(folder, output):
     figure.savefig(output)
     plt.close(figure)
     return {}
+
+
+# ---------------------------------------------------------------------------
+# Image null of every stage at every trim code
+# ---------------------------------------------------------------------------
+
+def null_frequency(freq, values, what):
+    """Frequency of the least |values| on the straight lines between grid
+    points. Near a null the complex response runs nearly straight through
+    zero, so the chord finds it where the magnitudes would not."""
+    if len(freq) < 3:
+        raise MeasureError(f"{what}: {len(freq)} points, too few to find a null")
+    start, step = values[:-1], np.diff(values)
+    power = np.abs(step) ** 2
+    if np.any(power == 0):
+        raise MeasureError(f"{what}: two neighbouring points are equal")
+    fraction = np.clip(-np.real(np.conj(start) * step) / power, 0, 1)
+    least = np.abs(start + fraction * step)
+    index = int(np.argmin(least))
+
+    # a least value on either end of the window is no null
+    at_low = index == 0 and fraction[0] == 0
+    at_high = index == len(least) - 1 and fraction[-1] == 1
+    if at_low or at_high:
+        raise MeasureError(f"{what}: no null inside {freq[0]:g} to {freq[-1]:g} Hz, "
+                           "the response falls towards the window's end")
+    ends = min(abs(values[0]), abs(values[-1]))
+    if not least[index] * NULL_DEPTH <= ends:
+        raise MeasureError(f"{what}: the least response lies less than {db(NULL_DEPTH):.0f} dB "
+                           f"under the window's ends, so no null is found")
+    return float(freq[index] + fraction[index] * (freq[index + 1] - freq[index]))
+
+
+def code_nulls(folder):
+    """{(code, stage): null frequency} of codes_CODE_STAGE.txt."""
+    nulls = {}
+    for code in range(CODES):
+        for stage in CODE_STAGES:
+            waves = Waveforms(Path(folder) / f"codes_{code}_{stage}.txt", "frequency")
+            image = negative_sequence(*waves.phases("out", "complex"))
+            nulls[(code, stage)] = null_frequency(waves.scale, image, str(waves.path))
+    return nulls
+
+
+def measure_codes(folder, corner, table=None, reset=TRIM_NOMINAL):
+    """Each null against the reset code's, held to the code table's R1 ratio."""
+    try:
+        factors = read_code_table() if table is None else read_code_table(table)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"codes: {error}") from None
+    if corner not in factors:
+        raise MeasureError(f"codes: corner {corner} is not in the code table "
+                           f"(has {', '.join(sorted(factors))})")
+    factors = factors[corner]
+    nulls = code_nulls(folder)
+
+    # a zero sits at 1 / (2 pi R1 C1)
+    figures, worst = {}, (-1.0, None, None)
+    for stage in CODE_STAGES:
+        column = f"stage{stage}_r1"
+        errors = []
+        for code in range(CODES):
+            measured = nulls[(code, stage)] / nulls[(reset, stage)]
+            predicted = factors[reset][column] / factors[code][column]
+            errors.append(abs(measured / predicted - 1) * 100)
+            if errors[-1] > worst[0]:
+                worst = (errors[-1], code, stage)
+        figures[f"null_stage{stage}_mhz"] = nulls[(reset, stage)] / 1e6
+        figures[f"null_error_stage{stage}_pct"] = max(errors)
+    figures["null_error_pct"] = worst[0]
+    print(f"measure.py codes: worst null error {worst[0]:.3f} % at code {worst[1]}, stage {worst[2]}",
+          file=sys.stderr)
+    return finite(figures, "codes")
 
 
 # ---------------------------------------------------------------------------
@@ -621,7 +705,7 @@ def measure_loops(folder):
 # Command line
 # ---------------------------------------------------------------------------
 
-KINDS = ("ac", "mc", "pads", "pads_mc", "thd", "noise", "startup", "top", "loops", "plot")
+KINDS = ("ac", "mc", "codes", "pads", "pads_mc", "thd", "noise", "startup", "top", "loops", "plot")
 FOLDER_ONLY = {"ac": measure_ac, "mc": measure_mc, "pads": measure_pads, "pads_mc": measure_pads_mc,
                "noise": measure_noise,
                "startup": measure_startup, "loops": measure_loops}
@@ -669,6 +753,11 @@ def run(args):
         return figures
     if args.kind == "plot":
         return plot_response(args.folder, args.output)
+    if args.kind == "codes":
+        corner = os.environ.get("SIGNOFF_CORNER")
+        if not corner:
+            raise MeasureError("codes: SIGNOFF_CORNER is not set, so the code table has no corner to read")
+        return measure_codes(args.folder, corner)
     return FOLDER_ONLY[args.kind](args.folder)
 
 

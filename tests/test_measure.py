@@ -943,6 +943,184 @@ def test_plot_missing_file_fails(tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# Image nulls at every trim code
+# ---------------------------------------------------------------------------
+
+CODE_CORNER = "tt_27C_1v20"
+CODE_ZEROS  = {1: 9.6009e6, 2: 2.0e6, 3: 0.4265e6}
+CODE_POLES  = {1: 22.46e6, 2: 2.018e6, 3: 0.294e6}
+CODE_TABLE  = ROOT / "design" / "trim_codes.csv"
+
+
+def code_zero(stage, code):
+    """Null that the code table predicts at CODE_CORNER."""
+    factors = measure.read_code_table(CODE_TABLE)[CODE_CORNER]
+    column = f"stage{stage}_r1"
+    return CODE_ZEROS[stage] * factors[measure.TRIM_NOMINAL][column] / factors[code][column]
+
+
+def code_window(stage):
+    """Grid of ngspice's ac dec 100 from 0.6 to 1.65 times the nominal zero."""
+    low = 0.6 * CODE_ZEROS[stage]
+    return low * 10 ** (np.arange(44) / 100)
+
+
+def write_codes(folder, moved=None, exchanged=(), skip=()):
+    """codes_CODE_STAGE.txt of a filter whose nulls follow the code table.
+    moved scales the null of (code, stage); exchanged swaps the files of two
+    codes in one stage, as (stage, code, code); skip leaves files out."""
+    moved = moved or {}
+    zeros = {(code, stage): code_zero(stage, code) * moved.get((code, stage), 1)
+             for code in range(16) for stage in (1, 2, 3)}
+    for stage, first, second in exchanged:
+        zeros[(first, stage)], zeros[(second, stage)] = zeros[(second, stage)], zeros[(first, stage)]
+    for code in range(16):
+        for stage in (1, 2, 3):
+            if (code, stage) in skip:
+                continue
+            freq = code_window(stage)
+            image = np.exp(-0.3j) * np.ones_like(freq, dtype=complex)
+            for other in (1, 2, 3):
+                zero = zeros[(code, other)]
+                image *= (1 - freq / zero) / (1 + 1j * freq / CODE_POLES[other])
+            phasors = four_phase(1e-3 * np.exp(0.7j) + 0 * freq, image)
+            write_wrdata(Path(folder) / f"codes_{code}_{stage}.txt", "frequency", freq,
+                         [(f"v(out{k})", v) for k, v in zip(PHASES, phasors)])
+
+
+def test_codes_nulls_found_off_the_grid(tmp_path):
+    write_codes(tmp_path)
+    nulls = measure.code_nulls(tmp_path)
+    for code in range(16):
+        for stage in (1, 2, 3):
+            assert nulls[(code, stage)] == pytest.approx(code_zero(stage, code), rel=5e-4)
+
+
+def test_codes_clean_filter(tmp_path):
+    write_codes(tmp_path)
+    figures = measure.measure_codes(tmp_path, CODE_CORNER)
+    assert figures["null_error_pct"] < 0.05
+    assert figures["null_stage2_mhz"] == pytest.approx(2.0, rel=5e-4)
+
+
+def test_codes_moved_null(tmp_path):
+    write_codes(tmp_path, moved={(9, 2): 1.03})
+    figures = measure.measure_codes(tmp_path, CODE_CORNER)
+    assert figures["null_error_pct"] == pytest.approx(3.0, abs=0.05)
+    assert figures["null_error_stage2_pct"] == pytest.approx(3.0, abs=0.05)
+    assert figures["null_error_stage1_pct"] < 0.05 and figures["null_error_stage3_pct"] < 0.05
+
+
+def test_codes_moved_reset_null_shows_everywhere(tmp_path):
+    write_codes(tmp_path, moved={(measure.TRIM_NOMINAL, 3): 0.97})
+    figures = measure.measure_codes(tmp_path, CODE_CORNER)
+    assert figures["null_error_stage3_pct"] == pytest.approx(100 / 0.97 - 100, abs=0.05)
+
+
+def test_codes_swapped_bits_of_stage_2(tmp_path):
+    # bits 1 and 2 exchanged turn code 2 into 4 and 3 into 5
+    write_codes(tmp_path, exchanged=[(2, 2, 4), (2, 3, 5)])
+    figures = measure.measure_codes(tmp_path, CODE_CORNER)
+    assert figures["null_error_stage2_pct"] > 4
+    assert figures["null_error_pct"] == figures["null_error_stage2_pct"]
+    assert figures["null_error_stage1_pct"] < 0.05
+
+
+@pytest.mark.parametrize("first, second", [(1.01, 1.02), (1.02, 1.01)])
+def test_codes_worst_over_stages(tmp_path, first, second):
+    write_codes(tmp_path, moved={(3, 1): first, (12, 3): second})
+    figures = measure.measure_codes(tmp_path, CODE_CORNER)
+    assert figures["null_error_stage1_pct"] == pytest.approx(100 * (first - 1), abs=0.05)
+    assert figures["null_error_stage3_pct"] == pytest.approx(100 * (second - 1), abs=0.05)
+    assert figures["null_error_pct"] == pytest.approx(100 * (max(first, second) - 1), abs=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(0.99, 1.02), (1.02, 0.99)])
+def test_codes_worst_over_codes(tmp_path, first, second):
+    write_codes(tmp_path, moved={(0, 2): first, (15, 2): second})
+    figures = measure.measure_codes(tmp_path, CODE_CORNER)
+    assert figures["null_error_stage2_pct"] == pytest.approx(2.0, abs=0.05)
+    assert figures["null_error_pct"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_codes_null_outside_window_fails(tmp_path):
+    write_codes(tmp_path, moved={(15, 1): 0.7})
+    with pytest.raises(measure.MeasureError, match="no null"):
+        measure.measure_codes(tmp_path, CODE_CORNER)
+
+
+def test_codes_flat_response_fails(tmp_path):
+    write_codes(tmp_path)
+    path = tmp_path / "codes_7_3.txt"
+    freq = code_window(3)
+    phasors = four_phase(0 * freq, 0.1 * (1 + 0.02 * np.cos(10 * np.log(freq))))
+    write_wrdata(path, "frequency", freq, [(f"v(out{k})", v) for k, v in zip(PHASES, phasors)])
+    with pytest.raises(measure.MeasureError, match="no null"):
+        measure.measure_codes(tmp_path, CODE_CORNER)
+
+
+def test_codes_missing_file_fails(tmp_path):
+    write_codes(tmp_path, skip={(11, 2)})
+    with pytest.raises(measure.MeasureError, match="codes_11_2.txt: file not found"):
+        measure.measure_codes(tmp_path, CODE_CORNER)
+
+
+def test_codes_missing_code_fails(tmp_path):
+    write_codes(tmp_path, skip={(15, 1), (15, 2), (15, 3)})
+    with pytest.raises(measure.MeasureError, match="codes_15_1.txt"):
+        measure.measure_codes(tmp_path, CODE_CORNER)
+
+
+def test_codes_garbled_line_fails(tmp_path):
+    write_codes(tmp_path)
+    edit_line(tmp_path / "codes_4_3.txt", 12, "e", "x")
+    with pytest.raises(measure.MeasureError, match="unparsed line"):
+        measure.measure_codes(tmp_path, CODE_CORNER)
+
+
+def test_codes_unknown_corner_fails(tmp_path):
+    write_codes(tmp_path)
+    with pytest.raises(measure.MeasureError, match="corner nokit_27C_1v20 is not in the code table"):
+        measure.measure_codes(tmp_path, "nokit_27C_1v20")
+
+
+def test_codes_table_without_a_code_fails(tmp_path):
+    write_codes(tmp_path)
+    lines = CODE_TABLE.read_text().splitlines()
+    kept = [line for line in lines if not line.startswith(f"{CODE_CORNER},9,")]
+    assert len(kept) == len(lines) - 1
+    table = tmp_path / "trim_codes.csv"
+    table.write_text("\n".join(kept) + "\n")
+    with pytest.raises(measure.MeasureError, match="lacks codes"):
+        measure.measure_codes(tmp_path, CODE_CORNER, table=table)
+
+
+def test_codes_missing_table_fails(tmp_path):
+    write_codes(tmp_path)
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.measure_codes(tmp_path, CODE_CORNER, table=tmp_path / "absent.csv")
+
+
+def test_codes_cli_reads_the_corner(tmp_path):
+    write_codes(tmp_path, moved={(9, 2): 1.03})
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER=CODE_CORNER)
+    done = subprocess.run([sys.executable, str(SCRIPT), "codes"], capture_output=True, text=True, env=env, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    found = re.search(r"^null_error_pct = (\S+)$", done.stdout, re.M)
+    assert found and float(found.group(1)) == pytest.approx(3.0, abs=0.05)
+    assert "code 9, stage 2" in done.stderr
+
+
+def test_codes_cli_without_corner_fails(tmp_path):
+    write_codes(tmp_path)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    env.pop("SIGNOFF_CORNER", None)
+    done = subprocess.run([sys.executable, str(SCRIPT), "codes"], capture_output=True, text=True, env=env, cwd=ROOT)
+    assert done.returncode != 0 and "SIGNOFF_CORNER" in done.stderr
+    assert "null_error_pct" not in done.stdout
+
+
+# ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
 
