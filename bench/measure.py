@@ -46,7 +46,7 @@ TAP_IRR_TOL_DB        = 0.3
 # Null search of codes. A window holds its null when the least of the
 # response lies inside it and at least 6 dB under both ends. The nulls are
 # not deep (the trim gates load the chains), and the clean runs at the four
-# corners put the least 9.2 dB or more under the lower end.
+# corners put the least 9.2 dB or more under the lower of the two ends.
 CODE_STAGES     = (1, 2, 3)
 NULL_DEPTH      = 2.0
 
