@@ -371,7 +371,8 @@ The minor findings of this review are listed below.
        segment read 43.5 dB at ss_m20C_1v08_lowrc on the schematic, still
        above 35 dB, so the planted slip doubles phase 90's whole R1 trim
        chain (24.7 dB at that corner).
-     - tests/faults/trim_segment_phase.patch, bound to function.
+     - tests/faults/trim_segment_phase.patch, bound to irr_2mhz (24.8 dB
+       at 2 MHz at ss_m20C_1v08_lowrc on the ac bench).
    * - The least capacitance puts 261 mV peak on y2 against the 250 mV
        swing budget.
      - Next work (capacitor banks); the wide setting is unchanged in
@@ -383,12 +384,92 @@ The minor findings of this review are listed below.
        but not judged, so a trim bit swapped or stuck in one stage that
        the schematic and the drawing both follow would pass codes 0, 7
        and 15 unseen.
-     - Open. A bench that finds the three image nulls at every code and
-       holds their frequencies to the code table is the planned check.
-     - Not covered yet; the logic bench covers the controller's outputs
-       at every code, LVS covers the drawing against the schematic.
+     - The codes bench finds the three image nulls at every code and
+       holds their frequencies to the code table (T1 below).
+     - Row trim_codes at every corner; tests/faults/trim_bit_swap.patch.
    * - After a BAND change, readings must wait for the slowest pole.
      - Next work (BAND). TRIM sits in flops like sel; after a TRIM
        write the top bench waits 4 us before any reading.
      - logic_bench (TRIM outputs against the reference after every
        frame); top at every corner.
+
+4. Review of the trim landing
+=============================
+
+The trim landing was read again after it landed: the trimmed stage
+netlists, the trim search, the controller's TRIM register, signoff/ and the
+pending list, with the top transient at ss_m20C_1v08 plotted from its run
+folder. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - Only the code that a search keeps is measured (0, 7 or 15), so a
+       bit swapped in one stage's chain that the netlists and the drawing
+       both follow passes.
+     - serious
+     - The codes bench steps all 16 codes at the corner's supply and
+       temperature, finds the three image nulls at the direct outputs
+       and holds each null's frequency, relative to the reset code, to
+       the code table (design/trim_codes.csv) within 1.4 %, half a step
+       of stages 2 and 3. The gate line of every segment comes from one
+       function of the element program (resistor_trim.gate_line), which
+       the netlists and the drawing both read.
+     - Row trim_codes at every corner; tests/faults/trim_bit_swap.patch
+       (stage 2's bits 1 and 2 on each other's lines, 6.99 % at
+       tt_27C_1v20 against 1.4 %).
+   * - T2
+     - signoff/pending held a 'tool:' row for the verdict of a release
+       with rows out of reach, which is the verdict that the sign-off
+       command documents.
+     - minor
+     - The row is removed. The README states the verdicts.
+     - signoff/pending.
+   * - T3
+     - The trim range has no step to spare: three corners pick code 0 or
+       15, and at ss_m20C_1v08_lowrc and ff_85C_1v32 the reading still
+       rises at code 15.
+     - moderate
+     - See B1 and the bank design in the design notes.
+     - design/tests/test_bands.py.
+   * - T4
+     - The trim slip of the element program reran the top transient at
+       four corners, and the faults took 771 s of 1381 s of CI.
+     - moderate
+     - Every fault is bound to the shortest row that catches it with a
+       figure. The trim slip fails the new AC row irr_2mhz (24.8 dB at
+       2 MHz at ss_m20C_1v08_lowrc against 35 dB).
+     - The faults check of CI; CI's time in the README.
+   * - T5
+     - The tap cross was caught only because top printed its figure as
+       failed.
+     - moderate
+     - top prints tap_irr_error_db, the worst of the three taps' image
+       rejection at the pads against their own stage outputs, and the
+       row tap_error_tt holds it to 2 dB at typical.
+     - tests/faults/tap_cross.patch, bound to tap_error_tt.
+   * - T6
+     - doc/core_layout.rst said that core_ripple and the filter's figures
+       were not run on the trimmed layout.
+     - minor
+     - Sections 2 and 3 give the figures of the sign-off run.
+     - doc/core_layout.rst.
+   * - T7
+     - The generated stage netlists gave the reasons of the trim gates
+       in the header only.
+     - minor
+     - design/stage_netlist.py writes the reason on a comment line above
+       every segment, gate and fixed part.
+     - spice/stage1.spice to stage3.spice.
+   * - T8
+     - A TRIM write pulls y1 to about 0.18 V for about 10 ns.
+     - minor
+     - None needed. Every reading waits 4 us after a command.
+     - top at every corner.
