@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// ppf_ctrl.sv  serial controller for phase order, taps and trim
+// ppf_ctrl.sv  serial controller for phase order, taps, trim and band
 // ---------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -12,7 +12,8 @@ module ppf_ctrl (
     output logic       sdo,
     output logic       swap,
     output logic [3:1] sel,
-    output logic [3:0] trim
+    output logic [3:0] trim,
+    output logic [ppf_band::BAND_LINES-1:0] band_en
 );
 
     localparam logic [1:0] NOP   = 2'b00;
@@ -20,9 +21,14 @@ module ppf_ctrl (
     localparam logic [1:0] STEP  = 2'b10;
     localparam logic [1:0] CLEAR = 2'b11;
 
-    // TRIM writes use frames 0x10 to 0x1F of the NOP space. Frames 0x20 to
-    // 0x3F stay free for the BAND register and act as NOP until then.
-    localparam logic [3:0] TRIM_WRITE = 4'b0001;
+    // NOP space: TRIM writes 0x10 to 0x1F, BAND writes 0x20 to 0x27, page
+    // selects 0x28 and 0x29. The other frames act as NOP.
+    localparam logic [3:0] TRIM_WRITE  = 4'b0001;
+    localparam logic [4:0] BAND_WRITE  = 5'b00100;
+    localparam logic [6:0] PAGE_SELECT = 7'b0010100;
+
+    // settings 0 to 4, codes 5 to 7 reserved
+    localparam logic [2:0] BAND_LAST = 3'd4;
 
     // code of nominal RC
     localparam logic [3:0] TRIM_NOMINAL = 4'd6;
@@ -35,6 +41,9 @@ module ppf_ctrl (
     logic [3:0] prefix;
     logic [1:0] tap_field;
     logic [1:0] tap;
+    logic [2:0] band_field;
+    logic [2:0] band;
+    logic       page;
     logic [6:0] readback;
 
     function automatic logic [3:1] decode(input logic [1:0] index);
@@ -58,7 +67,8 @@ module ppf_ctrl (
     // frame fields on the eighth bit (bit 0 is sdi itself)
     assign code      = received[6:5];
     assign prefix    = received[6:3];
-    assign tap_field = received[1:0];
+    assign tap_field  = received[1:0];
+    assign band_field = {received[1:0], sdi};
 
     // Tap is kept one-hot in flops, so the analog switch drive cannot glitch
     // when the tap changes. Its binary form serves the readback alone.
@@ -100,15 +110,34 @@ module ppf_ctrl (
         end
     end
 
-    // Readback byte {1'b0, trim, tap, swap}, MSB first, launched on falling sclk.
-    // Bit 7 is always 0 and is what the cleared register shows before the
-    // first falling edge. Bits 6:0 are loaded on the falling edge after the
-    // first bit, when the state cannot change until the eighth.
+    // BAND and readback page on the eighth bit
+    // Only the enables are held here; the analog's local drive breaks each
+    // group switch before its shorting switch makes.
+    always_ff @(posedge sclk or negedge reset_n) begin
+        if (!reset_n) begin
+            band    <= 3'd0;
+            band_en <= ppf_band::band_enables(3'd0);
+            page    <= 1'b0;
+        end else if (count == 3'd7) begin
+            if (received[6:2] == BAND_WRITE && band_field <= BAND_LAST) begin
+                band    <= band_field;
+                band_en <= ppf_band::band_enables(band_field);
+            end
+            if (received == PAGE_SELECT)
+                page <= sdi;
+        end
+    end
+
+    // Readback byte, MSB first, launched on falling sclk: {1'b0, trim, tap,
+    // swap} on page 0 and {5'b0, band} on page 1. Bit 7 is always 0 and is
+    // what the cleared register shows before the first falling edge. Bits
+    // 6:0 are loaded on the falling edge after the first bit, when the state
+    // cannot change until the eighth.
     always_ff @(negedge sclk or negedge frame_rst_n) begin
         if (!frame_rst_n)
             readback <= 7'd0;
         else if (count == 3'd1)
-            readback <= {trim, tap, swap};
+            readback <= page ? {4'd0, band} : {trim, tap, swap};
         else
             readback <= {readback[5:0], 1'b0};
     end

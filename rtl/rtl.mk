@@ -2,13 +2,20 @@
 # rtl.mk  Icarus build of ppf_ctrl for d_cosim
 # ---------------------------------------------------------------------------
 
-IVERILOG ?= iverilog
+IVERILOG    ?= iverilog
+PYTHON      ?= python3
+RTL_SOURCES := rtl/ppf_band.sv rtl/ppf_ctrl.sv
 
 .PHONY: rtl
 rtl: build/ppf_ctrl.vvp
 
+# The decode package is committed, so that the flow and the benches read it
+# without a build. tests/test_band_decode.py holds it to the table.
+rtl/ppf_band.sv: rtl/band_decode.py design/band_table.csv
+	$(PYTHON) rtl/band_decode.py design/band_table.csv $@
+
 # ngspice's ivlng loads this file into its own libvvp, which must come from
 # the same Icarus release as the iverilog that compiles it.
-build/ppf_ctrl.vvp: rtl/ppf_ctrl.sv rtl/rtl.mk
+build/ppf_ctrl.vvp: $(RTL_SOURCES) rtl/rtl.mk
 	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -s ppf_ctrl -o $@ rtl/ppf_ctrl.sv
+	$(IVERILOG) -g2012 -Wall -s ppf_ctrl -o $@ $(RTL_SOURCES)
