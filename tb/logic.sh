@@ -24,7 +24,10 @@ if [ -f "$MODEL_LIST" ]; then
     MODEL_FILES+=("${listed[@]}")
 fi
 
-RTL_FILES=(rtl/ppf_ctrl.sv)
+RTL_FILES=(rtl/ppf_band.sv rtl/ppf_ctrl.sv)
+
+# the element design's band table, read by the testbenches for themselves
+BAND_TABLE=${PPF_BAND_TABLE:-design/band_table.csv}
 
 # ---------------------------------------------------------------------------
 # Steps
@@ -47,13 +50,16 @@ compile() {
 
 simulate() {
     local name=$1
-    "$VVP" -n "$RUN_DIR/$name.vvp" > "$RUN_DIR/$name.log" 2>&1 \
+    "$VVP" -n "$RUN_DIR/$name.vvp" +band_table="$RUN_DIR/band_table.mem" > "$RUN_DIR/$name.log" 2>&1 \
         || broken "$name stopped with an error" "$RUN_DIR/$name.log"
 }
 
 count() {
     "$PYTHON" tb/figures.py "$RUN_DIR/$1.log" "$2" || broken "$1 printed no $2" "$RUN_DIR/$1.log"
 }
+
+awk -f tb/band_table.awk "$BAND_TABLE" > "$RUN_DIR/band_table.mem" 2> "$RUN_DIR/band_table.log" \
+    || broken "the band table cannot be read" "$RUN_DIR/band_table.log"
 
 compile ppf_logic_tb "${MODEL_FILES[@]}" "${RTL_FILES[@]}" tb/ppf_logic_tb.sv
 compile ppf_reset_tb "${RTL_FILES[@]}" tb/ppf_reset_tb.sv

@@ -35,8 +35,11 @@ module ppf_logic_tb;
     localparam logic [1:0] STEP  = 2'b10;
     localparam logic [1:0] CLEAR = 2'b11;
 
-    localparam logic [3:0] TRIM_WRITE = 4'b0001;
-    localparam logic [3:0] TRIM_RESET = 4'd6;
+    localparam logic [3:0] TRIM_WRITE  = 4'b0001;
+    localparam logic [3:0] TRIM_RESET  = 4'd6;
+    localparam logic [4:0] BAND_WRITE  = 5'b00100;
+    localparam logic [6:0] PAGE_SELECT = 7'b0010100;
+    localparam int         SETTINGS    = 5;
 
     // -----------------------------------------------------------------------
     // Controller and model
@@ -50,6 +53,7 @@ module ppf_logic_tb;
     logic       swap;
     logic [3:1] sel;
     logic [3:0] trim;
+    logic [ppf_band::BAND_LINES-1:0] band_en;
 
     real in0, in90, in180, in270;
     real out0, out90, out180, out270;
@@ -63,7 +67,8 @@ module ppf_logic_tb;
         .sdo   (sdo),
         .swap  (swap),
         .sel   (sel),
-        .trim  (trim)
+        .trim  (trim),
+        .band_en (band_en)
     );
 
     ppf_model model (
@@ -104,6 +109,46 @@ module ppf_logic_tb;
     endfunction
 
     // -----------------------------------------------------------------------
+    // Band table
+    // -----------------------------------------------------------------------
+    // band_en of each setting as the text of a binary literal, MSB first, from
+    // the memory file that logic.sh writes from design/band_table.csv with its
+    // own reader. The string compare also catches a width or an unknown bit.
+
+    string band_rows [SETTINGS];
+
+    // Icarus 13 neither scans into an element of a string array nor gives its
+    // length, so each row passes through band_row.
+    string band_row;
+
+    task automatic read_band_table();
+        string path;
+        int    file;
+        if (!$value$plusargs("band_table=%s", path)) begin
+            check(0, "no +band_table file");
+            return;
+        end
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            check(0, $sformatf("cannot open %s", path));
+            return;
+        end
+        for (int setting = 0; setting < SETTINGS; setting++) begin
+            band_row = "";
+            check($fscanf(file, "%s", band_row) == 1, $sformatf("%s has no row for setting %0d", path, setting));
+            check(band_row.len() == $bits(band_en),
+                  $sformatf("setting %0d has %0d lines in %s, band_en has %0d", setting, band_row.len(), path,
+                            $bits(band_en)));
+            band_rows[setting] = band_row;
+        end
+        $fclose(file);
+    endtask
+
+    function automatic string band_text();
+        return $sformatf("%b", band_en);
+    endfunction
+
+    // -----------------------------------------------------------------------
     // Reference model
     // -----------------------------------------------------------------------
     // Driven by the same pin events as the controller, bit by bit, so cut
@@ -112,20 +157,34 @@ module ppf_logic_tb;
     logic       ref_swap;
     logic [1:0] ref_tap;
     logic [3:0] ref_trim;
+    logic [2:0] ref_band;
+    logic       ref_page;
     int         ref_count;
     logic [7:0] ref_received;
     logic [7:0] ref_readback;
 
-    // state {trim, tap, swap}
-    function automatic logic [6:0] execute(input logic [6:0] state, input logic [7:0] command);
+    // state {page, band, trim, tap, swap}
+    function automatic logic [10:0] execute(input logic [10:0] state, input logic [7:0] command);
         logic [1:0] tap;
         tap = state[2:1];
         case (command[7:6])
-            SET:     return {state[6:3], command[2:0]};
-            STEP:    return {state[6:3], (tap == 2'd3) ? 2'd1 : tap + 2'd1, state[0]};
-            CLEAR:   return {state[6:3], 3'b000};
-            default: return (command[7:4] == TRIM_WRITE) ? {command[3:0], state[2:0]} : state;
+            SET:   return {state[10:3], command[2:0]};
+            STEP:  return {state[10:3], (tap == 2'd3) ? 2'd1 : tap + 2'd1, state[0]};
+            CLEAR: return {state[10:3], 3'b000};
+            default:
+                if (command[7:4] == TRIM_WRITE)
+                    return {state[10:7], command[3:0], state[2:0]};
+                else if (command[7:3] == BAND_WRITE && command[2:0] < SETTINGS)
+                    return {state[10], command[2:0], state[6:0]};
+                else if (command[7:1] == PAGE_SELECT)
+                    return {command[0], state[9:0]};
+                else
+                    return state;
         endcase
+    endfunction
+
+    function automatic logic [7:0] ref_byte();
+        return ref_page ? {5'd0, ref_band} : {1'b0, ref_trim, ref_tap, ref_swap};
     endfunction
 
     function automatic logic [3:1] one_hot(input logic [1:0] tap);
@@ -138,15 +197,17 @@ module ppf_logic_tb;
         ref_swap     = 1'b0;
         ref_tap      = 2'd0;
         ref_trim     = TRIM_RESET;
+        ref_band     = 3'd0;
+        ref_page     = 1'b0;
         ref_count    = 0;
         ref_received = 8'd0;
-        ref_readback = {1'b0, ref_trim, ref_tap, ref_swap};
+        ref_readback = ref_byte();
     endfunction
 
     function automatic void ref_select();
         ref_count    = 0;
         ref_received = 8'd0;
-        ref_readback = {1'b0, ref_trim, ref_tap, ref_swap};
+        ref_readback = ref_byte();
     endfunction
 
     // Returns the sdo level expected before this rising sclk edge.
@@ -156,7 +217,8 @@ module ppf_logic_tb;
         ref_received = {ref_received[6:0], bit_in};
         ref_count++;
         if (ref_count == 8) begin
-            {ref_trim, ref_tap, ref_swap} = execute({ref_trim, ref_tap, ref_swap}, ref_received);
+            {ref_page, ref_band, ref_trim, ref_tap, ref_swap}
+                = execute({ref_page, ref_band, ref_trim, ref_tap, ref_swap}, ref_received);
             ref_count = 0;
         end
         return expected;
@@ -173,6 +235,8 @@ module ppf_logic_tb;
         check(swap === ref_swap && sel === one_hot(ref_tap) && trim === ref_trim,
               $sformatf("swap %b sel %b trim %b, expected swap %b sel %b trim %b",
                         swap, sel, trim, ref_swap, one_hot(ref_tap), ref_trim));
+        check(band_text() == band_rows[ref_band],
+              $sformatf("band_en %s, expected %s of setting %0d", band_text(), band_rows[ref_band], ref_band));
     endtask
 
     task automatic select();
@@ -235,6 +299,14 @@ module ppf_logic_tb;
 
     function automatic logic [7:0] trim_byte(input logic [3:0] value);
         return {TRIM_WRITE, value};
+    endfunction
+
+    function automatic logic [7:0] band_byte(input logic [2:0] value);
+        return {BAND_WRITE, value};
+    endfunction
+
+    function automatic logic [7:0] page_byte(input logic value);
+        return {PAGE_SELECT, value};
     endfunction
 
     // -----------------------------------------------------------------------
@@ -377,8 +449,8 @@ module ppf_logic_tb;
     // Sequence
     // -----------------------------------------------------------------------
 
-    // NOP space outside the TRIM writes
-    logic [7:0] reserved [6] = '{8'h20, 8'h2F, 8'h30, 8'h3F, 8'h0F, 8'h01};
+    // NOP space outside the TRIM, BAND and page frames, and BAND's reserved codes
+    logic [7:0] reserved [9] = '{8'h2A, 8'h2F, 8'h30, 8'h3F, 8'h0F, 8'h01, 8'h25, 8'h26, 8'h27};
 
     task automatic check_fixed(input logic fixed_swap, input logic [3:1] fixed_sel, input logic [3:0] fixed_trim);
         check(swap === fixed_swap && sel === fixed_sel && trim === fixed_trim,
@@ -386,16 +458,23 @@ module ppf_logic_tb;
                         swap, sel, trim, fixed_swap, fixed_sel, fixed_trim));
     endtask
 
+    task automatic check_band(input int setting);
+        check(band_text() == band_rows[setting],
+              $sformatf("band_en %s, expected %s of setting %0d", band_text(), band_rows[setting], setting));
+    endtask
+
     task automatic check_read(input string expected);
         check(read_bits == expected, $sformatf("sdo read %s, expected %s", read_bits, expected));
     endtask
 
     initial begin
+        read_band_table();
         ref_reset();
         #(RESET_NS);
         rst_n = 1'b1;
         #(IDLE_NS);
         check_fixed(1'b0, 3'b000, TRIM_RESET);
+        check_band(0);
 
         // power-up state, then each tap with the source's order
         frame("NOP after reset", command_byte(NOP));
@@ -436,6 +515,65 @@ module ppf_logic_tb;
         frame("CLEAR with TRIM 4'b1001", command_byte(CLEAR));
         check_fixed(1'b0, 3'b000, 4'b1001);
         frame("NOP after CLEAR", command_byte(NOP));
+        check_read("01001000");
+
+        // BAND: each setting from each, read back on page 1, with swap, sel
+        // and trim held at two states
+        frame("TRIM 4'b1011", trim_byte(4'b1011));
+        frame("SET swap 1 tap 3", command_byte(SET, 1'b1, 2'd3));
+        frame("page 1", page_byte(1'b1));
+        check_read("01011111");
+        frame("NOP on page 1", command_byte(NOP));
+        check_read("00000000");
+        for (int from = 0; from < SETTINGS; from++)
+            for (int to = 0; to < SETTINGS; to++) begin
+                frame($sformatf("BAND %0d", from), band_byte(from));
+                frame($sformatf("BAND %0d from %0d", to, from), band_byte(to));
+                check_band(to);
+                check_fixed(1'b1, 3'b100, 4'b1011);
+            end
+        check_pads();
+        frame("NOP after BAND 4", command_byte(NOP));
+        check_read("00000100");
+
+        frame("SET swap 0 tap 1", command_byte(SET, 1'b0, 2'd1));
+        frame("TRIM 4'b0100", trim_byte(4'b0100));
+        for (int setting = 0; setting < SETTINGS; setting++) begin
+            frame($sformatf("BAND %0d with swap 0 tap 1", setting), band_byte(setting));
+            frame($sformatf("NOP after BAND %0d", setting), command_byte(NOP));
+            check_read($sformatf("%b", 8'(setting)));
+            check_band(setting);
+            check_fixed(1'b0, 3'b001, 4'b0100);
+        end
+        check_pads();
+
+        // reserved BAND codes and cut BAND and page frames change nothing
+        frame("BAND 2", band_byte(3'd2));
+        for (int value = SETTINGS; value < 8; value++)
+            frame($sformatf("BAND %0d, reserved", value), band_byte(value));
+        for (int bits = 1; bits < 8; bits++)
+            cut_frame($sformatf("BAND 3 cut after %0d bits", bits), band_byte(3'd3), bits);
+        for (int bits = 1; bits < 8; bits++)
+            cut_frame($sformatf("page 0 cut after %0d bits", bits), page_byte(1'b0), bits);
+        frame("NOP after reserved BAND codes", command_byte(NOP));
+        check_read("00000010");
+        check_band(2);
+        check_fixed(1'b0, 3'b001, 4'b0100);
+
+        // CLEAR leaves TRIM, BAND and the page
+        frame("CLEAR with BAND 2", command_byte(CLEAR));
+        check_band(2);
+        check_fixed(1'b0, 3'b000, 4'b0100);
+        frame("NOP after CLEAR with BAND 2", command_byte(NOP));
+        check_read("00000010");
+
+        // page 0 again, then TRIM 4'b1001 as before
+        frame("page 0", page_byte(1'b0));
+        check_read("00000010");
+        frame("NOP on page 0", command_byte(NOP));
+        check_read("00100000");
+        frame("TRIM 4'b1001 again", trim_byte(4'b1001));
+        frame("NOP after TRIM 4'b1001 again", command_byte(NOP));
         check_read("01001000");
 
         // frames cut by csn leave the state alone
@@ -482,7 +620,10 @@ module ppf_logic_tb;
         frame("STEP from 0 to 1 with swap 1", command_byte(STEP));
         frame("NOP with swap 1 tap 1", command_byte(NOP));
 
-        // reset in the middle of a frame clears the state and the frame
+        // reset in the middle of a frame clears the state, BAND and the page
+        // included, and the frame
+        frame("BAND 3 before reset", band_byte(3'd3));
+        frame("page 1 before reset", page_byte(1'b1));
         frame("SET swap 0 tap 3", command_byte(SET, 1'b0, 2'd3));
         step_label = "reset in SET swap 1 tap 2";
         select();
@@ -492,6 +633,7 @@ module ppf_logic_tb;
         ref_reset();
         check_state();
         check_fixed(1'b0, 3'b000, TRIM_RESET);
+        check_band(0);
         check(sdo === 1'b0, $sformatf("sdo %b during reset", sdo));
         rst_n = 1'b1;
         send_bits(command_byte(SET, 1'b1, 2'd2) << 4, 4);

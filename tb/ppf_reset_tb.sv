@@ -22,6 +22,7 @@ module ppf_reset_tb;
     logic       swap;
     logic [3:1] sel;
     logic [3:0] trim;
+    logic [ppf_band::BAND_LINES-1:0] band_en;
 
     ppf_ctrl ctrl (
         .rst_n (rst_n),
@@ -31,22 +32,42 @@ module ppf_reset_tb;
         .sdo   (sdo),
         .swap  (swap),
         .sel   (sel),
-        .trim  (trim)
+        .trim  (trim),
+        .band_en (band_en)
     );
 
     int checks   = 0;
     int unknowns = 0;
     int unsigned seed = SEED;
 
+    // setting 0's enables, MSB first, the first row of the memory file that
+    // logic.sh writes from design/band_table.csv
+    string band_reset;
+
+    task automatic read_band_reset();
+        string path;
+        int    file;
+        band_reset = "no band table";
+        if ($value$plusargs("band_table=%s", path)) begin
+            file = $fopen(path, "r");
+            if (file != 0) begin
+                if ($fscanf(file, "%s", band_reset) != 1)
+                    band_reset = "no row";
+                $fclose(file);
+            end
+        end
+    endtask
+
     // Each output is tested on its own, because Icarus 13 reports
     // $isunknown of a concatenation as 1 even when every bit is known.
     task automatic check_outputs(input string phase);
         checks++;
-        if ($isunknown(sdo) || $isunknown(swap) || $isunknown(sel) || $isunknown(trim)
-                || sdo !== 1'b0 || swap !== 1'b0 || sel !== 3'b000 || trim !== TRIM_RESET) begin
+        if ($isunknown(sdo) || $isunknown(swap) || $isunknown(sel) || $isunknown(trim) || $isunknown(band_en)
+                || sdo !== 1'b0 || swap !== 1'b0 || sel !== 3'b000 || trim !== TRIM_RESET
+                || $sformatf("%b", band_en) != band_reset) begin
             unknowns++;
-            $display("tb: FAIL at %0.1f ns with %s inputs: sdo %b swap %b sel %b trim %b",
-                     $realtime, phase, sdo, swap, sel, trim);
+            $display("tb: FAIL at %0.1f ns with %s inputs: sdo %b swap %b sel %b trim %b band_en %b, expected %s",
+                     $realtime, phase, sdo, swap, sel, trim, band_en, band_reset);
         end
     endtask
 
@@ -60,6 +81,7 @@ module ppf_reset_tb;
     endfunction
 
     initial begin
+        read_band_reset();
         void'($urandom(seed));
 
         for (int cycle = 0; cycle < UNKNOWN_CYCLES; cycle++) begin
