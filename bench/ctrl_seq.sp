@@ -11,7 +11,10 @@ ctrl_seq: ppf_ctrl alone through d_cosim on the top bench's frames
 vsupply vdd 0 pwl(0 0 1u {vdd})
 
 xframes rst_n sclk csn sdi 0 top_frames
-xctrl rst_n sclk csn sdi sdo swap sel1 sel2 sel3 trim0 trim1 trim2 trim3 vdd 0 ppf_ctrl_cosim
+xctrl rst_n sclk csn sdi sdo swap sel1 sel2 sel3 trim0 trim1 trim2 trim3
++ band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11
++ band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23
++ vdd 0 ppf_ctrl_cosim
 
 * output loads
 csdo  sdo  0 100f
@@ -23,6 +26,30 @@ ctrim0 trim0 0 100f
 ctrim1 trim1 0 100f
 ctrim2 trim2 0 100f
 ctrim3 trim3 0 100f
+cband0  band0  0 100f
+cband1  band1  0 100f
+cband2  band2  0 100f
+cband3  band3  0 100f
+cband4  band4  0 100f
+cband5  band5  0 100f
+cband6  band6  0 100f
+cband7  band7  0 100f
+cband8  band8  0 100f
+cband9  band9  0 100f
+cband10 band10 0 100f
+cband11 band11 0 100f
+cband12 band12 0 100f
+cband13 band13 0 100f
+cband14 band14 0 100f
+cband15 band15 0 100f
+cband16 band16 0 100f
+cband17 band17 0 100f
+cband18 band18 0 100f
+cband19 band19 0 100f
+cband20 band20 0 100f
+cband21 band21 0 100f
+cband22 band22 0 100f
+cband23 band23 0 100f
 
 .tran 1n {frames_stop}
 
