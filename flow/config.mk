@@ -14,7 +14,7 @@ export PLATFORM        = ihp-sg13g2
 # ---------------------------------------------------------------------------
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES      = $(PROJECT_DIR)/rtl/ppf_ctrl.sv
+export VERILOG_FILES      = $(PROJECT_DIR)/rtl/ppf_band.sv $(PROJECT_DIR)/rtl/ppf_ctrl.sv
 export SDC_FILE           = $(CONFIG_DIR)constraint.sdc
 
 # ---------------------------------------------------------------------------

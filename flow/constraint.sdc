@@ -46,9 +46,9 @@ set_input_delay -clock sclk -clock_fall -min 1.0  $control_inputs
 set_output_delay -clock sclk -max 10.0 [get_ports sdo]
 set_output_delay -clock sclk -min 0.0  [get_ports sdo]
 
-# swap, sel and trim set the analog switches, which must settle within the
-# period.
-set switch_outputs [get_ports {swap sel[*] trim[*]}]
+# swap, sel, trim and band_en set the analog switches, which must settle
+# within the period.
+set switch_outputs [get_ports {swap sel[*] trim[*] band_en[*]}]
 
 set_output_delay -clock sclk -max 20.0 $switch_outputs
 set_output_delay -clock sclk -min 0.0  $switch_outputs

@@ -28,11 +28,15 @@ def run_script(tmp_path, **environment):
                           env={**os.environ, "SIGNOFF_DIR": str(tmp_path / "run"), **environment})
 
 
-def icarus_reset_count(tmp_path, rtl):
+def icarus_reset_count(tmp_path, rtl, table=ROOT / "design" / "band_table.csv"):
     binary = tmp_path / "reset.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "ppf_reset_tb", "-o", str(binary), str(rtl),
-                    str(ROOT / "tb" / "ppf_reset_tb.sv")], check=True, capture_output=True)
-    log = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
+    memory = tmp_path / "band_table.mem"
+    with open(memory, "w") as handle:
+        subprocess.run(["awk", "-f", str(ROOT / "tb" / "band_table.awk"), str(table)], check=True, stdout=handle)
+    subprocess.run(["iverilog", "-g2012", "-s", "ppf_reset_tb", "-o", str(binary), str(ROOT / "rtl" / "ppf_band.sv"),
+                    str(rtl), str(ROOT / "tb" / "ppf_reset_tb.sv")], check=True, capture_output=True)
+    log = subprocess.run(["vvp", "-n", str(binary), f"+band_table={memory}"], check=True, capture_output=True,
+                         text=True).stdout
     return figures.figure(log, "reset_unknowns")
 
 
@@ -91,6 +95,15 @@ def test_script_fails_when_the_simulation_prints_no_count(tmp_path):
     assert "printed no failures" in result.stderr
 
 
+def test_script_fails_on_a_garbled_band_table(tmp_path):
+    table = tmp_path / "band_table.csv"
+    table.write_text((ROOT / "design" / "band_table.csv").read_text().replace("setting,", "band,", 1))
+    result = run_script(tmp_path, PPF_BAND_TABLE=str(table))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "the band table cannot be read" in result.stderr
+
+
 def test_script_passes_on_the_clean_controller_and_model(tmp_path):
     assert (ROOT / "model" / "ppf_model.sv").is_file(), "the real-number model is missing"
     result = run_script(tmp_path)
@@ -110,6 +123,7 @@ def test_reset_test_passes_on_the_controller(tmp_path):
     ("readback <= 7'd0;", "readback <= readback;"),
     ("swap <= 1'b0;\n            sel  <= 3'b000;", "swap <= sdi;\n            sel  <= 3'b000;"),
     ("trim <= TRIM_NOMINAL;", "trim <= trim;"),
+    ("band_en <= ppf_band::band_enables(3'd0);", "band_en <= band_en;"),
 ])
 def test_reset_test_counts_an_output_left_unknown(tmp_path, reset, kept):
     text = (ROOT / "rtl" / "ppf_ctrl.sv").read_text()
@@ -125,3 +139,23 @@ def test_reset_test_counts_a_wrong_trim_code(tmp_path):
     rtl = tmp_path / "ppf_ctrl.sv"
     rtl.write_text(text.replace("TRIM_NOMINAL = 4'd6;", "TRIM_NOMINAL = 4'd9;", 1))
     assert icarus_reset_count(tmp_path, rtl) > 0
+
+
+def test_reset_test_counts_wrong_band_enables(tmp_path):
+    text = (ROOT / "rtl" / "ppf_ctrl.sv").read_text()
+    reset = "band_en <= ppf_band::band_enables(3'd0);"
+    assert reset in text
+    rtl = tmp_path / "ppf_ctrl.sv"
+    rtl.write_text(text.replace(reset, "band_en <= ppf_band::band_enables(3'd1);", 1))
+    assert icarus_reset_count(tmp_path, rtl) > 0
+
+
+def test_reset_test_holds_band_en_to_the_table(tmp_path):
+    lines = (ROOT / "design" / "band_table.csv").read_text().splitlines()
+    fields = lines[2].split(",")
+    assert fields[0] == "0"
+    element = next(index for index in range(3, len(fields)) if fields[index])
+    fields[element] = "10"[int(fields[element][0])] + fields[element][1:]
+    table = tmp_path / "band_table.csv"
+    table.write_text("\n".join(lines[:2] + [",".join(fields)] + lines[3:]) + "\n")
+    assert icarus_reset_count(tmp_path, ROOT / "rtl" / "ppf_ctrl.sv", table) > 0
