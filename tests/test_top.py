@@ -3,6 +3,9 @@
 # ---------------------------------------------------------------------------
 
 import importlib.util
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -46,3 +49,72 @@ def test_the_decks_carry_what_top_replaces():
     assert ".include spice/ppf_ctrl_cosim.spice" in text and ".include bench/top_frames.inc" in text
     assert "trim0d trim1d trim2d trim3d" in text
     assert ".include bench/trim_search.inc" in (ROOT / "bench" / "top_search.sp").read_text()
+
+
+# ---------------------------------------------------------------------------
+# BAND lines of the controller's wrapper
+# ---------------------------------------------------------------------------
+
+def band_lines():
+    found = re.search(r"localparam int BAND_LINES = (\d+);", (ROOT / "rtl" / "ppf_band.sv").read_text())
+    assert found, "rtl/ppf_band.sv has no BAND_LINES"
+    return int(found.group(1))
+
+
+def joined(path):
+    """The deck's lines with their continuations joined."""
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def statement(path, start):
+    found = [line.split() for line in joined(path) if line.startswith(start)]
+    assert len(found) == 1, f"{path} has {len(found)} lines starting {start!r}"
+    return found[0]
+
+
+def test_wrapper_maps_every_band_line_in_port_order():
+    wrapper = ROOT / "spice" / "ppf_ctrl_cosim.spice"
+    lines = band_lines()
+    ports = statement(wrapper, ".subckt ppf_ctrl_cosim")[2:]
+    assert ports[:13] == "rst_n sclk csn sdi sdo swap sel1 sel2 sel3 trim0 trim1 trim2 trim3".split()
+    assert ports[13:] == [f"band{index}" for index in range(lines)] + ["vdd", "vss"]
+
+    # d_cosim takes the module's outputs in port order, each vector MSB first
+    outputs = " ".join(statement(wrapper, "acosim"))
+    expected = ["sdo_d", "swap_d", "sel3_d", "sel2_d", "sel1_d", "trim3_d", "trim2_d", "trim1_d", "trim0_d"]
+    expected += [f"band{index}_d" for index in reversed(range(lines))]
+    assert re.search(r"\]\s*\[(.*?)\]", outputs).group(1).split() == expected
+
+    bridge = re.findall(r"\[(.*?)\]", " ".join(statement(wrapper, "aband")))
+    assert [names.split() for names in bridge] == [[f"band{index}_d" for index in range(lines)],
+                                                   [f"band{index}" for index in range(lines)]]
+
+
+@pytest.mark.parametrize("deck", ["top.sp", "ctrl_seq.sp"])
+def test_benches_end_every_band_line_on_a_load(deck):
+    path = ROOT / "bench" / deck
+    lines = band_lines()
+    instance = statement(path, "xctrl")
+    assert instance[-1] == "ppf_ctrl_cosim"
+    assert instance[14:-3] == [f"band{index}" for index in range(lines)]
+    loads = {words[1] for words in map(str.split, joined(path)) if words and words[0].startswith("cband")}
+    assert loads == {f"band{index}" for index in range(lines)}
+
+
+def test_tap_cross_still_crosses_sel1_and_sel2_alone(tmp_path):
+    (tmp_path / "spice").mkdir()
+    shutil.copy(ROOT / "spice" / "ppf_ctrl_cosim.spice", tmp_path / "spice")
+    result = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "tap_cross.patch")],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    before = joined(ROOT / "spice" / "ppf_ctrl_cosim.spice")
+    after = joined(tmp_path / "spice" / "ppf_ctrl_cosim.spice")
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    assert len(before) == len(after) and len(changed) == 1
+    assert changed[0][1] == changed[0][0].replace("sel1 sel2", "sel2 sel1")
