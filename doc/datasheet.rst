@@ -76,7 +76,9 @@ vdd, vss                    supply    1.2 V rail and ground
 
 swap, sel[3:1] and trim[3:0] run from ppf_ctrl to phase_switch, tap_mux
 and the core inside the IP. The analog blocks make their own
-complementary gate drive from them.
+complementary gate drive from them. band_en[23:0] carries the capacitor
+group enables of the BAND setting (section 7). The analog blocks do not
+take it yet.
 
 3. Operating conditions
 =======================
@@ -182,14 +184,17 @@ sampled on rising sclk at up to 10 MHz. A frame acts on its eighth bit,
 and csn high clears a partial frame. The commands are listed below.
 
 ============ ======= =====================================================
-Bits 7:4     Name    Action
+Frames       Name    Action
 ============ ======= =====================================================
-0000         NOP     none
-0001         TRIM    trim = bits 3:0
-001x         NOP     none (0x20 to 0x3F, kept for the band register)
-01xx         SET     swap = bit 0, tap = bits 2:1 (0 pads off, 1 to 3 stage)
-10xx         STEP    tap = 1, 2, 3, 1 and so on, from 0 to 1
-11xx         CLEAR   swap = 0, tap = 0, trim kept
+0x00 to 0x0F NOP     none
+0x10 to 0x1F TRIM    trim = bits 3:0
+0x20 to 0x24 BAND    band = bits 2:0
+0x25 to 0x27 BAND    reserved codes 5 to 7, no change
+0x28, 0x29   PAGE    readback page = bit 0
+0x2A to 0x3F NOP     none
+0x40 to 0x7F SET     swap = bit 0, tap = bits 2:1 (0 pads off, 1 to 3 stage)
+0x80 to 0xBF STEP    tap = 1, 2, 3, 1 and so on, from 0 to 1
+0xC0 to 0xFF CLEAR   swap = 0, tap = 0, trim, band and page kept
 ============ ======= =====================================================
 
 With swap 0 the filter passes the tester's quadrature source as the wanted
@@ -273,28 +278,49 @@ The controller holds the state below. rst_n clears every register, the
 bit counter and the sdo shift register, so the pads are off and the phase
 order is normal after reset.
 
-=========== ====== ======= ===============================================
-Register    Bits   Reset   Function
-=========== ====== ======= ===============================================
-swap        1      0       input phase order, 1 exchanges in90 and in270
-sel[3:1]    3      000     one-hot tap, sel[N] puts stage N on the pads
-trim[3:0]   4      0110    resistor trim code, 6 is nominal RC
-count       3      000     bit counter of the frame, cleared by csn high
-received    7      0       frame bits shifted in, cleared by csn high
-readback    7      0       sdo shift register, cleared by csn high
-=========== ====== ======= ===============================================
+=========== ====== ========= =============================================
+Register    Bits   Reset     Function
+=========== ====== ========= =============================================
+swap        1      0         input phase order, 1 exchanges in90 and in270
+sel[3:1]    3      000       one-hot tap, sel[N] puts stage N on the pads
+trim[3:0]   4      0110      resistor trim code, 6 is nominal RC
+band        3      000       BAND setting, 0 to 4
+band_en     24     setting 0 capacitor group enables of the BAND setting
+page        1      0         readback page
+count       3      000       bit counter of the frame, cleared by csn high
+received    7      0         frame bits shifted in, cleared by csn high
+readback    7      0         sdo shift register, cleared by csn high
+=========== ====== ========= =============================================
 
-During each frame sdo shifts out the state held when the frame began, as
-the byte below, MSB first. sdo is low while csn is high.
+band_en is decoded from band on each BAND write and held in flops, like
+sel and trim, so the group switches cannot glitch. Its bits are the
+group enables of the band table (design/band_table.csv), one for each
+switched group, in the order below, group 0 of each element first.
 
-======= =================================================
-Bits    Content
-======= =================================================
-7       0
-6:3     trim
-2:1     tap, the binary form of sel[3:1] (0 pads off)
-0       swap
-======= =================================================
+========= ===================
+band_en   Element
+========= ===================
+3:0       stage 1, C1
+7:4       stage 1, C2
+11:8      stage 2, C1
+15:12     stage 2, C2
+19:16     stage 3, C1
+23:20     stage 3, C2
+========= ===================
+
+During each frame sdo shifts out the state held when the frame began,
+MSB first, as one of the bytes below. A PAGE frame selects the byte of
+the frames after it, and reset selects page 0. sdo is low while csn is
+high.
+
+======= ============================================= ===========
+Bits    Page 0                                        Page 1
+======= ============================================= ===========
+7       0                                             0
+6:3     trim                                          0
+2:1     tap, the binary form of sel[3:1] (0 pads off) band[2:1]
+0       swap                                          band[0]
+======= ============================================= ===========
 
 8. Real-number model
 ====================
@@ -330,13 +356,16 @@ frequency at every corner, and each tap read at the pads.
 =============
 
 ppf_ctrl is checked in Icarus by a self-checking testbench around the
-model (tb/), which sends TRIM at every code, SET, STEP, CLEAR, NOP and the
-reserved frames of the NOP space, partial frames
-cut by csn, csn toggles and a reset in the middle of a frame, reads back
-sdo after every frame and checks at the model's pads that swap reverses
-the phase order and that each tap shows its own stage. A reset test holds
-rst_n low with the other inputs unknown and then random, and checks every
-output for unknown values. The block is placed and routed with the kit's
+model (tb/), which sends TRIM at every code, BAND from every setting to
+every setting and its reserved codes, both PAGE frames, SET, STEP, CLEAR,
+NOP and the reserved frames of the NOP space, partial frames cut by csn,
+csn toggles and a reset in the middle of a frame, reads back sdo after
+every frame and checks at the model's pads that swap reverses the phase
+order and that each tap shows its own stage. It holds band_en at every
+half clock to the band table, which it reads with its own reader, apart
+from the generator of the controller's decode. A reset test holds rst_n
+low with the other inputs unknown and then random, and checks every
+output for unknown values and for its reset value, band_en included. The block is placed and routed with the kit's
 stock OpenROAD flow (flow/, doc/flow.rst). The figures of the release run
 are listed below.
 

@@ -249,31 +249,65 @@ on rising sclk. A frame acts on its eighth bit, and csn high clears a
 partial frame. The commands are listed below.
 
 ============ ======= ==============================================
-Bits 7:4     Name    Action
+Frames       Name    Action
 ============ ======= ==============================================
-0000         NOP     none
-0001         TRIM    trim = bits 3:0
-001x         NOP     none (0x20 to 0x3F, kept for BAND)
-01xx         SET     swap = bit 0, tap = bits 2:1 (0 pads off)
-10xx         STEP    tap 1, 2, 3, 1 and so on, from 0 to 1
-11xx         CLEAR   swap = 0, tap = 0, trim kept
+0x00 to 0x0F NOP     none
+0x10 to 0x1F TRIM    trim = bits 3:0
+0x20 to 0x27 BAND    band = bits 2:0, codes 5 to 7 ignored
+0x28, 0x29   PAGE    readback page = bit 0
+0x2A to 0x3F NOP     none
+0x40 to 0x7F SET     swap = bit 0, tap = bits 2:1 (0 pads off)
+0x80 to 0xBF STEP    tap 1, 2, 3, 1 and so on, from 0 to 1
+0xC0 to 0xFF CLEAR   swap = 0, tap = 0, trim, band and page kept
 ============ ======= ==============================================
 
 trim[3:0] drives the resistor trim switches and is held in flops, like
 sel. rst_n sets it to 6, the code of nominal RC.
 
 During each frame sdo shifts out the state held when the frame began, as
-the byte below, MSB first. It is launched on falling sclk and is low while
-csn is high.
+one of the bytes below, MSB first. It is launched on falling sclk and is
+low while csn is high. PAGE selects the byte of the frames after it, and
+rst_n selects page 0, so a tester that never sends PAGE reads the byte of
+page 0 alone.
 
-======= =======
-Bits    Content
-======= =======
-7       0
-6:3     trim
-2:1     tap
-0       swap
-======= =======
+======= ======= =========
+Bits    Page 0  Page 1
+======= ======= =========
+7       0       0
+6:3     trim    0
+2:1     tap     band[2:1]
+0       swap    band[0]
+======= ======= =========
+
+BAND and PAGE take the free frames 0x20 to 0x29 of the NOP space, so the
+frames of the earlier controller keep their meaning. A BAND frame stores
+the setting and its capacitor group enables, band_en, in flops on the
+eighth bit, and a reserved code leaves both alone. The decode is a case
+over the five settings in the package ppf_band (rtl/ppf_band.sv), which
+``make rtl`` writes with rtl/band_decode.py from the element design's
+band table (design/band_table.csv). The package is committed, so that the
+flow and the benches need no build, and a test holds it to the table.
+band_en[0] is group 0 of stage 1's C1, and the groups of stage 1's C2,
+stage 2's C1 and C2 and stage 3's C1 and C2 follow, each from group 0.
+The controller only holds the enables; each group switch breaking before
+its shorting switch makes is left to the analog's local drive. The band
+table in the tree is provisional, written by hand with thermometer codes
+ranked by the planned zeros of section 10 of the architecture, until
+``make design`` generates it.
+
+The testbench reads the band table with its own awk reader
+(tb/band_table.awk), not through rtl/band_decode.py, so a slip in the
+decode or its generator shows as failed checks. It sends BAND from every
+setting to every setting under two states of swap, tap and trim, the
+reserved codes, BAND and PAGE frames cut by csn, CLEAR with BAND set and
+a reset with BAND and page 1 set, and checks band_en against the table at
+every half clock. The run of ``signoff sim signoff/hinvpolyphase.toml
+logic --corner tt_27C_1v20`` on the provisional table gave 0 failures in
+3475 checks and 0 reset unknowns in 5200 checks. The planted fault
+tests/faults/band_decode_swap.patch exchanges group 0 and group 3 of stage
+2's C1 in the generator. After ``make rtl`` in a scratch copy it gave 1185
+failures and 5200 reset unknowns, step_wrap.patch gave 246 failures and
+trim_bit_order.patch 954.
 
 rst_n is asynchronous and has no power-on source, so it must be held low
 until the supply has settled. The frame registers are also cleared by csn
@@ -297,6 +331,17 @@ no error at tt_27C_1v20, and a deck run by hand with a TRIM write of 9
 showed trim0 and trim3 high and trim1 and trim2 low. In a scratch copy whose CLEAR left
 tap 3 on, top printed ``irr_db = failed`` at tt_27C_1v20, from both the
 readback and the pads-off window (-0.0005 dB).
+
+The d_cosim wrapper passes band_en through its own output bridge, and the
+top bench and ctrl_seq end each of the 24 lines on 100 fF, because the
+analog blocks take no BAND yet. With band_en added, ctrl_seq read back
+with no error at tt_27C_1v20, and a copy of its deck that printed the
+lines showed setting 0's enables after reset, each on its own line. top
+at tt_27C_1v20 found code 7, read back with no error and gave 45.758 dB
+at the pads. The routed controller (``signoff sim
+signoff/hinvpolyphase.toml flow --corner tt_27C_1v20``) kept 28.625 ns of
+setup slack, 0.190 ns of hold slack and no route violation, with band_en
+constrained like sel and trim.
 
 6. Drawn core
 =============
