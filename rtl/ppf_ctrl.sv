@@ -111,8 +111,7 @@ module ppf_ctrl (
     end
 
     // BAND and readback page on the eighth bit
-    // Only the enables are held here; the analog's local drive breaks each
-    // group switch before its shorting switch makes.
+    // Enables only: the analog's local drive breaks each group before its short makes.
     always_ff @(posedge sclk or negedge reset_n) begin
         if (!reset_n) begin
             band    <= 3'd0;
