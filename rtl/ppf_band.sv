@@ -14,8 +14,8 @@ package ppf_band;
     // up, in the order stage1_c1, stage1_c2, stage2_c1 ... stage3_c2.
     function automatic logic [BAND_LINES-1:0] band_enables(input logic [2:0] setting);
         case (setting)
-            3'd0:    return 24'b1111_1111_0011_0011_0001_0001;
-            3'd1:    return 24'b0111_0111_1111_1111_1111_1111;
+            3'd0:    return 24'b0111_1111_0011_0011_0001_0001;
+            3'd1:    return 24'b1111_0111_1111_1111_1111_1111;
             3'd2:    return 24'b0011_0011_0111_0111_0111_0111;
             3'd3:    return 24'b0001_0001_0001_0001_0011_0011;
             3'd4:    return 24'b0000_0000_0000_0000_0000_0000;
