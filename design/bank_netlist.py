@@ -1,0 +1,431 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# bank_netlist.py  stages with banked C1 and C2, trial netlists
+# ---------------------------------------------------------------------------
+
+import argparse
+import csv
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import drawn
+import kit
+import resistor_trim as trim
+from stage_netlist import PAIR_TEXT, chain_lines, describe_chain, mos_card
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT / "rtl"))
+import band_decode  # noqa: E402
+
+BANK_TABLE = HERE / "bank_elements.csv"
+BAND_TABLE = HERE / "band_table.csv"
+WRITER = "make bank-trial (python3 design/bank_netlist.py)"
+
+ELEMENTS = ("c1", "c2")
+BANK_COLUMNS = ("stage", "element", "part", "target_pf", "w_um", "l_um", "drawn_pf",
+                "switch_fingers", "switch_nmos_finger_um", "switch_pmos_finger_um",
+                "short_fingers", "short_nmos_finger_um", "short_pmos_finger_um", "gate_l_um")
+SWITCH_COLUMNS = BANK_COLUMNS[7:]
+DRAWN_TOLERANCE = 1e-4
+
+# Local drive of a group. Both switch gates come from NOR gates that each
+# wait for the other's gate through two inverters, one of them long, so a
+# switch can only close once the other has opened.
+LOGIC_L_UM = 0.13
+DELAY_L_UM = 2.0
+
+
+class BankTableError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Bank table
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Part:
+    stage: int
+    element: str
+    name: str
+    capacitor: drawn.Drawn
+    switch: trim.Gate = None
+    short: trim.Gate = None
+
+    @property
+    def group(self):
+        return None if self.name == "fixed" else int(self.name[1:])
+
+
+@dataclass(frozen=True)
+class Bank:
+    stage: int
+    element: str
+    fixed: Part
+    groups: tuple
+
+
+def _positive(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BankTableError(f"{what} '{text}' is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise BankTableError(f"{what} {text} is not positive")
+    return value
+
+
+def _gate(row, name):
+    try:
+        fingers = int(row[f"{name}_fingers"])
+    except ValueError:
+        raise BankTableError(f"{name}_fingers '{row[f'{name}_fingers']}' is not a whole number") from None
+    if fingers < 1:
+        raise BankTableError(f"{name}_fingers {fingers} is less than one")
+    return trim.Gate(fingers, _positive(row[f"{name}_nmos_finger_um"], f"{name}_nmos_finger_um"),
+                     _positive(row[f"{name}_pmos_finger_um"], f"{name}_pmos_finger_um"))
+
+
+def read_banks(path=BANK_TABLE):
+    """{(stage, element): Bank} of bank_elements.csv, one phase each."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BankTableError(f"cannot read {path}: {error.strerror}") from None
+    if not lines or not lines[0].startswith("# generated"):
+        raise BankTableError(f"{path}: the first line is not the generated banner")
+    body = [(number, line) for number, line in enumerate(lines, 1) if line.strip() and not line.startswith("#")]
+    if not body or tuple(body[0][1].split(",")) != BANK_COLUMNS:
+        raise BankTableError(f"{path}: no header {','.join(BANK_COLUMNS)}")
+
+    parts = {}
+    for number, line in body[1:]:
+        where = f"{path}, line {number}"
+        fields = next(csv.reader([line]))
+        if len(fields) != len(BANK_COLUMNS):
+            raise BankTableError(f"{where}: {len(fields)} fields, expected {len(BANK_COLUMNS)}")
+        row = dict(zip(BANK_COLUMNS, fields))
+        try:
+            stage, element, name = int(row["stage"]), row["element"], row["part"]
+            if stage not in (1, 2, 3) or element not in ELEMENTS:
+                raise BankTableError(f"no bank stage {row['stage']} {element}")
+            w_um, l_um = _positive(row["w_um"], "w_um"), _positive(row["l_um"], "l_um")
+            capacitor = drawn.Drawn(stage, element, _positive(row["target_pf"], "target_pf") * 1e-12, w_um, l_um, 0)
+            written = _positive(row["drawn_pf"], "drawn_pf") * 1e-12
+            if abs(capacitor.value() / written - 1) > DRAWN_TOLERANCE:
+                raise BankTableError(f"drawn_pf {row['drawn_pf']} does not follow from {w_um} x {l_um} um")
+            found = parts.setdefault((stage, element), [])
+            if name == "fixed":
+                if found:
+                    raise BankTableError("the fixed part is not the bank's first row")
+                if any(row[column] for column in SWITCH_COLUMNS):
+                    raise BankTableError("the fixed part has a switch")
+                found.append(Part(stage, element, name, capacitor))
+                continue
+            if not found or name != f"g{len(found) - 1}":
+                raise BankTableError(f"part '{name}' out of order, expected g{max(len(found) - 1, 0)}")
+            if _positive(row["gate_l_um"], "gate_l_um") != trim.GATE_L_UM:
+                raise BankTableError(f"gate_l_um {row['gate_l_um']}, the switches are drawn at {trim.GATE_L_UM} um")
+            found.append(Part(stage, element, name, capacitor, _gate(row, "switch"), _gate(row, "short")))
+        except BankTableError as error:
+            raise BankTableError(f"{where}: {error}") from None
+
+    expected = [(stage, element) for stage in (1, 2, 3) for element in ELEMENTS]
+    if sorted(parts) != expected:
+        raise BankTableError(f"{path}: banks {sorted(parts)}, expected C1 and C2 of stages 1 to 3")
+    return {key: Bank(*key, found[0], tuple(found[1:])) for key, found in parts.items()}
+
+
+def read_settings(banks, path=BAND_TABLE):
+    """Band table rows, each bank's group count held to the bank table."""
+    try:
+        table = band_decode.read_table(path)
+        bands = band_bands(path)
+    except band_decode.BandTableError as error:
+        raise BankTableError(str(error)) from None
+    for (stage, element), bank in banks.items():
+        column = f"stage{stage}_{element}"
+        if len(table[0][column]) != len(bank.groups):
+            raise BankTableError(f"{path}: {column} has {len(table[0][column])} groups, "
+                                 f"{len(bank.groups)} in the bank table")
+    return table, bands
+
+
+def band_bands(path=BAND_TABLE):
+    """(low_hz, high_hz) of every setting."""
+    lines = Path(path).read_text().splitlines()[2:]
+    return [(float(line.split(",")[1]), float(line.split(",")[2])) for line in lines]
+
+
+def enable_ports(banks, stage):
+    return [f"en_{element}_{group.group}" for element in ELEMENTS for group in banks[(stage, element)].groups]
+
+
+def band_lines(banks):
+    """{(stage, element, group): band_en bit}, bit 0 stage1_c1 group 0."""
+    found, bit = {}, 0
+    for stage in (1, 2, 3):
+        for element in ELEMENTS:
+            for group in banks[(stage, element)].groups:
+                found[(stage, element, group.group)] = bit
+                bit += 1
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Stage
+# ---------------------------------------------------------------------------
+
+def settings_on(table, stage, element, group):
+    return [setting for setting, row in enumerate(table) if row[f"stage{stage}_{element}"][group] == "1"]
+
+
+def nor_lines(name, output, first, second, what, load_um):
+    middle = f"{output}m"
+    return [
+        f"* {what} NOR, 2/0.13 um nmos and 8/0.13 um pmos in series, into {load_um:.1f} um of switch gate",
+        mos_card(f"xmn_{name}_a", output, first, "vss", "vss", "sg13_lv_nmos", 1, 2.0, LOGIC_L_UM),
+        mos_card(f"xmn_{name}_b", output, second, "vss", "vss", "sg13_lv_nmos", 1, 2.0, LOGIC_L_UM),
+        mos_card(f"xmp_{name}_a", middle, first, "vdd", "vdd", "sg13_lv_pmos", 1, 8.0, LOGIC_L_UM),
+        mos_card(f"xmp_{name}_b", output, second, middle, "vdd", "sg13_lv_pmos", 1, 8.0, LOGIC_L_UM),
+    ]
+
+
+def inverter_lines(name, output, source, comment, nmos_um, pmos_um, length_um):
+    return [f"* {comment}",
+            mos_card(f"xmn_{name}", output, source, "vss", "vss", "sg13_lv_nmos", 1, nmos_um, length_um),
+            mos_card(f"xmp_{name}", output, source, "vdd", "vdd", "sg13_lv_pmos", 1, pmos_um, length_um)]
+
+
+def drive_lines(element, group):
+    """Gates of one group's switches in all four phases. The group gate waits
+    for the delayed shorting gate and the other way round."""
+    index = group.group
+    enable, inverse = f"en_{element}_{index}", f"{element}e{index}b"
+    gate, short = f"{element}g{index}", f"{element}s{index}"
+    four = len(drawn.PHASES)
+    lines = [f"* {element.upper()} group {index} drive"]
+    lines += inverter_lines(f"{element}e{index}", inverse, enable,
+                            "enable inverse, 2/0.13 and 4/0.13 um: static line", 2.0, 4.0, LOGIC_L_UM)
+    lines += nor_lines(f"{element}g{index}", gate, inverse, f"{short}d", "group gate", four * group.switch.nmos_um)
+    lines += inverter_lines(f"{element}g{index}b", f"{gate}b", gate,
+                            f"pmos gate, 2/0.13 and 4/0.13 um into {four * group.switch.pmos_um:.1f} um of switch gate",
+                            2.0, 4.0, LOGIC_L_UM)
+    lines += inverter_lines(f"{element}g{index}d", f"{gate}d", f"{gate}b",
+                            "delay, 0.5/2 and 1/2 um: the shorting gate waits on it", 0.5, 1.0, DELAY_L_UM)
+    lines += nor_lines(f"{element}s{index}", short, enable, f"{gate}d", "shorting gate", four * group.short.nmos_um)
+    lines += inverter_lines(f"{element}s{index}b", f"{short}b", short,
+                            f"pmos gate, 2/0.13 and 4/0.13 um into {four * group.short.pmos_um:.1f} um of switch gate",
+                            2.0, 4.0, LOGIC_L_UM)
+    lines += inverter_lines(f"{element}s{index}d", f"{short}d", f"{short}b",
+                            "delay, 0.5/2 and 1/2 um: the group gate waits on it", 0.5, 1.0, DELAY_L_UM)
+    return lines
+
+
+def cmim_card(name, top, bottom, part):
+    return f"{name} {top} {bottom} cap_cmim w={part.capacitor.w_um:.2f}u l={part.capacitor.l_um:.2f}u"
+
+
+def bank_lines(bank, phase, gate_node, other, table, bands):
+    """Fixed part on the gate node, then each group's plate behind its
+    switch, with its shorting switch to the other plate."""
+    element = bank.element
+    sizing = kit.switch(trim.SIZING_CORNER)
+    lines = [f"* {element.upper()} fixed part, {bank.fixed.capacitor.value() * 1e12:.3f} pF",
+             cmim_card(f"x{element}_{phase}", gate_node, other, bank.fixed)]
+    for group in bank.groups:
+        index = group.group
+        plate = f"{element}t{index}_{phase}"
+        value = group.capacitor.value()
+        on = settings_on(table, bank.stage, element, index)
+        top = max((bands[setting][1] for setting in on), default=math.nan)
+        ohm = group.switch.resistance(sizing)
+        pole = 1 / (2 * math.pi * ohm * value)
+        lines.append(f"* {element.upper()} group {index}, {value * 1e12:.3f} pF, on in settings "
+                     f"{' '.join(str(setting) for setting in on) or 'none'}")
+        lines.append(cmim_card(f"x{element}g{index}_{phase}", plate, other, group))
+        lines.append(f"* group switch, {ohm:.0f} ohm at {trim.SIZING_CORNER}: pole with its group at "
+                     f"{pole / 1e6:.0f} MHz, {pole / top:.1f} times the top of its highest band")
+        lines.append(mos_card(f"xmn_{element}g{index}_{phase}", gate_node, f"{element}g{index}", plate, "vss",
+                              "sg13_lv_nmos", group.switch.fingers, group.switch.nmos_finger_um, trim.GATE_L_UM))
+        lines.append(mos_card(f"xmp_{element}g{index}_{phase}", gate_node, f"{element}g{index}b", plate, "vdd",
+                              "sg13_lv_pmos", group.switch.fingers, group.switch.pmos_finger_um, trim.GATE_L_UM))
+        lines.append("* shorting switch, smallest gate: it holds the plate's DC level and carries no signal")
+        lines.append(mos_card(f"xmn_{element}s{index}_{phase}", plate, f"{element}s{index}", other, "vss",
+                              "sg13_lv_nmos", group.short.fingers, group.short.nmos_finger_um, trim.GATE_L_UM))
+        lines.append(mos_card(f"xmp_{element}s{index}_{phase}", plate, f"{element}s{index}b", other, "vdd",
+                              "sg13_lv_pmos", group.short.fingers, group.short.pmos_finger_um, trim.GATE_L_UM))
+    return lines
+
+
+def describe_bank(bank):
+    groups = " ".join(f"{group.capacitor.value() * 1e12:.3f}" for group in bank.groups)
+    return (f"{bank.element.upper()} fixed {bank.fixed.capacitor.value() * 1e12:.3f} pF, "
+            f"groups {groups} pF from group 0")
+
+
+def stage_text(number, product, banks, table, bands):
+    pair = product.design.pairs[number - 1]
+    trimmed = product.stages[number - 1]
+    bits = trim.STAGE_BITS[number]
+    trim_ports = " ".join(f"trim{bit}" for bit in bits)
+    enables = " ".join(enable_ports(banks, number))
+    columns = " ".join(f"{table[setting][f'stage{number}_c1']}/{table[setting][f'stage{number}_c2']}"
+                       for setting in range(len(table)))
+
+    out = [
+        "* ---------------------------------------------------------------------------",
+        f"* stage{number}.spice  polyphase stage, {PAIR_TEXT[pair.name]}, trimmed R, banked C",
+        "* ---------------------------------------------------------------------------",
+        f"* Generated by {WRITER}",
+        "* from design/wide.json, design/bank_elements.csv and design/band_table.csv;",
+        "* do not edit. A trial on the schematic: the drawn core still holds the",
+        "* fixed C1 and C2.",
+        "*",
+        "* C1 of phase k hangs on drive point k+90, C2 on the phase's output. Each is",
+        "* a fixed part on the gate node and groups whose top plates sit behind a",
+        "* group switch to the gate node. A group that is off has its top plate",
+        "* shorted to its other plate, so it carries no current and the plate keeps",
+        "* a DC path. en_c1_G and en_c2_G enable group G; the switches of a group",
+        "* break before they make in either direction.",
+        "* R1 and R2 are the trimmed chains of the committed stage.",
+        "*",
+    ]
+    out += ["* " + describe_chain(trimmed, chain) for chain in trim.CHAINS]
+    out += ["* " + describe_bank(banks[(number, element)]) for element in ELEMENTS]
+    out += [f"* C1/C2 enables of settings 0 to {len(table) - 1}, group 0 first: {columns}"]
+    out += [
+        "",
+        f".subckt stage{number} a0 a90 a180 a270 y0 y90 y180 y270 {trim_ports}",
+        f"+ {enables} vdd vss",
+        "",
+        "* trim gate drive",
+        "* 2/0.13 um and 4/0.13 um: static lines, speed is no concern",
+    ]
+    for bit in bits:
+        out.append(mos_card(f"xmn_trimb{bit}", f"trimb{bit}", f"trim{bit}", "vss", "vss", "sg13_lv_nmos", 1, 2.0, 0.13))
+        out.append(mos_card(f"xmp_trimb{bit}", f"trimb{bit}", f"trim{bit}", "vdd", "vdd", "sg13_lv_pmos", 1, 4.0, 0.13))
+
+    for element in ELEMENTS:
+        for group in banks[(number, element)].groups:
+            out += [""] + drive_lines(element, group)
+
+    for index, phase in enumerate(drawn.PHASES):
+        lagging = drawn.PHASES[(index + 1) % 4]
+        gate_node = f"n{phase}"
+        out += ["", f"* phase {phase}"]
+        out += chain_lines(number, "r1", phase, f"a{phase}", gate_node, trimmed.fixed["r1"],
+                           [segment for segment in trimmed.segments if segment.chain == "r1" and segment.phase == phase])
+        out += bank_lines(banks[(number, "c1")], phase, gate_node, f"a{lagging}", table, bands)
+        out += chain_lines(number, "r2", phase, f"y{phase}", gate_node, trimmed.fixed["r2"],
+                           [segment for segment in trimmed.segments if segment.chain == "r2" and segment.phase == phase])
+        out += bank_lines(banks[(number, "c2")], phase, gate_node, f"y{phase}", table, bands)
+        out.append(f"xinv_{phase} {gate_node} y{phase} vdd vss hinv")
+    out += [f".ends stage{number}", ""]
+    return "\n".join(out)
+
+
+# ---------------------------------------------------------------------------
+# Core and top
+# ---------------------------------------------------------------------------
+
+def band_ports(banks):
+    return [f"band{bit}" for bit in range(len(band_lines(banks)))]
+
+
+def wrapped(ports, width=78):
+    lines, line = [], "+"
+    for port in ports:
+        if len(line) + len(port) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + port
+    return lines + [line]
+
+
+def core_text(banks):
+    lines = band_lines(banks)
+    stage_bands = {stage: [f"band{lines[(stage, element, group.group)]}"
+                           for element in ELEMENTS for group in banks[(stage, element)].groups]
+                   for stage in (1, 2, 3)}
+    out = [
+        "* ---------------------------------------------------------------------------",
+        "* core.spice  three banked polyphase stages in cascade",
+        "* ---------------------------------------------------------------------------",
+        f"* Generated by {WRITER}; do not edit.",
+        "* band0 to band23 are band_en of ppf_ctrl: bit 0 is stage 1 C1 group 0,",
+        "* then its further groups, stage 1 C2, stage 2 C1 ... stage 3 C2.",
+        "",
+        ".subckt core a0 a90 a180 a270",
+        "+ y1_0 y1_90 y1_180 y1_270 y2_0 y2_90 y2_180 y2_270 y3_0 y3_90 y3_180 y3_270",
+        "+ trim0 trim1 trim2 trim3",
+        *wrapped(band_ports(banks) + ["vdd", "vss"]),
+        "xstage1 a0 a90 a180 a270 y1_0 y1_90 y1_180 y1_270 trim2 trim3",
+        *wrapped(stage_bands[1] + ["vdd", "vss", "stage1"]),
+        "xstage2 y1_0 y1_90 y1_180 y1_270 y2_0 y2_90 y2_180 y2_270 trim0 trim1 trim2 trim3",
+        *wrapped(stage_bands[2] + ["vdd", "vss", "stage2"]),
+        "xstage3 y2_0 y2_90 y2_180 y2_270 y3_0 y3_90 y3_180 y3_270 trim0 trim1 trim2 trim3",
+        *wrapped(stage_bands[3] + ["vdd", "vss", "stage3"]),
+        ".ends core",
+        "",
+    ]
+    return "\n".join(out)
+
+
+def top_text(banks, source=ROOT / "spice" / "hinvpolyphase.spice"):
+    """spice/hinvpolyphase.spice with the band lines added to it and its core."""
+    text = Path(source).read_text()
+    ports = " ".join(band_ports(banks))
+    head = "+ pad0 pad90 pad180 pad270 vcm swap sel1 sel2 sel3 trim0 trim1 trim2 trim3 vdd vss"
+    core = "+ trim0 trim1 trim2 trim3 vdd vss core"
+    if text.count(head) != 1 or text.count(core) != 1:
+        raise ValueError(f"{source}: the ports of hinvpolyphase or of its core instance have changed")
+    body = text.split("\n.subckt", 1)[1]
+    body = body.replace(head, "+ pad0 pad90 pad180 pad270 vcm swap sel1 sel2 sel3 trim0 trim1 trim2 trim3\n"
+                        + "\n".join(wrapped(band_ports(banks) + ["vdd", "vss"])))
+    body = body.replace(core, "+ trim0 trim1 trim2 trim3\n" + "\n".join(wrapped(band_ports(banks) + ["vdd", "vss", "core"])))
+    out = [
+        "* ---------------------------------------------------------------------------",
+        "* hinvpolyphase.spice  top level of the analog blocks, banked core",
+        "* ---------------------------------------------------------------------------",
+        f"* Generated by {WRITER}",
+        "* from spice/hinvpolyphase.spice; do not edit.",
+        f"* {ports.split()[0]} to {ports.split()[-1]} are band_en of ppf_ctrl at full swing.",
+        "",
+        ".subckt" + body,
+    ]
+    return "\n".join(out)
+
+
+def write_trial(folder):
+    import wide
+
+    banks = read_banks()
+    table, bands = read_settings(banks)
+    product = wide.build(wide.frozen())
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for number in (1, 2, 3):
+        (folder / f"stage{number}.spice").write_text(stage_text(number, product, banks, table, bands))
+    (folder / "core.spice").write_text(core_text(banks))
+    (folder / "hinvpolyphase.spice").write_text(top_text(banks))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the banked stages, core and top for the trial.")
+    parser.add_argument("folder", type=Path)
+    options = parser.parse_args(argv)
+    try:
+        write_trial(options.folder)
+    except (BankTableError, ValueError) as error:
+        print(f"bank_netlist.py: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
