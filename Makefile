@@ -14,7 +14,7 @@ DRC_DIR      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
 include rtl/rtl.mk
 include model/model.mk
 
-.PHONY: all run test pytest signoff release design design-search layout picture flow flow-corners flow-drc logic \
+.PHONY: all run test pytest signoff release design design-search bank-trial layout picture flow flow-corners flow-drc logic \
         model-records model-typical thd-levels plots clean
 
 all: rtl layout
@@ -47,6 +47,19 @@ design:
 
 design-search:
 	cd design && $(PYTHON) wide.py --search
+
+# The banked stages of the IF band, on the schematic only: spice/ and the
+# drawn core keep the fixed C1 and C2 until the core is drawn again. The
+# netlists go to build/trial/spice, each corner's run to build/trial/CORNER.
+# The trim code is searched in setting 0 and kept for every setting. SWITCHING=1
+# also times one group's break before make in a transient.
+CORNER    ?= tt_27C_1v20
+SWITCHING ?=
+
+bank-trial:
+	$(PYTHON) design/bank_netlist.py build/trial/spice
+	rm -rf build/trial/$(CORNER)
+	$(PYTHON) bench/bank_trial.py --corner $(CORNER) --out build/trial/$(CORNER) $(if $(SWITCHING),--switching)
 
 # ---------------------------------------------------------------------------
 # Drawn core
