@@ -569,3 +569,149 @@ ss_m20C_1v08_lowrc and ff_85C_1v32 with codes 7, 0, 15 and 15 (``signoff
 sim signoff/hinvpolyphase.toml top --corner NAME --schematic``), and
 pads_mc read 48.1 to 49.8 dB at tap 3 in all 40 mismatch samples at
 ss_m20C_1v08, each trimmed for itself (code 0 in every sample).
+
+11. Banked stages on the schematic
+==================================
+
+The IF band settings are tried on the schematic before the core is drawn
+again. design/bank_netlist.py writes the three stages with C1 and C2 as
+capacitor banks, together with a core and a top that carry the band lines,
+from design/bank_elements.csv and design/band_table.csv. Both tables are
+written by the element design (design/bands.py) and are kept here as
+inputs. The netlists go to build/trial/spice only, because spice/ and the
+drawn core keep the fixed C1 and C2 until the core is redrawn. The trial
+netlists keep the subcircuit names of spice/, so a deck must include one
+set or the other, never both.
+
+Each C1 and C2 of a phase is a fixed cap_cmim on the gate node and one
+cap_cmim for each group. The top plate of a group reaches the gate node
+through its group switch, a transmission gate of L 0.5 um sized by the
+element design, and the other plate through a shorting switch of 1/0.5 um
+and 0.5/0.5 um. An off group therefore has no voltage across it and
+carries no current, and its top plate always has a DC path. Every enable
+line drives its group in all four phases through a local generator. The
+group gate is the NOR of the inverted enable and the delayed shorting
+gate, and the shorting gate is the NOR of the enable and the delayed group
+gate. Each delay is the inverter that makes the pmos gate followed by an
+inverter of 0.5/2 um and 1/2 um, so a switch can close only after the
+other one has opened.
+
+The banked stage keeps the ports of today's stage and adds its enable
+lines, as listed below.
+
+==================== ===================================================
+Port                 Function
+==================== ===================================================
+a0 to a270           drive points, from the source or the stage before
+y0 to y270           outputs
+trim0 to trim3       trim bits (trim2 and trim3 in stage 1)
+en_c1_0 to en_c1_3   C1 group enables, group 0 first
+en_c2_0 to en_c2_3   C2 group enables, group 0 first
+vdd, vss             supply
+==================== ===================================================
+
+The core connects the enables of each stage to band_en as follows.
+
+============ ================= =================
+Stage        en_c1_0 to 3      en_c2_0 to 3
+============ ================= =================
+1            band0 to band3    band4 to band7
+2            band8 to band11   band12 to band15
+3            band16 to band19  band20 to band23
+============ ================= =================
+
+11.1 Trial
+----------
+
+``make bank-trial CORNER=NAME`` writes the netlists and runs one ngspice
+deck of the whole filter on the schematic. The deck takes the corner's
+model sections as ``signoff sim`` writes them, runs on one thread, and has
+the 1 kohm sources on vcm, the 1 pF loads and the 10 pF pads of
+bench/fixture.inc. It finds the trim code with bench/trim_search.inc in
+setting 0 and keeps it for every setting. For each setting it then sets
+the band lines from the band table, checks in an operating point that
+every group and shorting gate lies within 5 % of the rail that the table
+asks for, and sweeps the positive and the negative sequence over the band
+widened by 3 %. bench/bank_trial.py reads the least image rejection over
+the band and the ripple within it with the functions of bench/measure.py.
+Every operating point needs gmin stepping with the 24 generators in
+place, and converges.
+
+The trial gave the figures below on the schematic (``make bank-trial
+CORNER=tt_27C_1v20`` and ``make bank-trial CORNER=ss_m20C_1v08
+SWITCHING=1``). The trim code was 7 at tt_27C_1v20 and 0 at ss_m20C_1v08.
+The nodal model's figures are those of design/bands.py for the same
+tables, at the codes of its own search (6 and 0).
+
+======= ============== =============== =============== =============== ===============
+Setting Band           tt_27C_1v20     ss_m20C_1v08    Model, tt       Model, ss
+                       IRR, ripple dB  IRR, ripple dB  IRR, ripple dB  IRR, ripple dB
+======= ============== =============== =============== =============== ===============
+0       0.3 to 13 MHz  18.29, 0.34     18.23, 1.30     18.01, 0.18     18.45, 1.64
+1       0.5 to 1.5 MHz 44.33, 0.57     44.66, 0.76     43.49, 0.58     43.43, 0.79
+2       1 to 3 MHz     44.35, 0.55     44.66, 0.70     43.49, 0.60     43.65, 0.75
+3       2 to 6 MHz     44.36, 0.58     44.61, 0.71     43.49, 0.70     44.43, 0.81
+4       4 to 12 MHz    44.20, 0.62     44.04, 0.68     43.51, 0.86     45.18, 0.84
+======= ============== =============== =============== =============== ===============
+
+Setting 0 is today's wide response, and its least rejection of 18 dB is
+the known shortfall of the irr rows. The fixed-C schematic reads 18.29 dB
+and 0.65 dB of ripple at tt_27C_1v20 and 18.23 dB and 0.56 dB at
+ss_m20C_1v08 (``signoff sim signoff/hinvpolyphase.toml ac --corner NAME
+--schematic``). The banks leave the rejection and lower the ripple at
+typical, but raise it to 1.30 dB at ss_m20C_1v08, where the gain at
+13 MHz falls to -3.57 dB against -2.75 dB with fixed C. The nodal model
+predicts the same direction, from 0.40 to 0.18 dB at typical and from 0.74
+to 1.64 dB at ss_m20C_1v08 (design/wide.py and design/bands.py), so it
+overstates the rise at the slow corner by about 0.3 dB.
+
+The narrow settings read 0.7 to 0.9 dB more rejection at typical than the
+model. Most of this is the trim code. Codes 6 and 7 put the stage 2 and 3
+zeros at 0.988 and 1.016 of their design values in the model, about as
+far either side, and the schematic's search picks 7 where the model's
+picks 6. At code 7 the model gives 44.38 to 44.53 dB and 0.59 to 0.76 dB
+of ripple, within 0.35 dB and 0.15 dB of the transistors. At
+ss_m20C_1v08 both use code 0, but the model spreads the narrow settings
+from 43.43 to 45.18 dB and the schematic from 44.04 to 44.66 dB, with the
+least at the lower band edge in every narrow setting. The model's
+estimated wires and bottom plates do not explain it, because the model
+without them moves by 0.05 dB at most. The remaining
+candidate is the switch model, which takes the gates' resistance and
+capacitance per um at the replica's level and as linear elements. These
+runs do not separate it further.
+
+11.2 Break before make
+----------------------
+
+``SWITCHING=1`` adds a transient of one stage alone on the replica's
+level, with the enable of its widest group pulsed (stage 3, C2 group 1,
+14.98/0.5 um and 7.49/0.5 um a phase). A switch is counted as conducting
+from the moment its nmos gate passes 20 % of the supply or its pmos gate
+falls below 80 %, well before either device conducts at the gate node's
+level. At ss_m20C_1v08 the shorting switch opened 0.82 ns before the group
+switch closed, the group switch opened 0.70 ns before the shorting switch
+closed, and at no time did both conduct.
+
+11.3 Failures met
+-----------------
+
+Each failure met in the trial is listed with its cause and fix.
+
+Two devices of one name
+  The first writer named the second pull-down of the group gate's NOR
+  and the nmos of the inverter that makes the pmos gate both xmn_c1g0b,
+  because the suffix b meant both a second input and an inverse. The NOR
+  devices now end in _a and _b, and the writer's tests fail on a repeated
+  instance name.
+
+Band lines lost between analyses
+  The first deck set the band lines from a vector made after the trim
+  search. It lived in the plot of the last analysis and vanished with the
+  next one, so every alter of the band lines failed with "no such vector"
+  while ngspice still exited 0. The trial fails on every error line of the
+  log, which caught it. The vector now lives in the const plot.
+
+Printed gate levels split by notes
+  ngspice writes its gmin stepping notes to stderr, which cut the printed
+  gate levels mid-line in a combined log, so a level went missing. The
+  trial keeps stdout and stderr apart and reads the levels from stdout.
