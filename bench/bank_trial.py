@@ -4,7 +4,6 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -362,6 +361,13 @@ def report(corner, code, figures):
     return "\n".join(lines)
 
 
+def largest_switch(banks):
+    """Group with the widest switch, whose gates are the slowest to move."""
+    found = max(((bank.stage, bank.element, group.group, group.switch.nmos_um)
+                 for bank in banks.values() for group in bank.groups), key=lambda item: item[3])
+    return found[:3]
+
+
 # ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
@@ -415,13 +421,6 @@ def main(argv=None):
         print(f"Error: bank_trial.py: {error}", file=sys.stderr)
         return 1
     return 0
-
-
-def largest_switch(banks):
-    """Group with the widest switch, whose gates are the slowest to move."""
-    found = max(((bank.stage, bank.element, group.group, group.switch.nmos_um)
-                 for bank in banks.values() for group in bank.groups), key=lambda item: item[3])
-    return found[:3]
 
 
 if __name__ == "__main__":

@@ -187,7 +187,7 @@ def settings_on(table, stage, element, group):
 def nor_lines(name, output, first, second, what, load_um):
     middle = f"{output}m"
     return [
-        f"* {what} NOR, 2/0.13 um nmos and 8/0.13 um pmos in series, into {load_um:.1f} um of switch gate",
+        f"* {what} NOR, 2/0.13 um nmos, 8/0.13 um pmos in series: {load_um:.1f} um of switch gate",
         mos_card(f"xmn_{name}_a", output, first, "vss", "vss", "sg13_lv_nmos", 1, 2.0, LOGIC_L_UM),
         mos_card(f"xmn_{name}_b", output, second, "vss", "vss", "sg13_lv_nmos", 1, 2.0, LOGIC_L_UM),
         mos_card(f"xmp_{name}_a", middle, first, "vdd", "vdd", "sg13_lv_pmos", 1, 8.0, LOGIC_L_UM),
@@ -213,13 +213,13 @@ def drive_lines(element, group):
                             "enable inverse, 2/0.13 and 4/0.13 um: static line", 2.0, 4.0, LOGIC_L_UM)
     lines += nor_lines(f"{element}g{index}", gate, inverse, f"{short}d", "group gate", four * group.switch.nmos_um)
     lines += inverter_lines(f"{element}g{index}b", f"{gate}b", gate,
-                            f"pmos gate, 2/0.13 and 4/0.13 um into {four * group.switch.pmos_um:.1f} um of switch gate",
+                            f"pmos gate, 2/0.13 and 4/0.13 um: {four * group.switch.pmos_um:.1f} um of switch gate",
                             2.0, 4.0, LOGIC_L_UM)
     lines += inverter_lines(f"{element}g{index}d", f"{gate}d", f"{gate}b",
                             "delay, 0.5/2 and 1/2 um: the shorting gate waits on it", 0.5, 1.0, DELAY_L_UM)
     lines += nor_lines(f"{element}s{index}", short, enable, f"{gate}d", "shorting gate", four * group.short.nmos_um)
     lines += inverter_lines(f"{element}s{index}b", f"{short}b", short,
-                            f"pmos gate, 2/0.13 and 4/0.13 um into {four * group.short.pmos_um:.1f} um of switch gate",
+                            f"pmos gate, 2/0.13 and 4/0.13 um: {four * group.short.pmos_um:.1f} um of switch gate",
                             2.0, 4.0, LOGIC_L_UM)
     lines += inverter_lines(f"{element}s{index}d", f"{short}d", f"{short}b",
                             "delay, 0.5/2 and 1/2 um: the group gate waits on it", 0.5, 1.0, DELAY_L_UM)
@@ -248,8 +248,8 @@ def bank_lines(bank, phase, gate_node, other, table, bands):
         lines.append(f"* {element.upper()} group {index}, {value * 1e12:.3f} pF, on in settings "
                      f"{' '.join(str(setting) for setting in on) or 'none'}")
         lines.append(cmim_card(f"x{element}g{index}_{phase}", plate, other, group))
-        lines.append(f"* group switch, {ohm:.0f} ohm at {trim.SIZING_CORNER}: pole with its group at "
-                     f"{pole / 1e6:.0f} MHz, {pole / top:.1f} times the top of its highest band")
+        lines.append(f"* group switch, {ohm:.0f} ohm at {trim.SIZING_CORNER}, pole at {pole / 1e6:.0f} MHz, "
+                     f"{pole / top:.1f} x its top band edge")
         lines.append(mos_card(f"xmn_{element}g{index}_{phase}", gate_node, f"{element}g{index}", plate, "vss",
                               "sg13_lv_nmos", group.switch.fingers, group.switch.nmos_finger_um, trim.GATE_L_UM))
         lines.append(mos_card(f"xmp_{element}g{index}_{phase}", gate_node, f"{element}g{index}b", plate, "vdd",

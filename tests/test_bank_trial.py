@@ -217,3 +217,21 @@ def test_missing_gate_column_fails(tmp_path):
     path.write_text(path.read_text().replace("v(xstage.c2s1b)", "v(xstage.c2s9b)"))
     with pytest.raises(MeasureError, match="no column"):
         bank_trial.switching_figures(path, VDD, "c2", 1)
+
+
+# ---------------------------------------------------------------------------
+# Corner header
+# ---------------------------------------------------------------------------
+
+def test_header_takes_the_corner_sections():
+    text = bank_trial.header(bank_trial.corner_of("ss_m20C_1v08"), "/kit")
+    assert "/kit/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss" in text
+    assert "cornerRES.lib res_wcs" in text and "cornerCAP.lib cap_wcs" in text
+    assert ".temp -20" in text and ".param vdd=1.08" in text
+    typical = bank_trial.header(bank_trial.corner_of("tt_27C_1v20"), "/kit")
+    assert "cornerRES.lib res_typ" in typical and ".param vdd=1.2" in typical
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(bank_trial.TrialError, match="not in"):
+        bank_trial.corner_of("tt_25C_1v20")
