@@ -635,7 +635,8 @@ asks for, and sweeps the positive and the negative sequence over the band
 widened by 3 %. bench/bank_trial.py reads the least image rejection over
 the band and the ripple within it with the functions of bench/measure.py.
 Every operating point needs gmin stepping with the 24 generators in
-place, and converges.
+place, and converges. A scratch copy of the core with band0 and band1
+swapped at stage 1 failed the gate check in setting 0.
 
 The trial gave the figures below on the schematic (``make bank-trial
 CORNER=tt_27C_1v20`` and ``make bank-trial CORNER=ss_m20C_1v08
