@@ -2,11 +2,29 @@
 # nodal.py  admittance model of the four-phase, three-stage network
 # ---------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
 
 PHASES = (0, 90, 180, 270)
+
+
+@dataclass(frozen=True)
+class Group:
+    """A switched group of a capacitor bank, in one of its two states.
+
+    The group's capacitor runs from the element's other node (the drive
+    point for C1, the output for C2) to its own plate; the group switch joins
+    the plate to the gate node and the shorting switch joins it to the other
+    node. An open switch has an infinite resistance.
+    """
+    capacitance: float
+    series: float                  # ohm, plate to gate node
+    shunt: float                   # ohm, plate to other node
+    plate: float = 0.0             # F to ground at each node
+    gate: float = 0.0
+    other: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -18,6 +36,10 @@ class Stage:
     r1_parasitic: float = 0.0      # rppd to bulk, half at each end
     r2_parasitic: float = 0.0
     gate_capacitance: float = 0.0  # trim gates on the gate node, to ground
+    c1_groups: tuple = ()          # Group, switched parts of a C1 bank
+    c2_groups: tuple = ()
+    c1_other: float = 0.0          # bottom plates of the fixed parts, to ground
+    c2_other: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -64,6 +86,7 @@ class _Matrix:
         self.index = {}
         self.fixed = {}
         self.entries = []
+        self.links = []
 
     def node(self, name):
         if name not in self.index and name not in self.fixed:
@@ -82,6 +105,7 @@ class _Matrix:
                 self.entries.append((a, b, sign * value))
 
     def conductance(self, first, second, value):
+        self.links.append((first, second))
         self.admittance(first, second, np.full_like(self.omega, value, dtype=complex))
 
     def capacitance(self, first, second, value):
@@ -151,7 +175,12 @@ def _build(network, frequency, sequence):
                 circuit.capacitance(end, None, stage.r1_parasitic / 2)
             for end in (out, gate):
                 circuit.capacitance(end, None, stage.r2_parasitic / 2)
+            for element, other, groups in (("c1", lagging, stage.c1_groups), ("c2", out, stage.c2_groups)):
+                _stamp_groups(circuit, f"{element}_{number}_{phase}", gate, other, groups)
+            circuit.capacitance(lagging, None, stage.c1_other)
+            circuit.capacitance(out, None, stage.c2_other)
             circuit.two_port(gate, out, inverter.admittance(circuit.omega))
+            circuit.links.append((out, None))
             circuit.capacitance(gate, None, network.gate_wire + stage.gate_capacitance)
             circuit.capacitance(out, None, network.output_wire)
 
@@ -170,6 +199,47 @@ def _build(network, frequency, sequence):
             circuit.conductance(f"y{network.tap}_{phase}", pad, 1 / network.mux_resistance)
             circuit.capacitance(pad, None, network.pad_capacitance + network.pad_wire + 3 * network.mux_capacitance)
     return circuit
+
+
+def _stamp_groups(circuit, name, gate, other, groups):
+    for index, group in enumerate(groups):
+        plate = circuit.node(f"p{name}_{index}")
+        circuit.capacitance(other, plate, group.capacitance)
+        for end, resistance in ((gate, group.series), (other, group.shunt)):
+            if not resistance > 0:
+                raise ValueError(f"{name} group {index}: switch resistance {resistance}")
+            if math.isfinite(resistance):
+                circuit.conductance(plate, end, 1 / resistance)
+        circuit.capacitance(plate, None, group.plate)
+        circuit.capacitance(gate, None, group.gate)
+        circuit.capacitance(other, None, group.other)
+
+
+def floating_nodes(network):
+    """Nodes with no resistive path to a source or ground (the inverter
+    output's ro counts as one)."""
+    circuit = _build(network, [1e6], +1)
+    neighbours = {name: set() for name in circuit.index}
+    for first, second in circuit.links:
+        for a, b in ((first, second), (second, first)):
+            if a in neighbours:
+                neighbours[a].add(b)
+    reached = set()
+    frontier = [name for name, linked in neighbours.items()
+                if any(other is None or other in circuit.fixed for other in linked)]
+    while frontier:
+        name = frontier.pop()
+        if name in reached:
+            continue
+        reached.add(name)
+        frontier += [other for other in neighbours[name] if other in neighbours and other not in reached]
+    return sorted(set(circuit.index) - reached)
+
+
+def node_voltages(network, frequency, sequence=+1):
+    """Every node's voltage against source phase 0 at one sequence."""
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    return _build(network, frequency, sequence).solve()
 
 
 def response(network, frequency):
