@@ -41,12 +41,17 @@ run: all
 
 # design/wide.json holds the zeros and poles that design-search placed (a
 # few seconds of nodal model); design writes the element table, the trim
-# tables and the stage netlists from it.
+# tables and the stage netlists from it. design/bands.json holds the narrow
+# settings' zeros and poles and setting 0's switch margins (about half an
+# hour of search); design writes the band table and the bank elements from
+# it (under a minute).
 design:
 	cd design && $(PYTHON) wide.py
+	cd design && $(PYTHON) bands.py
 
 design-search:
 	cd design && $(PYTHON) wide.py --search
+	cd design && $(PYTHON) bands.py --search
 
 # ---------------------------------------------------------------------------
 # Drawn core

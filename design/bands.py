@@ -61,6 +61,8 @@ INPUT_PEAK_V = 0.150
 # switch width than a large common margin.
 POLE_MARGIN = 10.0
 WIDE_MARGIN_LEAST = 5.0
+WIDE_MARGIN_MOST = 100.0
+PMOS_SHARE = trim.PMOS_SHARE
 
 # The shorting switch only holds the plate's DC level: with the group off the
 # plate follows its other plate through the group's own capacitance, so the
@@ -148,9 +150,18 @@ class Bank:
         return total
 
 
+def size_gate(resistance):
+    """trim.size_gate with the bank switches' own pmos share."""
+    slow = kit.switch(trim.SIZING_CORNER)
+    nmos_um = 1 / resistance / (1 / slow.nmos_ohm_um + PMOS_SHARE / slow.pmos_ohm_um)
+    fingers = max(1, math.ceil(nmos_um / trim.FINGER_MOST_UM - 1e-9))
+    finger = round(max(math.ceil(nmos_um / fingers / drawn.GRID_UM - 1e-9) * drawn.GRID_UM, 0.5), 6)
+    return trim.Gate(fingers, finger, round(max(drawn.on_grid(finger * PMOS_SHARE), 0.5), 6))
+
+
 def size_switch(capacitance, top_hz, margin=POLE_MARGIN):
     slow = kit.switch(trim.SIZING_CORNER)
-    gate = trim.size_gate(1 / (2 * math.pi * margin * top_hz * capacitance))
+    gate = size_gate(1 / (2 * math.pi * margin * top_hz * capacitance))
     if gate.resistance(slow) * capacitance * 2 * math.pi * margin * top_hz > 1.0001:
         raise ValueError(f"switch for {capacitance * 1e12:.3f} pF at {top_hz / 1e6:.2f} MHz is too weak")
     return gate
@@ -203,7 +214,7 @@ def build(product, designs, margins=None):
         raise ValueError("setting 0 must be the wide design")
     keys = [(number, element) for number in range(1, len(product.stages) + 1) for element in CAPACITORS]
     margins = (POLE_MARGIN,) * len(keys) if margins is None else tuple(float(value) for value in margins)
-    if len(margins) != len(keys) or not all(value >= WIDE_MARGIN_LEAST for value in margins):
+    if len(margins) != len(keys) or not all(WIDE_MARGIN_LEAST <= value <= WIDE_MARGIN_MOST for value in margins):
         raise ValueError(f"switch margins {margins}")
     values = [values_of(product, design) for design in designs]
     banks = tuple(build_bank(number, element, [values[setting][number - 1][element] for setting in SETTINGS], margin)
@@ -336,20 +347,25 @@ def wide_margins(product, designs, codes, margins):
     """Switch margins of setting 0's groups for the least worst ripple over the
     corners, with the gate-node budget held."""
     corners = [wide.from_corner(corner) for corner in kit.CORNERS]
-    start = np.log(np.asarray(margins) - WIDE_MARGIN_LEAST)
+    span = WIDE_MARGIN_MOST - WIDE_MARGIN_LEAST
 
-    def cost(logs):
-        banked = build(product, designs, WIDE_MARGIN_LEAST + np.exp(logs))
+    def margins_of(logits):
+        return WIDE_MARGIN_LEAST + span / (1 + np.exp(-np.asarray(logits)))
+
+    def cost(logits):
+        banked = build(product, designs, margins_of(logits))
         ripple = max(judge(banked, 0, condition, codes[condition.name], with_swing=False).ripple_db
                      for condition in corners)
         switches = max(worst_gate_switches(banked, corner, stage, setting) for corner in kit.CORNERS
                        for stage in (1, 2, 3) for setting in SETTINGS)
         return ripple + 10e12 * max(0.0, switches - 0.97 * SWITCH_MOST_FARAD)
 
+    share = (np.clip(margins, WIDE_MARGIN_LEAST + 0.01, WIDE_MARGIN_MOST - 0.01) - WIDE_MARGIN_LEAST) / span
+    start = np.log(share / (1 - share))
     simplex = np.vstack([start] + [start + 0.7 * row for row in np.eye(len(start))])
     found = minimize(cost, start, method="Nelder-Mead",
                      options={"initial_simplex": simplex, "xatol": 1e-3, "fatol": 1e-3, "maxiter": 400})
-    return tuple(float(value) for value in WIDE_MARGIN_LEAST + np.exp(found.x))
+    return tuple(float(value) for value in margins_of(found.x))
 
 
 def search_designs(product, rounds=2):
@@ -366,6 +382,11 @@ def search_designs(product, rounds=2):
             designs[setting] = refine_poles(product, designs, margins, setting, codes)
             print(f"  setting {setting}: poles {', '.join(f'{pair.pole / 1e6:.4f}' for pair in designs[setting].pairs)} MHz",
                   flush=True)
+
+    # the last poles moved the groups, so the margins follow once more
+    codes = codes_of(build(product, designs, margins), corners)
+    margins = wide_margins(product, designs, codes, margins)
+    print(f"  setting 0 switch margins {', '.join(f'{value:.2f}' for value in margins)}", flush=True)
     return designs, margins
 
 
@@ -647,6 +668,17 @@ def report(banked, judged):
         print(f"  {first.condition:32} {first.rc:6.4f} {first.code:4d} " + " ".join(f"{cell:>17}" for cell in cells))
     print("  setting 0, rejection at 2 MHz: " + ", ".join(
         f"{item.condition} {item.rejection_tone_db:.2f}" for item in judged[0][:len(kit.CORNERS)]))
+    print()
+
+    print("Setting 0 against today's design (no banks), at each corner's own code")
+    print(f"  {'corner':20} {'code':>9} {'ripple dB':>13} {'IRR 2 MHz dB':>13}")
+    for corner in kit.CORNERS:
+        condition = wide.from_corner(corner)
+        code = wide.search(banked.product, condition)[0]
+        today = wide.judge(banked.product, condition, code)
+        item = next(item for item in judged[0] if item.condition == corner.name)
+        print(f"  {corner.name:20} {code:4d} {item.code:4d} {today.ripple_db:6.2f} {item.ripple_db:6.2f}"
+              f" {today.rejection_tone_db:6.2f} {item.rejection_tone_db:6.2f}")
     print()
 
     print("Least over the conditions")

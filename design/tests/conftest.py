@@ -2,16 +2,22 @@
 # conftest.py  import path and shared designs
 # ---------------------------------------------------------------------------
 
+import os
 import sys
 from pathlib import Path
 
-import pytest
+# one BLAS thread: the nodal model's many small solves run faster so
+for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+import pytest  # noqa: E402
 
 DESIGN = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(DESIGN))
 
 import elements  # noqa: E402
 import envelope  # noqa: E402
+import bands  # noqa: E402
 import wide  # noqa: E402
 
 
@@ -36,3 +42,17 @@ def product():
 def judged(product):
     """Nodal figures after the tester's search at every design condition."""
     return [wide.judge(product, condition) for condition in wide.conditions()]
+
+
+@pytest.fixture(scope="session")
+def banked(product):
+    """The banks of design/bands.json, whose tables are design/band_table.csv
+    and design/bank_elements.csv."""
+    designs, margins = bands.frozen(product)
+    return bands.build(product, designs, margins)
+
+
+@pytest.fixture(scope="session")
+def bank_judged(banked):
+    """Every setting at every design condition, after setting 0's search."""
+    return bands.judge_all(banked)
