@@ -209,6 +209,29 @@ Trim gates narrower than drawn in the bench
   safe side of the 0.15 share of their segment, and the code table
   overstates a shorted segment's remainder by under 0.3 % of R.
 
+Bank switches at one margin in setting 0
+  The first cut of the banks sized every group switch for a pole 10 times
+  above the top of its highest band. Setting 0's ripple at ss_m20C_1v08
+  rose from 0.74 to 1.64 dB in the nodal model, above the 1.5 dB budget.
+  A switch in series with C1 lifts the stage's gain at the top of the
+  band, and setting 0 keeps today's poles, so nothing absorbs it. Larger
+  switches alone bought little, because their capacitance on the gate
+  node lowers the loop gain at the slow corner. The margins of the groups
+  that are on in setting 0 are now searched per bank, with the gate-node
+  budget held, so that the switches in C1 and C2 of a stage offset each
+  other.
+
+Switch margins without a ceiling
+  The first margin search drove stage 1's switches to 630 times the band
+  top (seven fingers of 15.7 um for a group of 0.28 pF) for 0.02 dB of
+  ripple. The margins now lie between 5 and 100.
+
+Nodal model on every BLAS thread
+  On the shared machine, numpy's solver spread each of the banked
+  network's many small solves over every core, and one judgement of a
+  setting took up to 114 s instead of 0.3 s. design/bands.py and the
+  design tests now ask for one thread.
+
 4. Element design
 =================
 
@@ -524,3 +547,112 @@ ss_m20C_1v08_lowrc and ff_85C_1v32 with codes 7, 0, 15 and 15 (``signoff
 sim signoff/hinvpolyphase.toml top --corner NAME --schematic``), and
 pads_mc read 48.1 to 49.8 dB at tap 3 in all 40 mismatch samples at
 ss_m20C_1v08, each trimmed for itself (code 0 in every sample).
+
+11. Capacitor banks of the IF band
+==================================
+
+The banks are designed by design/bands.py on the nodal model of
+design/nodal.py, which carries every switched group in its own state. A
+group that is on is its capacitor in series with its group switch to the
+gate node. A group that is off is its capacitor shorted by its shorting
+switch, and leaves the switch junctions and its bottom plate (Metal5 at
+7.1 aF/um2, the kit's extraction figure) on the plate and the other node.
+``make design`` writes design/band_table.csv and design/bank_elements.csv
+from design/bands.json in under a minute, and ``make design-search``
+places the narrow settings again in about half an hour. R1, R2 and their
+trim are those of section 10, and setting 0 is the wide design with
+today's C1 and C2.
+
+The zeros of each narrow setting are placed by minimax over its band with
+each stage's zero anywhere in its span after the trim (the factors of
+section 10). They hold 43.33 dB in the worst case of the spans, against
+45.2 dB for ideal zeros. The poles start as the equiripple poles over the
+band widened by the spans, and are refined over the four corners, each at
+the code that setting 0's search found, with the banks rebuilt at every
+step. The settings are listed below.
+
+======= ============== ========================= =========================
+Setting Band, MHz      Zeros, stages 1 to 3, MHz Poles, stages 1 to 3, MHz
+======= ============== ========================= =========================
+0       0.3 to 13      9.601, 2.000, 0.4265      22.46, 2.018, 0.2943
+1       0.5 to 1.5     1.434, 0.8997, 0.5419     4.242, 0.9681, 0.2029
+2       1 to 3         2.868, 1.799, 1.084       9.358, 1.855, 0.4354
+3       2 to 6         5.736, 3.599, 2.168       16.91, 3.928, 0.8136
+4       4 to 12        11.47, 7.198, 4.335       35.02, 8.086, 1.579
+======= ============== ========================= =========================
+
+Each C1 and C2 is a fixed part, the least of its five values, and four
+nested groups, so that a setting of rank r enables groups 0 to r - 1. The
+table below gives one phase at typical, each part with its group switch
+(fingers x nmos/pmos finger width in um, L 0.5 um). Every part is drawn as
+one square cap_cmim (design/bank_elements.csv), and the enables of every
+setting are in design/band_table.csv, group 0 first.
+
+======== ======== ==================== ==================== ==================== ====================
+Element  Fixed    Group 0              Group 1              Group 2              Group 3
+======== ======== ==================== ==================== ==================== ====================
+C1, 1    1.024 pF 0.200, 1x12.62/6.31  0.824, 1x2.42/1.21   2.048, 1x3.01/1.50   4.096, 1x3.01/1.50
+C2, 1    0.513 pF 0.287, 2x9.13/4.57   0.263, 1x0.78/0.50   0.858, 1x1.26/0.63   2.316, 1x1.70/0.85
+C1, 2    0.745 pF 0.745, 1x15.12/7.56  1.191, 2x12.09/6.04  0.299, 1x0.50/0.50   2.980, 1x2.19/1.10
+C2, 2    0.666 pF 0.705, 1x2.25/1.12   1.298, 1x4.13/2.06   0.236, 1x0.50/0.50   2.660, 1x1.96/0.98
+C1, 3    0.571 pF 0.571, 1x14.41/7.20  1.142, 2x14.41/7.20  2.284, 4x14.41/7.20  1.237, 2x15.60/7.80
+C2, 3    1.303 pF 1.225, 1x14.56/7.28  2.196, 2x13.06/6.53  2.266, 2x13.47/6.74  3.147, 1x2.31/1.16
+======== ======== ==================== ==================== ==================== ====================
+
+The switches are transmission gates with the pmos at half the nmos width,
+as the trim gates. A group switch is sized at ss_m20C_1v08 so that its pole
+with its own group lies 10 times above the top of the highest band in which
+the group is on. The groups that are on in setting 0 are sized otherwise.
+Setting 0 keeps today's C, so its poles cannot absorb the switches, and a
+switch in C1 lifts the stage's gain at the top of the band while one in C2
+lowers it. Their margins are therefore searched per bank, between 5 and
+100 times the band top, for the least worst ripple of setting 0 with the
+gate-node budget held. The search gives 99 and 100 for stage 1, 32 and 5.0
+for stage 2 and 40 and 19 for stage 3 (C1 and C2). The shorting switch
+carries no signal current, because the plate follows its other plate
+through the group's own capacitor, so it takes the smallest gate, one
+finger of 1.0 and 0.5 um.
+
+The predicted figures below are those of the nodal model after the
+tester's search in setting 0 (27 C, 1.20 V, 2 MHz). Rejection is the least
+over the setting's band at the four corners, the crossing of wcs passives
+at 85 C and 22 RC factors from 0.804 to 1.224, each at the code that its
+search found. Ripple and swing are the largest at the four corners, the
+swing being the largest peak on a gate node or stage output with 150 mV
+peak on every input pin.
+
+======= ========================== ================== ==================
+Setting Least rejection            Ripple             Swing
+======= ========================== ================== ==================
+0       17.99 dB (crossing)        1.07 dB (ss)       178 mV (ff)
+1       42.06 dB (crossing)        0.11 dB (ss)       218 mV (ff)
+2       42.26 dB (crossing)        0.06 dB (ss)       213 mV (ff)
+3       42.94 dB (crossing)        0.04 dB (ff)       217 mV (ff)
+4       43.32 dB (crossing)        0.06 dB (tt)       219 mV (ff)
+======= ========================== ================== ==================
+
+The least rejection of every narrow setting falls at the crossing, at code
+0. The corners that pick code 0 or 15 hold at least 43.4 dB, so the trim
+range as built keeps every narrow setting above 40 dB at the code that the
+search finds, and the banks need no wider range.
+
+The banks hold 159.6 pF of cap_cmim in the core (80.7 pF in setting 0's
+parts, 85 pF today), against a budget of 210 pF. The switches on a gate
+node, trim gates at their worst code with bank switches in every setting,
+come to at most 1.62, 2.65 and 2.91 pF on stages 1 to 3 at ff_85C_1v32,
+against 3 pF. Stage 3's node binds the margin search. The nodal model
+carries no wiring of the banks, while the extraction of today's core added
+116 to 266 fF to every gate node and output.
+
+Setting 0 keeps its trim codes (6, 0, 15 and 15 in the nodal model) and
+its rejection at 2 MHz, which the banks move by less than -50 dB of image.
+Its ripple does not stay within 0.15 dB of today's at the slow corners. It
+rises from 0.74 to 1.07 dB at ss_m20C_1v08 and from 0.19 to 0.50 dB at
+ss_m20C_1v08_lowrc, within the 1.5 dB budget (0.40 to 0.32 dB at
+tt_27C_1v20, 0.74 to 0.65 dB at ff_85C_1v32). The limit is stage 2's C2,
+whose margin sits at the floor of 5, together with the 3 pF on stage 3's
+gate node. In a trial with the narrow settings of an earlier search
+and a floor of 2, the margin of stage 2's C2 settled at 2.5 and the ripple
+returned to 0.72 dB at ss_m20C_1v08 and 0.38 dB at ss_m20C_1v08_lowrc, at
+the price of a switch pole only 2.5 times above the band. The design
+tests hold this comparison as a listed miss.
