@@ -13,7 +13,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-# one thread, as the machine is shared, and many small solves run faster so
+# one BLAS thread: the nodal model's many small solves run faster on one
 for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(variable, "1")
 
@@ -57,8 +57,8 @@ INPUT_PEAK_V = 0.150
 # which the group is on. Setting 0 keeps today's C, so its poles cannot
 # absorb the switches: there each bank's margin is searched instead, because
 # the switch in C1 lifts the stage's gain at the top of the band and the one
-# in C2 lowers it, and balancing the two holds today's ripple with far less
-# switch width than a large common margin.
+# in C2 lowers it, and balancing the two keeps the ripple lower than a large
+# common margin does for the same switch width.
 POLE_MARGIN = 10.0
 WIDE_MARGIN_LEAST = 5.0
 WIDE_MARGIN_MOST = 100.0

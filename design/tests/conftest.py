@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-# one BLAS thread: the nodal model's many small solves run faster so
+# one BLAS thread: the nodal model's many small solves run faster on one
 for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(variable, "1")
 
