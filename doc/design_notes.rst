@@ -708,9 +708,9 @@ tests hold this comparison as a listed miss.
 The IF band settings are tried on the schematic before the core is drawn
 again. design/bank_netlist.py writes the three stages with C1 and C2 as
 capacitor banks, together with a core and a top that carry the band lines,
-from design/bank_elements.csv and design/band_table.csv. Both tables are
-written by the element design (design/bands.py) and are kept here as
-inputs. The netlists go to build/trial/spice only, because spice/ and the
+from design/bank_elements.csv and design/band_table.csv, which ``make
+design`` writes (design/bands.py, section 11). The netlists go to
+build/trial/spice only, because spice/ and the
 drawn core keep the fixed C1 and C2 until the core is redrawn. The trial
 netlists keep the subcircuit names of spice/, so a deck must include one
 set or the other, never both.
@@ -770,59 +770,61 @@ Every operating point needs gmin stepping with the 24 generators in
 place, and converges. A scratch copy of the core with band0 and band1
 swapped at stage 1 failed the gate check in setting 0.
 
-The trial gave the figures below on the schematic (``make bank-trial
-CORNER=tt_27C_1v20`` and ``make bank-trial CORNER=ss_m20C_1v08
-SWITCHING=1``). The trim code was 7 at tt_27C_1v20 and 0 at ss_m20C_1v08.
-The nodal model's figures are those of design/bands.py for the same
-tables, at the codes of its own search (6 and 0).
+The trial gave the figures below on the schematic with the bank sizes of
+section 11 (``make bank-trial CORNER=tt_27C_1v20`` and ``make bank-trial
+CORNER=ss_m20C_1v08 SWITCHING=1``). The trim code was 7 at tt_27C_1v20 and
+0 at ss_m20C_1v08. Rejection is the least over the setting's band and
+ripple the spread of the gain within it.
 
-======= ============== =============== =============== =============== ===============
-Setting Band           tt_27C_1v20     ss_m20C_1v08    Model, tt       Model, ss
-                       IRR, ripple dB  IRR, ripple dB  IRR, ripple dB  IRR, ripple dB
-======= ============== =============== =============== =============== ===============
-0       0.3 to 13 MHz  18.29, 0.34     18.23, 1.30     18.01, 0.18     18.45, 1.64
-1       0.5 to 1.5 MHz 44.33, 0.57     44.66, 0.76     43.49, 0.58     43.43, 0.79
-2       1 to 3 MHz     44.35, 0.55     44.66, 0.70     43.49, 0.60     43.65, 0.75
-3       2 to 6 MHz     44.36, 0.58     44.61, 0.71     43.49, 0.70     44.43, 0.81
-4       4 to 12 MHz    44.20, 0.62     44.04, 0.68     43.51, 0.86     45.18, 0.84
-======= ============== =============== =============== =============== ===============
+======= ============== =============== ===============
+Setting Band           tt_27C_1v20     ss_m20C_1v08
+                       IRR, ripple dB  IRR, ripple dB
+======= ============== =============== ===============
+0       0.3 to 13 MHz  18.29, 0.51     18.23, 0.80
+1       0.5 to 1.5 MHz 44.34, 0.07     44.65, 0.09
+2       1 to 3 MHz     44.35, 0.07     44.63, 0.04
+3       2 to 6 MHz     44.34, 0.11     44.53, 0.05
+4       4 to 12 MHz    44.20, 0.20     44.04, 0.18
+======= ============== =============== ===============
 
 Setting 0 is today's wide response, and its least rejection of 18 dB is
 the known shortfall of the irr rows. The fixed-C schematic reads 18.29 dB
 and 0.65 dB of ripple at tt_27C_1v20 and 18.23 dB and 0.56 dB at
 ss_m20C_1v08 (``signoff sim signoff/hinvpolyphase.toml ac --corner NAME
---schematic``). The banks leave the rejection and lower the ripple at
-typical, but raise it to 1.30 dB at ss_m20C_1v08, where the gain at
-13 MHz falls to -3.57 dB against -2.75 dB with fixed C. The nodal model
-predicts the same direction, from 0.40 to 0.18 dB at typical and from 0.74
-to 1.64 dB at ss_m20C_1v08 (design/wide.py and design/bands.py), so it
-overstates the rise at the slow corner by about 0.3 dB.
+--schematic``). The banks leave the rejection as it was and move the
+ripple to 0.51 dB at typical and 0.80 dB at ss_m20C_1v08. The nodal model
+of section 11 predicts 0.32 and 1.07 dB, so it overstates the rise at the
+slow corner by about 0.3 dB, as it did for the first cut of the banks
+(1.64 dB predicted, 1.30 dB on the schematic).
 
-The narrow settings read 0.7 to 0.9 dB more rejection at typical than the
-model. Most of this is the trim code. Codes 6 and 7 put the stage 2 and 3
-zeros at 0.988 and 1.016 of their design values in the model, about as
-far either side, and the schematic's search picks 7 where the model's
-picks 6. At code 7 the model gives 44.38 to 44.53 dB and 0.59 to 0.76 dB
-of ripple, within 0.35 dB and 0.15 dB of the transistors. At
-ss_m20C_1v08 both use code 0, but the model spreads the narrow settings
-from 43.43 to 45.18 dB and the schematic from 44.04 to 44.66 dB, with the
-least at the lower band edge in every narrow setting. The model's
+Every narrow setting holds 44.0 dB or more at both corners, 1.4 to 2.6 dB
+above the nodal model's least over the corners and RC factors (section
+11), with at most 0.20 dB of ripple. With the first cut of the banks, the
+narrow settings read 0.7 to 0.9 dB more rejection at typical than the
+model, most of it from the trim code. Codes 6 and 7 put the stage 2 and 3
+zeros at 0.988 and 1.016 of their design values in the model, about as far
+either side, and the schematic's search picks 7 where the model's picks 6.
+At code 7 the model came within 0.35 dB and 0.15 dB of the transistors. At
+ss_m20C_1v08 both use code 0, and the model spread the narrow settings
+wider than the schematic (43.4 to 45.2 dB against 44.0 to 44.7 dB), with
+the least at the lower band edge in every narrow setting. The model's
 estimated wires and bottom plates do not explain it, because the model
-without them moves by 0.05 dB at most. The remaining
-candidate is the switch model, which takes the gates' resistance and
-capacitance per um at the replica's level and as linear elements. These
-runs do not separate it further.
+without them moved by 0.05 dB at most. The remaining candidate is the
+switch model, which takes the gates' resistance and capacitance per um at
+the replica's level and as linear elements. These runs do not separate it
+further. Neither corner of the low RC products (ss_m20C_1v08_lowrc,
+ff_85C_1v32) was run, and nothing here is extracted.
 
 12.2 Break before make
 ----------------------
 
 ``SWITCHING=1`` adds a transient of one stage alone on the replica's
-level, with the enable of its widest group pulsed (stage 3, C2 group 1,
-14.98/0.5 um and 7.49/0.5 um a phase). A switch is counted as conducting
+level, with the enable of its widest group pulsed (stage 3, C1 group 2,
+57.64 um of nmos a phase in four fingers). A switch is counted as conducting
 from the moment its nmos gate passes 20 % of the supply or its pmos gate
 falls below 80 %, well before either device conducts at the gate node's
-level. At ss_m20C_1v08 the shorting switch opened 0.82 ns before the group
-switch closed, the group switch opened 0.70 ns before the shorting switch
+level. At ss_m20C_1v08 the shorting switch opened 0.98 ns before the group
+switch closed, the group switch opened 0.66 ns before the shorting switch
 closed, and at no time did both conduct.
 
 12.3 Failures met
