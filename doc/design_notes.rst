@@ -797,7 +797,7 @@ of section 11 predicts 0.32 and 1.07 dB, so it overstates the rise at the
 slow corner by about 0.3 dB, as it did for the first cut of the banks
 (1.64 dB predicted, 1.30 dB on the schematic).
 
-Every narrow setting holds 44.0 dB or more at both corners, 1.4 to 2.6 dB
+Every narrow setting holds 44.0 dB or more at both corners, 0.7 to 2.6 dB
 above the nodal model's least over the corners and RC factors (section
 11), with at most 0.20 dB of ripple. With the first cut of the banks, the
 narrow settings read 0.7 to 0.9 dB more rejection at typical than the
