@@ -511,14 +511,7 @@ class Row:
 def read_bank_table(path=BANK_TABLE):
     """{(stage, element): [Row, fixed part first]} of bank_elements.csv."""
     path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing, run make design")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0] != GENERATED:
-        raise ValueError(f"{path}: first line is not the generated banner")
-    reader = csv.DictReader(line for line in lines[1:] if not line.startswith("#"))
-    if tuple(reader.fieldnames or ()) != BANK_COLUMNS:
-        raise ValueError(f"{path}: columns {reader.fieldnames}, expected {BANK_COLUMNS}")
+    reader = drawn.generated_rows(path, BANK_COLUMNS, GENERATED)
     found = {}
     for number, row in enumerate(reader, start=3):
         try:

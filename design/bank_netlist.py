@@ -4,12 +4,12 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import csv
 import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import bands
 import drawn
 import kit
 import resistor_trim as trim
@@ -25,11 +25,6 @@ BAND_TABLE = HERE / "band_table.csv"
 WRITER = "make bank-trial (python3 design/bank_netlist.py)"
 
 ELEMENTS = ("c1", "c2")
-BANK_COLUMNS = ("stage", "element", "part", "target_pf", "w_um", "l_um", "drawn_pf",
-                "switch_fingers", "switch_nmos_finger_um", "switch_pmos_finger_um",
-                "short_fingers", "short_nmos_finger_um", "short_pmos_finger_um", "gate_l_um")
-SWITCH_COLUMNS = BANK_COLUMNS[7:]
-DRAWN_TOLERANCE = 1e-4
 
 # Local drive of a group. Both switch gates come from NOR gates that each
 # wait for the other's gate through two inverters, one of them long, so a
@@ -68,83 +63,23 @@ class Bank:
     groups: tuple
 
 
-def _positive(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BankTableError(f"{what} '{text}' is not a number") from None
-    if not (math.isfinite(value) and value > 0):
-        raise BankTableError(f"{what} {text} is not positive")
-    return value
-
-
-def _gate(row, name):
-    try:
-        fingers = int(row[f"{name}_fingers"])
-    except ValueError:
-        raise BankTableError(f"{name}_fingers '{row[f'{name}_fingers']}' is not a whole number") from None
-    if fingers < 1:
-        raise BankTableError(f"{name}_fingers {fingers} is less than one")
-    return trim.Gate(fingers, _positive(row[f"{name}_nmos_finger_um"], f"{name}_nmos_finger_um"),
-                     _positive(row[f"{name}_pmos_finger_um"], f"{name}_pmos_finger_um"))
-
-
 def read_banks(path=BANK_TABLE):
     """{(stage, element): Bank} of bank_elements.csv, one phase each."""
-    path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise BankTableError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or not lines[0].startswith("# generated"):
-        raise BankTableError(f"{path}: the first line is not the generated banner")
-    body = [(number, line) for number, line in enumerate(lines, 1) if line.strip() and not line.startswith("#")]
-    if not body or tuple(body[0][1].split(",")) != BANK_COLUMNS:
-        raise BankTableError(f"{path}: no header {','.join(BANK_COLUMNS)}")
-
-    parts = {}
-    for number, line in body[1:]:
-        where = f"{path}, line {number}"
-        fields = next(csv.reader([line]))
-        if len(fields) != len(BANK_COLUMNS):
-            raise BankTableError(f"{where}: {len(fields)} fields, expected {len(BANK_COLUMNS)}")
-        row = dict(zip(BANK_COLUMNS, fields))
-        try:
-            stage, element, name = int(row["stage"]), row["element"], row["part"]
-            if stage not in (1, 2, 3) or element not in ELEMENTS:
-                raise BankTableError(f"no bank stage {row['stage']} {element}")
-            w_um, l_um = _positive(row["w_um"], "w_um"), _positive(row["l_um"], "l_um")
-            capacitor = drawn.Drawn(stage, element, _positive(row["target_pf"], "target_pf") * 1e-12, w_um, l_um, 0)
-            written = _positive(row["drawn_pf"], "drawn_pf") * 1e-12
-            if abs(capacitor.value() / written - 1) > DRAWN_TOLERANCE:
-                raise BankTableError(f"drawn_pf {row['drawn_pf']} does not follow from {w_um} x {l_um} um")
-            found = parts.setdefault((stage, element), [])
-            if name == "fixed":
-                if found:
-                    raise BankTableError("the fixed part is not the bank's first row")
-                if any(row[column] for column in SWITCH_COLUMNS):
-                    raise BankTableError("the fixed part has a switch")
-                found.append(Part(stage, element, name, capacitor))
-                continue
-            if not found or name != f"g{len(found) - 1}":
-                raise BankTableError(f"part '{name}' out of order, expected g{max(len(found) - 1, 0)}")
-            if _positive(row["gate_l_um"], "gate_l_um") != trim.GATE_L_UM:
-                raise BankTableError(f"gate_l_um {row['gate_l_um']}, the switches are drawn at {trim.GATE_L_UM} um")
-            found.append(Part(stage, element, name, capacitor, _gate(row, "switch"), _gate(row, "short")))
-        except BankTableError as error:
-            raise BankTableError(f"{where}: {error}") from None
-
-    expected = [(stage, element) for stage in (1, 2, 3) for element in ELEMENTS]
-    if sorted(parts) != expected:
-        raise BankTableError(f"{path}: banks {sorted(parts)}, expected C1 and C2 of stages 1 to 3")
-    return {key: Bank(*key, found[0], tuple(found[1:])) for key, found in parts.items()}
+        rows = bands.read_bank_table(path)
+    except (OSError, ValueError) as error:
+        raise BankTableError(str(error)) from None
+    found = {}
+    for key, parts in rows.items():
+        parts = [Part(row.stage, row.element, row.part, row.capacitor, row.switch, row.short) for row in parts]
+        found[key] = Bank(*key, parts[0], tuple(parts[1:]))
+    return found
 
 
 def read_settings(banks, path=BAND_TABLE):
     """Band table rows, each bank's group count held to the bank table."""
     try:
         table = band_decode.read_table(path)
-        bands = band_bands(path)
     except band_decode.BandTableError as error:
         raise BankTableError(str(error)) from None
     for (stage, element), bank in banks.items():
@@ -152,13 +87,17 @@ def read_settings(banks, path=BAND_TABLE):
         if len(table[0][column]) != len(bank.groups):
             raise BankTableError(f"{path}: {column} has {len(table[0][column])} groups, "
                                  f"{len(bank.groups)} in the bank table")
-    return table, bands
+    try:
+        edges = band_bands(path)
+    except (OSError, ValueError) as error:
+        raise BankTableError(str(error)) from None
+    return table, edges
 
 
 def band_bands(path=BAND_TABLE):
     """(low_hz, high_hz) of every setting."""
-    lines = Path(path).read_text().splitlines()[2:]
-    return [(float(line.split(",")[1]), float(line.split(",")[2])) for line in lines]
+    table = bands.read_band_table(path)
+    return [(float(low), float(high)) for low, high, _ in (table[setting] for setting in sorted(table))]
 
 
 def enable_ports(banks, stage):
@@ -230,7 +169,7 @@ def cmim_card(name, top, bottom, part):
     return f"{name} {top} {bottom} cap_cmim w={part.capacitor.w_um:.2f}u l={part.capacitor.l_um:.2f}u"
 
 
-def bank_lines(bank, phase, gate_node, other, table, bands):
+def bank_lines(bank, phase, gate_node, other, table, edges):
     """Fixed part on the gate node, then each group's plate behind its
     switch, with its shorting switch to the other plate."""
     element = bank.element
@@ -242,7 +181,7 @@ def bank_lines(bank, phase, gate_node, other, table, bands):
         plate = f"{element}t{index}_{phase}"
         value = group.capacitor.value()
         on = settings_on(table, bank.stage, element, index)
-        top = max((bands[setting][1] for setting in on), default=math.nan)
+        top = max((edges[setting][1] for setting in on), default=math.nan)
         ohm = group.switch.resistance(sizing)
         pole = 1 / (2 * math.pi * ohm * value)
         lines.append(f"* {element.upper()} group {index}, {value * 1e12:.3f} pF, on in settings "
@@ -268,7 +207,7 @@ def describe_bank(bank):
             f"groups {groups} pF from group 0")
 
 
-def stage_text(number, product, banks, table, bands):
+def stage_text(number, product, banks, table, edges):
     pair = product.design.pairs[number - 1]
     trimmed = product.stages[number - 1]
     bits = trim.STAGE_BITS[number]
@@ -320,10 +259,10 @@ def stage_text(number, product, banks, table, bands):
         out += ["", f"* phase {phase}"]
         out += chain_lines(number, "r1", phase, f"a{phase}", gate_node, trimmed.fixed["r1"],
                            [segment for segment in trimmed.segments if segment.chain == "r1" and segment.phase == phase])
-        out += bank_lines(banks[(number, "c1")], phase, gate_node, f"a{lagging}", table, bands)
+        out += bank_lines(banks[(number, "c1")], phase, gate_node, f"a{lagging}", table, edges)
         out += chain_lines(number, "r2", phase, f"y{phase}", gate_node, trimmed.fixed["r2"],
                            [segment for segment in trimmed.segments if segment.chain == "r2" and segment.phase == phase])
-        out += bank_lines(banks[(number, "c2")], phase, gate_node, f"y{phase}", table, bands)
+        out += bank_lines(banks[(number, "c2")], phase, gate_node, f"y{phase}", table, edges)
         out.append(f"xinv_{phase} {gate_node} y{phase} vdd vss hinv")
     out += [f".ends stage{number}", ""]
     return "\n".join(out)
@@ -405,12 +344,12 @@ def write_trial(folder):
     import wide
 
     banks = read_banks()
-    table, bands = read_settings(banks)
+    table, edges = read_settings(banks)
     product = wide.build(wide.frozen())
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for number in (1, 2, 3):
-        (folder / f"stage{number}.spice").write_text(stage_text(number, product, banks, table, bands))
+        (folder / f"stage{number}.spice").write_text(stage_text(number, product, banks, table, edges))
     (folder / "core.spice").write_text(core_text(banks))
     (folder / "hinvpolyphase.spice").write_text(top_text(banks))
 

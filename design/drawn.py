@@ -145,14 +145,14 @@ def write_table(drawn, path):
     Path(path).write_text(table_text(drawn))
 
 
-def generated_rows(path, columns):
+def generated_rows(path, columns, banner=GENERATED):
     """CSV rows of a table that make design writes, banner and columns checked;
     comment lines after the banner are passed over."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing, run make design")
     lines = path.read_text().splitlines()
-    if not lines or lines[0] != GENERATED:
+    if not lines or lines[0] != banner:
         raise ValueError(f"{path}: first line is not the generated banner")
     reader = csv.DictReader(line for line in lines[1:] if not line.startswith("#"))
     if tuple(reader.fieldnames or ()) != tuple(columns):

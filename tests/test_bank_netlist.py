@@ -207,7 +207,7 @@ def test_garbled_bank_table_fails(tmp_path, change):
 
 
 def test_missing_bank_table_fails(tmp_path):
-    with pytest.raises(bank_netlist.BankTableError, match="cannot read"):
+    with pytest.raises(bank_netlist.BankTableError, match="missing"):
         bank_netlist.read_banks(tmp_path / "none.csv")
 
 

@@ -14,26 +14,12 @@ sys.path.insert(0, str(ROOT / "design"))
 
 import bank_trial                 # noqa: E402
 from measure import MeasureError  # noqa: E402
+from test_measure import write_wrdata  # noqa: E402
 
 PHASES = (0, 90, 180, 270)
 BAND = (1e6, 3e6)
 FREQ = np.geomspace(BAND[0] / 1.03, BAND[1] * 1.03, 81)
 VDD = 1.08
-
-
-def write_wrdata(path, scale_name, scale, columns):
-    names, data = [scale_name], [np.asarray(scale, dtype=float)]
-    for name, values in columns:
-        if np.iscomplexobj(values):
-            names += [name, name]
-            data += [np.real(values), np.imag(values)]
-        else:
-            names.append(name)
-            data.append(np.asarray(values, dtype=float))
-    lines = [" " + "".join(f"{name:<28}" for name in names)]
-    for row in zip(*data):
-        lines.append(" " + "".join(f"{value: .10e} " for value in row))
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def write_setting(folder, gain_db, irr_db):

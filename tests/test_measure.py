@@ -41,7 +41,7 @@ def write_wrdata(path, scale_name, scale, columns):
         else:
             names.append(name)
             data.append(np.asarray(values, dtype=float))
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines = [" " + " ".join(f"{name:<15}" for name in names)]
     for row in zip(*data):
         lines.append(" " + "".join(f"{value: .8e} " for value in row))
     Path(path).write_text("\n".join(lines) + "\n")
