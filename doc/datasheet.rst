@@ -17,7 +17,9 @@ neighbouring phase, which places the stage's zero at negative frequency.
 The elements are the kit's rppd resistors and cap_cmim capacitors. R1
 and R2 of every stage carry trim segments under a 4-bit code, TRIM, which
 takes out the spread of the RC product of rppd and cap_cmim on each die,
-so that the middle zero lands on 2.00 MHz.
+so that the middle zero lands on 2.00 MHz. A 3-bit register, BAND, selects
+the specified wide response or one of four narrow bands (section 8), whose
+capacitor banks are designed and not yet in the circuit.
 
 A replica inverter with its input tied to its output sets the input common
 mode (vcm) at the trip point of the stage inverters. A test mode reverses
@@ -47,8 +49,10 @@ tap_mux are simulated from their schematics, because they are not drawn.
 =============== ==================================================================
 Run             Command
 =============== ==================================================================
-Release         ``make release`` (``signoff run --release`` on both configurations, the benches that CI runs)
+Sign-off        ``make test`` (``signoff run`` on both configurations, as CI runs it)
+Release         ``make release`` (``signoff run --release``), run on the revision before the capacitor banks
 Core            ``signoff run signoff/core.toml`` (the drawn core alone)
+Bank trial      ``make bank-trial CORNER=NAME`` (the banked stages on the schematic, section 8)
 THD levels      ``make thd-levels`` (the thd deck of the slow corners at six levels)
 Model records   ``make model-records`` (the model over 0.1 to 100 MHz)
 =============== ==================================================================
@@ -78,7 +82,7 @@ swap, sel[3:1] and trim[3:0] run from ppf_ctrl to phase_switch, tap_mux
 and the core inside the IP. The analog blocks make their own
 complementary gate drive from them. band_en[23:0] carries the capacitor
 group enables of the BAND setting (section 7). The analog blocks do not
-take it yet.
+take it yet (section 8).
 
 3. Operating conditions
 =======================
@@ -223,6 +227,11 @@ any gate node hold at most 2.1 pF (ff_85C_1v32, stage 2). The zeros of the
 filter are placed for what each stage keeps after the trim, and the middle
 zero sits on 2.00 MHz.
 
+Every code is judged on the transistors at every corner. The codes bench
+steps all 16 codes and finds the image null of each stage, whose frequency
+relative to the reset code must follow the code table within 1.4 %, half a
+step of stages 2 and 3 (row trim_codes, section 4).
+
 The R factor of each stage at every code, at typical, is given below
 (design/trim_codes.csv, element design program, with the other corners).
 
@@ -322,7 +331,68 @@ Bits    Page 0                                        Page 1
 0       swap                                          band[0]
 ======= ============================================= ===========
 
-8. Real-number model
+8. Programmable IF band
+=======================
+
+BAND selects one of five settings of the filter's response. Setting 0 is
+the specified wide response, and settings 1 to 4 are narrow bands for
+low-IF receivers with an IF of 1, 2, 4 and 8 MHz. Neighbouring narrow
+settings overlap by a ratio of 1.5, so any signal band of that ratio
+between 0.5 and 12 MHz lies inside one of them. R1 and R2 and their trim
+are the same in every setting, and C1 and C2 of every stage are capacitor
+banks. The settings are listed below with the zeros and poles of the
+element design (design/bands.py, ``make design``) and the least image
+rejection over the band that its nodal model predicts after the tester's
+search in setting 0, over the four corners, wcs passives at 85 C and RC
+factors of 0.804 to 1.224.
+
+===== ============== ========================== ========================== ===========
+BAND  Band           Zeros, stages 1 to 3       Poles, stages 1 to 3       Least IRR
+                     MHz                        MHz                        predicted
+===== ============== ========================== ========================== ===========
+0     0.3 to 13 MHz  9.601, 2.000, 0.4265       22.46, 2.018, 0.2943       17.99 dB
+1     0.5 to 1.5 MHz 1.434, 0.8997, 0.5419      4.242, 0.9681, 0.2029      42.06 dB
+2     1 to 3 MHz     2.868, 1.799, 1.084        9.358, 1.855, 0.4354       42.26 dB
+3     2 to 6 MHz     5.736, 3.599, 2.168        16.91, 3.928, 0.8136       42.94 dB
+4     4 to 12 MHz    11.47, 7.198, 4.335        35.02, 8.086, 1.579        43.32 dB
+===== ============== ========================== ========================== ===========
+
+Each C1 and C2 is a fixed cap_cmim and four groups, nested so that a
+setting of higher capacitance enables a superset of the groups. A group
+that is on hangs on the gate node through its group switch, and a group
+that is off is shorted by its shorting switch, so it carries no current
+and every plate keeps a DC path. The enables of every setting are those of
+design/band_table.csv, and band_en carries them from ppf_ctrl (section 7).
+The banks hold 159.6 pF of cap_cmim in the core.
+
+The part is trimmed once in setting 0 (section 6), and the same code
+serves every setting. After a BAND write, readings must wait ten time
+constants of the new setting's slowest pole, which are 5.4, 7.8, 3.7, 2.0
+and 1.0 us in settings 0 to 4 at nominal RC. A wait of 8 us covers every
+setting.
+
+The banked stages were run on the schematic at two corners (``make
+bank-trial``, schematic) with the results below. Rejection is the least
+over the setting's band and ripple the spread of the gain within it.
+
+===== ================== ================== ================== ==================
+BAND  IRR, tt 27 C 1.20  Ripple, tt         IRR, ss -20 C 1.08 Ripple, ss
+      V                                     V, wcs
+===== ================== ================== ================== ==================
+0     18.29 dB           0.51 dB            18.23 dB           0.80 dB
+1     44.34 dB           0.07 dB            44.65 dB           0.09 dB
+2     44.35 dB           0.07 dB            44.63 dB           0.04 dB
+3     44.34 dB           0.11 dB            44.53 dB           0.05 dB
+4     44.20 dB           0.20 dB            44.04 dB           0.18 dB
+===== ================== ================== ================== ==================
+
+In this revision the banks are not yet part of the circuit. The stage
+netlists and the drawn core keep the fixed C1 and C2 of setting 0, and
+band_en ends at the controller's outputs, so a BAND write changes the
+controller's state and readback alone. The rows of the narrow settings are
+listed in section 12.
+
+9. Real-number model
 ====================
 
 model/ holds a SystemVerilog real-number model of the filter, one module
@@ -352,8 +422,8 @@ The model's long records (model records run) are kept in
 doc/model_records.rst: the response from 0.1 to 100 MHz at both signs of
 frequency at every corner, and each tap read at the pads.
 
-9. Controller
-=============
+10. Controller
+==============
 
 ppf_ctrl is checked in Icarus by a self-checking testbench around the
 model (tb/), which sends TRIM at every code, BAND from every setting to
@@ -385,7 +455,7 @@ reports no error in its main and extra tables and nine errors of global
 minimum density, which are checked at chip level (doc/flow.rst, section
 4).
 
-10. Layout
+11. Layout
 ==========
 
 The core is drawn by layout/core.py from the kit's PCells and covers
@@ -400,7 +470,7 @@ tap_mux are not drawn. ppf_ctrl is routed in a die of 150.24 x 150.36 um.
 
 .. image:: core_layout.png
 
-11. Not met
+12. Not met
 ===========
 
 The rows below are not met. Each stands in signoff/pending with its best
@@ -418,8 +488,19 @@ irr_mismatch           37 of 40       0 of 40        Every sample is held near 1
 noise (stretch)        30 nV/rtHz     32.38 nV/rtHz  At ff_85C_1v32. The first stage's gain of 0.65
                                                      raises the noise of the stages behind it.
 irr_typical (stretch)  40 dB min      18.31 dB       Same limit as irr.
+band1_irr to band4_irr 35 dB min      not built      The capacitor banks are not yet in the stage
+                                                     netlists and the drawn core (section 8).
+band1_ripple to        2 dB max       not built      As above.
+band4_ripple
+band_mc                37 of 40       not built      As above.
+band_function          35 dB min      not built      The analog blocks have no BAND ports yet.
+band1_irr_aim to       40 dB min      not built      Not measured, as band1_irr to band4_irr.
+band4_irr_aim
+(stretch)
 ====================== ============== ============== ================================================
 
 The lock marks irr and irr_mismatch out of reach, so they may stand at a
-release. The release run ends SIGNOFF PASS on the drawn core and SIGNOFF
-OPEN on the filter, where these two rows are the only open items.
+release. The release run of the revision before the capacitor banks ended
+SIGNOFF PASS on the drawn core and SIGNOFF OPEN on the filter, where these
+two rows were the only open items. While the band rows are pending, the
+sign-off run ends SIGNOFF OPEN on the filter and a release run fails.

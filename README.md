@@ -69,6 +69,9 @@ noise.
 | function_tt, image rejection at 2 MHz at the pads | at least 35 dB | 45.8 dB (code 7) | 47.7 dB | tt_27C_1v20 | met |
 | function, image rejection at 2 MHz at the pads | at least 35 dB | 42.1 dB (code 15); 45.8, 49.1 and 43.9 dB at the others | 46.0 dB | ff_85C_1v32 | met |
 | function_mc, samples at 35 dB, 40 samples each trimmed for itself | at least 37 of 40 | 40 of 40 | | ss_m20C_1v08 | met |
+| irr_2mhz, image rejection at 2 MHz at the direct outputs | at least 35 dB | 42.27 dB (code 15) | | ff_85C_1v32 | met |
+| tap_error_tt, worst tap's image rejection at the pads against its stage | at most 2 dB | 0.00 dB | | tt_27C_1v20 | met |
+| trim_codes, image nulls at all 16 codes against the code table | at most 1.4 % | 1.12 % | | ss_m20C_1v08_lowrc | met |
 | startup, settling after a 1 us supply ramp | at most 10 us | 1.02 us | | ss_m20C_1v08 | met |
 | model_gain, model against transistors at 2 MHz | at most 0.5 dB | 0.152 dB | | ss_m20C_1v08_lowrc | met |
 | logic_bench, failed checks of the controller testbench | 0 | 0 of 864 | | (RTL) | met |
@@ -79,8 +82,13 @@ noise.
 | noise (stretch), input-referred at 2 MHz | at most 30 nV/rtHz | 32.4 nV/rtHz | | ff_85C_1v32 | missed |
 | irr_typical (stretch) | at least 40 dB | 18.31 dB | 18.44 dB | tt_27C_1v20 | missed |
 | pad_irr_error_mismatch (recorded), 40 samples | at most 2 dB | 0.0015 dB | | ss_m20C_1v08 | met |
+| band1_irr to band4_irr, least image rejection over each narrow band | at least 35 dB | not built | | | pending |
+| band1_ripple to band4_ripple | at most 2 dB | not built | | | pending |
+| band_mc, 40 samples at 35 dB in every narrow setting | at least 37 of 40 | not built | | ss_m20C_1v08 | pending |
+| band_function, BAND 2 at 2 MHz at the pads | at least 35 dB | not built | | | pending |
 
-function is met at every corner through the trim. function_mc is the
+function is met at every corner through the trim, and irr_2mhz holds the
+same 35 dB on the AC bench at the direct outputs. function_mc is the
 project's own row of the trimmed part under mismatch. The image rejection
 rows over the band are out of reach for three stages of this form: three
 zeros hold at most 18.9 dB over 0.3 to 13 MHz even with a perfect trim, and
@@ -88,33 +96,54 @@ zeros hold at most 18.9 dB over 0.3 to 13 MHz even with a perfect trim, and
 and the lock marks irr and irr_mismatch out of reach, so they stand
 printed as unmet with their best figures. The top bench reads every tap
 (1, 2 and 3) at the pads with both phase orders and holds each to its own
-stage output, checks that the pads carry nothing after CLEAR, and reads
-back every command, the TRIM write included. The response at typical is
-shown in doc/response_tt.png (`make run`, extracted core, tt_27C_1v20),
-and the tester's view of the search in doc/trim_search.png. doc/datasheet.rst
-gives every figure at every corner, with the plots.
+stage output (tap_error_tt gives the worst tap as a figure), checks that
+the pads carry nothing after CLEAR, and reads back every command, the TRIM
+write included. Every trim code is judged on the transistors: the codes
+bench steps all 16 codes at each corner and holds each stage's image null,
+relative to the reset code, to the code table (trim_codes). The response at
+typical is shown in doc/response_tt.png (`make run`, extracted core,
+tt_27C_1v20), and the tester's view of the search in doc/trim_search.png.
+doc/datasheet.rst gives every figure at every corner, with the plots.
+
+The programmable IF band is built in part. The element design of the
+capacitor banks (design/bands.py, on the nodal model) places the zeros and
+poles of the four narrow settings, splits every C1 and C2 into a fixed part
+and four nested groups with their group and shorting switches, and writes
+design/band_table.csv and design/bank_elements.csv. It predicts at least
+42.06 dB over each narrow band after the tester's search at every corner
+and RC factor from 0.804 to 1.224, at most 1.07 dB of ripple, 159.6 pF of
+cap_cmim and at most 2.91 pF of switches on a gate node. ppf_ctrl holds
+the BAND register (frames 0x20 to 0x24, readback through PAGE 0x29) and
+decodes it into 24 group enables from the band table. design/bank_netlist.py
+writes the banked stages for trials on the schematic: `make bank-trial`
+read 44.0 to 44.7 dB over each narrow band with at most 0.20 dB of ripple
+at tt_27C_1v20 and ss_m20C_1v08 (doc/design_notes.rst, section 12). The
+banked stages are not yet in spice/ and not drawn, because they land
+together with the redrawn core, so the band rows and the parts that they
+need stand in signoff/pending.
 
 The model bench simulates hinv, the gates and every element of the core
 at the corner of the run, finds its trim code as the tester does, and
 compares the model's gain at 2 MHz at that code with the extracted
 transistors. The controller is checked in Icarus around the model (tb/)
-and routed with the kit's stock OpenROAD flow (flow/, doc/flow.rst). Seven
-planted faults are caught: in signoff/hinvpolyphase.toml the crossed tap
-selects (function_tt), the phase 90 trim chain slip of the element
-program, which the netlists and the drawing both follow (function), the
-STEP that wraps to 0 and the TRIM outputs in reversed bit order
-(logic_bench), and the hinv width slip (model_gain); in signoff/core.toml
-the stage 2 C1 slip and the layout slip (LVS of core).
+and routed with the kit's stock OpenROAD flow (flow/, doc/flow.rst). Nine
+planted faults are caught, each bound to the shortest row that catches it
+with a figure. In signoff/hinvpolyphase.toml these are the crossed tap
+selects (tap_error_tt), the phase 90 trim chain slip of the element program
+(irr_2mhz), stage 2's trim bits 1 and 2 on each other's lines (trim_codes),
+the STEP that wraps to 0, the TRIM outputs in reversed bit order and stage
+2's C1 groups exchanged in the BAND decode (logic_bench), and the hinv
+width slip (model_gain). The element program's slips are followed by both
+the netlists and the drawing. In signoff/core.toml they are the stage 2 C1
+slip and the layout slip (LVS of core).
 
-`make release` (`signoff run --release` on both configurations, 20
-minutes on 8 cores) ends SIGNOFF PASS on signoff/core.toml and SIGNOFF
-OPEN, with exit 0, on signoff/hinvpolyphase.toml. The only items open
-there are irr and irr_mismatch, which the lock marks out of reach. The
-sign-off command gives OPEN, not PASS, at a release while any row marked
-out of reach stands (tried on a scratch copy of core.toml with one such
-row: OPEN with the row pending, FAIL without), so the filter is not
-signed off as a release; signoff/pending keeps that as a 'tool:' row.
-Everything not met is listed in signoff/pending, which CI prints.
+The sign-off command gives SIGNOFF OPEN, with exit 0, when everything that
+fails is listed in signoff/pending. At a release (`make release`, `signoff
+run --release`) only rows that the lock marks out of reach may stand, and
+they give SIGNOFF OPEN. The band rows are pending because the banks are
+not built, so a release run of the filter fails until they are, and
+`make release` was not run on this revision. Everything not met is listed
+in signoff/pending, which CI prints.
 
 ## 2. Tools
 
@@ -160,8 +189,10 @@ their results are kept in doc/ with the runs that made them.
 | `make model-records` | model sweeps at every corner, doc/model_records.rst |
 | `make thd-levels` | THD against input level at the slow corners, doc/thd_level.png |
 | `make plots` | datasheet plots from the last `signoff run` of the filter |
-| `make design` | writes the element table, the trim tables and the stage netlists from design/wide.json, and checks the design |
-| `make design-search` | places the zeros and poles of the wide design again (design/wide.json) |
+| `make design` | writes the element table, the trim tables and the stage netlists from design/wide.json, the band and bank tables from design/bands.json, and checks the design |
+| `make design-search` | places the zeros and poles of the wide design and of the narrow settings again (design/wide.json, design/bands.json, about half an hour) |
+| `make bank-trial CORNER=NAME` | writes the banked stages into build/trial/spice and runs every BAND setting on the schematic at one corner (`SWITCHING=1` adds the break-before-make transient) |
+| `make rtl` | writes rtl/ppf_band.sv from design/band_table.csv and builds ppf_ctrl for d_cosim |
 | `make release` | `signoff run --release` on every configuration |
 
 `python3 design/trim.py` prints the C1 and C2 trim of the third attempt, and
@@ -175,11 +206,11 @@ fault reruns at the four corners one after another.
 
 | Folder | Contents |
 |---|---|
-| design/ | element design program and its tests |
+| design/ | element design program (wide design, trim, capacitor banks, stage and bank netlist writers) and its tests |
 | spice/ | one subcircuit a file: hinv, replica, stage1 to stage3, core, phase_switch, tap_mux, hinvpolyphase, ppf_ctrl_cosim |
 | bench/ | ngspice decks, the loops and measurement scripts, the frame generator |
 | layout/ | the core's layout script from the kit's PCells, and the picture generator |
-| rtl/ | ppf_ctrl |
+| rtl/ | ppf_ctrl, the BAND decode package and its generator |
 | model/ | real-number model, its gain testbench and records script |
 | tb/ | controller testbench and reset test |
 | flow/ | OpenROAD flow settings, constraints and script of ppf_ctrl |
