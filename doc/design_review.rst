@@ -289,9 +289,11 @@ repairs.
 
 The plan of the per-die trim and the programmable IF band was reviewed
 before its design work, by hand calculation and the nodal model of the
-four-phase network. The trim is built now; the capacitor banks and the
-BAND register are the next work, and their findings are marked so. Each
-finding that concerns the trim names its test or run below.
+four-phase network. The trim is built. Of the capacitor banks, the
+element design, the BAND register and the banked stages for trials on the
+schematic are built, while the banked stages in the drawn core and the
+benches of the narrow settings are the next work. Each finding names its
+test or run below.
 
 .. list-table::
    :header-rows: 1
@@ -307,9 +309,16 @@ finding that concerns the trim names its test or run below.
        raise the ripple of setting 0 from 0.44 to 4.1 dB at
        ss_m20C_1v08.
      - serious
-     - Next work (capacitor banks). An off group is to be shorted, its
-       switch-side plate held at its other plate's node.
-     - Not built yet; listed in signoff/pending with the banks.
+     - An off group is shorted, its switch-side plate held at its other
+       plate's node by a shorting transmission gate, and both states of
+       every switch enter the nodal model per setting. Setting 0 predicts
+       1.07 dB of ripple at ss_m20C_1v08 (0.74 dB before the banks) and the
+       schematic trial gave 0.80 dB there.
+     - design/tests/test_bands.py (ripple of every setting at every corner
+       with both switch states, DC path of every node in every setting);
+       make bank-trial at tt_27C_1v20 and ss_m20C_1v08 (schematic);
+       ripple and band1_ripple to band4_ripple once the banks are drawn
+       (pending).
    * - B2
      - Neither trim form fits stage 1: series segments would put about
        15 pF of gates on its gate nodes, parallel branches about
@@ -375,9 +384,12 @@ The minor findings of this review are listed below.
        at 2 MHz at ss_m20C_1v08_lowrc on the ac bench).
    * - The least capacitance puts 261 mV peak on y2 against the 250 mV
        swing budget.
-     - Next work (capacitor banks); the wide setting is unchanged in
-       capacitance.
-     - thd prints inner_peak_mv at both slow corners.
+     - The poles of every narrow setting are refined with the swing held.
+       The nodal model predicts at most 219 mV peak on any gate node or
+       stage output in the narrow settings and 178 mV in setting 0, with
+       159.6 pF of cap_cmim against 210 pF.
+     - design/tests/test_bands.py (swing and cap_cmim); thd prints
+       inner_peak_mv at both slow corners.
    * - No bench checks every trim code on the transistors. The benches
        measure the code their search keeps (0, 7 or 15 at the corners),
        and the search readings of all 16 codes are printed and plotted
@@ -388,10 +400,15 @@ The minor findings of this review are listed below.
        holds their frequencies to the code table (T1 below).
      - Row trim_codes at every corner; tests/faults/trim_bit_swap.patch.
    * - After a BAND change, readings must wait for the slowest pole.
-     - Next work (BAND). TRIM sits in flops like sel; after a TRIM
-       write the top bench waits 4 us before any reading.
-     - logic_bench (TRIM outputs against the reference after every
-       frame); top at every corner.
+     - TRIM and the 24 group enables sit in flops like sel. Each group's
+       local drive in the banked stages breaks its group switch before its
+       shorting switch makes and the other way round. The datasheet gives
+       the wait after a BAND write (ten time constants, 8 us covers every
+       setting).
+     - logic_bench (TRIM and band_en against the band table after every
+       frame, read by the testbench's own reader); make bank-trial
+       SWITCHING=1 at ss_m20C_1v08 (no overlap, gaps of 0.98 and 0.66 ns);
+       top at every corner.
 
 4. Review of the trim landing
 =============================
@@ -437,8 +454,12 @@ folder. Its findings are listed below.
        15, and at ss_m20C_1v08_lowrc and ff_85C_1v32 the reading still
        rises at code 15.
      - moderate
-     - See B1 and the bank design in the design notes.
-     - design/tests/test_bands.py.
+     - No wider range is needed. The element design holds every narrow
+       setting at 42.06 dB or more at the code that the search finds at
+       every corner, the hot crossing and RC factors of 0.804 to 1.224, and
+       at 43.46 dB or more at the corners that pick code 0 or 15.
+     - design/tests/test_bands.py (40 dB over every narrow band after the
+       search).
    * - T4
      - The trim slip of the element program reran the top transient at
        four corners, and the faults took 771 s of 1381 s of CI.
