@@ -12,14 +12,14 @@ NAME``) with nmos 17.4/0.5 um and pmos 52.2/0.5 um, six fingers each. gm
 and the capacitances are taken at 1 MHz with the output held at the trip
 point (Cin is Cgs plus Cgd).
 
-==================== ======= ======= ======== ====== ======= ======== =========
-Corner               Trip    I       gm       ro     gm ro   Cin      Cout
-==================== ======= ======= ======== ====== ======= ======== =========
-tt_27C_1v20          0.537 V 0.374 mA 5.05 mS 6.63 k 33.5    309 fF   40.9 fF
-ss_m20C_1v08         0.489 V 0.132 mA 3.07 mS 12.0 k 36.8    285 fF   40.5 fF
-ss_m20C_1v08_lowrc   0.489 V 0.132 mA 3.07 mS 12.0 k 36.8    285 fF   40.5 fF
-ff_85C_1v32          0.597 V 0.698 mA 6.26 mS 4.54 k 28.4    326 fF   42.0 fF
-==================== ======= ======= ======== ====== ======= ======== =========
+==================== ======= ======== ======= ====== ===== ====== =======
+Corner               Trip    I        gm      ro     gm ro Cin    Cout
+==================== ======= ======== ======= ====== ===== ====== =======
+tt_27C_1v20          0.537 V 0.374 mA 5.05 mS 6.63 k 33.5  309 fF 40.9 fF
+ss_m20C_1v08         0.489 V 0.132 mA 3.07 mS 12.0 k 36.8  285 fF 40.5 fF
+ss_m20C_1v08_lowrc   0.489 V 0.132 mA 3.07 mS 12.0 k 36.8  285 fF 40.5 fF
+ff_85C_1v32          0.597 V 0.698 mA 6.26 mS 4.54 k 28.4  326 fF 42.0 fF
+==================== ======= ======== ======= ====== ===== ====== =======
 
 At L = 0.5 um the slow corner keeps 35 % of the typical current and 61 %
 of its gm, far more than the eighth and the quarter expected for minimum
