@@ -57,14 +57,18 @@ design-search:
 # drawn core keep the fixed C1 and C2 until the core is drawn again. The
 # netlists go to build/trial/spice, each corner's run to build/trial/CORNER.
 # The trim code is searched in setting 0 and kept for every setting. SWITCHING=1
-# also times one group's break before make in a transient.
+# also times one group's break before make in a transient, and PLOT=PNG
+# sweeps every setting from 0.1 to 100 MHz and draws them (doc/band_settings.png
+# is made so at tt_27C_1v20).
 CORNER    ?= tt_27C_1v20
 SWITCHING ?=
+PLOT      ?=
 
 bank-trial:
 	$(PYTHON) design/bank_netlist.py build/trial/spice
 	rm -rf build/trial/$(CORNER)
-	$(PYTHON) bench/bank_trial.py --corner $(CORNER) --out build/trial/$(CORNER) $(if $(SWITCHING),--switching)
+	$(PYTHON) bench/bank_trial.py --corner $(CORNER) --out build/trial/$(CORNER) $(if $(SWITCHING),--switching) \
+		$(if $(PLOT),--plot $(PLOT))
 
 # ---------------------------------------------------------------------------
 # Drawn core

@@ -28,6 +28,7 @@ OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
 POINTS_PER_DECADE = 100
 SWEEP_MARGIN = 1.03
+WIDE_SWEEP = "ac dec 40 100k 100meg"
 RUN_SECONDS = 1800
 
 # Switching run. A switch counts as conducting from the moment its nmos gate
@@ -108,7 +109,7 @@ def gate_vectors(line):
     return [f"v(xdut.xcore.xstage{stage}.{element}{kind}{group})" for kind in ("g", "s")]
 
 
-def ac_deck(corner, kit_root, spice, table, bands, lines):
+def ac_deck(corner, kit_root, spice, table, bands, lines, wide=False):
     width = len(band_bits(table[0]))
     start = band_bits(table[0])
     bands_in = " ".join(f"band{bit}" for bit in range(width))
@@ -175,8 +176,17 @@ def ac_deck(corner, kit_root, spice, table, bands, lines):
                 sweep(bands[setting]),
                 f"wrdata setting{setting}/ac_neg.txt v(out0) v(out90) v(out180) v(out270)",
                 "alter @vs90[acphase] = -90",
-                "alter @vs270[acphase] = -270",
-                f"echo \"bank trial: setting {setting} written\""]
+                "alter @vs270[acphase] = -270"]
+        if wide:
+            out += [WIDE_SWEEP,
+                    f"wrdata setting{setting}/wide/ac_pos.txt v(out0) v(out90) v(out180) v(out270)",
+                    "alter @vs90[acphase] = 90",
+                    "alter @vs270[acphase] = 270",
+                    WIDE_SWEEP,
+                    f"wrdata setting{setting}/wide/ac_neg.txt v(out0) v(out90) v(out180) v(out270)",
+                    "alter @vs90[acphase] = -90",
+                    "alter @vs270[acphase] = -270"]
+        out += [f"echo \"bank trial: setting {setting} written\""]
     out += [".endc", ".end", ""]
     return "\n".join(out)
 
@@ -315,6 +325,30 @@ def band_figures(folder, band):
     }, str(folder))
 
 
+def plot_settings(folder, bands, corner, output):
+    """Every setting's response at both signs of frequency, one figure."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(8, 5), dpi=100)
+    for setting, band in enumerate(bands):
+        freq, gain, image = measure.response(folder / f"setting{setting}" / "wide")
+        line, = axis.semilogx(freq / 1e6, measure.db(gain),
+                              label=f"BAND {setting}, {band[0] / 1e6:g} to {band[1] / 1e6:g} MHz")
+        axis.semilogx(freq / 1e6, measure.db(image), color=line.get_color(), linestyle="--")
+    axis.set_xlabel("|frequency| (MHz)")
+    axis.set_ylabel("gain (dB)")
+    axis.set_ylim(-80, 10)
+    axis.set_title(f"BAND settings at {corner}, positive frequency solid, negative dashed "
+                   "(schematic)", fontsize=10)
+    axis.grid(True, which="both", color="0.85")
+    axis.legend(loc="lower left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
 def conducting(nmos_gate, pmos_gate, vdd):
     return (nmos_gate > CONDUCT_FRACTION * vdd) | (pmos_gate < (1 - CONDUCT_FRACTION) * vdd)
 
@@ -380,6 +414,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--spice", type=Path, default=TRIAL_SPICE)
     parser.add_argument("--switching", action="store_true", help="also time one group's break before make")
+    parser.add_argument("--plot", type=Path, help="also sweep 0.1 to 100 MHz and plot every setting to this PNG")
     options = parser.parse_args(argv)
     kit_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
@@ -389,9 +424,10 @@ def main(argv=None):
         table, bands = bank_netlist.read_settings(banks)
         folder = options.out
         for setting in range(len(table)):
-            (folder / f"setting{setting}").mkdir(parents=True, exist_ok=True)
+            (folder / f"setting{setting}" / "wide").mkdir(parents=True, exist_ok=True)
         lines = sorted(bank_netlist.band_lines(banks), key=bank_netlist.band_lines(banks).get)
-        log = run_ngspice(folder, ac_deck(corner, kit_root, options.spice, table, bands, lines), kit_root)
+        deck = ac_deck(corner, kit_root, options.spice, table, bands, lines, wide=options.plot is not None)
+        log = run_ngspice(folder, deck, kit_root)
         code = trim_code(log)
         for setting, row in enumerate(table):
             enables = dict(zip(lines, band_bits(row)))
@@ -403,6 +439,8 @@ def main(argv=None):
         for setting, (_, item) in enumerate(figures):
             for name in ("irr_min_db", "ripple_db"):
                 print(f"setting{setting}_{name} = {item[name]:.3f}")
+        if options.plot is not None:
+            plot_settings(folder, bands, options.corner, options.plot)
 
         if options.switching:
             stage, element, group = largest_switch(banks)

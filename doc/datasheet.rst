@@ -386,6 +386,13 @@ BAND  IRR, tt 27 C 1.20  Ripple, tt         IRR, ss -20 C 1.08 Ripple, ss
 4     44.20 dB           0.20 dB            44.04 dB           0.18 dB
 ===== ================== ================== ================== ==================
 
+The response of every setting at both signs of frequency is shown below
+(``make bank-trial CORNER=tt_27C_1v20 PLOT=doc/band_settings.png``,
+schematic, trim code 7). Each negative-frequency curve holds three nulls,
+one for each stage's zero.
+
+.. image:: band_settings.png
+
 In this revision the banks are not yet part of the circuit. The stage
 netlists and the drawn core keep the fixed C1 and C2 of setting 0, and
 band_en ends at the controller's outputs, so a BAND write changes the
