@@ -342,7 +342,7 @@ def plot_settings(folder, bands, corner, output):
     axis.set_ylim(-80, 10)
     axis.set_title(f"BAND settings at {corner}, positive frequency solid, negative dashed "
                    "(schematic)", fontsize=10)
-    axis.grid(True, which="both", color="0.85")
+    axis.grid(True, color="0.85")
     axis.legend(loc="lower left", fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
