@@ -97,25 +97,32 @@ new element values redraw without an edit of the wiring.
 2. Figures
 ==========
 
-The figures below come from ``signoff run signoff/core.toml --only
-drc,lvs,pex`` (all three passed), from ``signoff run signoff/core.toml
---only faults`` and from the netlist that ``signoff extract
-signoff/core.toml core`` wrote, all on the layout of this revision.
+The figures below come from the whole run of the core's configuration
+(``signoff run signoff/core.toml``, SIGNOFF PASS), from its extracted
+netlist and from its run folder, all on the layout of this revision.
 
 ========================== ===============================================
 Area (lvs, core.area_um2)  216,888 um2, 494.4 x 439.1 um (0.217 mm2)
 Devices, extracted         800: 48 cap_cmim, 232 rppd, 260 nmos, 260 pmos
-                           (one a finger); LVS: 354 devices and 22 ports
+                           (one a finger); LVS: 460 devices and 22 ports
                            match
 Wiring (pex, "c")          6,733 fF in all, coupling included
 DRC                        0 errors, the kit's deck on one thread
+core_ripple                0.54 dB (tt_27C_1v20, code 7), 0.79 dB
+                           (ss_m20C_1v08, code 0), 0.26 dB
+                           (ss_m20C_1v08_lowrc, code 15), 0.81 dB
+                           (ff_85C_1v32, code 15), against 2 dB
 Faults                     stage2_c1_neighbour (schematic) and
                            layout_c1_neighbour (drawing), both caught by
                            lvs:core
-Run times                  layout 2 s (``make layout``), extraction 4 s
-                           (``signoff extract``), DRC 8 s, LVS 3 to 4 s,
-                           drc, lvs and pex together 8 s, faults 8 s
+Run times                  layout 2 s (``make layout``), DRC 10 s, LVS and
+                           extraction 5 s, coreac 19 s for the four
+                           corners, faults 7 s
 ========================== ===============================================
+
+The coreac bench trims the core as the tester does, at the pads through
+phase_switch and tap_mux (both schematic), and then sweeps it at its
+corner with the pads off.
 
 The extracted devices are made up as follows.
 
@@ -127,10 +134,6 @@ Trim segments and gates             160    136    136
 trimb drivers                              10     10
 Dummies                             24     18     18
 ========================== ======== ====== ====== ======
-
-core_ripple was not measured on this layout. The coreac bench still drives
-the core without its trim ports, so its runs stop in ngspice ("Too few
-parameters for subcircuit type core").
 
 The wiring capacitance of each net of phase 0, to every other net, is listed
 below from the extracted netlist. The figures of the core before the trim
@@ -157,7 +160,27 @@ shared tracks.
 3. The filter on the drawn core
 ===============================
 
-signoff/hinvpolyphase.toml gives the core its layout, so its benches
-simulate the extracted core. The filter's figures on this layout have not
-been run yet, and the README's results table and the design notes (sections
-6 to 8) still give those of the core before the trim.
+signoff/hinvpolyphase.toml gives the core its layout, so every bench of
+the filter simulates the extracted core, with the replica, phase_switch and
+tap_mux from their schematics. The filter's figures on this layout are
+given at every corner in the datasheet (section 4) and in the README's
+results table. The main rows of the sign-off run of the filter on this
+layout (``signoff run signoff/hinvpolyphase.toml``, in CI on a clean clone)
+are listed below.
+
+=================================== ========= ========= ========= =========
+Row                                 tt 27 C   ss -20 C  ss -20 C  ff 85 C
+                                    1.20 V    1.08 V    1.08 V    1.32 V
+                                              wcs       bcs       bcs
+=================================== ========= ========= ========= =========
+TRIM code found by the search       7         0         15        15
+ripple, 0.3 to 13 MHz               0.54 dB   0.79 dB   0.26 dB   0.81 dB
+irr_2mhz, at the direct outputs     46.08 dB  48.74 dB  43.96 dB  42.27 dB
+function, at the pads               45.76 dB  49.14 dB  43.90 dB  42.08 dB
+trim_codes, worst null error        0.65 %    0.94 %    1.12 %    1.07 %
+phase_margin, least of 13 loops     84.1 deg  82.2 deg  85.8 deg  87.8 deg
+irr, least over 0.3 to 13 MHz       18.31 dB  18.25 dB  18.40 dB  18.38 dB
+=================================== ========= ========= ========= =========
+
+Every row but irr is met on this layout. irr is out of reach for three
+stages of this form (doc/attempts/).

@@ -112,9 +112,10 @@ every reset (section 6).
 4. Electrical characteristics
 =============================
 
-The figures below come from the release run on the extracted core. A
-blank cell is a corner at which the specification does not judge the
-row. Corners are named by process, temperature and supply. The two slow
+The figures below come from the sign-off run of this revision on the
+extracted core, and equal those of the release run before the capacitor
+banks where both have the row. A blank cell is a corner at which the
+specification does not judge the row. Corners are named by process, temperature and supply. The two slow
 corners differ in their passives, wcs at ss_m20C_1v08 and bcs at
 ss_m20C_1v08_lowrc (bcs also at ff_85C_1v32).
 
@@ -125,7 +126,9 @@ Parameter                                tt 27 C   ss -20 C  ss -20 C  ff 85 C  
 ======================================== ========= ========= ========= ========= ============ =========
 TRIM code found by the search            7         0         15        15
 Image rejection, least over 0.3-13 MHz   18.31 dB  18.25 dB  18.40 dB  18.38 dB  35 dB min    missed
-Image rejection at 2 MHz                 46.08 dB  48.74 dB  43.96 dB  42.27 dB
+Image rejection at 2 MHz                 46.08 dB  48.74 dB  43.96 dB  42.27 dB  35 dB min    met
+Image null against the code table,       0.65 %    0.94 %    1.12 %    1.07 %    1.4 % max    met
+worst of 16 codes and 3 stages
 Gain at 2 MHz, positive frequency        -1.91 dB  -2.24 dB  -1.98 dB  -1.84 dB
 Passband ripple, 0.3-13 MHz              0.54 dB   0.79 dB   0.26 dB   0.81 dB   2 dB max     met
 THD, 150 mV peak a pin, 2 MHz                      -50.51    -50.25              -40 dBc max  met
@@ -135,6 +138,8 @@ Image rejection at the pads, error       0.00 dB   0.00 dB   0.00 dB   0.00 dB  
 Supply current, idle                     4.81 mA                                 6 mA max     met
 Settling after a 1 us supply ramp        0.99 us   1.02 us   0.99 us   0.99 us   10 us max    met
 Whole circuit, image rejection at pads   45.76 dB  49.14 dB  43.90 dB  42.08 dB  35 dB min    met
+Whole circuit, worst tap at the pads     0.00 dB                                 2 dB max     met
+against its own stage
 Input-referred noise at 2 MHz            28.57     26.48     27.97     32.38     30 max       missed
                                          nV/rtHz   nV/rtHz   nV/rtHz   nV/rtHz   (stretch)
 ======================================== ========= ========= ========= ========= ============ =========
@@ -442,17 +447,17 @@ order and that each tap shows its own stage. It holds band_en at every
 half clock to the band table, which it reads with its own reader, apart
 from the generator of the controller's decode. A reset test holds rst_n
 low with the other inputs unknown and then random, and checks every
-output for unknown values and for its reset value, band_en included. The block is placed and routed with the kit's
-stock OpenROAD flow (flow/, doc/flow.rst). The figures of the release run
-are listed below.
+output for unknown values and for its reset value, band_en included. The
+block is placed and routed with the kit's stock OpenROAD flow (flow/,
+doc/flow.rst). The figures of the sign-off run are listed below.
 
 =============================== ============= ============= ==========
 Figure                          Value         Limit         Status
 =============================== ============= ============= ==========
-Failed checks, testbench        0 of 864      0             met
+Failed checks, testbench        0 of 3475     0             met
 Unknown outputs, reset test     0 of 5200     0             met
-Setup slack, slow and fast      28.882 ns     0 ns min      met
-Hold slack, slow and fast       0.196 ns      0 ns min      met
+Setup slack, slow and fast      28.632 ns     0 ns min      met
+Hold slack, slow and fast       0.190 ns      0 ns min      met
 Detailed-route violations       0             0             met
 =============================== ============= ============= ==========
 

@@ -44,8 +44,8 @@ dB). The core is shown in doc/core_layout.png and described in
 doc/core_layout.rst.
 
 The table below gives the worst corner of the four for every row. The
-extracted-core column comes from `make release` (`signoff run
-signoff/hinvpolyphase.toml --release`, which runs the same benches as CI),
+extracted-core column comes from the sign-off run of CI on a clean clone
+of this revision (`make test`, `signoff run signoff/hinvpolyphase.toml`),
 in which every bench simulates the extracted core with the replica,
 phase_switch and tap_mux from their schematics (they are not drawn), so
 signoff labels the rows "schematic". Every analog block is transistors of
@@ -74,10 +74,10 @@ noise.
 | trim_codes, image nulls at all 16 codes against the code table | at most 1.4 % | 1.12 % | | ss_m20C_1v08_lowrc | met |
 | startup, settling after a 1 us supply ramp | at most 10 us | 1.02 us | | ss_m20C_1v08 | met |
 | model_gain, model against transistors at 2 MHz | at most 0.5 dB | 0.152 dB | | ss_m20C_1v08_lowrc | met |
-| logic_bench, failed checks of the controller testbench | 0 | 0 of 864 | | (RTL) | met |
+| logic_bench, failed checks of the controller testbench | 0 | 0 of 3475 | | (RTL) | met |
 | logic_reset, unknown outputs in the reset test | 0 | 0 of 5200 | | (RTL) | met |
-| flow_setup_slack, slow and fast, 5 % derate | at least 0 ns | 28.882 ns | | (routed) | met |
-| flow_hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.196 ns | | (routed) | met |
+| flow_setup_slack, slow and fast, 5 % derate | at least 0 ns | 28.632 ns | | (routed) | met |
+| flow_hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.190 ns | | (routed) | met |
 | flow_violations, detailed route | 0 | 0 | | (routed) | met |
 | noise (stretch), input-referred at 2 MHz | at most 30 nV/rtHz | 32.4 nV/rtHz | | ff_85C_1v32 | missed |
 | irr_typical (stretch) | at least 40 dB | 18.31 dB | 18.44 dB | tt_27C_1v20 | missed |
@@ -197,10 +197,11 @@ their results are kept in doc/ with the runs that made them.
 
 `python3 design/trim.py` prints the C1 and C2 trim of the third attempt, and
 `python3 design/envelope.py` the second.
-A whole CI run on a clean clone with an empty HOME took 1155 s on 8
-cores (commit e998ca1), against a budget of 25 minutes. Most of it is the
-top bench, about 3 minutes a corner on the extracted core, which the trim
-fault reruns at the four corners one after another.
+A whole CI run on a clean clone with an empty HOME took 916 s on 8 cores
+(commit ed5c34d), against a budget of 30 minutes: pytest 223 s, the core's
+configuration under a minute, and the filter's spec rows 466 s and its
+faults 176 s. Every fault is bound to the shortest row that catches it, so
+only the tap cross reruns the top transient, at typical alone.
 
 ## 4. Layout of the repository
 
