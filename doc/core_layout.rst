@@ -182,5 +182,5 @@ phase_margin, least of 13 loops     84.1 deg  82.2 deg  85.8 deg  87.8 deg
 irr, least over 0.3 to 13 MHz       18.31 dB  18.25 dB  18.40 dB  18.38 dB
 =================================== ========= ========= ========= =========
 
-Every row of the table but irr is met on this layout. irr is out of reach for three
-stages of this form (doc/attempts/).
+Every row of the table but irr is met on this layout. irr is out of reach
+for three stages of this form (doc/attempts/).
