@@ -507,6 +507,10 @@ class Row:
     switch: trim.Gate = None
     short: trim.Gate = None
 
+    @property
+    def group(self):
+        return None if self.part == "fixed" else int(self.part[1:])
+
 
 def read_bank_table(path=BANK_TABLE):
     """{(stage, element): [Row, fixed part first]} of bank_elements.csv."""

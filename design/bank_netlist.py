@@ -42,24 +42,10 @@ class BankTableError(Exception):
 # ---------------------------------------------------------------------------
 
 @dataclass(frozen=True)
-class Part:
-    stage: int
-    element: str
-    name: str
-    capacitor: drawn.Drawn
-    switch: trim.Gate = None
-    short: trim.Gate = None
-
-    @property
-    def group(self):
-        return None if self.name == "fixed" else int(self.name[1:])
-
-
-@dataclass(frozen=True)
 class Bank:
     stage: int
     element: str
-    fixed: Part
+    fixed: bands.Row
     groups: tuple
 
 
@@ -69,11 +55,7 @@ def read_banks(path=BANK_TABLE):
         rows = bands.read_bank_table(path)
     except (OSError, ValueError) as error:
         raise BankTableError(str(error)) from None
-    found = {}
-    for key, parts in rows.items():
-        parts = [Part(row.stage, row.element, row.part, row.capacitor, row.switch, row.short) for row in parts]
-        found[key] = Bank(*key, parts[0], tuple(parts[1:]))
-    return found
+    return {key: Bank(*key, parts[0], tuple(parts[1:])) for key, parts in rows.items()}
 
 
 def read_settings(banks, path=BAND_TABLE):
