@@ -376,20 +376,32 @@ constants of the new setting's slowest pole, which are 5.4, 7.8, 3.7, 2.0
 and 1.0 us in settings 0 to 4 at nominal RC. A wait of 8 us covers every
 setting.
 
-The banked stages were run on the schematic at two corners (``make
-bank-trial``, schematic) with the results below. Rejection is the least
-over the setting's band and ripple the spread of the gain within it.
+The banked stages were run on the schematic at every corner (``make
+bank-trial CORNER=NAME``, schematic) with the results below, each part
+trimmed in setting 0 as the tester does. Rejection is the least over the
+setting's band and ripple the spread of the gain within it.
 
-===== ================== ================== ================== ==================
-BAND  IRR, tt 27 C 1.20  Ripple, tt         IRR, ss -20 C 1.08 Ripple, ss
-      V                                     V, wcs
-===== ================== ================== ================== ==================
-0     18.29 dB           0.51 dB            18.23 dB           0.80 dB
-1     44.34 dB           0.07 dB            44.65 dB           0.09 dB
-2     44.35 dB           0.07 dB            44.63 dB           0.04 dB
-3     44.34 dB           0.11 dB            44.53 dB           0.05 dB
-4     44.20 dB           0.20 dB            44.04 dB           0.18 dB
-===== ================== ================== ================== ==================
+===== ============== ============== ============== ============== ========
+BAND  tt 27 C        ss -20 C       ss -20 C       ff 85 C        Limit
+      1.20 V         1.08 V, wcs    1.08 V, bcs    1.32 V
+===== ============== ============== ============== ============== ========
+0     18.29 dB       18.23 dB       18.39 dB       18.38 dB       35 dB
+      0.51 dB        0.80 dB        0.19 dB        0.75 dB        2 dB
+1     44.34 dB       44.65 dB       44.67 dB       44.67 dB       35 dB
+      0.07 dB        0.09 dB        0.03 dB        0.15 dB        2 dB
+2     44.35 dB       44.63 dB       44.67 dB       44.64 dB       35 dB
+      0.07 dB        0.04 dB        0.03 dB        0.14 dB        2 dB
+3     44.34 dB       44.53 dB       44.54 dB       44.51 dB       35 dB
+      0.11 dB        0.05 dB        0.15 dB        0.19 dB        2 dB
+4     44.20 dB       44.04 dB       43.48 dB       44.02 dB       35 dB
+      0.20 dB        0.18 dB        0.41 dB        0.27 dB        2 dB
+===== ============== ============== ============== ============== ========
+
+The first line of each setting is the image rejection and the second the
+ripple. Setting 0 is the specified response, whose rejection over 0.3 to
+13 MHz three zeros hold near 18 dB (irr, section 12). These are trials on
+the schematic, not the project's band rows, which are judged on the
+extracted core once the banks are drawn.
 
 The response of every setting at both signs of frequency is shown below
 (``make bank-trial CORNER=tt_27C_1v20 PLOT=doc/band_settings.png``,

@@ -771,21 +771,21 @@ place, and converges. A scratch copy of the core with band0 and band1
 swapped at stage 1 failed the gate check in setting 0.
 
 The trial gave the figures below on the schematic with the bank sizes of
-section 11 (``make bank-trial CORNER=tt_27C_1v20`` and ``make bank-trial
-CORNER=ss_m20C_1v08 SWITCHING=1``). The trim code was 7 at tt_27C_1v20 and
-0 at ss_m20C_1v08. Rejection is the least over the setting's band and
-ripple the spread of the gain within it.
+section 11 (``make bank-trial CORNER=NAME`` at each corner, with
+``SWITCHING=1`` at ss_m20C_1v08). The trim codes were 7, 0, 15 and 15.
+Rejection is the least over the setting's band and ripple the spread of
+the gain within it.
 
-======= ============== =============== ===============
-Setting Band           tt_27C_1v20     ss_m20C_1v08
-                       IRR, ripple dB  IRR, ripple dB
-======= ============== =============== ===============
-0       0.3 to 13 MHz  18.29, 0.51     18.23, 0.80
-1       0.5 to 1.5 MHz 44.34, 0.07     44.65, 0.09
-2       1 to 3 MHz     44.35, 0.07     44.63, 0.04
-3       2 to 6 MHz     44.34, 0.11     44.53, 0.05
-4       4 to 12 MHz    44.20, 0.20     44.04, 0.18
-======= ============== =============== ===============
+======= ============== =============== =============== ================== ===============
+Setting Band           tt_27C_1v20     ss_m20C_1v08    ss_m20C_1v08_lowrc ff_85C_1v32
+                       IRR, ripple dB  IRR, ripple dB  IRR, ripple dB     IRR, ripple dB
+======= ============== =============== =============== ================== ===============
+0       0.3 to 13 MHz  18.29, 0.51     18.23, 0.80     18.39, 0.19        18.38, 0.75
+1       0.5 to 1.5 MHz 44.34, 0.07     44.65, 0.09     44.67, 0.03        44.67, 0.15
+2       1 to 3 MHz     44.35, 0.07     44.63, 0.04     44.67, 0.03        44.64, 0.14
+3       2 to 6 MHz     44.34, 0.11     44.53, 0.05     44.54, 0.15        44.51, 0.19
+4       4 to 12 MHz    44.20, 0.20     44.04, 0.18     43.48, 0.41        44.02, 0.27
+======= ============== =============== =============== ================== ===============
 
 Setting 0 is today's wide response, and its least rejection of 18 dB is
 the known shortfall of the irr rows. The fixed-C schematic reads 18.29 dB
@@ -797,9 +797,9 @@ of section 11 predicts 0.32 and 1.07 dB, so it overstates the rise at the
 slow corner by about 0.3 dB, as it did for the first cut of the banks
 (1.64 dB predicted, 1.30 dB on the schematic).
 
-Every narrow setting holds 44.0 dB or more at both corners, 0.7 to 2.6 dB
-above the nodal model's least over the corners and RC factors (section
-11), with at most 0.20 dB of ripple. With the first cut of the banks, the
+Every narrow setting holds 43.48 dB or more at the four corners, 0.2 to
+2.6 dB above the nodal model's least over the corners and RC factors
+(section 11), with at most 0.41 dB of ripple. With the first cut of the banks, the
 narrow settings read 0.7 to 0.9 dB more rejection at typical than the
 model, most of it from the trim code. Codes 6 and 7 put the stage 2 and 3
 zeros at 0.988 and 1.016 of their design values in the model, about as far
@@ -812,8 +812,7 @@ estimated wires and bottom plates do not explain it, because the model
 without them moved by 0.05 dB at most. The remaining candidate is the
 switch model, which takes the gates' resistance and capacitance per um at
 the replica's level and as linear elements. These runs do not separate it
-further. Neither corner of the low RC products (ss_m20C_1v08_lowrc,
-ff_85C_1v32) was run, and nothing here is extracted.
+further. Nothing here is extracted, and no mismatch was run.
 
 12.2 Break before make
 ----------------------
