@@ -116,8 +116,8 @@ cap_cmim and at most 2.91 pF of switches on a gate node. ppf_ctrl holds
 the BAND register (frames 0x20 to 0x24, readback through PAGE 0x29) and
 decodes it into 24 group enables from the band table. design/bank_netlist.py
 writes the banked stages for trials on the schematic: `make bank-trial`
-read 44.0 to 44.7 dB over each narrow band with at most 0.20 dB of ripple
-at tt_27C_1v20 and ss_m20C_1v08 (doc/design_notes.rst, section 12). The
+read 43.5 to 44.7 dB over each narrow band with at most 0.41 dB of ripple
+at the four corners (doc/design_notes.rst, section 12). The
 banked stages are not yet in spice/ and not drawn, because they land
 together with the redrawn core, so the band rows and the parts that they
 need stand in signoff/pending.
