@@ -564,8 +564,9 @@ def main():
         sources = (ROOT / MODEL_SOURCES).read_text().split()
         run(["iverilog", "-g2012", "-s", "gain_tb", "-o", str(folder / "model_gain.vvp"),
              str(folder / "model_corner.sv"), *sources, GAIN_BENCH], ROOT, folder / "iverilog.log")
+        # the core holds setting 0's C1 and C2, so the model runs in setting 0
         result = run(["vvp", "-n", str(folder / "model_gain.vvp"), f"+frequency_hz={SPOT_HZ:g}",
-                      f"+trim={code}"], folder, folder / "model_gain.log")
+                      f"+trim={code}", "+band=0"], folder, folder / "model_gain.log")
         model_db = model_gain(result)
     except (OSError, ValueError, ModelBenchError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -4,8 +4,9 @@
 
 `timescale 1ns/1ps
 
-// Plusargs: +frequency_hz=F and +trim=CODE (both required), +image for the
-// negative order, +tap=N to read stage N at the pads, +swap=1, and
+// Plusargs: +frequency_hz=F and +trim=CODE (both required), +band=SETTING
+// (0 by default), +image for the negative order, +tap=N to read stage N at
+// the pads, +swap=1, and
 // +settle_periods and +measure_periods (24 and 8 by default). The slowest
 // pole is near 0.26 MHz, so settling should span at least 10 us: at 0.1 MHz,
 // 1 period is enough.
@@ -27,11 +28,12 @@ module gain_tb
   logic       swap = 1'b0;
   logic [3:1] sel = '0;
   logic [3:0] trim = '0;
+  logic [2:0] band = '0;
 
   ppf_model #(
       .STEP_NS(STEP_NS), .SOURCE_OHM(SOURCE_OHM), .LOAD_FARAD(LOAD_FARAD), .PAD_FARAD(PAD_FARAD)
   ) dut (
-      .in0, .in90, .in180, .in270, .swap, .sel, .trim,
+      .in0, .in90, .in180, .in270, .swap, .sel, .trim, .band,
       .out0, .out90, .out180, .out270, .pad0, .pad90, .pad180, .pad270
   );
 
@@ -46,7 +48,7 @@ module gain_tb
   initial begin
     real frequency_hz, per_step, angle, order, last_in0;
     real in_re, in_im, out_re, out_im, pad_re, pad_im, ratio_re, ratio_im, norm;
-    int  tap, swapped, code, settle_periods, measure_periods, settle, total;
+    int  tap, swapped, code, setting, settle_periods, measure_periods, settle, total;
 
     // plusargs
     // The slowest pole sits near 0.26 MHz, so settling must span about 10 us
@@ -55,6 +57,11 @@ module gain_tb
       $fatal(1, "gain_tb: +frequency_hz=F is required");
     if (!$value$plusargs("trim=%d", code) || code < 0 || code > 15)
       $fatal(1, "gain_tb: +trim=CODE, 0 to 15, is required");
+    // reserved settings 5 to 7 pass to the model, which stops on them
+    if (!$value$plusargs("band=%d", setting))
+      setting = 0;
+    if (setting < 0 || setting > 7)
+      $fatal(1, "gain_tb: +band=SETTING, 0 to 7");
     order = $test$plusargs("image") ? -1.0 : 1.0;
     if (!$value$plusargs("tap=%d", tap))
       tap = 0;
@@ -69,6 +76,7 @@ module gain_tb
 
     swap = swapped != 0;
     trim = code[3:0];
+    band = setting[2:0];
     sel = tap == 0 ? 3'b000 : 3'b001 << (tap - 1);
     per_step = 2.0 * PI * frequency_hz * STEP_NS * 1.0e-9;
     settle = $rtoi(settle_periods / (frequency_hz * STEP_NS * 1.0e-9) + 0.5);

@@ -52,15 +52,20 @@ module ppf_model
     input  logic       swap,
     input  logic [3:1] sel,
     input  logic [3:0] trim,
+    input  logic [2:0] band,
     output real        out0, out90, out180, out270,
     output real        pad0, pad90, pad180, pad270
 );
 
   real        path0, path90, path180, path270;
   logic [3:0] code;
+  logic [2:0] setting;
 
-  // An unknown trim bit reads as clear, as an unknown sel bit does in ppf_mux.
-  assign code = {trim[3] === 1'b1, trim[2] === 1'b1, trim[1] === 1'b1, trim[0] === 1'b1};
+  // An unknown trim or band bit reads as clear, as an unknown sel bit does in
+  // ppf_mux. The reserved BAND codes 5 to 7 stop the simulation in ppf_stage,
+  // because ppf_ctrl ignores a BAND write of them.
+  assign code    = {trim[3] === 1'b1, trim[2] === 1'b1, trim[1] === 1'b1, trim[0] === 1'b1};
+  assign setting = {band[2] === 1'b1, band[1] === 1'b1, band[0] === 1'b1};
 
   // ---------------------------------------------------------------------------
   // Blocks
@@ -79,7 +84,7 @@ module ppf_model
       .GM(GM), .RO(RO), .CIN(CIN), .CGD(CGD), .CDG(CDG), .COUT(COUT),
       .GATE_WIRE(GATE_WIRE_FARAD_1), .OUT_WIRE(OUT_WIRE_FARAD_1)
   ) stage1 (
-      .code
+      .code, .setting
   );
 
   ppf_stage #(
@@ -89,7 +94,7 @@ module ppf_model
       .GM(GM), .RO(RO), .CIN(CIN), .CGD(CGD), .CDG(CDG), .COUT(COUT),
       .GATE_WIRE(GATE_WIRE_FARAD_2), .OUT_WIRE(OUT_WIRE_FARAD_2)
   ) stage2 (
-      .code
+      .code, .setting
   );
 
   ppf_stage #(
@@ -99,7 +104,7 @@ module ppf_model
       .GM(GM), .RO(RO), .CIN(CIN), .CGD(CGD), .CDG(CDG), .COUT(COUT),
       .GATE_WIRE(GATE_WIRE_FARAD_3), .OUT_WIRE(OUT_WIRE_FARAD_3)
   ) stage3 (
-      .code
+      .code, .setting
   );
 
   ppf_mux #(

@@ -24,7 +24,8 @@ module ppf_stage
     parameter real GATE_WIRE  = 0.0,
     parameter real OUT_WIRE   = 0.0
 ) (
-    input logic [3:0] code
+    input logic [3:0] code,
+    input logic [2:0] setting
 );
 
   // H(s) = -(R2/R1)(1 - jsR1C1)/(1 + sR2C2), zero at -ZERO_HZ, whole chains
@@ -77,11 +78,52 @@ module ppf_stage
   endtask
 
   // ---------------------------------------------------------------------------
+  // Band
+  // ---------------------------------------------------------------------------
+
+  // C1 and C2 as stamped, valid once banked
+  real c1_farad = 0.0;
+  real c2_farad = 0.0;
+  bit  banked   = 0;
+
+  // The bank switches are ideal: their on-resistance, and the switch and
+  // plate capacitance of the groups that are off, are left out.
+  task automatic bank_farads(input logic [2:0] at, output real c1, output real c2);
+    c1 = C1 * ppf_bank::bank_factor(NUMBER, 1, at);
+    c2 = C2 * ppf_bank::bank_factor(NUMBER, 2, at);
+    if (!(c1 > 0.0) || !(c2 > 0.0))
+      $fatal(1, "ppf_stage: stage %0d has no bank factor for BAND %0d", NUMBER, at);
+  endtask
+
+  task automatic reband(input logic [2:0] at);
+    real c1, c2;
+    int  lagging, gate, out;
+    bank_farads(at, c1, c2);
+    if (c1 == c1_farad && c2 == c2_farad)
+      return;
+    for (int phase = 0; phase < PHASES; phase++) begin
+      lagging = node(DRIVE_NET, phase + 1);
+      gate    = node(GATE_NET, phase);
+      out     = node(OUTPUT_NET, phase);
+      capacitance(lagging, gate, c1 - c1_farad);
+      capacitance(out, gate, c2 - c2_farad);
+    end
+    c1_farad = c1;
+    c2_farad = c2;
+  endtask
+
+  // ---------------------------------------------------------------------------
   // Fixed stamps
   // ---------------------------------------------------------------------------
 
+  // C1 and C2 of the first setting go in among the fixed stamps, in the
+  // order that they held before the banks, so setting 0 sums to the same
+  // matrix bit for bit. A setting change seen before this block has run is
+  // left to it.
   initial begin
     int drive, lagging, gate, out;
+    bank_farads(setting, c1_farad, c2_farad);
+    banked = 1;
     for (int phase = 0; phase < PHASES; phase++) begin
       drive   = node(DRIVE_NET, phase);
       lagging = node(DRIVE_NET, phase + 1);
@@ -89,8 +131,8 @@ module ppf_stage
       out     = node(OUTPUT_NET, phase);
 
       // C1 from the lagging drive point (k + 90), C2 across the inverter
-      capacitance(lagging, gate, C1);
-      capacitance(out, gate, C2);
+      capacitance(lagging, gate, c1_farad);
+      capacitance(out, gate, c2_farad);
 
       // rppd bulk, half at each end
       capacitance(drive, GROUND, R1_BULK / 2.0);
@@ -113,5 +155,9 @@ module ppf_stage
 
   always @(code)
     retrim(code);
+
+  always @(setting)
+    if (banked)
+      reband(setting);
 
 endmodule

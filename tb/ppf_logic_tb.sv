@@ -71,11 +71,14 @@ module ppf_logic_tb;
         .band_en (band_en)
     );
 
+    // ppf_ctrl puts out band_en alone, and the pad checks hold in setting 0,
+    // so the model stays in setting 0.
     ppf_model model (
         .in0    (in0),    .in90   (in90),   .in180  (in180),  .in270  (in270),
         .swap   (swap),
         .sel    (sel),
         .trim   (trim),
+        .band   (3'd0),
         .out0   (out0),   .out90  (out90),  .out180 (out180), .out270 (out270),
         .pad0   (pad0),   .pad90  (pad90),  .pad180 (pad180), .pad270 (pad270)
     );

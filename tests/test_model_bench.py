@@ -381,6 +381,7 @@ def test_bench_runs_the_model_at_the_code_found(tmp_path, monkeypatch, capsys):
     status, commands = bench_run(tmp_path, monkeypatch, SEARCH + "trim_code = 7\n" + canned_figures())
     assert status == 0
     assert "+trim=7" in commands[-1]
+    assert "+band=0" in commands[-1]
     printed = capsys.readouterr().out
     assert "trim_code = 7" in printed.splitlines()
     assert "gain_error_db = 0.0522" in printed.splitlines()

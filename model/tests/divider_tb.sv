@@ -16,9 +16,10 @@ module divider_tb
   logic       swap = 1'b0;
   logic [3:1] sel = '0;
   logic [3:0] trim = 4'd15;
+  logic [2:0] band = '0;
 
   ppf_model dut (
-      .in0, .in90, .in180, .in270, .swap, .sel, .trim,
+      .in0, .in90, .in180, .in270, .swap, .sel, .trim, .band,
       .out0, .out90, .out180, .out270, .pad0, .pad90, .pad180, .pad270
   );
 

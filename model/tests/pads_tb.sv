@@ -21,9 +21,10 @@ module pads_tb;
   logic       swap = 1'b0;
   logic [3:1] sel = 3'b100;
   logic [3:0] trim = 4'd15;
+  logic [2:0] band = '0;
 
   ppf_model #(.STEP_NS(STEP_NS)) dut (
-      .in0, .in90, .in180, .in270, .swap, .sel, .trim,
+      .in0, .in90, .in180, .in270, .swap, .sel, .trim, .band,
       .out0, .out90, .out180, .out270, .pad0, .pad90, .pad180, .pad270
   );
 
