@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+import types
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,6 +18,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model"
 TYPICAL = MODEL / "corner_typical.sv"
+BANK = MODEL / "ppf_bank.sv"
 FAULT = ROOT / "tests" / "faults" / "model_zero_sign.patch"
 
 
@@ -30,6 +32,9 @@ def load(name, path):
 kit = load("kit", ROOT / "design" / "kit.py")
 nodal = load("nodal", ROOT / "design" / "nodal.py")
 sys.path.insert(0, str(ROOT / "design"))
+sys.path.insert(0, str(MODEL))
+import bands  # noqa: E402
+import bank_factors  # noqa: E402
 import resistor_trim  # noqa: E402
 
 SOURCES = tuple(Path(name).name for name in (MODEL / "sources.f").read_text().split())
@@ -114,16 +119,21 @@ def ideal_corner(values):
 # Build and run
 # ---------------------------------------------------------------------------
 
-def build(folder, values, top, model=MODEL, parameters=None, bench=None, factors=None):
+def build(folder, values, top, model=MODEL, parameters=None, bench=None, factors=None, bank=None):
+    """bank: rows of bank_factor in place of the model's own package."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner = folder / "corner.sv"
     corner.write_text(corner_text(values, factors or read_factors(TYPICAL)))
+    sources = [model / name for name in SOURCES]
+    if bank is not None:
+        sources[SOURCES.index(BANK.name)] = folder / BANK.name
+        sources[SOURCES.index(BANK.name)].write_text(bank_factors.package_text(bank))
     bench = bench or model / f"{top}.sv"
     image = folder / f"{top}.vvp"
     overrides = [f"-P{top}.{name}={value!r}" for name, value in (parameters or {}).items()]
     subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), *overrides, str(corner),
-                    *(str(model / name) for name in SOURCES), str(bench)],
+                    *(str(source) for source in sources), str(bench)],
                    check=True, capture_output=True, text=True)
     return image
 
@@ -157,12 +167,15 @@ def periods(frequency):
 
 
 def measure(image, folder, cases):
-    """cases: name to (frequency, order, tap, swap, code); figures of the gain runner."""
+    """cases: name to (frequency, order, tap, swap, code) or (..., code, setting);
+    figures of the gain runner."""
     def one(item):
-        name, (frequency, order, tap, swap, code) = item
+        name, (frequency, order, tap, swap, code, *setting) = item
         settle, count = periods(frequency)
         plusargs = [f"+frequency_hz={frequency!r}", f"+tap={tap}", f"+swap={swap}", f"+trim={code}",
                     f"+settle_periods={settle}", f"+measure_periods={count}"]
+        if setting:
+            plusargs.append(f"+band={setting[0]}")
         if order < 0:
             plusargs.append("+image")
         names = ["gain_db", "phase_deg"] + (["pad_gain_db", "pad_phase_deg"] if tap else [])
@@ -451,3 +464,193 @@ def test_pads_follow_the_tap_and_return_to_rest_when_off(tmp_path, typical):
     assert figures["pad_peak"] == pytest.approx(figures["out_peak"], rel=1e-3)
     assert figures["difference_peak"] == pytest.approx(lag * figures["out_peak"], rel=0.05)
     assert figures["released_peak"] < 1e-9
+
+
+# ---------------------------------------------------------------------------
+# BAND
+# ---------------------------------------------------------------------------
+
+CAPACITORS = tuple(f"{kind}_{stage}" for stage in (1, 2, 3) for kind in ("C1", "C2"))
+NARROW = (1, 2, 3, 4)
+RESERVED = (5, 6, 7)
+
+# a narrow setting's model figures against the nodal network
+BAND_DB = 0.05
+BAND_DEG = 0.5
+REJECTION_DB = 0.1
+
+
+@pytest.fixture(scope="module")
+def bank():
+    return bank_factors.factors(bands.read_band_table(), bands.read_bank_table())
+
+
+def typical_code():
+    code = re.findall(r"localparam\s+int\s+TRIM_CODE\s*=\s*(\d+);", TYPICAL.read_text())
+    if len(code) != 1:
+        raise ValueError(f"{TYPICAL}: {len(code)} lines for TRIM_CODE")
+    return int(code[0])
+
+
+def centre(setting):
+    return math.sqrt(bands.BANDS[setting][0] * bands.BANDS[setting][1])
+
+
+def banded(values, row):
+    """Corner values with C1 and C2 of every stage scaled by a row of factors."""
+    scaled = dict(values)
+    for name, factor in zip(CAPACITORS, row):
+        scaled[name] = values[name] * factor
+    return scaled
+
+
+def band_figures(values, frequency):
+    """Positive-sequence out0/in0 and image rejection (dB) of the nodal network."""
+    positive, _ = nodal_voltages(values, frequency, 1, 0)
+    image, _ = nodal_voltages(values, frequency, -1, 0)
+    return positive, 20 * np.log10(abs(positive) / abs(image))
+
+
+def band_misses(name, positive, rejection, reference):
+    lines = [mismatch(name, positive, reference[0], BAND_DB, BAND_DEG)]
+    if abs(rejection - reference[1]) > REJECTION_DB:
+        lines.append(f"{name}: rejection {rejection:.3f} dB, {reference[1]:.3f} dB expected")
+    return [line for line in lines if line]
+
+
+def hand_bank(stage, element, values):
+    names = ["fixed"] + [f"g{index}" for index in range(len(values) - 1)]
+    return [bands.Row(stage, element, name, types.SimpleNamespace(value=lambda value=value: value))
+            for name, value in zip(names, values)]
+
+
+# Package
+
+def test_bank_factors_of_hand_banks():
+    # C1: fixed 1 pF, groups 1, 2 and 4 pF. C2: fixed 3 pF, groups 1, 2 and
+    # 4 pF. Setting 0 has group 0 on, so C1 is 2 pF and C2 4 pF there.
+    enables = ("100", "111", "110", "000", "100")
+    table = {setting: (1, 2, {f"stage{stage}_{element}": enables[setting]
+                              for stage in (1, 2, 3) for element in ("c1", "c2")})
+             for setting in range(5)}
+    banks = {(stage, element): hand_bank(stage, element, [3e-12 if element == "c2" else 1e-12, 1e-12, 2e-12, 4e-12])
+             for stage in (1, 2, 3) for element in ("c1", "c2")}
+    expected = [(1.0, 1.0), (4.0, 2.5), (2.0, 1.5), (0.5, 0.75), (1.0, 1.0)]
+    rows = bank_factors.factors(table, banks)
+    for setting, (c1, c2) in enumerate(expected):
+        assert rows[setting] == pytest.approx([c1, c2] * 3, rel=1e-12), setting
+
+
+def test_enables_that_do_not_match_the_groups_fail():
+    with pytest.raises(ValueError):
+        bank_factors.capacitance(hand_bank(1, "c1", [1e-12, 1e-12, 2e-12, 4e-12]), "10")
+
+
+@pytest.mark.parametrize("garble", ["absent", "short"])
+def test_writer_without_a_band_table_fails(tmp_path, garble):
+    table = tmp_path / "band_table.csv"
+    if garble == "short":
+        table.write_text("\n".join(bands.BAND_TABLE.read_text().splitlines()[:-1]) + "\n")
+    package = tmp_path / "ppf_bank.sv"
+    assert bank_factors.main([str(package), "--band-table", str(table)]) == 2
+    assert not package.exists()
+
+
+def test_committed_bank_package_is_the_generated_one(bank):
+    text = BANK.read_text()
+    assert text == bank_factors.package_text(bank)
+    assert text.splitlines()[0].startswith("// Generated by make model (python3 model/bank_factors.py)")
+
+
+def test_setting_0_factors_are_exactly_one(bank):
+    assert bank[0] == [1.0] * len(CAPACITORS)
+    assert all(value != 1.0 for row in bank[1:] for value in row)
+
+
+# Stamps
+
+@pytest.fixture(scope="module")
+def band_image(tmp_path_factory, typical):
+    return build(tmp_path_factory.mktemp("band"), typical, "band_tb", bench=MODEL / "tests" / "band_tb.sv")
+
+
+@pytest.mark.parametrize("first, then", [(1, 4), (4, 1), (3, 0)])
+def test_band_scales_c1_and_c2_in_bit_order(tmp_path, typical, bank, band_image, first, then):
+    # 1 and 4 differ in every bank and 3 reversed is reserved, so a reversed
+    # bit order reads another setting's C or stops
+    names = [f"{label}_{kind}_{name.lower()}" for label in ("first", "then") for kind in ("stamped", "matrix")
+             for name in CAPACITORS]
+    figures = read_figures(run(band_image, [f"+band={first}", f"+then={then}"], tmp_path / "band.txt"), names)
+    for label, setting in (("first", first), ("then", then)):
+        expected = banded(typical, bank[setting])
+        for kind in ("stamped", "matrix"):
+            for name in CAPACITORS:
+                assert figures[f"{label}_{kind}_{name.lower()}"] == pytest.approx(expected[name], rel=1e-8), \
+                    (label, kind, name)
+
+
+@pytest.mark.parametrize("first, then", [(setting, 0) for setting in RESERVED] + [(2, 5), (2, 7)])
+def test_reserved_band_stops_the_model(tmp_path, band_image, first, then):
+    with pytest.raises(RuntimeError, match="no bank factor for BAND"):
+        run(band_image, [f"+band={first}", f"+then={then}"], tmp_path / "band.txt")
+
+
+@pytest.mark.parametrize("plusargs", [["+band=8"], ["+band=-1"]])
+def test_runner_with_a_band_out_of_range_fails(tmp_path, typical, plusargs):
+    image = build(tmp_path, typical, "gain_tb")
+    with pytest.raises(RuntimeError):
+        run(image, ["+frequency_hz=2e6", "+trim=15", *plusargs], tmp_path / "none.txt")
+
+
+# Response
+
+def test_setting_0_is_the_model_before_the_banks(tmp_path, typical):
+    # A package of ones stamps C1 and C2 as the model did before the banks.
+    plusargs = ["+frequency_hz=2e6", "+tap=2", f"+trim={typical_code()}", "+band=0"]
+    outputs = []
+    for name, rows in (("package", None), ("ones", [[1.0] * len(CAPACITORS)] * 5)):
+        image = build(tmp_path / name, typical, "gain_tb", bank=rows)
+        text = Path(run(image, plusargs, tmp_path / f"{name}.txt")).read_text()
+        outputs.append([line for line in text.splitlines() if " = " in line])
+    assert len(outputs[0]) == 4
+    assert outputs[0] == outputs[1]
+
+
+def test_band_tolerance_catches_a_doubled_halved_or_swapped_capacitor(typical, bank):
+    values = trimmed(typical, read_factors(TYPICAL), typical_code())
+    for setting in NARROW:
+        reference = band_figures(banded(values, bank[setting]), centre(setting))
+        faults = {}
+        for column, name in enumerate(CAPACITORS):
+            for scale in (2.0, 0.5):
+                row = list(bank[setting])
+                row[column] *= scale
+                faults[f"{name} x{scale:g}"] = row
+        for stage in range(3):
+            row = list(bank[setting])
+            row[2 * stage], row[2 * stage + 1] = row[2 * stage + 1], row[2 * stage]
+            faults[f"stage {stage + 1} swapped"] = row
+        faults["every stage swapped"] = [bank[setting][column ^ 1] for column in range(len(CAPACITORS))]
+        for fault, row in faults.items():
+            positive, rejection = band_figures(banded(values, row), centre(setting))
+            assert band_misses(fault, positive, rejection, reference), (setting, fault)
+
+
+@pytest.fixture(scope="module")
+def narrow_figures(tmp_path_factory, typical):
+    folder = tmp_path_factory.mktemp("narrow")
+    image = build(folder, typical, "gain_tb")
+    cases = {f"band{setting}_{'image' if order < 0 else 'positive'}":
+             (centre(setting), order, 0, 0, typical_code(), setting) for setting in NARROW for order in (1, -1)}
+    return measure(image, folder, cases)
+
+
+def test_narrow_settings_agree_with_the_nodal_network(typical, bank, narrow_figures):
+    values = trimmed(typical, read_factors(TYPICAL), typical_code())
+    lines = []
+    for setting in NARROW:
+        positive = complex_figure(narrow_figures[f"band{setting}_positive"])
+        rejection = narrow_figures[f"band{setting}_positive"]["gain_db"] - narrow_figures[f"band{setting}_image"]["gain_db"]
+        reference = band_figures(banded(values, bank[setting]), centre(setting))
+        lines += band_misses(f"band {setting} at {centre(setting) / 1e6:.3f} MHz", positive, rejection, reference)
+    assert lines == []
