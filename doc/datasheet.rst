@@ -446,6 +446,32 @@ The model's long records (model records run) are kept in
 doc/model_records.rst: the response from 0.1 to 100 MHz at both signs of
 frequency at every corner, and each tap read at the pads.
 
+The model's band input (band[2:0]) multiplies C1 and C2 of every stage by
+the setting's capacitance over that of setting 0, each bank counted as its
+fixed part and the groups that the band table enables, at typical
+(model/ppf_bank.sv, written by ``make model`` from the element design's
+tables). Setting 0's factors are exactly 1, so the figures above hold in
+setting 0 unchanged. The model takes the group switches as ideal and
+leaves out their on-resistance and the switch and plate capacitance of the
+groups that are off. An unknown band bit reads as 0, and the reserved
+codes 5 to 7 stop the simulation with an error. The model's unit tests
+(``make model-test``, typical, trim code 7) compare each narrow setting at
+its band centre with the nodal model of design/nodal.py at the same C, with
+the results below. These are figures of the model with ideal switches,
+not band rows.
+
+===== ========== ============== ============== ============== ==========
+BAND  Centre     Gain, model    IRR, model     IRR, nodal     Tolerance
+===== ========== ============== ============== ============== ==========
+1     0.866 MHz  -2.252 dB      64.63 dB       64.63 dB       0.1 dB
+2     1.732 MHz  -1.902 dB      64.61 dB       64.61 dB       0.1 dB
+3     3.464 MHz  -2.407 dB      64.53 dB       64.52 dB       0.1 dB
+4     6.928 MHz  -2.823 dB      64.54 dB       64.52 dB       0.1 dB
+===== ========== ============== ============== ============== ==========
+
+The model's gain agrees with the nodal model within 0.0001 dB and 0.003
+degrees in every setting, against a tolerance of 0.05 dB and 0.5 degrees.
+
 10. Controller
 ==============
 

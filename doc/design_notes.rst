@@ -536,6 +536,36 @@ dB. A scratch copy whose core kept an unpatched copy of hinv, as the
 drawn core does, gave gain_error_db = 1.214 at trim code 7 (model -3.139
 dB, transistors -1.925 dB).
 
+ppf_model takes BAND as band[2:0] and multiplies C1 and C2 of each stage
+by the setting's factor in model/ppf_bank.sv, which model/bank_factors.py
+writes on every ``make model`` from design/band_table.csv and
+design/bank_elements.csv. A factor is the bank's fixed part plus its
+enabled groups over the same sum in setting 0, at typical, and it scales
+the measured C1 or C2 as a whole, with the wiring lumped into it. Setting
+0's factors are exactly 1 and its C1 and C2 are stamped in the same order
+as before, so the model's results in setting 0 are unchanged bit for bit.
+The gain runner printed the same figures as before at 2 MHz and code 7 in
+both orders, and ``signoff sim signoff/hinvpolyphase.toml model --corner
+tt_27C_1v20`` gave model_gain 0.0569 dB (model -1.9782 dB, transistors
+-1.9214 dB). The group switches are ideal in the model, with no
+on-resistance and no capacitance of the switches and plates of the groups
+that are off. A change of setting while running stamps the difference, as
+a new trim code does. An unknown band bit reads as clear, and the reserved
+codes 5 to 7 end the simulation with an error, because ppf_ctrl ignores a
+BAND write of them and such a code can only come from a testbench.
+
+The model's unit tests (``make model-test``) hold the gain and the image
+rejection at each narrow setting's band centre to design/nodal.py with the
+same C, at typical and trim code 7, within the tolerances given with their
+figures in the datasheet, section 9. On the nodal model, doubling or
+halving any one C, or exchanging the factors of C1 and C2 in any stage,
+moves the gain or the rejection by at least ten times its tolerance in
+every narrow setting. A band_tb run also reads C1 and C2 back from each
+stage and from the capacitance matrix after a change of setting in both
+directions. The controller testbench keeps the model in setting 0,
+because band_en is the controller's only band output, and ran 3475 checks
+with no failure.
+
 The controller testbench runs 864 checks against a reference model of the
 state and reads every tap at the model's pads with both phase orders. It
 writes TRIM at every code, checks the reset value 6, CLEAR, the reserved
