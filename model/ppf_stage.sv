@@ -86,8 +86,8 @@ module ppf_stage
   real c2_farad = 0.0;
   bit  banked   = 0;
 
-  // The bank switches are ideal: their on-resistance, and the switch and
-  // plate capacitance of the groups that are off, are left out.
+  // Bank switches are taken as ideal. Their on-resistance and the switch and
+  // plate capacitance of the groups that are off are not modelled.
   task automatic bank_farads(input logic [2:0] at, output real c1, output real c2);
     c1 = C1 * ppf_bank::bank_factor(NUMBER, 1, at);
     c2 = C2 * ppf_bank::bank_factor(NUMBER, 2, at);
