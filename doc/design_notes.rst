@@ -566,7 +566,8 @@ directions. The controller testbench keeps the model in setting 0,
 because band_en is the controller's only band output, and ran 3475 checks
 with no failure.
 
-The controller testbench runs 864 checks against a reference model of the
+With the trim alone, the controller testbench ran 864 checks (3475 with
+BAND, section 5) against a reference model of the
 state and reads every tap at the model's pads with both phase orders. It
 writes TRIM at every code, checks the reset value 6, CLEAR, the reserved
 frames of the NOP space and the readback of the trim bits, and holds the
