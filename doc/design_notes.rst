@@ -567,8 +567,8 @@ because band_en is the controller's only band output, and ran 3475 checks
 with no failure.
 
 With the trim alone, the controller testbench ran 864 checks (3475 with
-BAND, section 5) against a reference model of the
-state and reads every tap at the model's pads with both phase orders. It
+BAND, section 5) against a reference model of the state. It reads every
+tap at the model's pads with both phase orders. It
 writes TRIM at every code, checks the reset value 6, CLEAR, the reserved
 frames of the NOP space and the readback of the trim bits, and holds the
 trim outputs to the reference after every frame. The TRIM bit order fault
