@@ -114,7 +114,9 @@ design/band_table.csv and design/bank_elements.csv. It predicts at least
 and RC factor from 0.804 to 1.224, at most 1.07 dB of ripple, 159.6 pF of
 cap_cmim and at most 2.91 pF of switches on a gate node. ppf_ctrl holds
 the BAND register (frames 0x20 to 0x24, readback through PAGE 0x29) and
-decodes it into 24 group enables from the band table. design/bank_netlist.py
+decodes it into 24 group enables from the band table, and the real-number
+model takes BAND by scaling each stage's C1 and C2 with the ratios of the
+design tables (model/ppf_bank.sv). design/bank_netlist.py
 writes the banked stages for trials on the schematic: `make bank-trial`
 read 43.5 to 44.7 dB over each narrow band with at most 0.41 dB of ripple
 at the four corners (doc/design_notes.rst, section 12). The
@@ -184,7 +186,7 @@ their results are kept in doc/ with the runs that made them.
 | `make layout`, `make picture` | draws the core, redraws doc/core_layout.png |
 | `make flow`, `make flow-corners`, `make flow-drc` | routes ppf_ctrl, reports slack a corner, runs the kit's KLayout DRC on it |
 | `make logic` | controller testbench and reset test in Icarus |
-| `make model`, `make model-test` | builds the model's gain testbench, runs the model's unit tests |
+| `make model`, `make model-test` | writes model/ppf_bank.sv from the design tables, builds the model's gain testbench, runs the model's unit tests |
 | `make model-typical` | regenerates model/corner_typical.sv from the model bench at typical |
 | `make model-records` | model sweeps at every corner, doc/model_records.rst |
 | `make thd-levels` | THD against input level at the slow corners, doc/thd_level.png |
