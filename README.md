@@ -199,10 +199,10 @@ their results are kept in doc/ with the runs that made them.
 
 `python3 design/trim.py` prints the C1 and C2 trim of the third attempt, and
 `python3 design/envelope.py` the second.
-A whole CI run on a clean clone with an empty HOME took 916 s on 8 cores
-(commit ed5c34d), against a budget of 30 minutes: pytest 223 s, the core's
-configuration under a minute, and the filter's spec rows 466 s and its
-faults 176 s. Every fault is bound to the shortest row that catches it, so
+A whole CI run on a clean clone with an empty HOME took 954 s on 8 cores
+(commit 865c84b), against a budget of 30 minutes: pytest 234 s, the core's
+configuration under a minute, and the filter's spec rows 454 s and its
+faults 206 s. Every fault is bound to the shortest row that catches it, so
 only the tap cross reruns the top transient, at typical alone.
 
 ## 4. Layout of the repository
