@@ -40,23 +40,23 @@ run: all
 	$(PYTHON) bench/measure.py plot $(RUN_TT)/ac/tt_27C_1v20 --output doc/response_tt.png
 
 # design/wide.json holds the zeros and poles that design-search placed (a
-# few seconds of nodal model); design writes the element table, the trim
-# tables and the stage netlists from it. design/bands.json holds the narrow
-# settings' zeros and poles and setting 0's switch margins (about half an
-# hour of search); design writes the band table and the bank elements from
-# it (under a minute).
+# few seconds of nodal model); design writes the element table and the trim
+# tables from it. design/bands.json holds the narrow settings' zeros and
+# poles and setting 0's switch margins (about half an hour of search); design
+# writes the band table and the bank elements from it (under a minute), then
+# the banked stage netlists, the core and the decks' band sources.
 design:
 	cd design && $(PYTHON) wide.py
 	cd design && $(PYTHON) bands.py
+	cd design && $(PYTHON) bank_netlist.py
 
 design-search:
 	cd design && $(PYTHON) wide.py --search
 	cd design && $(PYTHON) bands.py --search
 
-# The banked stages of the IF band, on the schematic only: spice/ and the
-# drawn core keep the fixed C1 and C2 until the core is drawn again. The
-# netlists go to build/trial/spice, each corner's run to build/trial/CORNER.
-# The trim code is searched in setting 0 and kept for every setting. SWITCHING=1
+# Every BAND setting on the schematic of spice/, outside signoff, each
+# corner's run in build/trial/CORNER. The trim code is searched in setting 0
+# and kept for every setting. SWITCHING=1
 # also times one group's break before make in a transient, and PLOT=PNG
 # sweeps every setting from 0.1 to 100 MHz and draws them (doc/band_settings.png
 # is made so at tt_27C_1v20).
@@ -65,7 +65,6 @@ SWITCHING ?=
 PLOT      ?=
 
 bank-trial:
-	$(PYTHON) design/bank_netlist.py build/trial/spice
 	rm -rf build/trial/$(CORNER)
 	$(PYTHON) bench/bank_trial.py --corner $(CORNER) --out build/trial/$(CORNER) $(if $(SWITCHING),--switching) \
 		$(if $(PLOT),--plot $(PLOT))

@@ -5,6 +5,7 @@ ac: filter response at both signs of frequency
 
 .include bench/fixture.inc
 .include bench/trim_lines.inc
+.include bench/band_lines.inc
 
 .include bench/ac_run.inc
 .end

@@ -20,7 +20,7 @@ import measure                                   # noqa: E402
 from measure import MeasureError                 # noqa: E402
 
 LIMITS = ROOT / "signoff" / "hinvpolyphase.limits.toml"
-TRIAL_SPICE = ROOT / "build" / "trial" / "spice"
+TRIAL_SPICE = ROOT / "spice"
 CELLS = [ROOT / "spice" / name for name in ("hinv.spice", "replica.spice", "phase_switch.spice", "tap_mux.spice")]
 BANKED = ["stage1.spice", "stage2.spice", "stage3.spice", "core.spice", "hinvpolyphase.spice"]
 MODELS = "libs.tech/ngspice/models"

@@ -7,6 +7,7 @@ codes: image null of every stage at every trim code
 
 .include bench/fixture.inc
 .include bench/trim_lines.inc
+.include bench/band_lines.inc
 
 vsupply vdd 0 {vdd}
 

@@ -13,5 +13,6 @@ coreac: drawn core in the filter, response at both signs of frequency
 .include spice/tap_mux.spice
 .include bench/fixture.inc
 .include bench/trim_lines.inc
+.include bench/band_lines.inc
 .include bench/ac_run.inc
 .end

@@ -35,6 +35,7 @@ SLOT          = 1 * US
 CSN_RISE      = 850 * NS
 SETTLE        = 4 * US
 WINDOW        = 2 * US
+BAND_WAIT     = 8 * US
 SOURCE_OHMS   = 100
 
 # ---------------------------------------------------------------------------
@@ -43,16 +44,25 @@ SOURCE_OHMS   = 100
 
 NOP, SET, STEP, CLEAR = 0b00, 0b01, 0b10, 0b11
 
-# TRIM writes are frames 0x10 to 0x1F of the NOP space
+# TRIM writes are frames 0x10 to 0x1F of the NOP space, BAND writes 0x20
+# to 0x24 and page selects 0x28 and 0x29
 TRIM_WRITE   = 0b0001
 TRIM_NOMINAL = 6
 TRIM_CODES   = range(16)
+BAND_WRITE   = 0b00100
+BAND_CODES   = range(5)
+PAGE_SELECT  = 0b0010100
+
+# setting read at the pads after the taps
+BAND_READ    = 2
 
 
 class State(NamedTuple):
     swap: int
     tap: int
     trim: int = TRIM_NOMINAL
+    band: int = 0
+    page: int = 0
 
 
 def command_byte(code, swap=0, tap=0):
@@ -65,39 +75,60 @@ def trim_byte(code):
     return TRIM_WRITE << 4 | code
 
 
+def band_byte(setting):
+    if setting not in BAND_CODES:
+        raise ValueError(f"BAND setting {setting} is not 0 to 4")
+    return BAND_WRITE << 3 | setting
+
+
+def page_byte(page):
+    return PAGE_SELECT << 1 | page
+
+
 # label, command byte, whether a measurement window follows it; the run
-# starts with a TRIM write ahead of these
+# starts with a TRIM write ahead of these. The BAND write goes ahead of
+# CLEAR, so its wait runs through the pads-off window, and the two windows
+# of tap 3 after it read the narrow setting. PAGE 1 makes the last frame
+# read BAND back.
 SEQUENCE = [
-    ("SET swap=0 tap=1", command_byte(SET, swap=0, tap=1), True),
-    ("STEP",             command_byte(STEP),               True),
-    ("STEP",             command_byte(STEP),               True),
-    ("SET swap=1 tap=3", command_byte(SET, swap=1, tap=3), True),
-    ("STEP",             command_byte(STEP),               True),
-    ("STEP",             command_byte(STEP),               True),
-    ("CLEAR",            command_byte(CLEAR),              True),
-    ("NOP",              command_byte(NOP),                False),
+    ("SET swap=0 tap=1",      command_byte(SET, swap=0, tap=1), True),
+    ("STEP",                  command_byte(STEP),               True),
+    ("STEP",                  command_byte(STEP),               True),
+    ("SET swap=1 tap=3",      command_byte(SET, swap=1, tap=3), True),
+    ("STEP",                  command_byte(STEP),               True),
+    ("STEP",                  command_byte(STEP),               True),
+    (f"BAND {BAND_READ}",     band_byte(BAND_READ),             False),
+    ("CLEAR",                 command_byte(CLEAR),              True),
+    ("SET swap=0 tap=3",      command_byte(SET, swap=0, tap=3), True),
+    ("SET swap=1 tap=3",      command_byte(SET, swap=1, tap=3), True),
+    ("PAGE 1",                page_byte(1),                     False),
+    ("NOP",                   command_byte(NOP),                False),
 ]
 
 
 def execute(state, byte):
-    """The controller's (swap, tap, trim) after a frame."""
-    swap, tap, trim = State(*state)
+    """The controller's (swap, tap, trim, band, page) after a frame."""
+    swap, tap, trim, band, page = State(*state)
     code = byte >> 6
     if code == SET:
-        return State(byte & 1, byte >> 1 & 3, trim)
+        return State(byte & 1, byte >> 1 & 3, trim, band, page)
     if code == STEP:
-        return State(swap, 1 if tap == 3 else tap + 1, trim)
+        return State(swap, 1 if tap == 3 else tap + 1, trim, band, page)
     if code == CLEAR:
-        return State(0, 0, trim)
+        return State(0, 0, trim, band, page)
     if byte >> 4 == TRIM_WRITE:
-        return State(swap, tap, byte & 0xF)
-    return State(swap, tap, trim)
+        return State(swap, tap, byte & 0xF, band, page)
+    if byte >> 3 == BAND_WRITE and byte & 7 in BAND_CODES:
+        return State(swap, tap, trim, byte & 7, page)
+    if byte >> 1 == PAGE_SELECT:
+        return State(swap, tap, trim, band, byte & 1)
+    return State(swap, tap, trim, band, page)
 
 
 def readback(state):
-    """Readback byte {0, trim, tap, swap}."""
-    swap, tap, trim = State(*state)
-    return trim << 3 | tap << 1 | swap
+    """Readback byte, {0, trim, tap, swap} on page 0 and {0, band} on page 1."""
+    swap, tap, trim, band, page = State(*state)
+    return band if page else trim << 3 | tap << 1 | swap
 
 
 # ---------------------------------------------------------------------------
@@ -121,6 +152,7 @@ class Window:
     frame: int
     start: int
     stop: int
+    band: int = 0
 
 
 @dataclass
@@ -136,17 +168,25 @@ def sequence(trim=TRIM_NOMINAL):
 
 def schedule(trim=TRIM_NOMINAL):
     """Frames and windows of a run. A frame without a window is followed by
-    the next one at once, so the TRIM write settles with the SET after it."""
+    the next one at once, so the TRIM write settles with the SET after it.
+    A window with a tap on opens at least BAND_WAIT after the slot of the
+    last BAND write and reads that setting; with the pads off it reads none."""
     steps = sequence(trim)
     frames, windows, state, time = [], [], State(0, 0), FIRST_FRAME
+    band_written = None
     for number, (label, byte, measured) in enumerate(steps, 1):
         expected = readback(state)
         state = execute(state, byte)
         frames.append(Frame(number, label, byte, time, expected, state))
         time += SLOT
+        if byte >> 3 == BAND_WRITE:
+            band_written = time
         if measured:
             time += SETTLE
-            windows.append(Window(state.tap, state.swap, number, time, time + WINDOW))
+            if band_written is not None and state.tap:
+                time = max(time, band_written + BAND_WAIT)
+            windows.append(Window(state.tap, state.swap, number, time, time + WINDOW,
+                                  state.band if state.tap else 0))
             time += WINDOW
     return Schedule(frames, windows, time)
 
@@ -210,8 +250,9 @@ def include_text(plan, trim=TRIM_NOMINAL):
              "* top_frames.inc  serial stimulus of the top bench",
              "* " + "-" * 75,
              "* Each pin is driven through its own source resistance. Frames:"]
-    lines += [f"*   {frame.number}  {frame.label:<18} csn low at {frame.start / US:4g} us, "
-              f"then swap={frame.after.swap} tap={frame.after.tap} trim={frame.after.trim}"
+    lines += [f"*   {frame.number:<2} {frame.label:<18} csn low at {frame.start / US:4g} us, "
+              f"then swap={frame.after.swap} tap={frame.after.tap} trim={frame.after.trim} "
+              f"band={frame.after.band} page={frame.after.page}"
               for frame in plan.frames]
     lines += ["", "* end of run, in seconds", f".param frames_stop={seconds(plan.stop)}", ""]
     lines.append(".subckt top_frames rst_n sclk csn sdi vss")
@@ -235,10 +276,14 @@ def table_rows(plan):
     for number, name, time, level in samples(plan):
         rows.append(("sdo", number, name, seconds(time), "", level))
     for window in plan.windows:
-        rows.append(("window", window.frame, f"tap={window.tap} swap={window.swap}",
+        rows.append(("window", window.frame, window_name(window.tap, window.swap, window.band),
                      seconds(window.start), seconds(window.stop), ""))
     rows.append(("stop", "", "stop", seconds(plan.stop), "", ""))
     return rows
+
+
+def window_name(tap, swap, band):
+    return f"tap={tap} swap={swap}" + (f" band={band}" if band else "")
 
 
 def write(include, table, trim=TRIM_NOMINAL):
@@ -279,25 +324,28 @@ def expected_samples(path):
     return found
 
 
-def table_windows(path):
-    """(tap, swap, start_s, stop_s) of every window row, in time order."""
+def table_windows(path, band=0):
+    """(tap, swap, start_s, stop_s) of every window row in a BAND setting, in time order."""
     found = []
     for row in read_table(path):
         if row.get("kind") != "window":
             continue
-        match = re.fullmatch(r"tap=([0-3]) swap=([01])", row.get("name") or "")
+        match = re.fullmatch(r"tap=([0-3]) swap=([01])(?: band=([1-4]))?", row.get("name") or "")
         try:
             start, stop = float(row["start_s"]), float(row["stop_s"])
         except (KeyError, TypeError, ValueError):
             match = None
         if not match or not (math.isfinite(start) and math.isfinite(stop) and 0 <= start < stop):
             raise CheckError(f"{path}: a window row is garbled")
-        found.append((int(match[1]), int(match[2]), start, stop))
+        found.append((int(match[1]), int(match[2]), start, stop, int(match[3] or 0)))
     if not found:
         raise CheckError(f"{path} holds no windows")
     if any(later[2] < earlier[3] for earlier, later in zip(found, found[1:])):
         raise CheckError(f"{path}: the windows overlap or are out of order")
-    return found
+    chosen = [window[:4] for window in found if window[4] == band]
+    if not chosen:
+        raise CheckError(f"{path} holds no windows in BAND setting {band}")
+    return chosen
 
 
 def read_wrdata(path):
@@ -366,13 +414,15 @@ def main(arguments=None):
     checking.add_argument("--table", type=Path, default=TABLE)
     listing = commands.add_parser("windows", help="print each measurement window: tap, swap, start and stop in seconds")
     listing.add_argument("--table", type=Path, default=TABLE)
+    listing.add_argument("--band", type=int, choices=BAND_CODES, default=0, metavar="SETTING",
+                         help="windows read in this BAND setting, 0 to 4 (default 0)")
     options = parser.parse_args(arguments)
 
     if options.command == "write":
         write(options.include, options.table, options.trim)
     elif options.command == "windows":
         try:
-            found = table_windows(options.table)
+            found = table_windows(options.table, options.band)
         except CheckError as error:
             print(f"frames.py: {error}", file=sys.stderr)
             return 2

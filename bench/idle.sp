@@ -5,6 +5,7 @@ idle: supply current with the inputs at vcm
 
 .include bench/fixture.inc
 .include bench/trim_lines.inc
+.include bench/band_lines.inc
 
 * 1 us supply ramp
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})

@@ -16,6 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PHASES = (0, 90, 180, 270)
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+BAND_SETTINGS = range(5)
 CORE_PATH = "xdut.xcore"
 REPLICA_PATH = "xdut.xreplica"
 
@@ -168,10 +169,22 @@ def open_loops(text):
 # Deck
 # ---------------------------------------------------------------------------
 
-def control(breaks, vdd):
-    """ngspice commands: a voltage and a current injection per loop."""
+def control(breaks, vdd, settings=None):
+    """ngspice commands: a voltage and a current injection per loop, in each
+    BAND setting when settings are given (loop_settingN_NAME.txt)."""
     cmds = ["set wr_singlescale", "set wr_vecnames"]
+    if settings is None:
+        return cmds + injections(breaks, vdd, "")
 
+    # The trim search set the code by alterparam, so it outlives reset.
+    for setting in settings:
+        cmds += [f"alterparam band_setting = {setting}", "reset"]
+        cmds += injections(breaks, vdd, f"setting{setting}_")
+    return cmds
+
+
+def injections(breaks, vdd, prefix):
+    cmds = []
     for name, path, ret in breaks:
         vsrc = f"v.{path}.vbrk_{name}"
         isrc = f"i.{path}.ibrk_{name}"
@@ -194,8 +207,12 @@ def control(breaks, vdd):
                  "ac dec 20 100k 10g",
                  f"let ti = -(1 + i({vsrc})) / i({vsrc})",
                  "let tv = {$voltage_plot}.tv",
-                 f"wrdata loop_{name}.txt tv ti",
+                 f"wrdata loop_{prefix}{name}.txt tv ti",
                  f"alter @{isrc}[acmag] = 0"]
+
+        # Every node of every sweep stays in memory until destroyed, which
+        # took 13 GB over five settings.
+        cmds.append("destroy all")
 
     return cmds
 
@@ -206,6 +223,7 @@ def deck(header, cells, breaks, vdd):
              f".include {cells}",
              ".include bench/fixture.inc",
              ".include bench/trim_lines.inc",
+             ".include bench/band_lines.inc",
              "",
              "vsupply vdd 0 {vdd}",
              "vs0   s0   vcm dc 0 ac 0 0",
@@ -219,7 +237,7 @@ def deck(header, cells, breaks, vdd):
              "",
              ".control",
              ".include bench/trim_search.inc"]
-    lines += control(breaks, vdd)
+    lines += control(breaks, vdd, BAND_SETTINGS)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -274,9 +292,14 @@ def main():
         return 1
     print(codes[0], flush=True)
 
-    written = sorted(folder.glob("loop_*.txt"))
-    if len(written) != len(breaks):
-        print(f"loops: {len(written)} of {len(breaks)} loop files written", file=sys.stderr)
+    expected = {f"loop_setting{setting}_{name}.txt" for setting in BAND_SETTINGS for name, _, _ in breaks}
+    written = {path.name for path in folder.glob("loop_*.txt")}
+    if written != expected:
+        missing = sorted(expected - written)
+        print(f"loops: {len(written & expected)} of {len(expected)} loop files written"
+              + (f", none of {' '.join(missing[:3])}" if missing else "")
+              + (f", others {' '.join(sorted(written - expected)[:3])}" if written - expected else ""),
+              file=sys.stderr)
         return 1
 
     figures = subprocess.run([sys.executable, str(ROOT / "bench/measure.py"), "loops", str(folder)])

@@ -20,11 +20,15 @@ from resistor_trim import CODES, read_code_table  # noqa: E402
 
 PHASES          = (0, 90, 180, 270)
 BAND_HZ         = (0.3e6, 13e6)
+NARROW_BANDS_HZ = {1: (0.5e6, 1.5e6), 2: (1e6, 3e6), 3: (2e6, 6e6), 4: (4e6, 12e6)}
 SPOT_HZ         = 2e6
 IRR_PASS_DB     = 30.0
 FUNCTION_DB     = 35.0
+BAND_PASS_DB    = 35.0
 PIN_MIN_MV      = 148.0
 HARMONICS       = range(2, 10)
+THD_SETTINGS    = (0, 1)
+START_SETTINGS  = (0, 1)
 MIN_PERIODS     = 4
 SETTLE_TOL_V    = 10e-3
 SETTLE_QUIET_S  = 1e-6
@@ -33,6 +37,7 @@ MATCH_TOL       = 1e-6
 DRIVE_SPLIT_DB  = 10.0
 PADS_OFF        = (0, 0)
 TAP_WINDOWS     = [(tap, swap) for tap in (1, 2, 3) for swap in (0, 1)] + [PADS_OFF]
+BAND_WINDOWS    = [(3, 0), (3, 1)]
 STAGE_OUTPUTS   = {1: "y1_", 2: "y2_", 3: "out"}
 
 # Tap check of top. In the clean schematic runs at the four corners every pad
@@ -243,45 +248,77 @@ def harmonic_phasors(time, signal, frequency, count):
 # AC response at both signs of frequency
 # ---------------------------------------------------------------------------
 
-def response(folder):
-    positive = Waveforms(Path(folder) / "ac_pos.txt", "frequency")
-    negative = Waveforms(Path(folder) / "ac_neg.txt", "frequency")
+def response(folder, name="ac", band=BAND_HZ):
+    """Frequency, positive-sequence gain and image of NAME_pos.txt and NAME_neg.txt."""
+    positive = Waveforms(Path(folder) / f"{name}_pos.txt", "frequency")
+    negative = Waveforms(Path(folder) / f"{name}_neg.txt", "frequency")
     freq = positive.scale
     if len(freq) != len(negative.scale) or not np.allclose(freq, negative.scale, rtol=MATCH_TOL):
-        raise MeasureError(f"{folder}: ac_pos.txt and ac_neg.txt hold different frequencies")
+        raise MeasureError(f"{folder}: {name}_pos.txt and {name}_neg.txt hold different frequencies")
     gain = positive_sequence(*positive.phases("out", "complex"))
     image = negative_sequence(*negative.phases("out", "complex"))
 
-    inside = (freq >= BAND_HZ[0]) & (freq <= BAND_HZ[1])
+    inside = (freq >= band[0]) & (freq <= band[1])
     stray = positive_sequence(*negative.phases("out", "complex"))
-    check_drive(gain[inside], stray[inside], str(folder))
+    check_drive(gain[inside], stray[inside], f"{folder} {name}")
     return freq, gain, image
 
 
-def measure_ac(folder):
-    freq, gain, image = response(folder)
-
+def over_band_figures(freq, gain, image, band, what):
+    """Least image rejection over band, where it lies, and the ripple within it."""
     # The image-to-signal ratio is interpolated as a complex number. The poles
     # cancel in it, so it stays nearly real and passes linearly through each
     # null, where interpolated dB values would be off by a decibel or more.
     ratio = image / gain
-    points, ratio_band = over_band(freq, ratio, BAND_HZ, "irr")
+    points, ratio_band = over_band(freq, ratio, band, f"{what} irr")
     irr_band = -db(ratio_band)
     worst = int(np.argmin(irr_band))
-    _, gain_band = over_band(freq, db(gain), BAND_HZ, "gain")
+    _, gain_band = over_band(freq, db(gain), band, f"{what} gain")
+    return {
+        "irr_min_db":  float(irr_band[worst]),
+        "irr_min_mhz": float(points[worst] / 1e6),
+        "ripple_db":   float(np.max(gain_band) - np.min(gain_band)),
+    }
+
+
+def measure_ac(folder):
+    freq, gain, image = response(folder)
+    band = over_band_figures(freq, gain, image, BAND_HZ, "ac")
+    ratio = image / gain
 
     return finite({
-        "irr_min_db":   float(irr_band[worst]),
-        "irr_min_mhz":  float(points[worst] / 1e6),
+        "irr_min_db":   band["irr_min_db"],
+        "irr_min_mhz":  band["irr_min_mhz"],
         "irr_2mhz_db":  float(-db(at_log_frequency(freq, ratio, SPOT_HZ, "irr"))),
         "gain_2mhz_db": float(at_log_frequency(freq, db(gain), SPOT_HZ, "gain")),
-        "ripple_db":    float(np.max(gain_band) - np.min(gain_band)),
+        "ripple_db":    band["ripple_db"],
     }, "ac")
 
 
 def measure_mc(folder):
     figures = measure_ac(folder)
     figures["irr_pass"] = 1.0 if figures["irr_min_db"] >= IRR_PASS_DB else 0.0
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Narrow BAND settings
+# ---------------------------------------------------------------------------
+
+def measure_bands(folder):
+    """Figures of every narrow setting over its own band, bands_N_pos.txt and bands_N_neg.txt."""
+    figures = {}
+    for setting, band in NARROW_BANDS_HZ.items():
+        freq, gain, image = response(folder, f"bands_{setting}", band)
+        found = over_band_figures(freq, gain, image, band, f"setting {setting}")
+        figures.update({f"setting{setting}_{name}": value for name, value in found.items()})
+    return finite(figures, "bands")
+
+
+def measure_bands_mc(folder):
+    figures = measure_bands(folder)
+    held = all(figures[f"setting{setting}_irr_min_db"] >= BAND_PASS_DB for setting in NARROW_BANDS_HZ)
+    figures["band_pass"] = 1.0 if held else 0.0
     return figures
 
 
@@ -448,8 +485,9 @@ def thd_dbc(time, signal, frequency, what):
     return float(10 * np.log10(np.sum(harmonics ** 2) / fundamental ** 2))
 
 
-def measure_thd(folder, window_us=2.0, f0_mhz=2.0):
-    waves = Waveforms(Path(folder) / "thd.txt", "time")
+def thd_figures(path, window_us, f0_mhz):
+    """Figures of one distortion run."""
+    waves = Waveforms(path, "time")
     step = waves.uniform_time()
     frequency = f0_mhz * 1e6
     window = window_us * 1e-6
@@ -480,12 +518,23 @@ def measure_thd(folder, window_us=2.0, f0_mhz=2.0):
     drifts = [float(np.mean(signal[-period:]) - np.mean(signal[:period])) for signal in outputs]
     drift = max(drifts, key=abs)
 
-    figures = finite({
+    return finite({
         "pin_min_mv":   float(min(pins)),
         "thd_dbc":      max(single),
         "thd_diff_dbc": max(differential),
         "drift_mv":     drift * 1e3,
-    }, "thd")
+    }, str(path))
+
+
+def measure_thd(folder, window_us=2.0, f0_mhz=2.0, settings=THD_SETTINGS):
+    """Each setting's run thd_settingN.txt, and the worst of them under the plain names."""
+    runs = {setting: thd_figures(Path(folder) / f"thd_setting{setting}.txt", window_us, f0_mhz)
+            for setting in settings}
+    figures = {f"setting{setting}_{name}": value for setting, found in runs.items() for name, value in found.items()}
+    figures["pin_min_mv"] = min(found["pin_min_mv"] for found in runs.values())
+    figures["thd_dbc"] = max(found["thd_dbc"] for found in runs.values())
+    figures["thd_diff_dbc"] = max(found["thd_diff_dbc"] for found in runs.values())
+    figures["drift_mv"] = max((found["drift_mv"] for found in runs.values()), key=abs)
     if figures["pin_min_mv"] < PIN_MIN_MV:
         raise LimitMissed(f"thd: input pin carries {figures['pin_min_mv']:.2f} mV peak, "
                           f"at least {PIN_MIN_MV:g} mV needed", figures)
@@ -546,16 +595,23 @@ def settling(path):
     return settle, moving
 
 
-def measure_startup(folder):
-    """Settling after each ramp; None for a run that ends unsettled, which the circuit caused."""
+def measure_startup(folder, settings=START_SETTINGS):
+    """Settling after each ramp in each setting, and the latest under the plain
+    names; None for a run that ends unsettled, which the circuit caused."""
     figures = {}
     for name, ramp in (("settle_us", "1u"), ("settle_fast_us", "10n")):
-        settle, moving = settling(Path(folder) / f"startup_{ramp}.txt")
-        figures[name] = finite({name: settle * 1e6}, "startup")[name]
-        if moving > SETTLE_TOL_V:
-            print(f"measure.py startup: a signal moves {moving * 1e3:.1f} mV over the last "
-                  f"{SETTLE_QUIET_S * 1e6:g} us after the {ramp} ramp, so the run ends unsettled", file=sys.stderr)
-            figures[name] = None
+        found = []
+        for setting in settings:
+            settle, moving = settling(Path(folder) / f"startup_setting{setting}_{ramp}.txt")
+            value = finite({name: settle * 1e6}, "startup")[name]
+            if moving > SETTLE_TOL_V:
+                print(f"measure.py startup: a signal moves {moving * 1e3:.1f} mV over the last "
+                      f"{SETTLE_QUIET_S * 1e6:g} us after the {ramp} ramp in setting {setting}, "
+                      "so the run ends unsettled", file=sys.stderr)
+                value = None
+            figures[f"setting{setting}_{name}"] = value
+            found.append(value)
+        figures[name] = None if None in found else max(found)
     return figures
 
 
@@ -573,20 +629,20 @@ def window_sequences(waves, prefix, window, frequency, what):
     return positive_sequence(*phasors), negative_sequence(*phasors)
 
 
-def tap_windows(windows):
-    """{(tap, swap): (start, stop)}, exactly one window for each tap and swap."""
+def tap_windows(windows, wanted=TAP_WINDOWS, what="top"):
+    """{(tap, swap): (start, stop)}, exactly one window for each wanted tap and swap."""
     found = {}
     for tap, swap, start, stop in windows:
-        if (tap, swap) not in TAP_WINDOWS:
-            raise MeasureError(f"top: window of tap {tap:g} swap {swap:g}, expected taps 1 to 3 with swap 0 or 1, "
-                               "and tap 0 with swap 0")
+        if (tap, swap) not in wanted:
+            expected = ", ".join(f"tap {key[0]} swap {key[1]}" for key in wanted)
+            raise MeasureError(f"{what}: window of tap {tap:g} swap {swap:g}, expected {expected}")
         key = (int(tap), int(swap))
         if key in found:
-            raise MeasureError(f"top: two windows of tap {key[0]} swap {key[1]}")
+            raise MeasureError(f"{what}: two windows of tap {key[0]} swap {key[1]}")
         found[key] = (start, stop)
-    missing = [f"tap {tap} swap {swap}" for tap, swap in TAP_WINDOWS if (tap, swap) not in found]
+    missing = [f"tap {tap} swap {swap}" for tap, swap in wanted if (tap, swap) not in found]
     if missing:
-        raise MeasureError(f"top: no window of {', '.join(missing)}")
+        raise MeasureError(f"{what}: no window of {', '.join(missing)}")
     return found
 
 
@@ -599,14 +655,32 @@ def image_rejection(waves, prefix, normal, swapped, frequency, what):
         return wanted, float(db(wanted) - db(unwanted)), bool(swapped_ok)
 
 
-def measure_top(folder, windows, readback_errors, f0_mhz=2.0):
-    """Figures of every tap and the disagreements found; irr_db is None on any."""
+def reading_problems(label, stage, pad_swapped, stage_swapped, amplitude_error, irr_error):
+    """Disagreements of one reading at the pads with its stage outputs."""
+    problems = []
+    for where, acted in (("pads", pad_swapped), (stage, stage_swapped)):
+        if not acted:
+            problems.append(f"{label}: {where} carry the positive sequence with swap 1 within "
+                            f"{DRIVE_SPLIT_DB:g} dB of swap 0")
+    if not abs(amplitude_error) <= TAP_AMPLITUDE_TOL_DB:
+        problems.append(f"{label}: pad amplitude differs from {stage} by {amplitude_error:.3f} dB, "
+                        f"more than {TAP_AMPLITUDE_TOL_DB:g} dB")
+    if not abs(irr_error) <= TAP_IRR_TOL_DB:
+        problems.append(f"{label}: pad image rejection differs from {stage} by {irr_error:.3f} dB, "
+                        f"more than {TAP_IRR_TOL_DB:g} dB")
+    return problems
+
+
+def measure_top(folder, windows, readback_errors, f0_mhz=2.0, band_windows=None):
+    """Figures of every tap, of tap 3 in the narrow setting when band_windows
+    are given, and the disagreements found; irr_db and band_irr_db are None on any."""
     if readback_errors is None or readback_errors < 0 or readback_errors != int(readback_errors):
         raise MeasureError(f"top: readback error count {readback_errors} is not a count")
     waves = Waveforms(Path(folder) / "top.txt", "time")
     waves.uniform_time()
     frequency = f0_mhz * 1e6
     found = tap_windows(windows)
+    band_found = None if band_windows is None else tap_windows(band_windows, BAND_WINDOWS, "top band")
 
     figures, problems = {}, []
     if readback_errors:
@@ -624,16 +698,8 @@ def measure_top(folder, windows, readback_errors, f0_mhz=2.0):
         figures[f"tap{tap}_irr_db"] = pad_irr
         figures[f"tap{tap}_irr_error_db"] = irr_error
 
-        for where, acted in (("pads", pad_swapped), (f"{prefix}0..270", stage_swapped)):
-            if not acted:
-                problems.append(f"tap {tap}: {where} carry the positive sequence with swap 1 within "
-                                f"{DRIVE_SPLIT_DB:g} dB of swap 0")
-        if not abs(amplitude_error) <= TAP_AMPLITUDE_TOL_DB:
-            problems.append(f"tap {tap}: pad amplitude differs from {prefix}0..270 by {amplitude_error:.3f} dB, "
-                            f"more than {TAP_AMPLITUDE_TOL_DB:g} dB")
-        if not abs(irr_error) <= TAP_IRR_TOL_DB:
-            problems.append(f"tap {tap}: pad image rejection differs from {prefix}0..270 by {irr_error:.3f} dB, "
-                            f"more than {TAP_IRR_TOL_DB:g} dB")
+        problems += reading_problems(f"tap {tap}", f"{prefix}0..270", pad_swapped, stage_swapped,
+                                     amplitude_error, irr_error)
 
     # pads off after CLEAR: what crosses the open gates, against the output
     pad_off, _ = window_sequences(waves, "pad", found[PADS_OFF], frequency, "top pads off")
@@ -648,13 +714,29 @@ def measure_top(folder, windows, readback_errors, f0_mhz=2.0):
     errors = [figures[f"tap{tap}_irr_error_db"] for tap in STAGE_OUTPUTS]
     figures["tap_irr_error_db"] = max(map(abs, errors)) if all(map(math.isfinite, errors)) else math.nan
 
+    # tap 3 again after the BAND write, in the narrow setting
+    if band_found is not None:
+        normal, swapped = band_found[(3, 0)], band_found[(3, 1)]
+        pad, pad_irr, pad_swapped = image_rejection(waves, "pad", normal, swapped, frequency, "top band pads")
+        stage, stage_irr, stage_swapped = image_rejection(waves, "out", normal, swapped, frequency, "top band out")
+        with np.errstate(divide="ignore", invalid="ignore"):
+            amplitude_error = float(db(abs(pad) / abs(stage)))
+        figures["band_pad_mv"] = float(abs(pad) * 1e3)
+        figures["band_amplitude_error_db"] = amplitude_error
+        figures["band_irr_error_db"] = pad_irr - stage_irr
+        figures["band_irr_db"] = pad_irr
+        problems += reading_problems("band", "out0..270", pad_swapped, stage_swapped,
+                                     amplitude_error, figures["band_irr_error_db"])
+
     figures["irr_db"] = figures["tap3_irr_db"]
     for name, value in figures.items():
-        if not math.isfinite(value):
+        if value is not None and not math.isfinite(value):
             figures[name] = None
             problems.append(f"{name} is not finite")
     if problems:
         figures["irr_db"] = None
+        if "band_irr_db" in figures:
+            figures["band_irr_db"] = None
     return figures, problems
 
 
@@ -703,7 +785,16 @@ def measure_loops(folder):
         loop = (voltage * current - 1) / denominator
         figures[f"pm_deg_{name}"] = phase_margin(waves.scale, loop, str(path))
 
-    figures["pm_min_deg"] = min(figures.values())
+    # least of each BAND setting, where the files name one
+    least = min(figures.values())
+    settings = {}
+    for name, margin in figures.items():
+        match = re.match(r"pm_deg_(setting\d+)_", name)
+        if match:
+            settings.setdefault(match.group(1), []).append(margin)
+    for setting, margins in sorted(settings.items()):
+        figures[f"{setting}_pm_min_deg"] = min(margins)
+    figures["pm_min_deg"] = least
     return finite(figures, "loops")
 
 
@@ -711,8 +802,10 @@ def measure_loops(folder):
 # Command line
 # ---------------------------------------------------------------------------
 
-KINDS = ("ac", "mc", "codes", "pads", "pads_mc", "thd", "noise", "startup", "top", "loops", "plot")
-FOLDER_ONLY = {"ac": measure_ac, "mc": measure_mc, "pads": measure_pads, "pads_mc": measure_pads_mc,
+KINDS = ("ac", "mc", "bands", "bands_mc", "codes", "pads", "pads_mc", "thd", "noise", "startup", "top", "loops",
+         "plot")
+FOLDER_ONLY = {"ac": measure_ac, "mc": measure_mc, "bands": measure_bands, "bands_mc": measure_bands_mc,
+               "pads": measure_pads, "pads_mc": measure_pads_mc,
                "noise": measure_noise,
                "startup": measure_startup, "loops": measure_loops}
 
@@ -725,6 +818,8 @@ def parse(argv):
     parser.add_argument("--f0-mhz", type=float, help="thd and top tone (2.0)")
     parser.add_argument("--window", type=float, nargs=4, action="append", metavar=("TAP", "SWAP", "T0", "T1"),
                         help="top window of one tap and swap setting, s (every tap with swap 0 and 1)")
+    parser.add_argument("--band-window", type=float, nargs=4, action="append", metavar=("TAP", "SWAP", "T0", "T1"),
+                        help="top window of tap 3 in the narrow setting, s (swap 0 and 1)")
     parser.add_argument("--readback-errors", type=int, help="top: sdo bits that frames.py check found wrong")
     parser.add_argument("--output", help="plot PNG path")
     args = parser.parse_args(argv)
@@ -734,8 +829,9 @@ def parse(argv):
         parser.error("no run folder: give DIR or set SIGNOFF_DIR")
     args.folder = Path(folder)
 
-    allowed = {"thd": {"window_us", "f0_mhz"}, "top": {"window", "readback_errors", "f0_mhz"}, "plot": {"output"}}
-    for option in ("window_us", "f0_mhz", "window", "readback_errors", "output"):
+    allowed = {"thd": {"window_us", "f0_mhz"}, "top": {"window", "band_window", "readback_errors", "f0_mhz"},
+               "plot": {"output"}}
+    for option in ("window_us", "f0_mhz", "window", "band_window", "readback_errors", "output"):
         if getattr(args, option) is not None and option not in allowed.get(args.kind, ()):
             parser.error(f"--{option.replace('_', '-')} does not apply to {args.kind}")
     if args.kind == "top" and (args.window is None or args.readback_errors is None):
@@ -753,7 +849,8 @@ def run(args):
         window = {"window_us": args.window_us} if args.window_us is not None else {}
         return measure_thd(args.folder, **window, **tone)
     if args.kind == "top":
-        figures, problems = measure_top(args.folder, args.window, args.readback_errors, **tone)
+        figures, problems = measure_top(args.folder, args.window, args.readback_errors, **tone,
+                                        band_windows=args.band_window)
         for problem in problems:
             print(f"measure.py top: {problem}", file=sys.stderr)
         return figures

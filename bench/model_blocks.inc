@@ -7,6 +7,7 @@
 
 .include bench/fixture.inc
 .include bench/trim_lines.inc
+.include bench/band_lines.inc
 .include bench/inverter.inc
 
 vsupply vdd 0 {vdd}

@@ -5,6 +5,7 @@ noise: output noise at 2 MHz, referred to the input
 
 .include bench/fixture.inc
 .include bench/trim_lines.inc
+.include bench/band_lines.inc
 
 vsupply vdd 0 {vdd}
 

@@ -5,6 +5,7 @@ pads: image rejection at 2 MHz at the pads against each tap's own stage outputs
 
 .include bench/fixture.inc
 .include bench/trim_lines.inc
+.include bench/band_lines.inc
 
 .param swapon = 0 tap = 3
 

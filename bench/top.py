@@ -5,7 +5,8 @@
 # The search is an AC deck of one frequency point a code (bench/top_search.sp),
 # because a search through the controller would take about 100 us of
 # transient. The transient (bench/top.sp) then writes the code found through
-# the controller, right after reset, and reads every tap at the pads.
+# the controller, right after reset, and reads every tap at the pads. It then
+# writes BAND 2 and reads tap 3 again, after the datasheet's 8 us wait.
 # A wrong readback or tap prints irr_db = failed and exits 0, so a planted
 # fault shows as a failing figure; a broken simulation exits 1.
 
@@ -17,7 +18,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from loops import spiceinit  # noqa: E402
+from frames import BAND_READ  # noqa: E402
+from loops import spiceinit   # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CODE = re.compile(r"^trim_code = (\d+)$")
@@ -71,16 +73,23 @@ def post(folder, vdd, table):
     errors = re.search(r"^readback_errors = (\d+)$", readback, re.MULTILINE)
     if not errors:
         raise TopError("frames.py check printed no readback count")
-    windows = []
-    for line in tool(["bench/frames.py", "windows", "--table", str(table)]).splitlines():
+    windows = table_windows(table, "--window")
+    windows += table_windows(table, "--band-window", ["--band", str(BAND_READ)])
+    print(tool(["bench/measure.py", "top", str(folder), "--readback-errors", errors.group(1), *windows]),
+          end="", flush=True)
+
+
+def table_windows(table, option, band=()):
+    """measure.py options of the windows that frames.py lists for a BAND setting."""
+    found = []
+    for line in tool(["bench/frames.py", "windows", "--table", str(table), *band]).splitlines():
         fields = line.split()
         if len(fields) != 4:
             raise TopError(f"garbled window line {line!r}")
-        windows += ["--window", *fields]
-    if not windows:
-        raise TopError("frames.py windows printed no window")
-    print(tool(["bench/measure.py", "top", str(folder), "--readback-errors", errors.group(1), *windows]),
-          end="", flush=True)
+        found += [option, *fields]
+    if not found:
+        raise TopError(f"frames.py windows {' '.join(band)} printed no window")
+    return found
 
 
 def main(arguments=None):

@@ -1,4 +1,4 @@
-top: whole circuit with ppf_ctrl, every tap read at the pads at 2 MHz
+top: whole circuit with ppf_ctrl, every tap read at the pads at 2 MHz, then tap 3 in BAND 2
 * ---------------------------------------------------------------------------
 * top.sp  filter, test mode and controller together
 * ---------------------------------------------------------------------------
@@ -18,40 +18,14 @@ vs90  s90  vcm dc 0 sin(0 0.05 2meg 0 0 -90)
 vs180 s180 vcm dc 0 sin(0 0.05 2meg 0 0 -180)
 vs270 s270 vcm dc 0 sin(0 0.05 2meg 0 0 -270)
 
-* controller drives swap, the mux and the trim through the fixture's 100 ohm
+* controller drives swap, the mux, the trim and the band lines through the
+* fixture's 100 ohm
 xframes rst_n sclk csn sdi 0 top_frames
 xctrl rst_n sclk csn sdi sdo swapd sel1d sel2d sel3d trim0d trim1d trim2d trim3d
-+ band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11
-+ band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23
-+ vdd 0 ppf_ctrl_cosim
++ band0d band1d band2d band3d band4d band5d band6d band7d band8d band9d band10d band11d
++ band12d band13d band14d band15d band16d band17d band18d band19d band20d band21d
++ band22d band23d vdd 0 ppf_ctrl_cosim
 csdo sdo 0 10p
-
-* The blocks take no BAND yet, so the group enables end here, each on the
-* 100 fF that ctrl_seq puts on every output.
-cband0  band0  0 100f
-cband1  band1  0 100f
-cband2  band2  0 100f
-cband3  band3  0 100f
-cband4  band4  0 100f
-cband5  band5  0 100f
-cband6  band6  0 100f
-cband7  band7  0 100f
-cband8  band8  0 100f
-cband9  band9  0 100f
-cband10 band10 0 100f
-cband11 band11 0 100f
-cband12 band12 0 100f
-cband13 band13 0 100f
-cband14 band14 0 100f
-cband15 band15 0 100f
-cband16 band16 0 100f
-cband17 band17 0 100f
-cband18 band18 0 100f
-cband19 band19 0 100f
-cband20 band20 0 100f
-cband21 band21 0 100f
-cband22 band22 0 100f
-cband23 band23 0 100f
 
 * pads and the three stage outputs that each tap is held to
 .options method=gear reltol=1e-4

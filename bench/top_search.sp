@@ -7,6 +7,7 @@ top_search: tester's trim search of the whole circuit
 
 .include bench/fixture.inc
 .include bench/trim_lines.inc
+.include bench/band_lines.inc
 
 vsupply vdd 0 {vdd}
 

@@ -10,6 +10,8 @@
 * so every analysis after this runs at the corner with the code found.
 
 * Every vector lives in the const plot, so it outlives each analysis's plot.
+* Each AC point's plot is destroyed once read: on the extracted core a plot
+* holds about 10 MB, and the search's points took 1.6 GB.
 setplot const
 let trim_image = 0
 let trim_wanted = 0
@@ -44,7 +46,16 @@ alter @vs90[acphase] = -90
 alter @vs180[acphase] = -180
 alter @vs270[acphase] = -270
 
-* every code, image with swap set and wanted with swap clear
+* wanted, once, at the code that the deck starts with
+* The tester keeps the code of the smallest image, so the wanted reading
+* only scales the printed rejection. It moves by 0.9 dB over the codes
+* (ac, extracted core), and a point at every code doubled the search time.
+alter vswap dc = 0
+ac lin 1 2meg 2meg
+let trim_wanted = (abs(v(pad0)) + abs(v(pad90)) + abs(v(pad180)) + abs(v(pad270))) / 4
+destroy $curplot
+
+* every code, image with swap set
 let trim_best = 1e30
 let trim_code = -1
 let trim_try = 0
@@ -60,9 +71,7 @@ while trim_try < 16
   alter vswap dc = 1.2
   ac lin 1 2meg 2meg
   let trim_image = (abs(v(pad0)) + abs(v(pad90)) + abs(v(pad180)) + abs(v(pad270))) / 4
-  alter vswap dc = 0
-  ac lin 1 2meg 2meg
-  let trim_wanted = (abs(v(pad0)) + abs(v(pad90)) + abs(v(pad180)) + abs(v(pad270))) / 4
+  destroy $curplot
   let trim_reading = 20 * log10(trim_wanted / trim_image)
   echo "trim search: code $&trim_try image $&trim_image rejection $&trim_reading dB"
   if trim_image < trim_best

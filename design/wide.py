@@ -20,7 +20,6 @@ import kit
 import nodal
 import placement
 import resistor_trim as trim
-import stage_netlist
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -321,9 +320,6 @@ def write_outputs(product, root=ROOT):
     drawn.write_table(product.drawn(), root / "design" / "elements.csv")
     (root / "design" / "trim_elements.csv").write_text(trim.trim_table_text(product.stages))
     (root / "design" / "trim_codes.csv").write_text(trim.code_table_text(product.stages))
-    for number in (1, 2, 3):
-        path = root / "spice" / f"stage{number}.spice"
-        path.write_text(stage_netlist.stage_text(number, product))
 
 
 def main(argv=None):

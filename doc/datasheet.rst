@@ -113,10 +113,10 @@ every reset (section 6).
 =============================
 
 The figures below come from the sign-off run of this revision on the
-extracted core, and equal those of the release run before the capacitor
-banks where both have the row. A blank cell is a corner at which the
-specification does not judge the row. Corners are named by process, temperature and supply. The two slow
-corners differ in their passives, wcs at ss_m20C_1v08 and bcs at
+extracted core with its capacitor banks, in setting 0 unless a row says
+otherwise. A blank cell is a corner at which the specification does not
+judge the row. Corners are named by process, temperature and supply. The
+two slow corners differ in their passives, wcs at ss_m20C_1v08 and bcs at
 ss_m20C_1v08_lowrc (bcs also at ff_85C_1v32).
 
 ======================================== ========= ========= ========= ========= ============ =========
@@ -124,23 +124,25 @@ Parameter                                tt 27 C   ss -20 C  ss -20 C  ff 85 C  
                                          1.20 V    1.08 V    1.08 V    1.32 V
                                                    wcs       bcs
 ======================================== ========= ========= ========= ========= ============ =========
-TRIM code found by the search            7         0         15        15
-Image rejection, least over 0.3-13 MHz   18.31 dB  18.25 dB  18.40 dB  18.38 dB  35 dB min    missed
-Image rejection at 2 MHz                 46.08 dB  48.74 dB  43.96 dB  42.27 dB  35 dB min    met
-Image null against the code table,       0.65 %    0.94 %    1.12 %    1.07 %    1.4 % max    met
+TRIM code found by the search            5         0         13        13
+Image rejection, least over 0.3-13 MHz   17.71 dB  17.69 dB  17.75 dB  18.16 dB  35 dB min    missed
+Image rejection at 2 MHz                 45.46 dB  47.94 dB  41.85 dB  40.53 dB  35 dB min    met
+Image null against the code table,       0.62 %    0.92 %    1.06 %    0.78 %    1.4 % max    met
 worst of 16 codes and 3 stages
-Gain at 2 MHz, positive frequency        -1.91 dB  -2.24 dB  -1.98 dB  -1.84 dB
-Passband ripple, 0.3-13 MHz              0.54 dB   0.79 dB   0.26 dB   0.81 dB   2 dB max     met
-THD, 150 mV peak a pin, 2 MHz                      -50.51    -50.25              -40 dBc max  met
-                                                   dBc       dBc
-Phase margin, least of 13 loops          84.1 deg  82.2 deg  85.8 deg  87.8 deg  50 deg min   met
+Gain at 2 MHz, positive frequency        -1.83 dB  -2.27 dB  -1.87 dB  -1.71 dB
+Passband ripple, 0.3-13 MHz              0.51 dB   1.09 dB   0.46 dB   0.82 dB   2 dB max     met
+THD, 150 mV peak a pin, 2 MHz, worst               -41.12    -42.48              -40 dBc max  met
+of settings 0 and 1                                dBc       dBc
+Phase margin, least of 13 loops in       74.3 deg  74.3 deg  77.5 deg  76.8 deg  50 deg min   met
+every setting
 Image rejection at the pads, error       0.00 dB   0.00 dB   0.00 dB   0.00 dB   2 dB max     met
 Supply current, idle                     4.81 mA                                 6 mA max     met
-Settling after a 1 us supply ramp        0.99 us   1.02 us   0.99 us   0.99 us   10 us max    met
-Whole circuit, image rejection at pads   45.76 dB  49.14 dB  43.90 dB  42.08 dB  35 dB min    met
+Settling after a 1 us supply ramp,       1.23 us   1.01 us   1.00 us   1.35 us   10 us max    met
+worst of settings 0 and 1
+Whole circuit, image rejection at pads   45.71 dB  47.47 dB  41.90 dB  40.48 dB  35 dB min    met
 Whole circuit, worst tap at the pads     0.00 dB                                 2 dB max     met
 against its own stage
-Input-referred noise at 2 MHz            28.57     26.48     27.97     32.38     30 max       missed
+Input-referred noise at 2 MHz            28.68     26.69     28.03     32.54     30 max       missed
                                          nV/rtHz   nV/rtHz   nV/rtHz   nV/rtHz   (stretch)
 ======================================== ========= ========= ========= ========= ============ =========
 
@@ -151,37 +153,42 @@ in Icarus through d_cosim, writes the code found through the controller
 and reads every tap at the pads with both phase orders. It is met at
 every corner (function_tt and function). Noise is an estimate from
 .noise, referred to the input with the positive-sequence gain. The
-stretch row of 40 dB image rejection at typical is missed with 18.31 dB,
-because three zeros hold at most 18.9 dB over the band.
+stretch row of 40 dB image rejection at typical is missed with 17.71 dB,
+because three zeros hold at most 18.9 dB over the band. In setting 0
+alone the THD is -50.86 and -51.42 dBc at the slow corners. Against the
+core before the banks, the longer gate-node wiring of the banks lowers
+the image rejection at 2 MHz by 0.6 to 2.1 dB and the least over the band
+by 0.2 to 0.7 dB.
 
 Under mismatch, 40 samples with a fixed seed at ss_m20C_1v08 (sign-off
 run, extracted core), each trimmed for itself, gave a least rejection over
-the band of 18.22 to 18.28 dB, so no sample reached 30 dB, against 37 of
+the band of 17.59 to 17.70 dB, so no sample reached 30 dB, against 37 of
 40 required (irr_mismatch, out of reach). The tester's reading at 2 MHz at
-the pads spread from 48.38 to 49.57 dB, so all 40 samples hold 35 dB
+the pads spread from 46.89 to 48.36 dB, so all 40 samples hold 35 dB
 (function_mc, at least 37 of 40), and the pad reading stayed within
-0.0015 dB of the direct output. Every sample found code 0.
+0.0011 dB of the direct output. Every sample found code 0.
 
 The drawn core alone (core run, extracted layout) keeps its ripple at
-0.54 dB (tt_27C_1v20), 0.79 dB (ss_m20C_1v08), 0.26 dB
-(ss_m20C_1v08_lowrc) and 0.81 dB (ff_85C_1v32), against 2 dB.
+0.51 dB (tt_27C_1v20), 1.09 dB (ss_m20C_1v08), 0.46 dB
+(ss_m20C_1v08_lowrc) and 0.82 dB (ff_85C_1v32), against 2 dB.
 
 The response at both signs of frequency and the image rejection over the
-band are shown below for the four corners (release run, extracted core).
+band are shown below for the four corners (sign-off run, extracted core).
 
 .. image:: response_corners.png
 
 .. image:: rejection_band.png
 
-The mismatch spread of the image rejection is shown below (release run,
+The mismatch spread of the image rejection is shown below (sign-off run,
 extracted core, ss_m20C_1v08).
 
 .. image:: mismatch.png
 
 THD against the input level at the slow corners is shown below (THD
-levels run, extracted core). The level at each pin is set from an AC run
-as in the thd bench. The worst single-ended THD stays under -48 dBc up to
-300 mV peak. At 150 mV the figures equal those of the release run.
+levels run, extracted core before the capacitor banks, setting 0). The
+level at each pin is set from an AC run as in the thd bench. The worst
+single-ended THD stayed under -48 dBc up to 300 mV peak. The sweep was not
+run again on the banked core, whose setting 1 reads -41.12 dBc at 150 mV.
 
 .. image:: thd_level.png
 
@@ -276,12 +283,13 @@ Each die is trimmed once on the tester, as follows.
 The code must be written after every reset, which sets TRIM to 6, the
 code nearest nominal RC. rppd moves by 1.1 % from 27 to 85 C, and the
 design allows for that drift and the gates' after the trim. The codes
-that the release run found at each corner, and the image rejection that
+that the sign-off run found at each corner, and the image rejection that
 the tester reads at each code, are shown in section 4 and below.
 
 The tester's reading at every code is shown below for the four corners,
-with the code that each keeps circled (release run, extracted core, the
-search of the ac bench).
+with the code that each keeps circled (sign-off run, extracted core, the
+search of the ac bench). Each reading is the image at that code against
+the wanted signal at the reset code.
 
 .. image:: trim_search.png
 
@@ -376,32 +384,45 @@ constants of the new setting's slowest pole, which are 5.4, 7.8, 3.7, 2.0
 and 1.0 us in settings 0 to 4 at nominal RC. A wait of 8 us covers every
 setting.
 
-The banked stages were run on the schematic at every corner (``make
-bank-trial CORNER=NAME``, schematic) with the results below, each part
-trimmed in setting 0 as the tester does. Rejection is the least over the
-setting's band and ripple the spread of the gain within it.
+The narrow settings are judged on the extracted core at every corner by
+the bands bench, each part trimmed in setting 0 as the tester does and
+then switched to its setting. The figures below come from
+``signoff run signoff/hinvpolyphase.toml`` (bands and ac benches,
+extracted core). Rejection is the least over the setting's band and ripple
+the spread of the gain within it.
 
 ===== ============== ============== ============== ============== ========
 BAND  tt 27 C        ss -20 C       ss -20 C       ff 85 C        Limit
       1.20 V         1.08 V, wcs    1.08 V, bcs    1.32 V
 ===== ============== ============== ============== ============== ========
-0     18.29 dB       18.23 dB       18.39 dB       18.38 dB       35 dB
-      0.51 dB        0.80 dB        0.19 dB        0.75 dB        2 dB
-1     44.34 dB       44.65 dB       44.67 dB       44.67 dB       35 dB
-      0.07 dB        0.09 dB        0.03 dB        0.15 dB        2 dB
-2     44.35 dB       44.63 dB       44.67 dB       44.64 dB       35 dB
-      0.07 dB        0.04 dB        0.03 dB        0.14 dB        2 dB
-3     44.34 dB       44.53 dB       44.54 dB       44.51 dB       35 dB
-      0.11 dB        0.05 dB        0.15 dB        0.19 dB        2 dB
-4     44.20 dB       44.04 dB       43.48 dB       44.02 dB       35 dB
-      0.20 dB        0.18 dB        0.41 dB        0.27 dB        2 dB
+0     17.71 dB       17.69 dB       17.75 dB       18.16 dB       35 dB
+      0.51 dB        1.09 dB        0.46 dB        0.82 dB        2 dB
+1     42.20 dB       43.64 dB       42.33 dB       44.00 dB       35 dB
+      0.11 dB        0.11 dB        0.04 dB        0.21 dB        2 dB
+2     43.05 dB       43.46 dB       43.15 dB       44.79 dB       35 dB
+      0.14 dB        0.05 dB        0.13 dB        0.25 dB        2 dB
+3     44.75 dB       42.86 dB       44.39 dB       44.24 dB       35 dB
+      0.29 dB        0.13 dB        0.39 dB        0.44 dB        2 dB
+4     44.45 dB       40.66 dB       43.11 dB       41.44 dB       35 dB
+      0.41 dB        0.27 dB        0.61 dB        0.51 dB        2 dB
 ===== ============== ============== ============== ============== ========
 
 The first line of each setting is the image rejection and the second the
 ripple. Setting 0 is the specified response, whose rejection over 0.3 to
-13 MHz three zeros hold near 18 dB (irr, section 12). These are trials on
-the schematic, not the project's band rows, which are judged on the
-extracted core once the banks are drawn.
+13 MHz three zeros hold near 18 dB (irr, section 12). The trim codes found
+were 5, 0, 13 and 13. Every narrow setting also holds the aimed 40 dB at
+every corner. Under mismatch, 40 of 40 samples at ss_m20C_1v08, each
+trimmed for itself, held at least 35 dB over the band in every narrow
+setting, the least being 40.34 dB (bands_mc, setting 4). Through the
+controller, with TRIM and BAND 2 written by frames and tap 3 read at the
+pads 12 us after the BAND write, the image rejection at 2 MHz is 51.76,
+50.58, 50.95 and 49.73 dB at the four corners (band_function, top bench).
+
+Setting 1 bounds the narrow settings in swing and in settling, so thd and
+startup run in setting 0 and setting 1, and loops in every setting. At
+ss_m20C_1v08 setting 1 gives -41.12 dBc of distortion against -50.86 dBc in
+setting 0, with 217 mV peak at the inner stage outputs, and every loop
+holds at least 74.3 degrees of phase margin over the five settings.
 
 The response of every setting at both signs of frequency is shown below
 (``make bank-trial CORNER=tt_27C_1v20 PLOT=doc/band_settings.png``,
@@ -409,12 +430,6 @@ schematic, trim code 7). Each negative-frequency curve holds three nulls,
 one for each stage's zero.
 
 .. image:: band_settings.png
-
-In this revision the banks are not yet part of the circuit. The stage
-netlists and the drawn core keep the fixed C1 and C2 of setting 0, and
-band_en ends at the controller's outputs, so a BAND write changes the
-controller's state and readback alone. The rows of the narrow settings are
-listed in section 12.
 
 9. Real-number model
 ====================
@@ -425,13 +440,14 @@ phase switch and the tap mux with their on-resistance, and the source,
 load and pad capacitances. It solves the coupled four-phase network with
 the trapezoidal rule at a fixed 0.5 ns step. The model bench takes its
 parameters at each corner from simulations of hinv, of the gates and of
-every element of the extracted core, made in the same run, finds the trim
-code as the tester does, and compares the model's gain at 2 MHz at that
-code with the extracted transistors. The model takes each stage's R at
+every element of the core, extracted or schematic, made in the same run,
+finds the trim code as the tester does, and compares the model's gain at
+2 MHz at that code with the transistors. The model takes each stage's R at
 the code from the code table of section 6 at the corner. The trim gates'
 capacitance is not in the model, which accounts for most of the error at
 code 15. Its figures in
-the release run are listed below.
+the release run of the revision before the capacitor banks, on the
+extracted core, are listed below.
 
 ==================== ============== ============== ============== ==========
 Corner               Model          Transistors    Error          Limit
@@ -446,31 +462,63 @@ The model's long records (model records run) are kept in
 doc/model_records.rst: the response from 0.1 to 100 MHz at both signs of
 frequency at every corner, and each tap read at the pads.
 
-The model's band input (band[2:0]) multiplies C1 and C2 of every stage by
-the setting's capacitance over that of setting 0, each bank counted as its
-fixed part and the groups that the band table enables, at typical
-(model/ppf_bank.sv, written by ``make model`` from the element design's
-tables). Setting 0's factors are exactly 1, so the figures above hold in
-setting 0 unchanged. The model takes the group switches as ideal and
-leaves out their on-resistance and the switch and plate capacitance of the
-groups that are off. An unknown band bit reads as 0, and the reserved
-codes 5 to 7 stop the simulation with an error. The model's unit tests
-(``make model-test``, typical, trim code 7) compare each narrow setting at
-its band centre with the nodal model of design/nodal.py at the same C, with
-the results below. These are figures of the model with ideal switches,
-not band rows.
+On the banked schematic in setting 0, the model bench gave an error of
+0.0100 dB at tt_27C_1v20 (model -2.0166 dB, transistors -2.0266 dB) and
+0.0934 dB at ss_m20C_1v08 (model -2.2630 dB, transistors -2.3564 dB). The
+bench also prints the gain of both in each narrow setting at its band
+centre, which no row judges. The error there was at most 0.188 dB at
+tt_27C_1v20 (setting 4) and 0.351 dB at ss_m20C_1v08 (setting 1), as
+doc/design_notes.rst, section 9, lists. On the extracted banked core
+(sign-off run) the error in setting 0 is 0.071, 0.052, 0.178 and 0.225 dB
+at the four corners (model_gain, at most 0.5 dB), and in the narrow
+settings at most 1.06 dB, in setting 4 at the bcs corners (1.04 dB at
+ff_85C_1v32, 1.06 dB at ss_m20C_1v08_lowrc).
 
-===== ========== ============== ============== ============== ==========
-BAND  Centre     Gain, model    IRR, model     IRR, nodal     Tolerance
-===== ========== ============== ============== ============== ==========
-1     0.866 MHz  -2.252 dB      64.63 dB       64.63 dB       0.1 dB
-2     1.732 MHz  -1.902 dB      64.61 dB       64.61 dB       0.1 dB
-3     3.464 MHz  -2.407 dB      64.53 dB       64.52 dB       0.1 dB
-4     6.928 MHz  -2.823 dB      64.54 dB       64.52 dB       0.1 dB
-===== ========== ============== ============== ============== ==========
+The model's band input (band[2:0]) takes every setting's C1 and C2 of each
+stage from the model bench at the corner: each bank's fixed part and the
+groups that the band table enables, each unit simulated on its own, and
+the capacitance to ground of the bank switches, on and off, at the gate
+node, at C1's drive point and at C2's output. The stage stamps a setting's
+difference to setting 0, so the figures above hold in setting 0 unchanged.
+The switches' on-resistance is not in the model. Its lowest pole with its
+group is near 25 MHz, in setting 1, whose band ends at 1.5 MHz. An unknown
+band bit reads as 0, and the reserved codes 5 to 7 stop the simulation
+with an error. model/corner_typical.sv, which the controller testbench
+and the unit tests compile, is the run at tt_27C_1v20 on the banked
+schematic (``make model-typical MODEL_VIEW=--schematic``), whose C1 and
+C2 carry no wiring, so that its unit tests can hold them to the design
+tables. Its C1 and C2 by setting are listed below.
+
+===== ============= ============= ============= ============= ============= =============
+BAND  C1, stage 1   C2, stage 1   C1, stage 2   C2, stage 2   C1, stage 3   C2, stage 3
+===== ============= ============= ============= ============= ============= =============
+0     1.224 pF      0.800 pF      2.681 pF      2.670 pF      5.805 pF      6.989 pF
+1     8.194 pF      4.236 pF      5.959 pF      5.567 pF      4.568 pF      10.136 pF
+2     4.097 pF      1.920 pF      2.980 pF      2.906 pF      2.284 pF      4.723 pF
+3     2.048 pF      1.062 pF      1.489 pF      1.372 pF      1.142 pF      2.528 pF
+4     1.025 pF      0.513 pF      0.744 pF      0.666 pF      0.571 pF      1.303 pF
+===== ============= ============= ============= ============= ============= =============
+
+The model's unit tests (``make model-test``, typical, trim code 7)
+compare each narrow setting at its band centre with the nodal model of
+design/nodal.py at the same C and switch capacitance. The figures below
+are the gain runner's on the typical package at each setting's band centre
+and at 2 MHz, with the nodal model's rejection beside them. These are
+figures of the model without mismatch, not band rows.
+
+===== ========== ============== ============== ============== ========== ==============
+BAND  Centre     Gain, model    IRR, model     IRR, nodal     Tolerance  IRR at 2 MHz
+===== ========== ============== ============== ============== ========== ==============
+0     1.975 MHz  -2.016 dB      63.27 dB       63.28 dB       0.1 dB     49.30 dB
+1     0.866 MHz  -2.269 dB      63.21 dB       63.21 dB       0.1 dB     29.39 dB
+2     1.732 MHz  -1.919 dB      63.26 dB       63.26 dB       0.1 dB     49.04 dB
+3     3.464 MHz  -2.400 dB      63.01 dB       63.01 dB       0.1 dB     46.99 dB
+4     6.928 MHz  -2.764 dB      63.04 dB       63.02 dB       0.1 dB     16.84 dB
+===== ========== ============== ============== ============== ========== ==============
 
 The model's gain agrees with the nodal model within 0.0001 dB and 0.003
 degrees in every setting, against a tolerance of 0.05 dB and 0.5 degrees.
+Setting 4's band starts at 4 MHz, so 2 MHz lies outside it.
 
 10. Controller
 ==============
@@ -509,14 +557,17 @@ minimum density, which are checked at chip level (doc/flow.rst, section
 ==========
 
 The core is drawn by layout/core.py from the kit's PCells and covers
-494.4 x 439.1 um (0.217 mm2). Each stage is a column. The four phases
-of every inverter, resistor, trim segment and trim gate are interleaved
-as A B C D D C B A with dummies at the row ends, and each capacitor is
-two units in a 2 x 4 common-centroid block. The core run reports no DRC
-error, an LVS match, 800 extracted devices and 6,733 fF of extracted
-wiring capacitance. The core is shown below
-(doc/core_layout.rst gives the plan). The replica, phase_switch and
-tap_mux are not drawn. ppf_ctrl is routed in a die of 150.24 x 150.36 um.
+816.4 x 479.3 um (0.391 mm2, against 0.40 mm2). Each stage is a column.
+The four phases of every inverter, resistor, trim segment and trim gate
+are interleaved as A B C D D C B A with dummies at the row ends, and each
+part of a capacitor bank, fixed or switched, is two units in a 2 x 4
+common-centroid block with its group and shorting switches and their
+drive beside it. The core run (``signoff run signoff/core.toml``) reports
+no DRC error, an LVS match of 1,468 devices, 1,880 extracted devices
+(against 2,400) and 20,360 fF of extracted wiring capacitance. The core
+is shown below (doc/core_layout.rst gives the plan). The replica,
+phase_switch and tap_mux are not drawn. ppf_ctrl is routed in a die of
+150.24 x 150.36 um.
 
 .. image:: core_layout.png
 
@@ -529,28 +580,17 @@ figure.
 ====================== ============== ============== ================================================
 Row                    Limit          Best           Reason
 ====================== ============== ============== ================================================
-irr                    35 dB min      18.25 dB       Three zeros of this form hold at most 18.9 dB
+irr                    35 dB min      17.69 dB       Three zeros of this form hold at most 18.9 dB
                                                      over the band even with a perfect trim. Out of
                                                      reach by analysis, with three recorded
                                                      attempts (doc/attempts/).
-irr_mismatch           37 of 40       0 of 40        Every sample is held near 18.3 dB by the same
+irr_mismatch           37 of 40       0 of 40        Every sample is held near 17.6 dB by the same
                                                      limit.
-noise (stretch)        30 nV/rtHz     32.38 nV/rtHz  At ff_85C_1v32. The first stage's gain of 0.65
+noise (stretch)        30 nV/rtHz     32.54 nV/rtHz  At ff_85C_1v32. The first stage's gain of 0.65
                                                      raises the noise of the stages behind it.
-irr_typical (stretch)  40 dB min      18.31 dB       Same limit as irr.
-band1_irr to band4_irr 35 dB min      not built      The capacitor banks are not yet in the stage
-                                                     netlists and the drawn core (section 8).
-band1_ripple to        2 dB max       not built      As above.
-band4_ripple
-band_mc                37 of 40       not built      As above.
-band_function          35 dB min      not built      The analog blocks have no BAND ports yet.
-band1_irr_aim to       40 dB min      not built      Not measured, as band1_irr to band4_irr.
-band4_irr_aim
-(stretch)
+irr_typical (stretch)  40 dB min      17.71 dB       Same limit as irr.
 ====================== ============== ============== ================================================
 
 The lock marks irr and irr_mismatch out of reach, so they may stand at a
-release. The release run of the revision before the capacitor banks ended
-SIGNOFF PASS on the drawn core and SIGNOFF OPEN on the filter, where these
-two rows were the only open items. While the band rows are pending, the
-sign-off run ends SIGNOFF OPEN on the filter and a release run fails.
+release, where they give SIGNOFF OPEN on the filter. Every row of the
+programmable IF band is met on the extracted core (section 8).

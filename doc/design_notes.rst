@@ -536,33 +536,74 @@ dB. A scratch copy whose core kept an unpatched copy of hinv, as the
 drawn core does, gave gain_error_db = 1.214 at trim code 7 (model -3.139
 dB, transistors -1.925 dB).
 
-ppf_model takes BAND as band[2:0] and multiplies C1 and C2 of each stage
-by the setting's factor in model/ppf_bank.sv, which model/bank_factors.py
-writes on every ``make model`` from design/band_table.csv and
-design/bank_elements.csv. A factor is the bank's fixed part plus its
-enabled groups over the same sum in setting 0, at typical, and it scales
-the measured C1 or C2 as a whole, with the wiring lumped into it. Setting
-0's factors are exactly 1 and its C1 and C2 are stamped in the same order
-as before, so the model's results in setting 0 are unchanged bit for bit.
-The gain runner printed the same figures as before at 2 MHz and code 7 in
-both orders, and ``signoff sim signoff/hinvpolyphase.toml model --corner
-tt_27C_1v20`` gave model_gain 0.0569 dB (model -1.9782 dB, transistors
--1.9214 dB). The group switches are ideal in the model, with no
-on-resistance and no capacitance of the switches and plates of the groups
-that are off. A change of setting while running stamps the difference, as
-a new trim code does. An unknown band bit reads as clear, and the reserved
-codes 5 to 7 end the simulation with an error, because ppf_ctrl ignores a
-BAND write of them and such a code can only come from a testbench.
+ppf_model takes BAND as band[2:0]. The model bench reads every bank of
+the banked core, schematic or flat extracted, as its fixed part between
+the gate node and the other node and four groups, each with its units on a
+plate net xstageK_<C>t<G>_<phase>, the group switch from the gate node to
+the plate and the shorting switch from the plate to the other node. A
+cap_cmim, switch or other device on a plate that fits none of these, a
+missing group, a group beyond the band table's count, or a switch that is
+not an nmos and pmos pair stops the bench. Each unit gets its own instance
+in the block deck, as the fixed parts do, and each switch is simulated on
+and off with both sides at the common mode, 1 mV across for its
+on-resistance. From design/band_table.csv the bench sums, for every
+setting, C1 and C2 as the fixed part and the groups on, and the switches'
+capacitance to ground at the gate node, at C1's drive point and at C2's
+output. An on group switch counts both sides at the gate node, an off
+switch half its capacitance at each end. Setting 0's switch capacitance
+joins the wire parameters of the same nodes, and the corner package holds
+every setting's figures in band_farad. The stage stamps a setting's
+difference to setting 0, so setting 0 is stamped as the parameters give it,
+bit for bit, whatever the band figures. The switches' on-resistance is not
+in the model, because the network has no plate nodes. It is listed in the
+corner package. The lowest pole of a group switch and its group is near
+25 MHz at tt_27C_1v20, for the largest groups that only setting 1 enables,
+whose band ends at 1.5 MHz. A change of setting while running stamps the
+difference, as a new trim code does. An unknown band bit reads as clear,
+and the reserved codes 5 to 7 end the simulation with an error, because
+ppf_ctrl ignores a BAND write of them and such a code can only come from a
+testbench.
+
+On the banked schematic, ``signoff sim signoff/hinvpolyphase.toml model
+--corner NAME --schematic`` gave the figures below in setting 0. The switches
+add 1.94 pF to ground at stage 3's gate node in setting 0, where every
+group of its C1 and three of its C2 are on. model/corner_typical.sv was
+regenerated from the run at tt_27C_1v20 (``make model-typical
+MODEL_VIEW=--schematic``), because the banked circuit's setting 0 carries
+that switch capacitance and the package of the extracted core before the
+banks does not.
+
+============== ============= ============= =========== =========
+Corner         Model         Transistors   Error       Trim code
+============== ============= ============= =========== =========
+tt_27C_1v20    -2.0166 dB    -2.0266 dB    0.0100 dB   7
+ss_m20C_1v08   -2.2630 dB    -2.3564 dB    0.0934 dB   0
+============== ============= ============= =========== =========
+
+The same runs put the filter and the model in each narrow setting at its
+band centre, after setting 0, and printed the gains below. No row judges
+them. The errors were not traced further. The switches' on-resistance,
+whose poles with the largest groups sit near 25 MHz at tt_27C_1v20 and
+lower at ss_m20C_1v08, is not in the model and acts most in setting 1.
+
+===== ========== ============================== ==============================
+BAND  Centre     tt_27C_1v20, model / error     ss_m20C_1v08, model / error
+===== ========== ============================== ==============================
+1     0.866 MHz  -2.2685 dB / 0.1454 dB         -2.4035 dB / 0.3514 dB
+2     1.732 MHz  -1.9192 dB / 0.0586 dB         -2.0337 dB / 0.2260 dB
+3     3.464 MHz  -2.4001 dB / 0.0083 dB         -2.5069 dB / 0.2002 dB
+4     6.928 MHz  -2.7641 dB / 0.1882 dB         -2.8368 dB / 0.0175 dB
+===== ========== ============================== ==============================
 
 The model's unit tests (``make model-test``) hold the gain and the image
 rejection at each narrow setting's band centre to design/nodal.py with the
 same C, at typical and trim code 7, within the tolerances given with their
 figures in the datasheet, section 9. On the nodal model, doubling or
-halving any one C, or exchanging the factors of C1 and C2 in any stage,
-moves the gain or the rejection by at least ten times its tolerance in
-every narrow setting. A band_tb run also reads C1 and C2 back from each
-stage and from the capacitance matrix after a change of setting in both
-directions. The controller testbench keeps the model in setting 0,
+halving any one C, or exchanging C1 and C2 in any stage, moves the gain or
+the rejection by at least ten times its tolerance in every narrow setting.
+A band_tb run also reads C1 and C2 back from each stage and from the
+capacitance matrix, and the switch capacitance stamped at each node, after
+a change of setting in both directions. The controller testbench keeps the model in setting 0,
 because band_en is the controller's only band output, and ran 3475 checks
 with no failure.
 
@@ -736,15 +777,14 @@ tests hold this comparison as a listed miss.
 12. Banked stages on the schematic
 ==================================
 
-The IF band settings are tried on the schematic before the core is drawn
-again. design/bank_netlist.py writes the three stages with C1 and C2 as
-capacitor banks, together with a core and a top that carry the band lines,
-from design/bank_elements.csv and design/band_table.csv, which ``make
-design`` writes (design/bands.py, section 11). The netlists go to
-build/trial/spice only, because spice/ and the
-drawn core keep the fixed C1 and C2 until the core is redrawn. The trial
-netlists keep the subcircuit names of spice/, so a deck must include one
-set or the other, never both.
+The IF band settings were tried on the schematic before the core was
+drawn again. design/bank_netlist.py writes the three stages with C1 and C2
+as capacitor banks and the core that carries the band lines, from
+design/bank_elements.csv and design/band_table.csv (design/bands.py,
+section 11). During the trial its netlists went to a scratch folder, and
+spice/ and the drawn core kept the fixed C1 and C2. With the banks drawn
+(section 13), ``make design`` writes them into spice/, spice/hinvpolyphase.spice
+carries band0 to band23, and ``make bank-trial`` runs the filter of spice/.
 
 Each C1 and C2 of a phase is a fixed cap_cmim on the gate node and one
 cap_cmim for each group. The top plate of a group reaches the gate node
@@ -786,7 +826,7 @@ Stage        en_c1_0 to 3      en_c2_0 to 3
 12.1 Trial
 ----------
 
-``make bank-trial CORNER=NAME`` writes the netlists and runs one ngspice
+``make bank-trial CORNER=NAME`` runs one ngspice
 deck of the whole filter on the schematic. The deck takes the corner's
 model sections as ``signoff sim`` writes them, runs on one thread, and has
 the 1 kohm sources on vcm, the 1 pF loads and the 10 pF pads of
@@ -880,3 +920,89 @@ Printed gate levels split by notes
   ngspice writes its gmin stepping notes to stderr, which cut the printed
   gate levels mid-line in a combined log, so a level went missing. The
   trial keeps stdout and stderr apart and reads the levels from stdout.
+
+13. Banked core drawn
+=====================
+
+layout/core.py draws the banked stages, as doc/core_layout.rst describes.
+Each failure met on the way is listed with its cause and fix.
+
+Bank table out of reach of KLayout's Python
+  The drawing takes its bank sizes through read_banks() of
+  design/bank_netlist.py, which imported design/bands.py and with it
+  scipy, which $PYTHON_EXE lacks. The band and bank tables and their
+  readers moved to design/bank_table.py, which needs no scipy, and
+  bands.py takes them from there.
+
+pSD spacing between switch PCells
+  With the bank switch PCells 0.6 um apart, the pSD layers of neighbouring
+  pmos PCells came 0.24 um apart, and DRC reported pSD.b (0.31 um) 360
+  times. The PCells now stand 0.7 um apart.
+
+Gate nodes coupled across phases
+  In the first cut the four gate node tracks of a shelf channel lay side
+  by side, and a gate node coupled 148 fF (stage 1) and 173 fF (stage 3)
+  to the next phase's gate node, which acts as a misplaced C1 or C2. Each
+  shelf channel now parts the phases by vss tracks, with a gate node next
+  to a vss track, which brought the coupling to 53 to 61 fF, most of it in
+  the trunks and trim channels as before. A trial with the gate node next
+  to its own other plate instead coupled it 100 to 147 fF to that plate,
+  which detunes the stage's zero: irr_2mhz fell from 47.94 to 45.41 dB at
+  ss_m20C_1v08 (ac bench, extracted core, one corner a run).
+
+Core over its area budget
+  With every shelf over the trim and one block to a shelf, the core
+  covered 0.533 mm2 against 0.40 mm2. Shelves now stand beside the trim as
+  well, where their channel crosses no track of the trim, blocks share
+  shelves, and the script searches the column widths for the least area.
+  The core covers 0.391 mm2.
+
+14. Narrow settings on the extracted core
+=========================================
+
+The benches of the narrow settings run on the extracted banked core in the
+sign-off run of the filter. Each failure met there is listed with its cause
+and fix.
+
+Plots of the trim search held gigabytes
+  Every AC point of the search left a plot with every node of the
+  extracted core, about 10 MB each, so one search held 1.6 GB, the ac
+  bench 3.6 GB and the model bench 7.5 GB, and a loops run was killed by
+  the kernel at 13 GB. Eight such runs at once would exhaust the machine's
+  23 GB. bench/trim_search.inc now destroys each point's plot once read,
+  which brought the ac bench to 355 MB with the same figures, and loops
+  frees each loop's sweeps once written.
+
+Search time
+  The banked core is about 2.5 times the devices of the core before it,
+  and each AC point of the search takes 0.6 to 2 s of operating point, so
+  the 32 points of a search took most of every AC bench. The tester keeps
+  the code of the smallest image, so the wanted signal is now read once,
+  at the deck's starting code, and only scales the printed rejection. It
+  moves by 0.9 dB over the codes, and the codes found are unchanged (ac at
+  the four corners).
+
+Startup run length
+  The startup deck ran 20 us in each of four transients. The settling
+  figure is read against the last 1 us, so 12 us still resolves a settling
+  time of 11 us, past the 10 us limit. The figures at ss_m20C_1v08 were
+  unchanged (1.0142 us).
+
+A group slip in one phase hides from the band rows
+  A slip of one phase's group shows mostly as conversion between the
+  sequences, while the band rows read each sequence's own response. In
+  BAND 1 at tt_27C_1v20, phase 90's stage 2 C1 group 3 at twice its value
+  read 41.4 dB on the schematic against 44.4 dB, and at ten times 34.1 dB
+  on the extracted core against 42.2 dB. A phase of C2 at ten times left
+  the figure unchanged, because C2 sets the pole and not the zero. The
+  planted slip therefore takes twenty times the group, which reads
+  31.3 dB at tt_27C_1v20 and 32.8 dB at ss_m20C_1v08 (bands, extracted
+  core). Smaller slips of one phase are left to LVS, which holds the
+  drawing to the netlist, and to the netlist writer's tests.
+
+Distortion in setting 1
+  Setting 1 puts 217 mV peak on the inner stage outputs at ss_m20C_1v08,
+  and its THD of -41.12 dBc is within 1.1 dB of the -40 dBc limit, against
+  -50.86 dBc in setting 0 (thd, extracted core). The nodal model predicted
+  the swing (218 mV). No change was made, since the row is met at both slow
+  corners.

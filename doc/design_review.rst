@@ -289,11 +289,10 @@ repairs.
 
 The plan of the per-die trim and the programmable IF band was reviewed
 before its design work, by hand calculation and the nodal model of the
-four-phase network. The trim is built. Of the capacitor banks, the
-element design, the BAND register and the banked stages for trials on the
-schematic are built, while the banked stages in the drawn core and the
-benches of the narrow settings are the next work. Each finding names its
-test or run below.
+four-phase network. The trim and the capacitor banks are built: the
+element design, the BAND register, the banked stages in the drawn core and
+the benches of the narrow settings. Each finding names its test or run
+below.
 
 .. list-table::
    :header-rows: 1
@@ -316,9 +315,8 @@ test or run below.
        schematic trial gave 0.80 dB there.
      - design/tests/test_bands.py (ripple of every setting at every corner
        with both switch states, DC path of every node in every setting);
-       make bank-trial at tt_27C_1v20 and ss_m20C_1v08 (schematic);
-       ripple and band1_ripple to band4_ripple once the banks are drawn
-       (pending).
+       rows ripple (setting 0) and band1_ripple to band4_ripple on the
+       extracted banked core at every corner.
    * - B2
      - Neither trim form fits stage 1: series segments would put about
        15 pF of gates on its gate nodes, parallel branches about
@@ -348,10 +346,12 @@ test or run below.
      - The searches and the larger core could take CI past its time.
      - serious
      - Every search is one-frequency AC points inside one deck
-       (bench/trim_search.inc, 32 points); top searches with AC before
-       its transient and writes the code through the controller; the
-       core stays under three times the devices it had before.
-     - CI's own time on a clean clone, recorded in the README.
+       (bench/trim_search.inc, 17 points, each point's plot freed once
+       read); top searches with AC before its transient and writes the
+       code through the controller; the banked core holds 1,880 extracted
+       devices against 2,400.
+     - CI's own time on a clean clone, recorded in the README: 3,169 s
+       with the banks, over the 30 minutes (signoff/pending, ci_time).
 
 The minor findings of this review are listed below.
 
@@ -388,8 +388,9 @@ The minor findings of this review are listed below.
        The nodal model predicts at most 219 mV peak on any gate node or
        stage output in the narrow settings and 178 mV in setting 0, with
        159.6 pF of cap_cmim against 210 pF.
-     - design/tests/test_bands.py (swing and cap_cmim); thd prints
-       inner_peak_mv at both slow corners.
+     - design/tests/test_bands.py (swing and cap_cmim); thd runs setting
+       0 and setting 1, the largest swing, and prints inner_peak_mv of
+       each at every corner.
    * - No bench checks every trim code on the transistors. The benches
        measure the code their search keeps (0, 7 or 15 at the corners),
        and the search readings of all 16 codes are printed and plotted
@@ -408,7 +409,8 @@ The minor findings of this review are listed below.
      - logic_bench (TRIM and band_en against the band table after every
        frame, read by the testbench's own reader); make bank-trial
        SWITCHING=1 at ss_m20C_1v08 (no overlap, gaps of 0.98 and 0.66 ns);
-       top at every corner.
+       band_function, where top reads BAND 2 at the pads 12 us after its
+       write, at every corner.
 
 4. Review of the trim landing
 =============================

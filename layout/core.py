@@ -5,10 +5,12 @@
 # Run with $PYTHON_EXE (the klayout module): python layout/core.py [GDS].
 #
 # The connections below are the drawing's own, never read from a netlist.
-# Sizes come from design/elements.csv and design/trim_elements.csv (through
-# design/drawn.py and design/resistor_trim.py), from spice/hinv.spice and,
-# for the trimb drivers, from the stage netlists.
+# Sizes come from design/elements.csv, design/trim_elements.csv and
+# design/bank_elements.csv (through design/drawn.py, design/resistor_trim.py
+# and design/bank_netlist.py), from spice/hinv.spice and, for the trimb
+# drivers and the bank drives, from the stage netlists.
 
+import itertools
 import os
 import re
 import sys
@@ -20,6 +22,7 @@ sys.path[:0] = [str(ROOT / "design"), str(KIT), str(KIT / "pycell4klayout-api" /
 
 import klayout.db as db          # noqa: E402
 import sg13g2_pycell_lib         # noqa: E402,F401  registers SG13_dev
+import bank_netlist as bank      # noqa: E402
 import drawn                     # noqa: E402
 import resistor_trim as trim     # noqa: E402
 
@@ -27,6 +30,7 @@ PHASES = (0, 90, 180, 270)
 COMMON_CENTROID = (0, 90, 180, 270, 270, 180, 90, 0)    # A B C D D C B A
 CHAINS = ("r1", "r2")
 TRIM_BITS = tuple(range(trim.BITS))
+ELEMENTS = ("c1", "c2")
 
 # layers (GDS layer, datatype)
 ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
@@ -50,6 +54,11 @@ PIECE_GAP = 0.80                       # rppd pieces, bounding boxes apart
 UNIT_GAP = 1.20                        # cap_cmim units, Metal5 plates apart
 RAIL_H = 1.00
 BUS_Y, BUS_PITCH = 7.60, 0.70          # Metal3 trim bus over the inverter rows
+SWITCH_GAP = 0.50                      # bank switch actives to their channel
+SWITCH_SPACE = 0.70                    # bank switch PCells, actives apart
+BANK_PITCH = 0.55                      # Metal3 tracks of a bank channel
+SHELF_SLACK = 6.0                      # height that a block may add to a shelf
+BLOCK_GAP = 1.00                       # bank switch block to its units
 
 
 # ---------------------------------------------------------------------------
@@ -170,9 +179,10 @@ class Channel:
     row above. A track is named by its net, or by a key that several nets
     share where their spans never meet."""
 
-    def __init__(self, lower, upper):
+    def __init__(self, lower, upper, pitch=TRACK_PITCH):
         self.names = [("lower", key) for key in lower] + [("upper", key) for key in upper]
-        self.height = (len(self.names) + 1) * TRACK_PITCH
+        self.pitch = pitch
+        self.height = (len(self.names) + 1) * pitch
         self.bottom = None
         self.spans = {}
 
@@ -185,7 +195,7 @@ class Channel:
         return self.bottom + self.height
 
     def track_y(self, side, track):
-        return self.bottom + TRACK_PITCH * (1 + self.names.index((side, track)))
+        return self.bottom + self.pitch * (1 + self.names.index((side, track)))
 
     def reach(self, side, net, x, track=None):
         key = (side, track or net, net)
@@ -195,7 +205,7 @@ class Channel:
     def connect(self, drawing, side, net, x, y_pin, track=None):
         """Metal2 stub from a pin's Via1 or stack at (x, y_pin) to the track."""
         y = self.track_y(side, track or net)
-        end = y + TRACK_W / 2 if side == "lower" else y - TRACK_W / 2
+        end = y + TRACK_W / 2 if y_pin < y else y - TRACK_W / 2
         drawing.box(METAL2, x - STUB_W / 2, y_pin, x + STUB_W / 2, end)
         drawing.box(VIA2, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
         self.reach(side, net, x, track)
@@ -434,6 +444,15 @@ def gate_items(bits):
     return items + [("driver", bit) for bit in bits] + [("dummy", None)]
 
 
+def mos_pair(drawing, what, fingers, wn, wp, ln, lp):
+    """nmos and pmos PCells of one column and the nmos active's right edge."""
+    nmos = drawing.pcell("nmos", w=um(fingers * wn), l=um(ln), ng=fingers)
+    pmos = drawing.pcell("pmos", w=um(fingers * wp), l=um(lp), ng=fingers)
+    if mos_geometry(drawing, nmos, fingers) != mos_geometry(drawing, pmos, fingers):
+        raise RuntimeError(f"{what}: nmos and pmos PCells differ in finger places")
+    return nmos, pmos, max(box.right for box in drawing.shapes(nmos, ACTIV))
+
+
 def gate_row(drawing, segments, bits, drivers):
     """PCells of a gate block and their places from its left end; returns
     them with the nmos and pmos row heights and the block's width."""
@@ -451,11 +470,7 @@ def gate_row(drawing, segments, bits, drivers):
             fingers = 1
         else:
             fingers, wn, wp, ln = 1, high_n, high_p, length
-        nmos = drawing.pcell("nmos", w=um(fingers * wn), l=um(ln), ng=fingers)
-        pmos = drawing.pcell("pmos", w=um(fingers * wp), l=um(ln), ng=fingers)
-        if mos_geometry(drawing, nmos, fingers) != mos_geometry(drawing, pmos, fingers):
-            raise RuntimeError(f"{kind} {key}: nmos and pmos PCells differ in finger places")
-        active = max(box.right for box in drawing.shapes(nmos, ACTIV))
+        nmos, pmos, active = mos_pair(drawing, f"{kind} {key}", fingers, wn, wp, ln, ln)
         row.append((kind, key, x, nmos, pmos, fingers, wn, wp))
         x += active + GATE_SPACE
     return row, high_n, high_p, x - GATE_SPACE
@@ -543,29 +558,34 @@ def draw_gates(drawing, stage, x0, frame, row, width, bits, node, far, ports, ke
 # Capacitors
 # ---------------------------------------------------------------------------
 
-def draw_capacitor_row(drawing, x0, y0, unit, phases, nets, channel, side, facing_down):
-    """One row of four units; the plates' tabs face the channel. nets(phase)
-    gives (top plate, bottom plate). A row facing up keeps UNIT_GAP under its
-    plates from the row below. Returns the row's width and height."""
-    cell = drawing.pcell("cmim", w=f"{unit.w_um:.2f}u", l=f"{unit.l_um:.2f}u")
-    s = unit.w_um
+def draw_capacitor_row(drawing, x0, y0, units, phases, nets, channel, side, facing_down, keys=None, mirrored=False):
+    """One row of four units; the plates' tabs face the channel. units(phase)
+    gives a phase's unit and nets(phase) its (top plate, bottom plate). A row
+    facing up keeps UNIT_GAP under its plates from the row below, and its
+    units' tops level with the largest. A mirrored row swaps the tabs' sides,
+    so that it can share its channel's tracks with a row facing it. Returns
+    the row's width and height."""
+    keys = keys or {}
+    s = max(units(phase).w_um for phase in phases)
     pitch = s + 1.2 + UNIT_GAP
     for column, phase in enumerate(phases):
+        unit = units(phase)
+        cell = drawing.pcell("cmim", w=f"{unit.w_um:.2f}u", l=f"{unit.l_um:.2f}u")
         ux = x0 + 0.6 + column * pitch
-        uy = y0 + 0.6 + 2.9 if facing_down else y0 + UNIT_GAP + 0.6
+        uy = y0 + 0.6 + 2.9 if facing_down else y0 + UNIT_GAP + 0.6 + s - unit.l_um
         drawing.place(cell, ux, uy)
         top_net, bottom_net = nets(phase)
         sign = -1 if facing_down else 1
-        edge = uy if facing_down else uy + s                  # MIM edge towards the channel
+        edge = uy if facing_down else uy + unit.l_um          # MIM edge towards the channel
         plate = edge + sign * 0.6                             # Metal5 plate edge
         # bottom plate: Metal5 tab and a stack down to Metal2
-        bx = ux + s / 2 + 1.4
+        bx = ux + unit.w_um / 2 + (-0.8 if mirrored else 1.4)
         tab_end = plate + sign * 2.2
         drawing.box(METAL5, bx - 0.35, plate - sign * 0.1, bx + 0.35, tab_end)
         drawing.stack("Metal2", "Metal5", bx, tab_end - sign * 0.31)
-        channel.connect(drawing, side, bottom_net, bx, tab_end - sign * 0.31)
+        channel.connect(drawing, side, bottom_net, bx, tab_end - sign * 0.31, keys.get(bottom_net))
         # top plate: TopMetal1 tab over a Metal5 island off the plate, TopVia1
-        tx = ux + s / 2 - 1.8
+        tx = ux + unit.w_um / 2 + (2.4 if mirrored else -1.8)
         island_near = plate + sign * 0.5
         island_far = island_near + sign * 1.64
         yi = (island_near + island_far) / 2
@@ -574,8 +594,316 @@ def draw_capacitor_row(drawing, x0, y0, unit, phases, nets, channel, side, facin
         drawing.box(METAL5, tx - 0.82, island_near, tx + 0.82, island_far)
         drawing.box(TOPVIA1, tx - 0.21, yi - 0.21, tx + 0.21, yi + 0.21)
         drawing.stack("Metal2", "Metal5", tx, yi)
-        channel.connect(drawing, side, top_net, tx, yi)
-    return 4 * pitch, (s + 0.6 + 2.9 + 0.6) if facing_down else (UNIT_GAP + 0.6 + s + 0.6 + 2.9)
+        channel.connect(drawing, side, top_net, tx, yi, keys.get(top_net))
+    return 4 * pitch, row_height(s, facing_down)
+
+
+def row_height(side, facing_down):
+    """Height of a capacitor row of units of this side."""
+    return side + 0.6 + 2.9 + 0.6 if facing_down else UNIT_GAP + 0.6 + side + 0.6 + 2.9
+
+
+# ---------------------------------------------------------------------------
+# Capacitor banks
+# ---------------------------------------------------------------------------
+# Every bank part, the fixed part or a group, is a block of two capacitor rows,
+# A B C D under D C B A, whose tabs face one channel between them. A group's
+# switch block stands left of its units: the group switches A B C D, the
+# shorting switches D C B A, the enable pin and the group's drive. Its nmos row
+# lies under the channel and its pmos row over it, so the Metal1 straps of a
+# switch cross the channel and reach their tracks by short stubs. Gate lines
+# run in Metal1 under the nmos row and over the pmos row, as in the trim's
+# gate block. Blocks stand side by side in shelves, and the blocks of a shelf
+# share its channel.
+
+LINES_N = ("g", "s", "en", "eb")                 # from the nmos row down
+LINES_P = ("gb", "sb", "mg", "ms", "gd", "sd")   # from the pmos row up
+
+# drive of a group: instance, gate line, nmos and pmos (left, right) strips
+DRIVE = (
+    ("e",   "en", ("vss", "eb"), ("vdd", "eb")),
+    ("g_a", "eb", ("vss", "g"),  ("vdd", "mg")),
+    ("g_b", "sd", ("vss", "g"),  ("mg", "g")),
+    ("gb",  "g",  ("vss", "gb"), ("vdd", "gb")),
+    ("gd",  "gb", ("vss", "gd"), ("vdd", "gd")),
+    ("s_a", "en", ("vss", "s"),  ("vdd", "ms")),
+    ("s_b", "gd", ("vss", "s"),  ("ms", "s")),
+    ("sb",  "s",  ("vss", "sb"), ("vdd", "sb")),
+    ("sd",  "sb", ("vss", "sd"), ("vdd", "sd")),
+)
+
+
+def bank_parts(stage):
+    """(element, part) of a stage, C1 then C2, each its fixed part first."""
+    banks = bank.read_banks()
+    return [(element, part) for element in ELEMENTS
+            for part in (banks[(stage, element)].fixed,) + banks[(stage, element)].groups]
+
+
+def band_bits(stage):
+    """BAND bit of each (element, group) of a stage: stage 1 C1 group 0 is
+    bit 0, then its further groups, its C2, stage 2 and stage 3."""
+    bits, bit = {}, 0
+    for number in (1, 2, 3):
+        for element, part in bank_parts(number):
+            if part.group is not None:
+                if number == stage:
+                    bits[(element, part.group)] = bit
+                bit += 1
+    return bits
+
+
+def drive_size(stage):
+    """nmos and pmos of each bank drive transistor in the stage netlist:
+    (kind, instance) -> (width, length)."""
+    sizes = {}
+    for name, (_, _, parameters) in drawn.spice_instances(ROOT / "spice" / f"stage{stage}.spice").items():
+        match = re.fullmatch(r"xm([np])_(c[12][egs]\d+(?:_a|_b|b|d)?)", name)
+        if match:
+            if int(parameters.get("ng", "1")) != 1:
+                raise ValueError(f"stage {stage} {name}: the drawing takes one finger a drive transistor")
+            sizes[(match.group(1), match.group(2))] = tuple(
+                round(drawn.spice_number(parameters[key]) * 1e6, 3) for key in ("w", "l"))
+    return sizes
+
+
+def drive_instance(element, group, name):
+    """Netlist name of a drive transistor, e.g. c1g0_a or c1s0b."""
+    return f"{element}{name[0]}{group}{name[1:]}"
+
+
+class Block:
+    """One bank part of a stage: its units, and for a group its switch row."""
+
+    def __init__(self, drawing, element, part, sizes):
+        self.element, self.part, self.group = element, part, part.group
+        self.units = {phase: bank.part_units(part, phase)[0] for phase in PHASES}
+        self.side = max(unit.w_um for unit in self.units.values())
+        self.items, self.switch_width = [], 0.0
+        if self.group is not None:
+            self.items, self.switch_width = switch_row(drawing, element, part, sizes)
+        self.high_n = max([wn for *_, wn, _ in self.items], default=0.0)
+        self.high_p = max([wp for *_, wp in self.items], default=0.0)
+        pitch = self.side + 1.2 + UNIT_GAP
+        self.caps_x = self.switch_width + BLOCK_GAP if self.items else 0.0
+        self.width = self.caps_x + 4 * pitch
+
+
+def switch_row(drawing, element, part, sizes):
+    """PCells of a switch block and their places from its left end: the
+    group switches A B C D, the shorting switches D C B A, the enable pin and
+    the drive. Returns the items, (kind, key, offset, nmos, pmos, fingers,
+    wn, wp), and the block's width."""
+    row, x = [], 0.0
+    length = trim.GATE_L_UM
+    specs = ([("pin", ("vss", "vdd"))] + [("switch", ("group", phase)) for phase in PHASES]
+             + [("switch", ("short", phase)) for phase in reversed(PHASES)]
+             + [("pin", ("en",))] + [("drive", spec) for spec in DRIVE])
+    for kind, key in specs:
+        if kind == "pin":
+            row.append((kind, key, x + 0.3, None, None, 0, 0.0, 0.0))
+            x += 0.6 + SWITCH_SPACE
+            continue
+        if kind == "switch":
+            gate = part.switch if key[0] == "group" else part.short
+            fingers, wn, wp, ln, lp = gate.fingers, gate.nmos_finger_um, gate.pmos_finger_um, length, length
+        else:
+            name = drive_instance(element, part.group, key[0])
+            (wn, ln), (wp, lp) = sizes[("n", name)], sizes[("p", name)]
+            fingers = 1
+        if ln != lp:
+            raise ValueError(f"{element} group {part.group} {key}: nmos and pmos lengths differ")
+        nmos, pmos, active = mos_pair(drawing, f"{kind} {key}", fingers, wn, wp, ln, lp)
+        row.append((kind, key, x, nmos, pmos, fingers, wn, wp))
+        x += active + SWITCH_SPACE
+    return row, x - SWITCH_SPACE
+
+
+def shelf_frame(bottom, top, high_n, high_p):
+    """Heights of the switch rows around a channel from bottom to top."""
+    frame = {"nmos": bottom - SWITCH_GAP, "pmos": top + SWITCH_GAP}
+    frame["lines_n"] = {net: frame["nmos"] - high_n - 0.70 - index * LINE_PITCH for index, net in enumerate(LINES_N)}
+    frame["vss"] = min(frame["lines_n"].values()) - 0.45 - RAIL_H
+    frame["lines_p"] = {net: frame["pmos"] + high_p + 0.70 + index * LINE_PITCH for index, net in enumerate(LINES_P)}
+    frame["vdd"] = max(frame["lines_p"].values()) + 0.60
+    return frame
+
+
+def shelf_tracks(blocks, n, band):
+    """Track keys of a shelf's channel, from the bottom. A vss track parts
+    one phase from the next, because a gate node's coupling to another phase
+    acts as a misplaced C1 or C2. The gate node lies on the vss track rather
+    than on its own other plate, whose coupling detunes the stage's zero
+    (2.5 dB less irr_2mhz at ss_m20C_1v08)."""
+    switched = any(block.items for block in blocks)
+    keys = []
+    for phase in PHASES:
+        keys += [shield_key(phase), n(phase)] + ([f"plate{phase}"] if switched else []) + [f"other{phase}"]
+    keys += [band[(block.element, block.group)] for block in blocks if block.items]
+    return keys + (["vdd"] if switched else [])
+
+
+def shield_key(phase):
+    return "vss" if phase == PHASES[0] else f"shield{phase}"
+
+
+def shelf_size(blocks):
+    """Width of a shelf, and its heights under and over its channel."""
+    switched = any(block.items for block in blocks)
+    high_n = max(block.high_n for block in blocks)
+    high_p = max(block.high_p for block in blocks)
+    under = max([row_height(block.side, False) for block in blocks]
+                + ([SWITCH_GAP + high_n + 0.70 + (len(LINES_N) - 1) * LINE_PITCH + 0.45 + RAIL_H] if switched else []))
+    over = max([row_height(block.side, True) for block in blocks]
+               + ([SWITCH_GAP + high_p + 0.70 + (len(LINES_P) - 1) * LINE_PITCH + 0.60 + RAIL_H + 1.5]
+                  if switched else []))
+    return sum(block.width for block in blocks) + 1.0 * (len(blocks) - 1), under, over
+
+
+def shelf_height(blocks):
+    _, under, over = shelf_size(blocks)
+    return under + channel_height(blocks) + over
+
+
+def channel_height(blocks):
+    return (len(shelf_tracks(blocks, str, {(block.element, block.group): "" for block in blocks})) + 1) * BANK_PITCH
+
+
+def stage_blocks(drawing, stage):
+    sizes = drive_size(stage)
+    return [Block(drawing, element, part, sizes) for element, part in bank_parts(stage)]
+
+
+def pack_shelves(blocks, width):
+    """Shelves of blocks within width, the largest units first; C1 blocks
+    stand left of C2 blocks in a shelf, so that their other plates' tracks,
+    which leave to opposite gaps, can share."""
+    shelves = []
+    for block in sorted(blocks, key=lambda item: -item.side):
+        for shelf in shelves:
+            if shelf_size(shelf + [block])[0] <= width and shelf_height(shelf + [block]) <= shelf_height(shelf) + SHELF_SLACK:
+                shelf.append(block)
+                break
+        else:
+            shelves.append([block])
+    for shelf in shelves:
+        shelf.sort(key=lambda item: (ELEMENTS.index(item.element), -1 if item.group is None else item.group))
+    return shelves
+
+
+def draw_switch_block(drawing, x0, frame, block, nets, channel, keys):
+    """Switches and drive of a group from x0, around the shelf's channel."""
+    n, plate, other, enable = nets
+    y_pin = channel.bottom + 0.20
+    vss, vdd = frame["vss"] + RAIL_H / 2, frame["vdd"] + RAIL_H / 2
+    lines_n, lines_p = frame["lines_n"], frame["lines_p"]
+    for kind, key, offset, nmos, pmos, fingers, wn, wp in block.items:
+        x = x0 + offset
+        if kind == "pin":
+            for net in key:
+                y_from = {"vss": vss, "vdd": vdd, "en": lines_n["en"]}[net]
+                drawing.via(VIA1, METAL1, METAL2, x, y_from, pad=0.30)
+                channel.connect(drawing, "lower", enable if net == "en" else net, x, y_from)
+            continue
+        y_n = frame["nmos"] - wn
+        drawing.place(nmos, x, y_n)
+        drawing.place(pmos, x, frame["pmos"])
+        strips, gates = mos_geometry(drawing, nmos, fingers)
+        centre = lambda span: x + (span[0] + span[1]) / 2
+
+        if kind == "switch":
+            role, phase = key
+            near, far = (n(phase), plate(phase)) if role == "group" else (plate(phase), other(phase))
+            line_n, line_p = (lines_n["g"], lines_p["gb"]) if role == "group" else (lines_n["s"], lines_p["sb"])
+            # straps across the channel, sources on the near net, drains on the far one
+            for index, (left, right) in enumerate(strips):
+                net = near if index % 2 == 0 else far
+                drawing.box(METAL1, x + left, frame["nmos"] - 0.2, x + right, frame["pmos"] + 0.2)
+                drawing.via(VIA1, METAL1, METAL2, centre((left, right)), y_pin, pad=0.30)
+                channel.connect(drawing, "lower", net, centre((left, right)), y_pin, keys.get(net))
+            # nmos gates down to their line, pmos gates up to theirs
+            g_left, g_right = x + gates[0][0], x + gates[-1][1]
+            drawing.box(GATPOLY, g_left, line_n - 0.20, g_right, y_n - 0.10)
+            drawing.box(GATPOLY, g_left, frame["pmos"] + wp + 0.10, g_right, line_p + 0.20)
+            for finger in gates:
+                drawing.contact(centre(finger), line_n)
+                drawing.contact(centre(finger), line_p)
+            continue
+
+        # drive: one gate across the channel and out to its line
+        _, gate_net, nmos_nets, pmos_nets = key
+        (g1, g2), gx = gates[0], centre(gates[0])
+        drawing.box(GATPOLY, x + g1, frame["nmos"], x + g2, frame["pmos"])
+        if gate_net in lines_n:
+            y_line = lines_n[gate_net]
+            drawing.box(GATPOLY, x + g1, y_line, x + g2, y_n)
+        else:
+            y_line = lines_p[gate_net]
+            drawing.box(GATPOLY, x + g1, frame["pmos"] + wp, x + g2, y_line)
+        drawing.box(GATPOLY, gx - 0.15, y_line - 0.15, gx + 0.15, y_line + 0.15)
+        drawing.contact(gx, y_line)
+        # each strip to its rail or line; a shared output strapped across the channel
+        for span, n_net, p_net in zip(strips, nmos_nets, pmos_nets):
+            if n_net == p_net:
+                drawing.box(METAL1, x + span[0], frame["nmos"] - 0.2, x + span[1], frame["pmos"] + 0.2)
+                if n_net in lines_n:
+                    drawing.jumper(centre(span), frame["nmos"] + 0.35, lines_n[n_net])
+                else:
+                    drawing.jumper(centre(span), frame["pmos"] - 0.35, lines_p[p_net])
+                continue
+            drawing.jumper(centre(span), y_n + 0.2, vss if n_net == "vss" else lines_n[n_net])
+            drawing.jumper(centre(span), frame["pmos"] + wp - 0.2, vdd if p_net == "vdd" else lines_p[p_net])
+
+    # rails, lines, taps and the n-well of the block
+    right = x0 + block.switch_width
+    drawing.box(METAL1, x0, frame["vss"], right, frame["vss"] + RAIL_H)
+    drawing.box(METAL1, x0, frame["vdd"], right, frame["vdd"] + RAIL_H)
+    for y in list(lines_n.values()) + list(lines_p.values()):
+        drawing.box(METAL1, x0, y - LINE_W / 2, right, y + LINE_W / 2)
+    drawing.place(drawing.pcell("ptap1", w=f"{block.switch_width:.2f}u", l="0.78u"), x0, frame["vss"] + 0.11)
+    drawing.place(drawing.pcell("ntap1", w=f"{block.switch_width:.2f}u", l="1u"), x0, frame["vdd"])
+    drawing.box(NWELL, x0 - 0.6, frame["pmos"] - 0.6, right + 0.6, frame["vdd"] + RAIL_H + 0.5)
+
+
+def draw_shelf(drawing, stage, x0, y0, blocks, trunks, band):
+    """One shelf of bank blocks from x0, y0; returns its top."""
+    a, y, n = stage_nets(stage)
+    lagging = lambda phase: (phase + 90) % 360               # C1 of phase k hangs on a(k+90)
+    others = {"c1": lambda phase: a(lagging(phase)), "c2": y}
+    width, under, over = shelf_size(blocks)
+    channel = Channel(shelf_tracks(blocks, n, band), [], BANK_PITCH)
+    channel.place(y0 + under)
+    frame = shelf_frame(channel.bottom, channel.top, max(b.high_n for b in blocks), max(b.high_p for b in blocks))
+
+    x, lane = x0, 0
+    for block in blocks:
+        element, group = block.element, block.group
+        other = others[element]
+        keys = {other(phase): f"other{phase}" for phase in PHASES}
+        if group is None:
+            nets = lambda phase, other=other: (n(phase), other(phase))
+        else:
+            plate = lambda phase, element=element, group=group: f"s{stage}_{element}t{group}_{phase}"
+            keys.update({plate(phase): f"plate{phase}" for phase in PHASES})
+            nets = lambda phase, plate=plate, other=other: (plate(phase), other(phase))
+            draw_switch_block(drawing, x, frame, block, (n, plate, other, band[(element, group)]),
+                              channel, keys)
+            # alternate lanes for the band trunks, whose tracks are neighbours
+            trunks[band[(element, group)]].x = trunks[f"lane{lane % 2}"].x
+            lane += 1
+        units = block.units.get
+        x_caps = x + block.caps_x
+        draw_capacitor_row(drawing, x_caps, channel.bottom - row_height(block.side, False), units, PHASES, nets,
+                           channel, "lower", False, keys)
+        draw_capacitor_row(drawing, x_caps, channel.top, units, tuple(reversed(PHASES)), nets,
+                           channel, "lower", True, keys, mirrored=True)
+        x += block.width + 1.0
+
+    for phase in PHASES:
+        channel.reach("lower", "vss", x0, shield_key(phase))
+        channel.reach("lower", "vss", x0 + width, shield_key(phase))
+    channel.draw(drawing, trunks)
+    return channel.top + over
 
 
 # ---------------------------------------------------------------------------
@@ -605,16 +933,16 @@ def trim_nets(stage, bits):
     return node, far, inner, keys
 
 
-def draw_stage(drawing, stage, x0, sizes, trunks):
+def draw_stage(drawing, stage, x0, sizes, trunks, beside, above):
     """One stage column from x0; trunks maps the nets that leave the column
-    to their Metal4 trunks. Returns the column's right end, top and the
-    inverter rows' places."""
+    to their Metal4 trunks. beside holds bank shelves right of the trim with
+    their bottoms, above those over it. Returns the column's right end, top,
+    the inverter rows' places and the places of the trim's rows."""
     a, y, n = stage_nets(stage)
     pieces = stage_pieces(stage)
     segments = trim_segments(stage)
     bits = tuple(sorted({bit for _, bit, _ in segments}))
     node, far, inner, keys = trim_nets(stage, bits)
-    lagging = lambda phase: (phase + 90) % 360               # C1 of phase k hangs on a(k+90)
     mid1 = lambda phase: f"s{stage}_r1m{phase}"
     mid2 = lambda phase: f"s{stage}_r2m{phase}"
     first = lambda chain: (lambda phase: node(chain, bits[0], phase))
@@ -626,11 +954,7 @@ def draw_stage(drawing, stage, x0, sizes, trunks):
                  [a(p) for p in PHASES] + [mid1(p) for p in PHASES] + [first("r1")(p) for p in PHASES] + ["vss"])
     k_r1 = Channel(resistor_tracks, gate_tracks)
     k_r2 = Channel(gate_tracks, resistor_tracks)
-    k2 = Channel([y(p) for p in PHASES] + [mid2(p) for p in PHASES] + [first("r2")(p) for p in PHASES] + ["vss"],
-                 [n(p) for p in PHASES] + [a(p) for p in PHASES])
-    k3 = Channel([n(p) for p in PHASES] + [a(p) for p in PHASES],
-                 [n(p) for p in PHASES] + [y(p) for p in PHASES])
-    k4 = Channel([n(p) for p in PHASES] + [y(p) for p in PHASES], [])
+    k2 = Channel([y(p) for p in PHASES] + [mid2(p) for p in PHASES] + [first("r2")(p) for p in PHASES] + ["vss"], [])
 
     rows = draw_inverters(drawing, x0, sizes)
     right = rows["right"]
@@ -676,28 +1000,27 @@ def draw_stage(drawing, stage, x0, sizes, trunks):
              draw_resistor_row(drawing, x0 + 1.0, y_f2, slots_f2, k2, "lower", True)]
     right = max([right] + ends)
 
-    # C1 block: rows A B C D over D C B A; C2 block the same
-    c1 = lambda phase: (n(phase), a(lagging(phase)))
-    c2 = lambda phase: (n(phase), y(phase))
-    for element, nets, below, above in (("c1", c1, k2, k3), ("c2", c2, k3, k4)):
-        unit = pieces[element][0]
-        down = unit.w_um + 0.6 + 2.9 + 0.6                   # heights of draw_capacitor_row
-        up = UNIT_GAP + 0.6 + unit.w_um + 0.6 + 2.9
-        above.place(top + down + up)
-        width, _ = draw_capacitor_row(drawing, x0, top, pieces[element][0], PHASES, nets, below, "upper", True)
-        draw_capacitor_row(drawing, x0, top + down, pieces[element][1], tuple(reversed(PHASES)), nets, above, "lower", False)
-        right = max(right, x0 + width)
-        top = above.top
-
     # ties of the trim nodes between their tracks, then every track
-    channels = (k1, k_r1, k_r2, k2, k3, k4)
+    channels = (k1, k_r1, k_r2, k2)
     tied = [node(chain, bit, phase) for chain in CHAINS for bit in reversed(bits) for phase in PHASES]
     ties = place_ties(channels, tied, x0 + 1.0, right - 0.5)
     for channel in channels:
         channel.draw(drawing, {**trunks, **ties})
     for tie in ties.values():
         tie.draw(drawing)
-    return right, top, rows
+
+    # bank shelves beside the trim, then over it
+    extent = {"right": right - x0, "low": k1.top, "high": k2.bottom, "top": k2.top,
+              "free": [(k1.top, k_r1.bottom), (frame["vss"] + RAIL_H, frame["trim"][0] - LINE_W), (k_r2.top, k2.bottom)]}
+    band = {key: f"band{bit}" for key, bit in band_bits(stage).items()}
+    x_beside = right + 1.0
+    for bottom, shelf in beside:
+        draw_shelf(drawing, stage, x_beside, bottom, shelf, trunks, band)
+        right = max(right, x_beside + shelf_size(shelf)[0])
+    for shelf in above:
+        top = draw_shelf(drawing, stage, x0, top, shelf, trunks, band)
+        right = max(right, x0 + shelf_size(shelf)[0])
+    return right, top, rows, extent
 
 
 def trunk_gap(x0, nets):
@@ -706,28 +1029,114 @@ def trunk_gap(x0, nets):
     return trunks, x0 + 1.0 + len(nets) * TRUNK_PITCH
 
 
+def gap_nets(stage):
+    """Trunks of the gap right of stage (0 for the leftmost gap)."""
+    outputs = [f"a{p}" for p in PHASES] if stage == 0 else [f"y{stage}_{p}" for p in PHASES]
+    nets = [] if stage == 0 else [f"{net}@left" for net in outputs]
+    if stage < 3:
+        nets += [f"s{stage + 1}_n{p}" for p in PHASES] + ["vss", "vdd"] + [f"trim{bit}" for bit in TRIM_BITS]
+        nets += ["lane0", "lane1"] + [f"{net}@right" for net in outputs]
+    return nets
+
+
 def plan(drawing, sizes):
     """Places of the gaps and columns. Gap s (right of stage s) holds the
     outputs of stage s as that stage's tracks reach them (net@left), the gate
-    nets, vss, vdd and trim lines of stage s + 1, and the same outputs again
-    as the tracks of stage s + 1 reach them (net@right). So the tracks of two
-    stages never meet in a gap; Metal3 jumpers across the inverter rows join
-    the two copies."""
+    nets, vss, vdd and trim lines of stage s + 1, two lanes for its band
+    trunks, and the same outputs again as the tracks of stage s + 1 reach
+    them (net@right). So the tracks of two stages never meet in a gap; Metal3
+    jumpers across the inverter rows join the two copies."""
+    banks = choose_banks(drawing, sizes)
     gaps, columns = [], []
     x = 0.0
     for stage in (0, 1, 2, 3):
-        outputs = [f"a{p}" for p in PHASES] if stage == 0 else [f"y{stage}_{p}" for p in PHASES]
-        nets = [] if stage == 0 else [f"{net}@left" for net in outputs]
-        if stage < 3:
-            nets += [f"s{stage + 1}_n{p}" for p in PHASES] + ["vss", "vdd"] + [f"trim{bit}" for bit in TRIM_BITS]
-            nets += [f"{net}@right" for net in outputs]
-        trunks, x = trunk_gap(x, nets)
+        trunks, x = trunk_gap(x, gap_nets(stage))
         gaps.append(trunks)
         if stage < 3:
-            width = column_width(drawing, stage + 1, sizes)
-            columns.append((x + 0.5, width))
+            width, beside, above = banks[stage + 1]
+            columns.append((x + 0.5, width, beside, above))
             x += 0.5 + width + 0.5
     return gaps, columns, x + 1.0
+
+
+# ---------------------------------------------------------------------------
+# Bank floor plan
+# ---------------------------------------------------------------------------
+
+class Scratch(dict):
+    """Trunks of a trial drawing, made as they are asked for."""
+
+    def __missing__(self, net):
+        self[net] = Trunk(net, -5.0)
+        return self[net]
+
+
+def base_extent(stage, sizes):
+    """Places in a stage column below its bank shelves, from a trial drawing."""
+    return draw_stage(Drawing(), stage, 0.0, sizes, Scratch(), [], [])[3]
+
+
+def stack_beside(shelves, extent):
+    """Bottoms of shelves stacked right of the trim, or None where they do
+    not fit. A shelf's channel must lie beside resistor rows or the gate
+    block's transistors, where its tracks cross to the gap over no track of
+    the trim and no via stack in the gap."""
+    places, y = [], extent["low"] + 0.5
+    for shelf in shelves:
+        _, under, over = shelf_size(shelf)
+        height = channel_height(shelf)
+        while not any(low + 0.5 <= y + under and y + under + height <= high - 0.5 for low, high in extent["free"]):
+            later = [low + 0.5 - under for low, _ in extent["free"] if low + 0.5 - under > y]
+            if not later:
+                return None
+            y = later[0]
+        places.append(y)
+        y += under + height + over
+        if y > extent["high"] - 0.5:
+            return None
+    return places
+
+
+def beside_shelves(blocks, extent, width):
+    """Shelves right of the trim within a column of width; returns them with
+    their bottoms, and the blocks left over."""
+    room = width - extent["right"] - 1.0
+    shelves, rest = [], []
+    for block in sorted(blocks, key=lambda item: -item.side):
+        trials = [shelves[:index] + [shelf + [block]] + shelves[index + 1:] for index, shelf in enumerate(shelves)
+                  if shelf_height(shelf + [block]) <= shelf_height(shelf) + SHELF_SLACK]
+        for trial in trials + [shelves + [[block]]]:
+            if all(shelf_size(shelf)[0] <= room for shelf in trial) and stack_beside(trial, extent) is not None:
+                shelves = trial
+                break
+        else:
+            rest.append(block)
+    for shelf in shelves:
+        shelf.sort(key=lambda item: (ELEMENTS.index(item.element), -1 if item.group is None else item.group))
+    return list(zip(stack_beside(shelves, extent) or [], shelves)), rest
+
+
+def choose_banks(drawing, sizes):
+    """Column width and bank shelves of each stage, for the least core area:
+    (width, [(bottom, shelf)] beside the trim, [shelf] over it)."""
+    options = {}
+    for stage in (1, 2, 3):
+        blocks = stage_blocks(drawing, stage)
+        extent = base_extent(stage, sizes)
+        least = max([extent["right"]] + [block.width for block in blocks])
+        options[stage] = []
+        for step in range(60):
+            width = least + 4.0 * step
+            beside, rest = beside_shelves(blocks, extent, width)
+            above = pack_shelves(rest, width)
+            used = max([extent["right"]] + [extent["right"] + 1.0 + shelf_size(shelf)[0] for _, shelf in beside]
+                       + [shelf_size(shelf)[0] for shelf in above])
+            height = extent["top"] + sum(shelf_height(shelf) for shelf in above)
+            options[stage].append((used, height, beside, above))
+    gaps = sum(trunk_gap(0.0, gap_nets(stage))[1] for stage in (0, 1, 2, 3)) + 3 * 1.0 + 1.0
+    best = min(itertools.product(*options.values()),
+               key=lambda pick: (gaps + sum(used for used, *_ in pick)) * max(height for _, height, *_ in pick))
+    return {stage: (used, beside, above) for stage, (used, _, beside, above) in zip((1, 2, 3), best)}
 
 
 def draw_core(path):
@@ -736,10 +1145,13 @@ def draw_core(path):
     sizes = inverter_size()
     gaps, columns, width = plan(drawing, sizes)
     tops = []
-    for stage, (x_column, column_wide) in enumerate(columns, start=1):
+    for stage, (x_column, column_wide, beside, above) in enumerate(columns, start=1):
         trunks = {net.split("@")[0]: trunk for net, trunk in gaps[stage - 1].items() if not net.endswith("@left")}
         trunks.update({net.split("@")[0]: trunk for net, trunk in gaps[stage].items() if net.endswith("@left")})
-        right, top, rows = draw_stage(drawing, stage, x_column, sizes, trunks)
+        bands = {f"band{bit}": Trunk(f"band{bit}", trunks["lane0"].x) for bit in band_bits(stage).values()}
+        right, top, rows, _ = draw_stage(drawing, stage, x_column, sizes, {**trunks, **bands}, beside, above)
+        for net, trunk in bands.items():
+            trunk.draw(drawing, net)
         if right > x_column + column_wide + 0.01:
             raise RuntimeError(f"stage {stage} is {right - x_column:.2f} um wide, planned {column_wide:.2f}")
         tops.append(top)
@@ -778,6 +1190,8 @@ def draw_core(path):
             if name == "vdd":
                 trunk.reach(y_tap + RAIL_H / 2)
                 drawing.stack("Metal1", "Metal4", trunk.x, y_tap + RAIL_H / 2)
+            if name.startswith("lane"):
+                continue
             port = (name.startswith("a") and side == "right" or name.startswith("y") and side == "left"
                     or name.startswith("trim") and index == 0)
             trunk.draw(drawing, name if port else None)
@@ -811,8 +1225,6 @@ def column_width(drawing, stage, sizes):
         trimmed = [piece for (name, _, _), segment in segments.items() if name == chain for piece in segment.pieces]
         rows.append(1.0 + (8 * len(bits) + 2) * row_size(drawing, trimmed)[0])
     rows.append(2.0 + gate_row(drawing, segments, bits, driver_size(stage, bits))[3])
-    for element in ("c1", "c2"):
-        rows.append(4 * (pieces[element][0].w_um + 1.2 + UNIT_GAP))
     return max(rows)
 
 

@@ -14,12 +14,6 @@ MODEL_SOURCES := $(shell cat model/sources.f)
 #   vvp -n build/model/gain_tb.vvp +frequency_hz=2e6 +trim=7 +tap=2 +band=0
 model: build/model/gain_tb.vvp
 
-# The BAND factor package is committed, so that the benches compile it
-# without a build, and tests/test_model.py holds it to the design tables. It
-# is written on every make model, as rtl/ppf_band.sv is on every make rtl.
-model/ppf_bank.sv: FORCE
-	$(PYTHON) model/bank_factors.py $@
-
 build/model/gain_tb.vvp: $(MODEL_CORNER) $(MODEL_SOURCES) model/gain_tb.sv model/model.mk
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s gain_tb -o $@ $(MODEL_CORNER) $(MODEL_SOURCES) model/gain_tb.sv

@@ -81,35 +81,59 @@ module ppf_stage
   // Band
   // ---------------------------------------------------------------------------
 
-  // C1 and C2 as stamped, valid once banked
-  real c1_farad = 0.0;
-  real c2_farad = 0.0;
-  bit  banked   = 0;
+  // C1, C2 and the bank switches' capacitance to ground beyond setting 0's
+  // at the gate, drive and output nodes, as stamped, valid once banked
+  real c1_farad         = 0.0;
+  real c2_farad         = 0.0;
+  real gate_side_farad  = 0.0;
+  real drive_side_farad = 0.0;
+  real out_side_farad   = 0.0;
+  bit  banked           = 0;
 
-  // Bank switches are taken as ideal. Their on-resistance and the switch and
-  // plate capacitance of the groups that are off are not modelled.
-  task automatic bank_farads(input logic [2:0] at, output real c1, output real c2);
-    c1 = C1 * ppf_bank::bank_factor(NUMBER, 1, at);
-    c2 = C2 * ppf_bank::bank_factor(NUMBER, 2, at);
+  // The corner package holds every setting's figures and the parameters hold
+  // setting 0's, so a setting stamps its difference to setting 0. The
+  // switches' on-resistance is not modelled, because the network has no
+  // plate nodes.
+  function automatic real band_change(input int quantity, input logic [2:0] at);
+    return ppf_corner::band_farad(NUMBER, quantity, at) - ppf_corner::band_farad(NUMBER, quantity, 0);
+  endfunction
+
+  task automatic bank_farads(input logic [2:0] at, output real c1, output real c2,
+                             output real gate_side, output real drive_side, output real out_side);
+    if (!(ppf_corner::band_farad(NUMBER, 1, at) > 0.0) || !(ppf_corner::band_farad(NUMBER, 2, at) > 0.0))
+      $fatal(1, "ppf_stage: stage %0d has no bank figures for BAND %0d", NUMBER, at);
+    c1         = C1 + band_change(1, at);
+    c2         = C2 + band_change(2, at);
+    gate_side  = band_change(3, at);
+    drive_side = band_change(4, at);
+    out_side   = band_change(5, at);
     if (!(c1 > 0.0) || !(c2 > 0.0))
-      $fatal(1, "ppf_stage: stage %0d has no bank factor for BAND %0d", NUMBER, at);
+      $fatal(1, "ppf_stage: stage %0d has no bank figures for BAND %0d", NUMBER, at);
   endtask
 
   task automatic reband(input logic [2:0] at);
-    real c1, c2;
-    int  lagging, gate, out;
-    bank_farads(at, c1, c2);
-    if (c1 == c1_farad && c2 == c2_farad)
+    real c1, c2, gate_side, drive_side, out_side;
+    int  drive, lagging, gate, out;
+    bank_farads(at, c1, c2, gate_side, drive_side, out_side);
+    if (c1 == c1_farad && c2 == c2_farad && gate_side == gate_side_farad
+        && drive_side == drive_side_farad && out_side == out_side_farad)
       return;
     for (int phase = 0; phase < PHASES; phase++) begin
+      drive   = node(DRIVE_NET, phase);
       lagging = node(DRIVE_NET, phase + 1);
       gate    = node(GATE_NET, phase);
       out     = node(OUTPUT_NET, phase);
       capacitance(lagging, gate, c1 - c1_farad);
       capacitance(out, gate, c2 - c2_farad);
+      capacitance(gate, GROUND, gate_side - gate_side_farad);
+      capacitance(drive, GROUND, drive_side - drive_side_farad);
+      capacitance(out, GROUND, out_side - out_side_farad);
     end
-    c1_farad = c1;
-    c2_farad = c2;
+    c1_farad         = c1;
+    c2_farad         = c2;
+    gate_side_farad  = gate_side;
+    drive_side_farad = drive_side;
+    out_side_farad   = out_side;
   endtask
 
   // ---------------------------------------------------------------------------
@@ -117,12 +141,12 @@ module ppf_stage
   // ---------------------------------------------------------------------------
 
   // C1 and C2 of the first setting go in among the fixed stamps, in the
-  // order that they held before the banks, so setting 0 sums to the same
-  // matrix bit for bit. A setting change seen before this block has run is
-  // left to it.
+  // order that they held before the banks, and the switches' difference to
+  // setting 0 after them, so setting 0 sums to the same matrix bit for bit.
+  // A setting change seen before this block has run is left to it.
   initial begin
     int drive, lagging, gate, out;
-    bank_farads(setting, c1_farad, c2_farad);
+    bank_farads(setting, c1_farad, c2_farad, gate_side_farad, drive_side_farad, out_side_farad);
     banked = 1;
     for (int phase = 0; phase < PHASES; phase++) begin
       drive   = node(DRIVE_NET, phase);
@@ -149,6 +173,11 @@ module ppf_stage
       // wires
       capacitance(gate, GROUND, GATE_WIRE);
       capacitance(out, GROUND, OUT_WIRE);
+
+      // bank switches beyond setting 0
+      capacitance(gate, GROUND, gate_side_farad);
+      capacitance(drive, GROUND, drive_side_farad);
+      capacitance(out, GROUND, out_side_farad);
     end
     retrim(code);
   end

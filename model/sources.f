@@ -1,6 +1,5 @@
 model/ppf_network.sv
 model/ppf_measure.sv
-model/ppf_bank.sv
 model/ppf_stage.sv
 model/ppf_switch.sv
 model/ppf_mux.sv

@@ -1,11 +1,15 @@
 * ---------------------------------------------------------------------------
 * hinvpolyphase.spice  top level of the analog blocks
 * ---------------------------------------------------------------------------
-* out0 to out270 are the last stage's outputs. swap, sel1 to sel3 and trim0
-* to trim3 come from ppf_ctrl at full swing.
+* out0 to out270 are the last stage's outputs. swap, sel1 to sel3, trim0
+* to trim3 and band0 to band23 (band_en, the BAND setting's group enables)
+* come from ppf_ctrl at full swing.
 
 .subckt hinvpolyphase in0 in90 in180 in270 out0 out90 out180 out270
-+ pad0 pad90 pad180 pad270 vcm swap sel1 sel2 sel3 trim0 trim1 trim2 trim3 vdd vss
++ pad0 pad90 pad180 pad270 vcm swap sel1 sel2 sel3 trim0 trim1 trim2 trim3
++ band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11
++ band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22
++ band23 vdd vss
 
 xreplica vcm vdd vss replica
 
@@ -13,7 +17,10 @@ xswitch in0 in90 in180 in270 a0 a90 a180 a270 swap vdd vss phase_switch
 
 xcore a0 a90 a180 a270
 + y1_0 y1_90 y1_180 y1_270 y2_0 y2_90 y2_180 y2_270 out0 out90 out180 out270
-+ trim0 trim1 trim2 trim3 vdd vss core
++ trim0 trim1 trim2 trim3
++ band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11
++ band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22
++ band23 vdd vss core
 
 xmux y1_0 y1_90 y1_180 y1_270 y2_0 y2_90 y2_180 y2_270
 + out0 out90 out180 out270 pad0 pad90 pad180 pad270 sel1 sel2 sel3 vdd vss tap_mux

@@ -69,13 +69,20 @@ def test_every_group_has_its_cap_and_both_switches(stage, banks, stages):
         bank = banks[(stage, element)]
         for index, phase in enumerate(PHASES):
             other = f"a{PHASES[(index + 1) % 4]}" if element == "c1" else f"y{phase}"
-            fixed = found[f"x{element}_{phase}"]
-            assert fixed[:3] == [f"n{phase}", other, "cap_cmim"]
+            units = lambda part: [(f"w={unit.w_um:.2f}u", f"l={unit.l_um:.2f}u") for unit in drawn.cmim_units(part)]
+            for letter, (width, length) in zip(drawn.PIECES, units(bank.fixed.capacitor)):
+                fixed = found[f"x{element}_{phase}{letter}"]
+                assert fixed[:3] == [f"n{phase}", other, "cap_cmim"]
+                assert width in fixed and length in fixed
             for group in bank.groups:
                 plate = f"{element}t{group.group}_{phase}"
-                cap = found[f"x{element}g{group.group}_{phase}"]
-                assert cap[:3] == [plate, other, "cap_cmim"]
-                assert f"w={group.capacitor.w_um:.2f}u" in cap and f"l={group.capacitor.l_um:.2f}u" in cap
+                for letter, (width, length) in zip(drawn.PIECES, units(group.capacitor)):
+                    cap = found[f"x{element}g{group.group}_{phase}{letter}"]
+                    assert cap[:3] == [plate, other, "cap_cmim"]
+                    assert width in cap and length in cap
+                # two equal units hold the group's value within a grid step of its side
+                value = sum(unit.value() for unit in drawn.cmim_units(group.capacitor))
+                assert value == pytest.approx(group.capacitor.value(), rel=0.01)
                 for kind, ends, gate in (("g", {f"n{phase}", plate}, group.switch),
                                          ("s", {plate, other}, group.short)):
                     nmos = found[f"xmn_{element}{kind}{group.group}_{phase}"]
@@ -91,7 +98,7 @@ def test_every_group_has_its_cap_and_both_switches(stage, banks, stages):
 @pytest.mark.parametrize("stage", [1, 2, 3])
 def test_every_plate_has_two_switches(stage, stages):
     found = cards(stages[stage])
-    plates = {nodes[0] for name, nodes in found.items() if re.fullmatch(r"xc[12]g\d+_\d+", name)}
+    plates = {nodes[0] for name, nodes in found.items() if re.fullmatch(r"xc[12]g\d+_\d+[ab]", name)}
     assert plates
     for plate in plates:
         ends = [name for name, nodes in found.items()
@@ -100,7 +107,7 @@ def test_every_plate_has_two_switches(stage, stages):
         gates = {re.sub(r"^xm[np]_", "", name) for name in ends}
         assert len(gates) == 2, f"{plate} is not behind exactly two transmission gates: {ends}"
         caps = [name for name, nodes in found.items() if name.startswith("xc") and plate in nodes[:2]]
-        assert len(caps) == 1 and found[caps[0]][0] == plate
+        assert len(caps) == 2 and all(found[cap][0] == plate for cap in caps)
 
 
 @pytest.mark.parametrize("stage", [1, 2, 3])
@@ -157,8 +164,8 @@ def test_band_bits_follow_the_decode_package(settings):
         assert bank_trial.band_bits(groups) == [int(bit) for bit in reversed(literal)]
 
 
-def test_top_passes_the_band_lines_to_its_core(banks):
-    top = bank_netlist.top_text(banks)
+def test_top_passes_the_band_lines_to_its_core():
+    top = (ROOT / "spice" / "hinvpolyphase.spice").read_text()
     ports = subckt_ports(top, "hinvpolyphase")
     assert ports[-26:] == [f"band{index}" for index in range(24)] + ["vdd", "vss"]
     joined = re.sub(r"\n\+", " ", top)
@@ -224,8 +231,28 @@ def test_garbled_band_table_fails(banks, tmp_path):
         bank_netlist.read_settings(banks, path)
 
 
-def test_writer_refuses_a_changed_top(banks, tmp_path):
-    source = tmp_path / "hinvpolyphase.spice"
-    source.write_text((ROOT / "spice" / "hinvpolyphase.spice").read_text().replace("trim3 vdd vss core", "trim3 vss vdd core"))
-    with pytest.raises(ValueError, match="ports"):
-        bank_netlist.top_text(banks, source)
+# ---------------------------------------------------------------------------
+# Written files
+# ---------------------------------------------------------------------------
+
+def test_written_core_and_band_sources_are_current(banks, settings):
+    table, _ = settings
+    assert (ROOT / "spice" / "core.spice").read_text() == bank_netlist.core_text(banks)
+    assert (ROOT / "bench" / "band_lines.inc").read_text() == bank_netlist.band_lines_text(banks, table)
+
+
+@pytest.mark.parametrize("setting", range(5))
+def test_band_sources_give_the_table_levels(banks, settings, setting):
+    """Each source's condition, evaluated for the setting, against the band
+    bits that the decode package drives."""
+    sys.path.insert(0, str(ROOT / "bench"))
+    import bank_trial
+    table, _ = settings
+    levels = {}
+    for line in bank_netlist.band_lines_text(banks, table).splitlines():
+        match = re.fullmatch(r"vband(\d+) band\1d 0 \{vdd \* \((.*) \? 1 : 0\)\}", line)
+        if match:
+            condition = match.group(2).replace("||", " or ").replace("band_setting", str(setting))
+            levels[int(match.group(1))] = int(eval(condition))
+    assert [levels[bit] for bit in range(len(levels))] == bank_trial.band_bits(table[setting])
+

@@ -81,6 +81,10 @@ def command(byte):
         return ("SET", byte & 1, byte >> 1 & 3)
     if byte >> 4 == 0b0001:
         return ("TRIM", byte & 15)
+    if 0x20 <= byte <= 0x24:
+        return ("BAND", byte & 7)
+    if byte in (0x28, 0x29):
+        return ("PAGE", byte & 1)
     return {0b00: ("NOP",), 0b10: ("STEP",), 0b11: ("CLEAR",)}[code]
 
 
@@ -90,7 +94,8 @@ def command(byte):
 
 def test_frames_decode_to_the_command_sequence():
     assert [command(byte) for byte in decoded_frames()] == [
-        ("TRIM", 6), ("SET", 0, 1), ("STEP",), ("STEP",), ("SET", 1, 3), ("STEP",), ("STEP",), ("CLEAR",), ("NOP",)]
+        ("TRIM", 6), ("SET", 0, 1), ("STEP",), ("STEP",), ("SET", 1, 3), ("STEP",), ("STEP",), ("BAND", 2),
+        ("CLEAR",), ("SET", 0, 3), ("SET", 1, 3), ("PAGE", 1), ("NOP",)]
 
 
 def test_pins_swing_rail_to_rail_through_100_ohm():
@@ -111,19 +116,22 @@ def test_reset_clock_and_frame_timing():
     assert level(sources["rst_n"], 0.0) == 0 and level(sources["csn"], 0.0) == 1
     starts = crossings(sources["csn"], False)
     assert starts[0] == pytest.approx(2.501e-6)
-    edges = crossings(sources["sclk"], True).reshape(9, 8)
+    edges = crossings(sources["sclk"], True).reshape(13, 8)
     assert np.diff(edges, axis=1) == pytest.approx(100e-9)
-    # SET follows the TRIM write in the next 1 us slot, and every later
-    # frame waits at least 4 us after the eighth bit of the one before
-    assert starts[1] - starts[0] == pytest.approx(1e-6)
-    assert np.all(starts[2:] - edges[1:-1, -1] >= 4e-6)
+    # SET follows the TRIM write in the next 1 us slot, CLEAR the BAND write
+    # and NOP the PAGE select; every other frame waits at least 4 us after
+    # the eighth bit of the one before
+    following = [1, 8, 12]
+    assert starts[following] - starts[[index - 1 for index in following]] == pytest.approx(1e-6)
+    waiting = [index for index in range(2, 13) if index not in following]
+    assert np.all(starts[waiting] - edges[[index - 1 for index in waiting], -1] >= 4e-6)
 
 
 def test_windows_cover_every_tap_with_both_swaps():
     plan = frames.schedule()
-    # the last window follows CLEAR, with the pads off
-    assert [(window.tap, window.swap) for window in plan.windows] == [
-        (1, 0), (2, 0), (3, 0), (3, 1), (1, 1), (2, 1), (0, 0)]
+    # CLEAR's window has the pads off, and tap 3 is read again in BAND 2
+    assert [(window.tap, window.swap, window.band) for window in plan.windows] == [
+        (1, 0, 0), (2, 0, 0), (3, 0, 0), (3, 1, 0), (1, 1, 0), (2, 1, 0), (0, 0, 0), (3, 0, 2), (3, 1, 2)]
     for window in plan.windows:
         # exactly four periods of 2 MHz, at least 4 us after the command
         assert (window.stop - window.start) / 1e12 == pytest.approx(4 / 2e6)
@@ -136,21 +144,49 @@ def test_windows_cover_every_tap_with_both_swaps():
     assert printed.stdout.splitlines() == [
         "1 0 8.5e-06 1.05e-05", "2 0 1.55e-05 1.75e-05", "3 0 2.25e-05 2.45e-05",
         "3 1 2.95e-05 3.15e-05", "1 1 3.65e-05 3.85e-05", "2 1 4.35e-05 4.55e-05",
-        "0 0 5.05e-05 5.25e-05"]
+        "0 0 5.15e-05 5.35e-05"]
+    printed = subprocess.run([sys.executable, SCRIPT, "windows", "--band", "2"], capture_output=True, text=True,
+                             check=True)
+    assert printed.stdout.splitlines() == ["3 0 5.85e-05 6.05e-05", "3 1 6.55e-05 6.75e-05"]
+
+
+def test_band_windows_wait_for_the_band_write():
+    plan = frames.schedule()
+    written = [frame for frame in plan.frames if frame.byte == 0x22]
+    assert len(written) == 1 and written[0].label == "BAND 2"
+    acts = frames.rising_edge(written[0], 7)
+    narrow = [window for window in plan.windows if window.band]
+    assert len(narrow) == 2
+    for window in narrow:
+        assert window.start - acts >= 8e-6 * 1e12
+        assert window.start >= written[0].start + frames.SLOT + frames.BAND_WAIT
+    # the setting 0 windows all close before the write
+    assert all(window.stop <= written[0].start for window in plan.windows if window.tap and not window.band)
+
+
+def test_band_wait_holds_with_no_frame_between(monkeypatch):
+    sequence = [("SET swap=0 tap=1", 0x42, True), ("BAND 3", 0x23, False), ("STEP", 0x80, True)]
+    monkeypatch.setattr(frames, "SEQUENCE", sequence)
+    plan = frames.schedule()
+    band_end = plan.frames[2].start + frames.SLOT
+    assert plan.windows[-1].band == 3
+    assert plan.windows[-1].start == band_end + frames.BAND_WAIT
+    assert plan.windows[0].start == plan.frames[1].start + frames.SLOT + frames.SETTLE
 
 
 def test_step_wraps_from_3_to_1():
     plan = frames.schedule()
     wraps = [frame for before, frame in zip(plan.frames, plan.frames[1:])
              if frame.byte >> 6 == frames.STEP and before.after.tap == 3]
-    assert [frame.after for frame in wraps] == [(1, 1, 6)]
+    assert [frame.after[:3] for frame in wraps] == [(1, 1, 6)]
 
 
 def test_readback_is_the_previous_state():
     # hand-worked: reset, TRIM 6, SET 0 1, STEP, STEP, SET 1 3, STEP wraps
-    # to 1, STEP, CLEAR, NOP, with trim 6 in bits 6:3
+    # to 1, STEP, BAND 2, CLEAR, SET 0 3, SET 1 3, PAGE 1, NOP, with trim 6
+    # in bits 6:3 on page 0 and the band on page 1
     assert [frame.expected for frame in frames.schedule().frames] == [
-        0x30, 0x30, 0x32, 0x34, 0x36, 0x37, 0x33, 0x35, 0x30]
+        0x30, 0x30, 0x32, 0x34, 0x36, 0x37, 0x33, 0x35, 0x35, 0x30, 0x36, 0x37, 0x02]
 
 
 @pytest.mark.parametrize("state, byte, after", [
@@ -170,7 +206,35 @@ def test_readback_is_the_previous_state():
     ((1, 2, 9), 0x0F, (1, 2, 9)),
 ])
 def test_command_table(state, byte, after):
+    assert frames.execute(state, byte)[:3] == after
+
+
+@pytest.mark.parametrize("state, byte, after", [
+    ((1, 2, 9, 0, 0), 0x20, (1, 2, 9, 0, 0)),
+    ((1, 2, 9, 0, 0), 0x22, (1, 2, 9, 2, 0)),
+    ((1, 2, 9, 3, 0), 0x24, (1, 2, 9, 4, 0)),
+    ((1, 2, 9, 3, 0), 0x25, (1, 2, 9, 3, 0)),
+    ((1, 2, 9, 3, 0), 0x27, (1, 2, 9, 3, 0)),
+    ((1, 2, 9, 3, 0), 0x29, (1, 2, 9, 3, 1)),
+    ((1, 2, 9, 3, 1), 0x28, (1, 2, 9, 3, 0)),
+    ((1, 2, 9, 3, 1), 0xC0, (0, 0, 9, 3, 1)),
+    ((1, 2, 9, 3, 1), 0x47, (1, 3, 9, 3, 1)),
+])
+def test_band_and_page_commands(state, byte, after):
     assert frames.execute(state, byte) == after
+
+
+def test_band_byte():
+    assert [frames.band_byte(setting) for setting in range(5)] == [0x20, 0x21, 0x22, 0x23, 0x24]
+    for setting in (-1, 5):
+        with pytest.raises(ValueError):
+            frames.band_byte(setting)
+
+
+@pytest.mark.parametrize("band", [2, 4])
+def test_readback_of_page_1_is_the_band(band):
+    assert frames.readback((1, 3, 0b1010, band, 1)) == band
+    assert frames.readback((1, 3, 0b1010, band, 0)) == 0b0101_0111
 
 
 def test_trim_byte():
@@ -243,14 +307,14 @@ def test_check_fails_without_a_whole_waveform(tmp_path, case):
 
 
 # hand-worked readback of the tap schedule, frame starts in us
-TAP_STARTS = [2.5, 3.5, 10.5, 17.5, 24.5, 31.5, 38.5, 45.5, 52.5]
-TAP_READBACK = [0x30, 0x30, 0x32, 0x34, 0x36, 0x37, 0x33, 0x35, 0x30]
+TAP_STARTS = [2.5, 3.5, 10.5, 17.5, 24.5, 31.5, 38.5, 45.5, 46.5, 53.5, 60.5, 67.5, 68.5]
+TAP_READBACK = [0x30, 0x30, 0x32, 0x34, 0x36, 0x37, 0x33, 0x35, 0x35, 0x30, 0x36, 0x37, 0x02]
 
 
 def tap_readback(trim):
     """TAP_READBACK after a TRIM write of another code; the first frame
-    still reads the reset code."""
-    return TAP_READBACK[:1] + [byte & 0x07 | trim << 3 for byte in TAP_READBACK[1:]]
+    still reads the reset code, and the last reads page 1."""
+    return TAP_READBACK[:1] + [byte & 0x07 | trim << 3 for byte in TAP_READBACK[1:-1]] + TAP_READBACK[-1:]
 
 
 def write_sdo(path, readback=TAP_READBACK, vdd=1.2):
@@ -262,7 +326,7 @@ def write_sdo(path, readback=TAP_READBACK, vdd=1.2):
             begin = start * 1e-6 + bit * 100e-9
             points += [(begin + 5e-9, level), (begin + 95e-9, level)]
         points.append((start * 1e-6 + 805e-9, 0.0))
-    points.append((53.6e-6, 0.0))
+    points.append((69.6e-6, 0.0))
     lines = [" time            v(sdo)"] + [f" {time:.8e}  {volts:.8e} " for time, volts in points]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -273,7 +337,8 @@ def test_check_passes_the_tap_schedule(tmp_path):
     assert done.returncode == 0 and errors(done) == 0
 
 
-@pytest.mark.parametrize("frame, wrong, count", [(4, 0x32, 2), (7, 0x35, 2), (9, 0x31, 1), (2, 0x50, 2)])
+@pytest.mark.parametrize("frame, wrong, count", [(4, 0x32, 2), (7, 0x35, 2), (10, 0x31, 1), (2, 0x50, 2),
+                                                 (13, 0x00, 1), (13, 0x03, 1), (13, 0x04, 2)])
 def test_check_fails_a_wrong_tap_readback(tmp_path, frame, wrong, count):
     readback = list(TAP_READBACK)
     readback[frame - 1] = wrong
@@ -313,11 +378,15 @@ def test_run_time_windows_follow_the_table(tmp_path):
                               capture_output=True, text=True, check=True)
     committed = subprocess.run([sys.executable, SCRIPT, "windows"], capture_output=True, text=True, check=True)
     assert run_time.stdout == committed.stdout and len(run_time.stdout.splitlines()) == 7
+    narrow = [subprocess.run([sys.executable, SCRIPT, "windows", "--band", "2", *arguments],
+                             capture_output=True, text=True, check=True).stdout
+              for arguments in (["--table", table], [])]
+    assert narrow[0] == narrow[1] and len(narrow[0].splitlines()) == 2
 
 
-@pytest.mark.parametrize("code, read, count", [(0b1010, 0b1010, 0), (0b1010, 0b0101, 32), (0b0101, 0b0101, 0)])
+@pytest.mark.parametrize("code, read, count", [(0b1010, 0b1010, 0), (0b1010, 0b0101, 44), (0b0101, 0b0101, 0)])
 def test_check_reads_the_run_time_code(tmp_path, code, read, count):
-    # the reversed code misses all four trim bits in each of the 8 frames after the write
+    # the reversed code misses all four trim bits in each of the 11 page-0 frames after the write
     _, table = write_run_time(tmp_path, code)
     write_sdo(tmp_path / "sdo.txt", tap_readback(read))
     done = check(tmp_path, None, table=table)
@@ -339,6 +408,7 @@ def windows(table):
     ("window,2,tap=1 swap=0,8.5e-06,1.05e-05", "window,2,tap=1 swap=0,8.5e-06,"),
     ("window,3,tap=2 swap=0,1.55e-05", "window,3,tap=2 swap=0,9.5e-06"),
     ("kind,frame,name", "sort,frame,name"),
+    ("tap=3 swap=0 band=2", "tap=3 swap=0 band=7"),
 ])
 def test_windows_fail_on_a_garbled_table(tmp_path, old, new):
     text = (ROOT / "bench" / "top_frames.csv").read_text()
@@ -358,3 +428,10 @@ def test_windows_and_check_fail_without_a_table(tmp_path):
     write_sdo(tmp_path / "sdo.txt")
     done = check(tmp_path, None, table=tmp_path / "absent.csv")
     assert done.returncode == 2 and "readback_errors" not in done.stdout
+
+
+def test_windows_of_a_setting_without_any_fail(tmp_path):
+    done = subprocess.run([sys.executable, SCRIPT, "windows", "--band", "3"], capture_output=True, text=True)
+    assert done.returncode == 2 and done.stdout == "" and "BAND setting 3" in done.stderr
+    done = subprocess.run([sys.executable, SCRIPT, "windows", "--band", "5"], capture_output=True, text=True)
+    assert done.returncode == 2 and done.stdout == ""

@@ -284,6 +284,178 @@ def test_mc_pass_flag(tmp_path, offset, passed):
 
 
 # ---------------------------------------------------------------------------
+# bands and bands_mc
+# ---------------------------------------------------------------------------
+
+NARROW = {1: (0.5e6, 1.5e6), 2: (1e6, 3e6), 3: (2e6, 6e6), 4: (4e6, 12e6)}
+
+# zeros and poles of stages 1 to 3 in each narrow setting (design/bands.py)
+NARROW_ZEROS = {1: (1.434e6, 0.8997e6, 0.5419e6), 2: (2.868e6, 1.799e6, 1.084e6),
+                3: (5.736e6, 3.599e6, 2.168e6), 4: (11.47e6, 7.198e6, 4.335e6)}
+NARROW_POLES = {1: (4.242e6, 0.9681e6, 0.2029e6), 2: (9.358e6, 1.855e6, 0.4354e6),
+                3: (16.91e6, 3.928e6, 0.8136e6), 4: (35.02e6, 8.086e6, 1.579e6)}
+
+
+def narrow_sweep(setting, points=60):
+    low, high = NARROW[setting]
+    return np.geomspace(low / 1.03, high * 1.03, points)
+
+
+def write_bands(folder, gain_db=None, irr_db=None):
+    """Each setting's files from gain_db(setting, freq) and irr_db(setting, freq)."""
+    gain_db = gain_db or (lambda setting, freq: 0 * freq)
+    irr_db = irr_db or (lambda setting, freq: 40 + 0 * freq)
+    for setting in NARROW:
+        freq = narrow_sweep(setting)
+        write_ac(folder, gain_db(setting, freq), irr_db(setting, freq), freq=freq, name=f"bands_{setting}")
+
+
+def narrow_stages(setting, freq, sign):
+    zeros, poles = np.array(NARROW_ZEROS[setting]), np.array(NARROW_POLES[setting])
+    freq = np.asarray(freq, dtype=float)[..., None]
+    each = np.sqrt(zeros / poles) * (1 + sign * freq / zeros) / (1 + 1j * freq / poles)
+    return np.prod(each, axis=-1)
+
+
+def test_bands_three_stage_filter(tmp_path):
+    for setting in NARROW:
+        freq = np.geomspace(NARROW[setting][0] / 1.03, NARROW[setting][1] * 1.03, 50)
+        for sign, name in ((1, "pos"), (-1, "neg")):
+            plus, minus = ((narrow_stages(setting, freq, 1), 0 * freq) if sign > 0
+                           else (0 * freq, narrow_stages(setting, freq, -1)))
+            write_wrdata(tmp_path / f"bands_{setting}_{name}.txt", "frequency", freq,
+                         [(f"v(out{k})", v) for k, v in zip(PHASES, four_phase(plus, minus))])
+    figures = measure.measure_bands(tmp_path)
+
+    for setting, band in NARROW.items():
+        dense = np.geomspace(*band, 100001)
+        irr = 20 * np.log10(np.abs(narrow_stages(setting, dense, 1) / narrow_stages(setting, dense, -1)))
+        gain = 20 * np.log10(np.abs(narrow_stages(setting, dense, 1)))
+        assert figures[f"setting{setting}_irr_min_db"] == pytest.approx(irr.min(), abs=0.1)
+        assert figures[f"setting{setting}_irr_min_mhz"] == pytest.approx(dense[np.argmin(irr)] / 1e6, rel=0.03)
+        assert figures[f"setting{setting}_ripple_db"] == pytest.approx(np.ptp(gain), abs=0.01)
+        assert 35 < irr.min() < 50
+
+
+def test_bands_each_setting_read_from_its_own_files(tmp_path):
+    write_bands(tmp_path, gain_db=lambda setting, freq: 0.1 * setting * np.log10(freq / 1e6),
+                irr_db=lambda setting, freq: 36 + 2 * setting + 0 * freq)
+    figures = measure.measure_bands(tmp_path)
+    for setting, (low, high) in NARROW.items():
+        assert figures[f"setting{setting}_irr_min_db"] == pytest.approx(36 + 2 * setting, abs=1e-4)
+        assert figures[f"setting{setting}_ripple_db"] == pytest.approx(0.1 * setting * math.log10(high / low),
+                                                                       abs=1e-4)
+    assert set(figures) == {f"setting{setting}_{name}" for setting in NARROW
+                            for name in ("irr_min_db", "irr_min_mhz", "ripple_db")}
+
+
+@pytest.mark.parametrize("slope, edge", [(-10, 1), (10, 0)])
+def test_bands_worst_at_either_edge(tmp_path, slope, edge):
+    write_bands(tmp_path, irr_db=lambda setting, freq: 45 + slope * np.log10(freq / 1e6))
+    figures = measure.measure_bands(tmp_path)
+    for setting, band in NARROW.items():
+        assert figures[f"setting{setting}_irr_min_db"] == pytest.approx(45 + slope * math.log10(band[edge] / 1e6),
+                                                                        abs=0.01)
+        assert figures[f"setting{setting}_irr_min_mhz"] == pytest.approx(band[edge] / 1e6)
+
+
+def test_bands_worst_inside_band_and_sweep_margin_ignored(tmp_path):
+    # a deep dip on the first and last points of the sweep, beyond the band, must not count
+    def irr(setting, freq):
+        low, high = NARROW[setting]
+        values = 37 + 20 * np.abs(np.log10(freq / math.sqrt(low * high)))
+        values[[0, -1]] = 10.0
+        return values
+
+    write_bands(tmp_path, irr_db=irr)
+    figures = measure.measure_bands(tmp_path)
+    for setting, (low, high) in NARROW.items():
+        assert figures[f"setting{setting}_irr_min_db"] == pytest.approx(37, abs=0.1)
+        assert figures[f"setting{setting}_irr_min_mhz"] == pytest.approx(math.sqrt(low * high) / 1e6, rel=0.03)
+
+
+def test_bands_swapped_drive_fails(tmp_path):
+    write_bands(tmp_path)
+    (tmp_path / "bands_3_pos.txt").rename(tmp_path / "swap.txt")
+    (tmp_path / "bands_3_neg.txt").rename(tmp_path / "bands_3_pos.txt")
+    (tmp_path / "swap.txt").rename(tmp_path / "bands_3_neg.txt")
+    with pytest.raises(measure.MeasureError, match="did not act"):
+        measure.measure_bands(tmp_path)
+
+
+def test_bands_swapped_quadrature_outputs_fail(tmp_path):
+    write_bands(tmp_path)
+    swap_columns(tmp_path / "bands_2_pos.txt", "v(out90) ", "v(out270)")
+    with pytest.raises(measure.MeasureError, match="did not act"):
+        measure.measure_bands(tmp_path)
+
+
+@pytest.mark.parametrize("name", [f"bands_{setting}_{sign}.txt" for setting in NARROW for sign in ("pos", "neg")])
+def test_bands_missing_file_fails(tmp_path, name):
+    write_bands(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(measure.MeasureError, match="not found"):
+        measure.measure_bands(tmp_path)
+
+
+def test_bands_garbled_file_fails(tmp_path):
+    write_bands(tmp_path)
+    shutil.copy(CASES / "bands_garbled.txt", tmp_path / "bands_4_neg.txt")
+    with pytest.raises(measure.MeasureError, match="unparsed line"):
+        measure.measure_bands(tmp_path)
+
+
+@pytest.mark.parametrize("setting", list(NARROW))
+def test_bands_sweep_short_of_band_fails(tmp_path, setting):
+    write_bands(tmp_path)
+    low, high = NARROW[setting]
+    freq = np.geomspace(low * 1.01, high * 1.03, 60)
+    write_ac(tmp_path, 0 * freq, 40 + 0 * freq, freq=freq, name=f"bands_{setting}")
+    with pytest.raises(measure.MeasureError, match="outside the sweep"):
+        measure.measure_bands(tmp_path)
+
+
+def test_bands_settings_with_one_sweep_swapped_fail(tmp_path):
+    write_bands(tmp_path)
+    for sign in ("pos", "neg"):
+        (tmp_path / f"bands_1_{sign}.txt").write_text((tmp_path / f"bands_4_{sign}.txt").read_text())
+    with pytest.raises(measure.MeasureError, match="outside the sweep"):
+        measure.measure_bands(tmp_path)
+
+
+@pytest.mark.parametrize("low_setting", list(NARROW))
+@pytest.mark.parametrize("low_db, passed", [(34.9, 0.0), (35.1, 1.0)])
+def test_bands_mc_pass_needs_every_setting(tmp_path, low_setting, low_db, passed):
+    write_bands(tmp_path, irr_db=lambda setting, freq: (low_db if setting == low_setting else 44) + 0 * freq)
+    figures = measure.measure_bands_mc(tmp_path)
+    assert figures["band_pass"] == passed
+    assert figures[f"setting{low_setting}_irr_min_db"] == pytest.approx(low_db, abs=1e-4)
+
+
+def test_bands_mc_pass_at_most_one(tmp_path):
+    write_bands(tmp_path, irr_db=lambda setting, freq: 70 - 20 * setting + 0 * freq)
+    assert measure.measure_bands_mc(tmp_path)["band_pass"] == 0.0
+
+
+def test_cli_bands_missing_file_prints_no_figure(tmp_path):
+    write_bands(tmp_path)
+    (tmp_path / "bands_2_neg.txt").unlink()
+    for kind in ("bands", "bands_mc"):
+        code, figures, error = run_cli(kind, tmp_path)
+        assert code == 1
+        assert figures == {}
+        assert "not found" in error
+
+
+def test_cli_bands_mc_from_signoff_dir(tmp_path):
+    write_bands(tmp_path, irr_db=lambda setting, freq: 39 + 0 * freq)
+    code, figures, _ = run_cli("bands_mc", env_dir=tmp_path)
+    assert code == 0
+    assert figures["band_pass"] == 1.0
+    assert figures["setting3_irr_min_db"] == pytest.approx(39, abs=1e-4)
+
+
+# ---------------------------------------------------------------------------
 # pads
 # ---------------------------------------------------------------------------
 
@@ -406,7 +578,15 @@ def test_pads_missing_stage_column_fails(tmp_path):
 # ---------------------------------------------------------------------------
 
 def write_thd(folder, hd2_dbc, hd3_dbc, pins_mv=(150, 150, 150, 150), step=1e-9, stop=10e-6,
-              ramps_mv_per_us=(0, 0, 0, 0)):
+              ramps_mv_per_us=(0, 0, 0, 0), setting=0):
+    """The run of one setting as given, the other setting's clean."""
+    other = 1 - setting
+    write_thd_run(Path(folder) / f"thd_setting{other}.txt", -200, -200, (150.5,) * 4, step, stop, (0, 0, 0, 0))
+    write_thd_run(Path(folder) / f"thd_setting{setting}.txt", hd2_dbc, hd3_dbc, pins_mv, step, stop,
+                  ramps_mv_per_us)
+
+
+def write_thd_run(path, hd2_dbc, hd3_dbc, pins_mv, step, stop, ramps_mv_per_us):
     time = np.arange(round(stop / step) + 1) * step
     columns = []
     for k, pin in zip(PHASES, pins_mv):
@@ -421,7 +601,7 @@ def write_thd(folder, hd2_dbc, hd3_dbc, pins_mv=(150, 150, 150, 150), step=1e-9,
         wave = np.cos(angle) + second * np.cos(2 * angle + 0.5) + third * np.cos(3 * angle - 1.1)
         ramp = ramps_mv_per_us[index] * 1e-3 * time / 1e-6
         columns.append((f"v(out{k})", 0.55 + 0.12 * wave + ramp))
-    write_wrdata(Path(folder) / "thd.txt", "time", time, columns)
+    write_wrdata(path, "time", time, columns)
 
 
 def test_thd_pure_hd2(tmp_path):
@@ -491,16 +671,71 @@ def test_thd_drift_of_the_worst_output(tmp_path, ramps, drift):
 
 def test_thd_unequal_steps_fail(tmp_path):
     write_thd(tmp_path, -40, -60)
-    edit_line(tmp_path / "thd.txt", 5, "4.00000000e-09", "4.50000000e-09")
+    edit_line(tmp_path / "thd_setting0.txt", 5, "4.00000000e-09", "4.50000000e-09")
     with pytest.raises(measure.MeasureError, match="unequal"):
         measure.measure_thd(tmp_path)
 
 
 def test_thd_missing_output_fails(tmp_path):
     write_thd(tmp_path, -40, -60)
-    edit_line(tmp_path / "thd.txt", 0, "v(out270)", "v(outx)  ", count=-1)
+    edit_line(tmp_path / "thd_setting0.txt", 0, "v(out270)", "v(outx)  ", count=-1)
     with pytest.raises(measure.MeasureError, match="no column out270"):
         measure.measure_thd(tmp_path)
+
+
+@pytest.mark.parametrize("setting", [0, 1])
+def test_thd_worst_of_the_settings(tmp_path, setting):
+    write_thd(tmp_path, -43, -70, pins_mv=(149, 150, 150, 150), setting=setting)
+    figures = measure.measure_thd(tmp_path)
+    assert figures["thd_dbc"] == pytest.approx(-43, abs=0.1)
+    assert figures["thd_diff_dbc"] == pytest.approx(-70, abs=0.1)
+    assert figures["pin_min_mv"] == pytest.approx(149, abs=0.01)
+    assert figures[f"setting{setting}_thd_dbc"] == pytest.approx(-43, abs=0.1)
+    assert figures[f"setting{1 - setting}_thd_dbc"] < -150
+    assert figures[f"setting{1 - setting}_pin_min_mv"] == pytest.approx(150.5, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(-41, -47), (-47, -41)])
+def test_thd_unequal_settings_in_both_orders(tmp_path, first, second):
+    write_thd_run(tmp_path / "thd_setting0.txt", first, -90, (150,) * 4, 1e-9, 10e-6, (0, 0, 0, 0))
+    write_thd_run(tmp_path / "thd_setting1.txt", second, -90, (150,) * 4, 1e-9, 10e-6, (0, 0, 0, 0))
+    figures = measure.measure_thd(tmp_path)
+    assert figures["thd_dbc"] == pytest.approx(-41, abs=0.1)
+    assert figures["setting0_thd_dbc"] == pytest.approx(first, abs=0.1)
+    assert figures["setting1_thd_dbc"] == pytest.approx(second, abs=0.1)
+
+
+@pytest.mark.parametrize("setting", [0, 1])
+def test_thd_drift_of_either_setting(tmp_path, setting):
+    write_thd(tmp_path, -40, -60, ramps_mv_per_us=(0, 0, -0.2, 0), setting=setting)
+    figures = measure.measure_thd(tmp_path)
+    assert figures["drift_mv"] == pytest.approx(-0.3, abs=1e-6)
+    assert figures[f"setting{1 - setting}_drift_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("setting", [0, 1])
+def test_thd_low_pin_in_either_setting_fails(tmp_path, setting):
+    write_thd(tmp_path, -40, -60, pins_mv=(150, 150, 146, 150), setting=setting)
+    with pytest.raises(measure.LimitMissed) as missed:
+        measure.measure_thd(tmp_path)
+    assert missed.value.figures["pin_min_mv"] == pytest.approx(146, abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["thd_setting0.txt", "thd_setting1.txt"])
+def test_thd_missing_setting_fails(tmp_path, name):
+    write_thd(tmp_path, -40, -60)
+    (tmp_path / name).unlink()
+    with pytest.raises(measure.MeasureError, match="not found"):
+        measure.measure_thd(tmp_path)
+
+
+def test_cli_thd_missing_setting_prints_no_figure(tmp_path):
+    write_thd(tmp_path, -40, -60)
+    (tmp_path / "thd_setting1.txt").unlink()
+    code, figures, error = run_cli("thd", tmp_path)
+    assert code == 1
+    assert figures == {}
+    assert "not found" in error
 
 
 # ---------------------------------------------------------------------------
@@ -536,7 +771,7 @@ def test_noise_missing_file_fails(tmp_path):
 STARTUP_NAMES = ["vcm"] + [f"y{stage}_{k}" for stage in (1, 2, 3) for k in PHASES]
 
 
-def write_startup(folder, late=None, drift=None, flat=False, ramp="1u", scale=1.0):
+def write_startup(folder, late=None, drift=None, flat=False, ramp="1u", scale=1.0, setting=0):
     time = np.arange(10001) * 2e-9
     columns = []
     for name in STARTUP_NAMES:
@@ -547,13 +782,16 @@ def write_startup(folder, late=None, drift=None, flat=False, ramp="1u", scale=1.
         if name == drift:
             wave = wave + 0.015 * np.clip((time - 19e-6) / 1e-6, 0, 1)
         columns.append((f"v({name})", 0.6 + 0 * time if flat else wave))
-    write_wrdata(Path(folder) / f"startup_{ramp}.txt", "time", time, columns)
+    write_wrdata(Path(folder) / f"startup_setting{setting}_{ramp}.txt", "time", time, columns)
 
 
-def write_startups(folder, slow=None, fast=None):
-    """The 1 us ramp run as given, the 10 ns one twice as fast unless given."""
-    write_startup(folder, **(slow or {}))
-    write_startup(folder, ramp="10n", **(fast or {"scale": 0.5}))
+def write_startups(folder, slow=None, fast=None, setting=0):
+    """The 1 us ramp run of setting as given, the 10 ns one twice as fast
+    unless given; the other setting settles sooner after either ramp."""
+    write_startup(folder, setting=setting, **(slow or {}))
+    write_startup(folder, ramp="10n", setting=setting, **(fast or {"scale": 0.5}))
+    write_startup(folder, setting=1 - setting, scale=0.5)
+    write_startup(folder, ramp="10n", setting=1 - setting, scale=0.25)
 
 
 @pytest.mark.parametrize("late", ["vcm", "y3_270"])
@@ -605,7 +843,7 @@ def test_startup_without_ramp_fails(tmp_path, slow, fast):
         measure.measure_startup(tmp_path)
 
 
-@pytest.mark.parametrize("name", ["startup_1u.txt", "startup_10n.txt"])
+@pytest.mark.parametrize("name", [f"startup_setting{setting}_{ramp}.txt" for setting in (0, 1) for ramp in ("1u", "10n")])
 def test_startup_missing_run_fails(tmp_path, name):
     write_startups(tmp_path)
     (tmp_path / name).unlink()
@@ -615,9 +853,40 @@ def test_startup_missing_run_fails(tmp_path, name):
 
 def test_startup_missing_column_fails(tmp_path):
     write_startups(tmp_path)
-    edit_line(tmp_path / "startup_10n.txt", 0, "v(y1_180)", "v(y1_18) ")
+    edit_line(tmp_path / "startup_setting0_10n.txt", 0, "v(y1_180)", "v(y1_18) ")
     with pytest.raises(measure.MeasureError, match="no column y1_180"):
         measure.measure_startup(tmp_path)
+
+
+@pytest.mark.parametrize("setting", [0, 1])
+def test_startup_latest_of_the_settings(tmp_path, setting):
+    write_startups(tmp_path, slow={"late": "y2_180"}, fast={"late": "vcm", "scale": 0.5}, setting=setting)
+    figures = measure.measure_startup(tmp_path)
+    assert figures["settle_us"] == pytest.approx(2 + math.log(5), abs=0.005)
+    assert figures["settle_fast_us"] == pytest.approx(2 + math.log(5), abs=0.005)
+    assert figures[f"setting{setting}_settle_us"] == pytest.approx(2 + math.log(5), abs=0.005)
+    assert figures[f"setting{1 - setting}_settle_us"] == pytest.approx(0.15 * math.log(60), abs=0.005)
+    assert figures[f"setting{1 - setting}_settle_fast_us"] == pytest.approx(0.075 * math.log(60), abs=0.005)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 2.0), (2.0, 1.0)])
+def test_startup_unequal_settings_in_both_orders(tmp_path, first, second):
+    for setting, scale in ((0, first), (1, second)):
+        write_startup(tmp_path, scale=scale, setting=setting)
+        write_startup(tmp_path, ramp="10n", scale=scale / 2, setting=setting)
+    figures = measure.measure_startup(tmp_path)
+    assert figures["settle_us"] == pytest.approx(0.6 * math.log(60), abs=0.005)
+    assert figures["settle_fast_us"] == pytest.approx(0.3 * math.log(60), abs=0.005)
+    assert figures["setting0_settle_us"] == pytest.approx(0.3 * first * math.log(60), abs=0.005)
+
+
+def test_startup_unsettled_narrow_setting_fails(tmp_path, capsys):
+    write_startups(tmp_path, slow={"drift": "y1_0"}, setting=1)
+    figures = measure.measure_startup(tmp_path)
+    assert figures["settle_us"] is None
+    assert figures["setting1_settle_us"] is None
+    assert figures["setting0_settle_us"] == pytest.approx(0.15 * math.log(60), abs=0.005)
+    assert "setting 1" in capsys.readouterr().err
 
 
 # ---------------------------------------------------------------------------
@@ -634,30 +903,37 @@ TOP_WANTED = {1: 0.030 * np.exp(0.5j), 2: 0.045 * np.exp(-1.1j), 3: 0.040 * np.e
 TOP_IRR_DB = {1: 3.0, 2: 40.0, 3: 46.0}
 TOP_STRAY = 0.001
 
+# tap 3 in BAND 2, after the taps of setting 0
+BAND_WINDOWS = [(3, 0, 24e-6, 26e-6), (3, 1, 27e-6, 29e-6)]
+BAND_IRR_DB = 41.0
 
-def stage_sequences(tap, swap):
+
+def stage_sequences(tap, swap, narrow=False):
     """S+ and S- of stage tap's outputs: the wanted signal at swap 0, its image at swap 1."""
     wanted = TOP_WANTED[tap]
     if swap == 0:
         return wanted, TOP_STRAY
-    return TOP_STRAY * 1j, abs(wanted) / 10 ** (TOP_IRR_DB[tap] / 20) * np.exp(0.3j)
+    irr = BAND_IRR_DB if narrow and tap == 3 else TOP_IRR_DB[tap]
+    return TOP_STRAY * 1j, abs(wanted) / 10 ** (irr / 20) * np.exp(0.3j)
 
 
-def write_top(folder, windows=TOP_WINDOWS + [PADS_OFF_WINDOW], pads=None, stop=23e-6, step=4e-9):
+def write_top(folder, windows=TOP_WINDOWS + [PADS_OFF_WINDOW], pads=None, stop=23e-6, step=4e-9,
+              band_windows=(), band_pads=None):
     """Stages per stage_sequences in each window; pads[(tap, swap)] = (stage shown, S+ scale, S- scale).
-    With tap 0 the pads show stage 3 at PADS_OFF_SCALE unless pads says otherwise."""
-    pads = pads or {}
+    With tap 0 the pads show stage 3 at PADS_OFF_SCALE unless pads says otherwise. The band windows
+    hold stage 3 at BAND_IRR_DB, and band_pads alters their pads as pads does."""
     time = np.arange(round(stop / step) + 1) * step
     plus = {name: np.zeros(time.shape, complex) for name in list(TOP_STAGES) + ["pad"]}
     minus = {name: np.zeros(time.shape, complex) for name in plus}
-    for tap, swap, start, end in windows:
-        inside = (time >= start - 0.5e-6) & (time <= end + 0.25e-6)
-        for stage in TOP_STAGES:
-            plus[stage][inside], minus[stage][inside] = stage_sequences(stage, swap)
-        off = (3, PADS_OFF_SCALE, PADS_OFF_SCALE)
-        shown, plus_scale, minus_scale = pads.get((tap, swap), (tap, 1, 1) if tap else off)
-        plus_stage, minus_stage = stage_sequences(shown, swap)
-        plus["pad"][inside], minus["pad"][inside] = plus_stage * plus_scale, minus_stage * minus_scale
+    for narrow, found, changed in ((False, windows, pads or {}), (True, band_windows, band_pads or {})):
+        for tap, swap, start, end in found:
+            inside = (time >= start - 0.5e-6) & (time <= end + 0.25e-6)
+            for stage in TOP_STAGES:
+                plus[stage][inside], minus[stage][inside] = stage_sequences(stage, swap, narrow)
+            off = (3, PADS_OFF_SCALE, PADS_OFF_SCALE)
+            shown, plus_scale, minus_scale = changed.get((tap, swap), (tap, 1, 1) if tap else off)
+            plus_stage, minus_stage = stage_sequences(shown, swap, narrow)
+            plus["pad"][inside], minus["pad"][inside] = plus_stage * plus_scale, minus_stage * minus_scale
     columns = []
     for name, prefix in [("pad", "pad")] + list(TOP_STAGES.items()):
         wave = [0.6 + np.real(v * np.exp(1j * W0 * time)) + 0.01 * np.cos(3 * W0 * time)
@@ -677,6 +953,66 @@ def test_top_every_tap(tmp_path):
         assert figures[f"tap{tap}_pad_mv"] == pytest.approx(abs(TOP_WANTED[tap]) * 1e3, abs=1e-3)
         assert figures[f"tap{tap}_amplitude_error_db"] == pytest.approx(0, abs=1e-4)
         assert figures[f"tap{tap}_irr_error_db"] == pytest.approx(0, abs=1e-4)
+
+
+def test_top_band_reading(tmp_path):
+    write_top(tmp_path, band_windows=BAND_WINDOWS, stop=30e-6)
+    figures, problems = measure.measure_top(tmp_path, ALL_WINDOWS, 0, band_windows=BAND_WINDOWS)
+    assert problems == []
+    assert figures["band_irr_db"] == pytest.approx(BAND_IRR_DB, abs=1e-3)
+    assert figures["irr_db"] == pytest.approx(46.0, abs=1e-3)
+    assert figures["band_pad_mv"] == pytest.approx(40.0, abs=1e-3)
+    assert figures["band_irr_error_db"] == pytest.approx(0, abs=1e-4)
+    assert figures["band_amplitude_error_db"] == pytest.approx(0, abs=1e-4)
+
+
+def test_top_band_windows_in_either_order(tmp_path):
+    write_top(tmp_path, band_windows=BAND_WINDOWS, stop=30e-6)
+    figures, _ = measure.measure_top(tmp_path, ALL_WINDOWS, 0, band_windows=BAND_WINDOWS[::-1])
+    assert figures["band_irr_db"] == pytest.approx(BAND_IRR_DB, abs=1e-3)
+
+
+def test_top_without_band_windows_has_no_band_figure(tmp_path):
+    write_top(tmp_path)
+    figures, problems = measure.measure_top(tmp_path, ALL_WINDOWS, 0)
+    assert problems == [] and "band_irr_db" not in figures
+
+
+@pytest.mark.parametrize("windows, message", [
+    (BAND_WINDOWS[:1], "no window of tap 3 swap 1"),
+    (BAND_WINDOWS + BAND_WINDOWS[1:], "two windows"),
+    ([(2, 0, 24e-6, 26e-6), BAND_WINDOWS[1]], "window of tap 2"),
+])
+def test_top_band_windows_wrong_fail(tmp_path, windows, message):
+    write_top(tmp_path, band_windows=BAND_WINDOWS, stop=30e-6)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.measure_top(tmp_path, ALL_WINDOWS, 0, band_windows=windows)
+
+
+@pytest.mark.parametrize("band_pads, error_db", [
+    ({(3, 1): (3, 1, 0.5)}, 6.0206),
+    ({(3, 1): (3, 1, 2.0)}, -6.0206),
+])
+def test_top_band_pad_image_off_by_two_fails(tmp_path, band_pads, error_db):
+    write_top(tmp_path, band_windows=BAND_WINDOWS, stop=30e-6, band_pads=band_pads)
+    figures, problems = measure.measure_top(tmp_path, ALL_WINDOWS, 0, band_windows=BAND_WINDOWS)
+    assert figures["band_irr_error_db"] == pytest.approx(error_db, abs=1e-3)
+    assert figures["band_irr_db"] is None and figures["irr_db"] is None
+    assert any(problem.startswith("band:") for problem in problems)
+
+
+def test_top_band_swap_that_did_not_act_fails(tmp_path):
+    # the pads show the wanted signal again in the swap 1 window
+    write_top(tmp_path, band_windows=[BAND_WINDOWS[0], (3, 0, 27e-6, 29e-6)], stop=30e-6)
+    figures, problems = measure.measure_top(tmp_path, ALL_WINDOWS, 0, band_windows=BAND_WINDOWS)
+    assert figures["band_irr_db"] is None
+    assert any("band: pads" in problem for problem in problems)
+
+
+def test_top_readback_errors_void_the_band_reading(tmp_path):
+    write_top(tmp_path, band_windows=BAND_WINDOWS, stop=30e-6)
+    figures, problems = measure.measure_top(tmp_path, ALL_WINDOWS, 1, band_windows=BAND_WINDOWS)
+    assert figures["band_irr_db"] is None and figures["irr_db"] is None
 
 
 def test_top_pads_off_figure(tmp_path):
@@ -1185,7 +1521,7 @@ def test_cli_garbled_line_fails(tmp_path):
 
 def test_cli_missing_column_fails(tmp_path):
     write_startups(tmp_path)
-    edit_line(tmp_path / "startup_1u.txt", 0, "v(vcm)", "v(vdd)")
+    edit_line(tmp_path / "startup_setting0_1u.txt", 0, "v(vcm)", "v(vdd)")
     code, figures, error = run_cli("startup", tmp_path)
     assert code != 0 and not figures
     assert "no column vcm" in error
@@ -1199,11 +1535,21 @@ def test_cli_low_pin_prints_then_fails(tmp_path):
     assert "148" in error
 
 
-def top_arguments(windows=ALL_WINDOWS, errors="0"):
+def top_arguments(windows=ALL_WINDOWS, errors="0", band_windows=()):
     arguments = ["--readback-errors", errors]
     for window in windows:
         arguments += ["--window"] + [str(value) for value in window]
+    for window in band_windows:
+        arguments += ["--band-window"] + [str(value) for value in window]
     return arguments
+
+
+def test_cli_top_band_windows(tmp_path):
+    write_top(tmp_path, band_windows=BAND_WINDOWS, stop=30e-6)
+    code, figures, _ = run_cli("top", tmp_path, *top_arguments(band_windows=BAND_WINDOWS))
+    assert code == 0
+    assert figures["band_irr_db"] == pytest.approx(BAND_IRR_DB, abs=1e-3)
+    assert figures["irr_db"] == pytest.approx(46.0, abs=1e-3)
 
 
 def test_cli_top_windows(tmp_path):
@@ -1239,7 +1585,9 @@ def test_cli_top_missing_window_fails(tmp_path):
 # windows of bench/frames.py, as bench/top.py passes them
 SCHEDULE_WINDOWS = [(1, 0, 8.5e-6, 10.5e-6), (2, 0, 15.5e-6, 17.5e-6), (3, 0, 22.5e-6, 24.5e-6),
                     (3, 1, 29.5e-6, 31.5e-6), (1, 1, 36.5e-6, 38.5e-6), (2, 1, 43.5e-6, 45.5e-6),
-                    (0, 0, 50.5e-6, 52.5e-6)]
+                    (0, 0, 51.5e-6, 53.5e-6)]
+SCHEDULE_BAND_WINDOWS = [(3, 0, 58.5e-6, 60.5e-6), (3, 1, 65.5e-6, 67.5e-6)]
+SCHEDULE_STOP = 69.6e-6
 
 
 def run_top_post(folder):
@@ -1251,18 +1599,20 @@ def run_top_post(folder):
     return done.returncode, figures, done.stderr
 
 
-@pytest.mark.parametrize("readback, pads, irr", [
-    (None, None, "46.0000"),
-    ([0x30, 0x30, 0x32, 0x34, 0x36, 0x37, 0x31, 0x35, 0x30], None, "failed"),
-    (None, {(2, 0): (1, 1, 1), (2, 1): (1, 1, 1)}, "failed"),
+@pytest.mark.parametrize("readback, pads, irr, band_irr", [
+    (None, None, "46.0000", "41.0000"),
+    ([0x30, 0x30, 0x32, 0x34, 0x36, 0x37, 0x31, 0x35, 0x35, 0x30, 0x36, 0x37, 0x02], None, "failed", "failed"),
+    ([0x30, 0x30, 0x32, 0x34, 0x36, 0x37, 0x33, 0x35, 0x35, 0x30, 0x36, 0x37, 0x03], None, "failed", "failed"),
+    (None, {(2, 0): (1, 1, 1), (2, 1): (1, 1, 1)}, "failed", "failed"),
 ])
-def test_top_post_prints_failed_and_exits_0(tmp_path, readback, pads, irr):
+def test_top_post_prints_failed_and_exits_0(tmp_path, readback, pads, irr, band_irr):
     from test_frames import TAP_READBACK, write_sdo
     write_sdo(tmp_path / "sdo.txt", readback or TAP_READBACK)
-    write_top(tmp_path, windows=SCHEDULE_WINDOWS, pads=pads, stop=53.6e-6)
+    write_top(tmp_path, windows=SCHEDULE_WINDOWS, pads=pads, stop=SCHEDULE_STOP, band_windows=SCHEDULE_BAND_WINDOWS)
     code, figures, _ = run_top_post(tmp_path)
     assert code == 0
     assert figures["irr_db"] == irr
+    assert figures["band_irr_db"] == band_irr
     assert figures["readback_errors"] == ("0" if readback is None else "1")
 
 
@@ -1270,10 +1620,10 @@ def test_top_post_prints_failed_and_exits_0(tmp_path, readback, pads, irr):
 def test_top_post_without_a_file_fails(tmp_path, missing):
     from test_frames import write_sdo
     write_sdo(tmp_path / "sdo.txt")
-    write_top(tmp_path, windows=SCHEDULE_WINDOWS, stop=53.6e-6)
+    write_top(tmp_path, windows=SCHEDULE_WINDOWS, stop=SCHEDULE_STOP, band_windows=SCHEDULE_BAND_WINDOWS)
     (tmp_path / missing).unlink()
     code, figures, _ = run_top_post(tmp_path)
-    assert code != 0 and "irr_db" not in figures
+    assert code != 0 and "irr_db" not in figures and "band_irr_db" not in figures
 
 
 @pytest.mark.parametrize("arguments", [
@@ -1301,3 +1651,53 @@ def test_cli_plot(tmp_path):
     code, figures, _ = run_cli("plot", tmp_path, "--output", tmp_path / "response.png")
     assert code == 0 and not figures
     assert (tmp_path / "response.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("worst_setting", [1, 4])
+def test_loop_least_over_settings(tmp_path, worst_setting):
+    weak, margin = two_pole(1000, 1e4, 1e7)
+    strong, strong_margin = two_pole(100, 1e5, 1e9)
+    for setting in range(5):
+        for name in ("stage1_0", "replica"):
+            loop = weak if (setting, name) == (worst_setting, "replica") else strong
+            write_loop(tmp_path / f"loop_setting{setting}_{name}.txt", loop)
+    figures = measure.measure_loops(tmp_path)
+    assert figures["pm_min_deg"] == pytest.approx(margin, abs=0.2)
+    assert figures[f"pm_deg_setting{worst_setting}_replica"] == pytest.approx(margin, abs=0.2)
+    for setting in range(5):
+        expected = margin if setting == worst_setting else strong_margin
+        assert figures[f"setting{setting}_pm_min_deg"] == pytest.approx(expected, abs=0.2)
+    assert strong_margin - margin > 10
+
+
+def test_loop_garbled_setting_file_fails(tmp_path):
+    loop, _ = two_pole(1000, 1e4, 1e7)
+    for setting in range(5):
+        write_loop(tmp_path / f"loop_setting{setting}_stage2_90.txt", loop)
+    edit_line(tmp_path / "loop_setting3_stage2_90.txt", 4, "e+03 ", "e+0x ")
+    with pytest.raises(measure.MeasureError, match="unparsed line"):
+        measure.measure_loops(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Settings of the decks against the measurements
+# ---------------------------------------------------------------------------
+
+def deck_values(deck, pattern):
+    found = re.findall(pattern, (ROOT / "bench" / deck).read_text(), re.MULTILINE)
+    assert len(found) == 1, f"{deck}: {len(found)} lines match {pattern!r}"
+    return [float(word) for word in found[0].split()]
+
+
+def test_bands_deck_sweeps_each_band_measured():
+    lows = deck_values("bands.sp", r"^compose band_low\s+values (.+)$")
+    highs = deck_values("bands.sp", r"^compose band_high\s+values (.+)$")
+    settings = deck_values("bands.sp", r"^foreach setting (.+)$")
+    assert settings == list(measure.NARROW_BANDS_HZ)
+    assert list(zip(lows, highs)) == list(measure.NARROW_BANDS_HZ.values())
+
+
+@pytest.mark.parametrize("deck, settings", [("thd.sp", measure.THD_SETTINGS), ("startup.sp", measure.START_SETTINGS)])
+def test_transient_decks_run_the_settings_measured(deck, settings):
+    assert deck_values(deck, r"^foreach setting (.+)$") == list(settings)
+    assert "alterparam band_setting = $setting" in (ROOT / "bench" / deck).read_text()

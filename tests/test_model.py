@@ -18,7 +18,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model"
 TYPICAL = MODEL / "corner_typical.sv"
-BANK = MODEL / "ppf_bank.sv"
 FAULT = ROOT / "tests" / "faults" / "model_zero_sign.patch"
 
 
@@ -32,9 +31,7 @@ def load(name, path):
 kit = load("kit", ROOT / "design" / "kit.py")
 nodal = load("nodal", ROOT / "design" / "nodal.py")
 sys.path.insert(0, str(ROOT / "design"))
-sys.path.insert(0, str(MODEL))
 import bands  # noqa: E402
-import bank_factors  # noqa: E402
 import resistor_trim  # noqa: E402
 
 SOURCES = tuple(Path(name).name for name in (MODEL / "sources.f").read_text().split())
@@ -75,14 +72,29 @@ def read_corner(path):
 
 def read_factors(path):
     """Rows of the package's trim_factor, code 0 first."""
+    section = Path(path).read_text().split("function automatic real trim_factor", 1)[-1].split("endfunction", 1)[0]
     rows = {int(code): [float(value) for value in row.split(",")]
-            for code, row in re.findall(r"^\s*(\d+):\s+row = '\{([^}]*)\};", Path(path).read_text(), re.M)}
+            for code, row in re.findall(r"^\s*(\d+):\s+row = '\{([^}]*)\};", section, re.M)}
     if sorted(rows) != list(range(16)) or any(len(row) != 6 for row in rows.values()):
         raise ValueError(f"{path}: trim_factor lacks codes or columns")
     return [rows[code] for code in range(16)]
 
 
-def corner_text(values, factors):
+def read_bands(path):
+    """Rows of the package's band_farad, setting 0 first."""
+    text = Path(path).read_text()
+    if "function automatic real band_farad" not in text:
+        raise ValueError(f"{path}: no band_farad")
+    section = text.split("function automatic real band_farad", 1)[1].split("endfunction", 1)[0]
+    rows = {int(setting): [float(value) for value in row.split(",")]
+            for setting, row in re.findall(r"^\s*(\d+):\s+row = '\{([^}]*)\};", section, re.M)}
+    if sorted(rows) != list(bands.SETTINGS) or any(len(row) != 15 for row in rows.values()):
+        raise ValueError(f"{path}: band_farad lacks settings or columns")
+    return [rows[setting] for setting in bands.SETTINGS]
+
+
+def corner_text(values, factors, rows=None):
+    rows = rows or read_bands(TYPICAL)
     lines = ["package ppf_corner;"]
     lines += [f"  localparam real {name:<17} = {values[name]!r};" for name in CORNER_NAMES]
     lines += ["  function automatic real trim_factor(input int stage, input int chain, input int code);",
@@ -93,6 +105,15 @@ def corner_text(values, factors):
     lines += ["      default: row = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0};",
               "    endcase",
               "    return row[2 * stage + chain - 3];",
+              "  endfunction",
+              "  function automatic real band_farad(input int stage, input int quantity, input int setting);",
+              "    real row [0:14];",
+              "    case (setting)"]
+    lines += [f"      {setting}: row = '{{{', '.join(repr(value) for value in row)}}};"
+              for setting, row in enumerate(rows)]
+    lines += [f"      default: row = '{{{', '.join(['0.0'] * 15)}}};",
+              "    endcase",
+              "    return row[5 * stage + quantity - 6];",
               "  endfunction"]
     return "\n".join(lines + ["endpackage", ""])
 
@@ -119,16 +140,13 @@ def ideal_corner(values):
 # Build and run
 # ---------------------------------------------------------------------------
 
-def build(folder, values, top, model=MODEL, parameters=None, bench=None, factors=None, bank=None):
-    """bank: rows of bank_factor in place of the model's own package."""
+def build(folder, values, top, model=MODEL, parameters=None, bench=None, factors=None, rows=None):
+    """rows: rows of band_farad in place of the typical package's."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner = folder / "corner.sv"
-    corner.write_text(corner_text(values, factors or read_factors(TYPICAL)))
+    corner.write_text(corner_text(values, factors or read_factors(TYPICAL), rows))
     sources = [model / name for name in SOURCES]
-    if bank is not None:
-        sources[SOURCES.index(BANK.name)] = folder / BANK.name
-        sources[SOURCES.index(BANK.name)].write_text(bank_factors.package_text(bank))
     bench = bench or model / f"{top}.sv"
     image = folder / f"{top}.vvp"
     overrides = [f"-P{top}.{name}={value!r}" for name, value in (parameters or {}).items()]
@@ -481,8 +499,8 @@ REJECTION_DB = 0.1
 
 
 @pytest.fixture(scope="module")
-def bank():
-    return bank_factors.factors(bands.read_band_table(), bands.read_bank_table())
+def band_rows():
+    return read_bands(TYPICAL)
 
 
 def typical_code():
@@ -496,11 +514,18 @@ def centre(setting):
     return math.sqrt(bands.BANDS[setting][0] * bands.BANDS[setting][1])
 
 
-def banded(values, row):
-    """Corner values with C1 and C2 of every stage scaled by a row of factors."""
+def banded(values, rows, setting):
+    """Corner values in a setting: C1 and C2 of every stage and the wires of
+    the gate, drive and output nodes moved by the setting's difference to
+    setting 0 in rows of band_farad."""
     scaled = dict(values)
-    for name, factor in zip(CAPACITORS, row):
-        scaled[name] = values[name] * factor
+    for stage in (1, 2, 3):
+        change = [now - then for now, then in zip(rows[setting][5 * stage - 5:5 * stage], rows[0][5 * stage - 5:5 * stage])]
+        scaled[f"C1_{stage}"] += change[0]
+        scaled[f"C2_{stage}"] += change[1]
+        scaled[f"GATE_WIRE_FARAD_{stage}"] += change[2]
+        scaled["DRIVE_WIRE_FARAD" if stage == 1 else f"OUT_WIRE_FARAD_{stage - 1}"] += change[3]
+        scaled[f"OUT_WIRE_FARAD_{stage}"] += change[4]
     return scaled
 
 
@@ -518,53 +543,36 @@ def band_misses(name, positive, rejection, reference):
     return [line for line in lines if line]
 
 
-def hand_bank(stage, element, values):
-    names = ["fixed"] + [f"g{index}" for index in range(len(values) - 1)]
-    return [bands.Row(stage, element, name, types.SimpleNamespace(value=lambda value=value: value))
-            for name, value in zip(names, values)]
-
-
 # Package
 
-def test_bank_factors_of_hand_banks():
-    # C1: fixed 1 pF, groups 1, 2 and 4 pF. C2: fixed 3 pF, groups 1, 2 and
-    # 4 pF. Setting 0 has group 0 on, so C1 is 2 pF and C2 4 pF there.
-    enables = ("100", "111", "110", "000", "100")
-    table = {setting: (1, 2, {f"stage{stage}_{element}": enables[setting]
-                              for stage in (1, 2, 3) for element in ("c1", "c2")})
-             for setting in range(5)}
-    banks = {(stage, element): hand_bank(stage, element, [3e-12 if element == "c2" else 1e-12, 1e-12, 2e-12, 4e-12])
-             for stage in (1, 2, 3) for element in ("c1", "c2")}
-    expected = [(1.0, 1.0), (4.0, 2.5), (2.0, 1.5), (0.5, 0.75), (1.0, 1.0)]
-    rows = bank_factors.factors(table, banks)
-    for setting, (c1, c2) in enumerate(expected):
-        assert rows[setting] == pytest.approx([c1, c2] * 3, rel=1e-12), setting
+def test_typical_package_carries_every_setting(typical, band_rows):
+    assert len(band_rows) == len(bands.BANDS)
+    for stage in (1, 2, 3):
+        # setting 0 is the parameters' own
+        assert band_rows[0][5 * stage - 5] == pytest.approx(typical[f"C1_{stage}"], rel=1e-6)
+        assert band_rows[0][5 * stage - 4] == pytest.approx(typical[f"C2_{stage}"], rel=1e-6)
+    for row in band_rows:
+        assert all(value > 0 for value in row[0::5] + row[1::5])
+        assert all(value >= 0 for index, value in enumerate(row) if index % 5 > 1)
+    assert all(row[index] != band_rows[0][index] for row in band_rows[1:] for index in range(15) if index % 5 < 2)
 
 
-def test_enables_that_do_not_match_the_groups_fail():
-    with pytest.raises(ValueError):
-        bank_factors.capacitance(hand_bank(1, "c1", [1e-12, 1e-12, 2e-12, 4e-12]), "10")
+def test_typical_bands_follow_the_design_tables(band_rows):
+    # measured C over setting 0's against the drawn elements' ratio, which
+    # leaves out the wiring that the schematic does not have
+    table, banks = bands.read_band_table(), bands.read_bank_table()
+    for setting in bands.SETTINGS:
+        for stage in (1, 2, 3):
+            for index, element in enumerate(bands.CAPACITORS):
+                parts = banks[stage, element]
 
+                def drawn(at):
+                    enables = table[at][2][f"stage{stage}_{element}"]
+                    return parts[0].capacitor.value() + sum(part.capacitor.value() for part in parts[1:]
+                                                            if enables[part.group] == "1")
 
-@pytest.mark.parametrize("garble", ["absent", "short"])
-def test_writer_without_a_band_table_fails(tmp_path, garble):
-    table = tmp_path / "band_table.csv"
-    if garble == "short":
-        table.write_text("\n".join(bands.BAND_TABLE.read_text().splitlines()[:-1]) + "\n")
-    package = tmp_path / "ppf_bank.sv"
-    assert bank_factors.main([str(package), "--band-table", str(table)]) == 2
-    assert not package.exists()
-
-
-def test_committed_bank_package_is_the_generated_one(bank):
-    text = BANK.read_text()
-    assert text == bank_factors.package_text(bank)
-    assert text.splitlines()[0].startswith("// Generated by make model (python3 model/bank_factors.py)")
-
-
-def test_setting_0_factors_are_exactly_one(bank):
-    assert bank[0] == [1.0] * len(CAPACITORS)
-    assert all(value != 1.0 for row in bank[1:] for value in row)
+                measured = band_rows[setting][5 * stage - 5 + index] / band_rows[0][5 * stage - 5 + index]
+                assert measured == pytest.approx(drawn(setting) / drawn(0), rel=0.02), (setting, stage, element)
 
 
 # Stamps
@@ -575,23 +583,30 @@ def band_image(tmp_path_factory, typical):
 
 
 @pytest.mark.parametrize("first, then", [(1, 4), (4, 1), (3, 0)])
-def test_band_scales_c1_and_c2_in_bit_order(tmp_path, typical, bank, band_image, first, then):
+def test_band_scales_c1_and_c2_in_bit_order(tmp_path, typical, band_rows, band_image, first, then):
     # 1 and 4 differ in every bank and 3 reversed is reserved, so a reversed
     # bit order reads another setting's C or stops
     names = [f"{label}_{kind}_{name.lower()}" for label in ("first", "then") for kind in ("stamped", "matrix")
              for name in CAPACITORS]
-    figures = read_figures(run(band_image, [f"+band={first}", f"+then={then}"], tmp_path / "band.txt"), names)
+    sides = [f"{label}_stamped_{side}_{stage}" for label in ("first", "then")
+             for side in ("gate", "drive", "out") for stage in (1, 2, 3)]
+    figures = read_figures(run(band_image, [f"+band={first}", f"+then={then}"], tmp_path / "band.txt"), names + sides)
     for label, setting in (("first", first), ("then", then)):
-        expected = banded(typical, bank[setting])
+        expected = banded(typical, band_rows, setting)
         for kind in ("stamped", "matrix"):
             for name in CAPACITORS:
                 assert figures[f"{label}_{kind}_{name.lower()}"] == pytest.approx(expected[name], rel=1e-8), \
                     (label, kind, name)
+        for stage in (1, 2, 3):
+            for offset, side in enumerate(("gate", "drive", "out"), start=2):
+                change = band_rows[setting][5 * stage - 5 + offset] - band_rows[0][5 * stage - 5 + offset]
+                assert figures[f"{label}_stamped_{side}_{stage}"] == pytest.approx(change, rel=1e-8, abs=1e-24), \
+                    (label, side, stage)
 
 
 @pytest.mark.parametrize("first, then", [(setting, 0) for setting in RESERVED] + [(2, 5), (2, 7)])
 def test_reserved_band_stops_the_model(tmp_path, band_image, first, then):
-    with pytest.raises(RuntimeError, match="no bank factor for BAND"):
+    with pytest.raises(RuntimeError, match="no bank figures for BAND"):
         run(band_image, [f"+band={first}", f"+then={then}"], tmp_path / "band.txt")
 
 
@@ -604,35 +619,37 @@ def test_runner_with_a_band_out_of_range_fails(tmp_path, typical, plusargs):
 
 # Response
 
-def test_setting_0_is_the_model_before_the_banks(tmp_path, typical):
-    # A package of ones stamps C1 and C2 as the model did before the banks.
+def test_setting_0_is_the_model_before_the_banks(tmp_path, typical, band_rows):
+    # Setting 0 stamps C1 and C2 and the wires as the parameters give them,
+    # bit for bit, whatever the band figures: the package's, a bank that
+    # never changes, and every figure tripled.
     plusargs = ["+frequency_hz=2e6", "+tap=2", f"+trim={typical_code()}", "+band=0"]
     outputs = []
-    for name, rows in (("package", None), ("ones", [[1.0] * len(CAPACITORS)] * 5)):
-        image = build(tmp_path / name, typical, "gain_tb", bank=rows)
+    for name, rows in (("package", band_rows), ("fixed", [band_rows[0]] * len(band_rows)),
+                       ("tripled", [[3 * value for value in row] for row in band_rows])):
+        image = build(tmp_path / name, typical, "gain_tb", rows=rows)
         text = Path(run(image, plusargs, tmp_path / f"{name}.txt")).read_text()
         outputs.append([line for line in text.splitlines() if " = " in line])
     assert len(outputs[0]) == 4
-    assert outputs[0] == outputs[1]
+    assert outputs[0] == outputs[1] == outputs[2]
 
 
-def test_band_tolerance_catches_a_doubled_halved_or_swapped_capacitor(typical, bank):
+def test_band_tolerance_catches_a_doubled_halved_or_swapped_capacitor(typical, band_rows):
     values = trimmed(typical, read_factors(TYPICAL), typical_code())
     for setting in NARROW:
-        reference = band_figures(banded(values, bank[setting]), centre(setting))
+        right = banded(values, band_rows, setting)
+        reference = band_figures(right, centre(setting))
         faults = {}
-        for column, name in enumerate(CAPACITORS):
+        for name in CAPACITORS:
             for scale in (2.0, 0.5):
-                row = list(bank[setting])
-                row[column] *= scale
-                faults[f"{name} x{scale:g}"] = row
-        for stage in range(3):
-            row = list(bank[setting])
-            row[2 * stage], row[2 * stage + 1] = row[2 * stage + 1], row[2 * stage]
-            faults[f"stage {stage + 1} swapped"] = row
-        faults["every stage swapped"] = [bank[setting][column ^ 1] for column in range(len(CAPACITORS))]
-        for fault, row in faults.items():
-            positive, rejection = band_figures(banded(values, row), centre(setting))
+                faults[f"{name} x{scale:g}"] = {**right, name: right[name] * scale}
+        for stage in (1, 2, 3):
+            faults[f"stage {stage} swapped"] = {**right, f"C1_{stage}": right[f"C2_{stage}"],
+                                                f"C2_{stage}": right[f"C1_{stage}"]}
+        faults["every stage swapped"] = {**right, **{f"C{kind}_{stage}": right[f"C{3 - kind}_{stage}"]
+                                                     for kind in (1, 2) for stage in (1, 2, 3)}}
+        for fault, wrong in faults.items():
+            positive, rejection = band_figures(wrong, centre(setting))
             assert band_misses(fault, positive, rejection, reference), (setting, fault)
 
 
@@ -645,12 +662,12 @@ def narrow_figures(tmp_path_factory, typical):
     return measure(image, folder, cases)
 
 
-def test_narrow_settings_agree_with_the_nodal_network(typical, bank, narrow_figures):
+def test_narrow_settings_agree_with_the_nodal_network(typical, band_rows, narrow_figures):
     values = trimmed(typical, read_factors(TYPICAL), typical_code())
     lines = []
     for setting in NARROW:
         positive = complex_figure(narrow_figures[f"band{setting}_positive"])
         rejection = narrow_figures[f"band{setting}_positive"]["gain_db"] - narrow_figures[f"band{setting}_image"]["gain_db"]
-        reference = band_figures(banded(values, bank[setting]), centre(setting))
+        reference = band_figures(banded(values, band_rows, setting), centre(setting))
         lines += band_misses(f"band {setting} at {centre(setting) / 1e6:.3f} MHz", positive, rejection, reference)
     assert lines == []

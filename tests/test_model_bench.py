@@ -46,6 +46,12 @@ def designed_sections(stage, chain):
 
 # R1 of stage 2, phase 0, in the schematic and in tests/cases/model_trim_chain.spice
 STAGE2_R1_0 = r"xstage2_x(r1|r1t\d|mn_r1t\d|mp_r1t\d)_0[ab]?"
+# C1 group 1 of stage 2, phase 0, in the schematic and in tests/cases/model_bank_group.spice
+STAGE2_C1G1_0 = r"xstage2_x(c1g1_0[ab]|mn_c1g1_0|mp_c1g1_0|mn_c1s1_0|mp_c1s1_0)"
+
+
+def case_cards(name):
+    return [line for line in (CASES / name).read_text().splitlines() if line and not line.startswith("*")]
 
 
 # ---------------------------------------------------------------------------
@@ -65,6 +71,15 @@ def test_schematic_chains_and_units():
                 # an nmos and a pmos across every segment
                 assert len(core.gates[chain, stage, phase]) == 2 * len(resistor_trim.STAGE_BITS[stage])
             assert len(core.capacitors["c1", stage, phase]) == 2
+            assert len(core.capacitors["c2", stage, phase]) == 2
+            for kind in ("c1", "c2"):
+                for group in range(4):
+                    found = core.groups[kind, stage, phase, group]
+                    assert found.plate == f"xstage{stage}_{kind}t{group}_{phase}"
+                    assert len(found.units) == 2
+                    assert sorted(model.positional(card)[-1] for card in found.switch) == ["sg13_lv_nmos", "sg13_lv_pmos"]
+                    assert sorted(model.positional(card)[-1] for card in found.short) == ["sg13_lv_nmos", "sg13_lv_pmos"]
+    assert len(core.groups) == 3 * 4 * 2 * 4
     assert core.wiring == {}
 
 
@@ -118,11 +133,16 @@ def test_parallel_piece_to_elsewhere_fails():
 
 def test_c1_hangs_on_the_lagging_drive():
     cards = model.flat_core(schematic_core())
-    units = model.capacitor_units(cards)
+    units, groups = model.capacitor_banks(cards)
     nodes = model.positional(units["c1", 2, 0][0])
     assert set(nodes[1:3]) == {"xstage2_n0", "y1_90"}
     nodes = model.positional(units["c1", 1, 270][0])
     assert set(nodes[1:3]) == {"xstage1_n270", "a0"}
+    # the groups hang on the same drive point, the shorting switch too
+    found = groups["c1", 2, 0, 3]
+    assert {frozenset(model.positional(card)[1:3]) for card in found.units} == {frozenset(("xstage2_c1t3_0", "y1_90"))}
+    assert {frozenset(model.positional(card)[1:4:2]) for card in found.short} == {frozenset(("xstage2_c1t3_0", "y1_90"))}
+    assert {frozenset(model.positional(card)[1:4:2]) for card in found.switch} == {frozenset(("xstage2_c1t3_0", "xstage2_n0"))}
 
 
 def test_flat_and_schematic_agree():
@@ -133,6 +153,8 @@ def test_flat_and_schematic_agree():
         assert ([[card[1:] for card in section] for section in flat.resistors[key]]
                 == [[card[1:] for card in section] for section in hierarchical.resistors[key]])
         assert flat.gates[key] == hierarchical.gates[key]
+    assert flat.capacitors == hierarchical.capacitors
+    assert flat.groups == hierarchical.groups
 
 
 def test_wiring_lumps():
@@ -193,6 +215,26 @@ def test_wire_loads():
 LOADS = {"y1": ["a"] * 4, "y2": ["b"] * 4, "pad": ["c"] * 4}
 
 
+# bank figures of every group: units 0.1 pF times 2 to the group, switch sides
+# 10 fF on and 4 fF off, shorting switch sides 2 fF on and 1 fF off
+GROUP_FARAD = 0.1e-12
+SIDES = {"gswon": 10e-15, "gswoff": 4e-15, "sswon": 2e-15, "sswoff": 1e-15}
+
+
+def bank_figures(groups=4):
+    figures = {}
+    for stage in (1, 2, 3):
+        for kind in ("c1", "c2"):
+            for group in range(groups):
+                for phase in PHASES:
+                    tag = f"{kind}g{group}_{stage}_{phase}"
+                    figures[f"c_{tag}"] = GROUP_FARAD * 2 ** group
+                    figures[f"r_gswon_{tag}"] = 300.0 + group
+                    figures[f"r_sswon_{tag}"] = 5000.0
+                    figures |= {f"c_{part}_{tag}": value for part, value in SIDES.items()}
+    return figures
+
+
 def figures_for(scale=1.0):
     figures = {"gm": 5e-3, "ro": 6.6e3, "cin": 300e-15, "cgd": 30e-15, "cdg": 118e-15, "cout": 41e-15,
                "switch_ohm": 77.0, "switch_farad": 810e-15, "mux_ohm": 77.0, "mux_farad": 1780e-15,
@@ -230,7 +272,7 @@ def test_missing_figure_fails():
 
 
 def test_negative_capacitance_fails():
-    with pytest.raises(model.ModelBenchError, match="not positive"):
+    with pytest.raises(model.ModelBenchError, match="C1 of stage 1 in setting 0 is -"):
         model.parameters(figures_for(scale=-1.0), model.CoreElements(), LOADS)
 
 
@@ -262,8 +304,14 @@ FACTORS = [[1 + code / 100 + stage / 10 + chain / 1000 for stage in (1, 2, 3) fo
            for code in range(16)]
 
 
+# C1 of stage s in setting n: (s + n) pF, C2 twice that, switch sides s fF at the gate, 0.1 fF elsewhere
+ROWS = {setting: [value for stage in (1, 2, 3)
+                  for value in ((stage + setting) * 1e-12, 2 * (stage + setting) * 1e-12, stage * 1e-15, 1e-16, 1e-16)]
+        for setting in range(5)}
+
+
 def test_corner_package_names():
-    text = model.corner_package({"GM": 5e-3, "R1_1": 12727.7}, "tt_27C_1v20", FACTORS, 7)
+    text = model.corner_package({"GM": 5e-3, "R1_1": 12727.7}, "tt_27C_1v20", FACTORS, 7, ROWS)
     assert "package ppf_corner;" in text
     assert re.search(r"localparam real GM\s+= 5.000000e-03;", text)
     assert re.search(r"localparam int\s+TRIM_CODE\s+= 7;", text)
@@ -272,24 +320,34 @@ def test_corner_package_names():
 
 def test_corner_package_factor_by_stage_chain_and_code(tmp_path):
     package = tmp_path / "corner.sv"
-    package.write_text(model.corner_package({"GM": 5e-3}, "tt_27C_1v20", FACTORS, 7))
+    package.write_text(model.corner_package({"GM": 5e-3}, "tt_27C_1v20", FACTORS, 7, ROWS))
     bench = tmp_path / "factors_tb.sv"
     bench.write_text("module factors_tb;\n  initial begin\n"
                      + "".join(f'    $display("f_{stage}_{chain}_{code} = %.5f", ppf_corner::trim_factor({stage}, {chain}, {code}));\n'
                                for stage in (1, 2, 3) for chain in (1, 2) for code in (1, 8))
                      + '    $display("f_4_1_1 = %.5f", ppf_corner::trim_factor(4, 1, 1));\n'
+                     + "".join(f'    $display("b_{stage}_{quantity}_{setting} = %.6e", '
+                               f'ppf_corner::band_farad({stage}, {quantity}, {setting}));\n'
+                               for stage in (1, 2, 3) for quantity in range(1, 6) for setting in (0, 3, 5))
                      + "  end\nendmodule\n")
     subprocess.run(["iverilog", "-g2012", "-s", "factors_tb", "-o", str(tmp_path / "factors.vvp"), str(package),
                     str(bench)], check=True, capture_output=True)
     output = subprocess.run(["vvp", "-n", str(tmp_path / "factors.vvp")], check=True, capture_output=True,
                             text=True).stdout
-    found = dict(re.findall(r"^(f_\S+) = (\S+)$", output, re.M))
+    found = dict(re.findall(r"^([fb]_\S+) = (\S+)$", output, re.M))
     for stage in (1, 2, 3):
         for chain in (1, 2):
             for code in (1, 8):
                 expected = 1 + code / 100 + stage / 10 + chain / 1000
                 assert float(found[f"f_{stage}_{chain}_{code}"]) == pytest.approx(expected, abs=1e-5)
     assert float(found["f_4_1_1"]) == 0.0
+    for stage in (1, 2, 3):
+        for quantity in range(1, 6):
+            for setting in (0, 3):
+                expected = ROWS[setting][5 * stage + quantity - 6]
+                assert float(found[f"b_{stage}_{quantity}_{setting}"]) == pytest.approx(expected, rel=1e-6)
+            # a reserved setting has no figures
+            assert float(found[f"b_{stage}_{quantity}_5"]) == 0.0
 
 
 def test_trim_factors_of_the_code_table():
@@ -355,8 +413,9 @@ def test_deck_searches_the_code_before_its_analyses(tmp_path):
 # Bench run on canned simulator output
 # ---------------------------------------------------------------------------
 
-def canned_figures():
-    lines = [f"figure {name} {value!r}" for name, value in figures_for().items()]
+def canned_figures(narrow=(1, 2, 3, 4)):
+    lines = [f"figure {name} {value!r}" for name, value in (figures_for() | bank_figures()).items()]
+    lines += [f"figure band{setting}_transistor_gain_db {-1.9 - setting / 10!r}" for setting in narrow]
     return "\n".join(lines + ["figure transistor_gain_db -1.8839"]) + "\n"
 
 
@@ -380,11 +439,19 @@ def bench_run(tmp_path, monkeypatch, deck_output, model_output="gain_db = -1.936
 def test_bench_runs_the_model_at_the_code_found(tmp_path, monkeypatch, capsys):
     status, commands = bench_run(tmp_path, monkeypatch, SEARCH + "trim_code = 7\n" + canned_figures())
     assert status == 0
-    assert "+trim=7" in commands[-1]
-    assert "+band=0" in commands[-1]
+    runs = [command for command in commands if command[0] == "vvp"]
+    assert all("+trim=7" in command for command in runs)
+    assert "+band=0" in runs[0] and "+frequency_hz=2e+06" in runs[0]
+    # then each narrow setting at its band centre
+    assert [[word for word in command if word.startswith(("+band", "+frequency_hz"))] for command in runs[1:]] == [
+        ["+frequency_hz=866025", "+band=1"], ["+frequency_hz=1.73205e+06", "+band=2"],
+        ["+frequency_hz=3.4641e+06", "+band=3"], ["+frequency_hz=6.9282e+06", "+band=4"]]
     printed = capsys.readouterr().out
     assert "trim_code = 7" in printed.splitlines()
     assert "gain_error_db = 0.0522" in printed.splitlines()
+    # the canned model gives -1.9361 dB in every setting
+    assert "band3_transistor_gain_db = -2.2000" in printed.splitlines()
+    assert "band3_gain_error_db = 0.2639" in printed.splitlines()
     package = (tmp_path / "model_corner.sv").read_text()
     assert re.search(r"localparam int\s+TRIM_CODE\s+= 7;", package)
     assert "0.97343, 0.97351, 1.01607, 1.01621, 1.01613, 1.01623" in package
@@ -395,6 +462,23 @@ def test_bench_without_a_readable_code_fails(tmp_path, monkeypatch, code_line):
     status, commands = bench_run(tmp_path, monkeypatch, SEARCH + code_line + canned_figures())
     assert status == 1
     assert [command[0] for command in commands] == ["ngspice"]
+
+
+def test_bench_without_a_narrow_setting_fails(tmp_path, monkeypatch, capsys):
+    status, _ = bench_run(tmp_path, monkeypatch, SEARCH + "trim_code = 7\n" + canned_figures(narrow=(1, 2, 4)))
+    assert status == 1
+    assert "band3_transistor_gain_db missing" in capsys.readouterr().err
+
+
+def test_deck_runs_each_narrow_setting_after_the_figures(tmp_path):
+    core = model.read_core(schematic_core())
+    lines = model.deck(tmp_path / "header.spice", tmp_path / "cells.spice", core, {}).splitlines()
+    last_figure = max(index for index, line in enumerate(lines) if line.startswith("echo figure c_"))
+    first_reset = lines.index("reset")
+    assert first_reset > last_figure
+    assert lines[first_reset - 1:first_reset + 2] == ["alterparam band_setting = 1", "reset", "ac lin 1 866025 866025"]
+    assert lines.count("reset") == 4
+    assert lines[-3:] == ["echo figure band4_transistor_gain_db $&band4_transistor_gain_db", ".endc", ".end"]
 
 
 def test_bench_fails_when_the_deck_fails(tmp_path, monkeypatch):
@@ -414,3 +498,145 @@ def test_negative_wiring_fails():
     core = model.CoreElements(wiring={"DRIVE_WIRE_FARAD": -1e-15})
     with pytest.raises(model.ModelBenchError, match="negative"):
         model.parameters(figures_for(), core, LOADS)
+
+
+# ---------------------------------------------------------------------------
+# Banks
+# ---------------------------------------------------------------------------
+
+def bank_rows(core):
+    return model.band_rows(figures_for() | bank_figures(), core)
+
+
+def test_band_rows_sum_the_groups_on():
+    # stage 2 C1 and C2 enable 1100 1111 1110 1000 0000 in settings 0 to 4,
+    # over a fixed part of 1 pF and 2 pF and groups of 0.1, 0.2, 0.4 and 0.8 pF
+    rows = bank_rows(model.read_core(schematic_core()))
+    groups_on = {0: 0.3, 1: 1.5, 2: 0.7, 3: 0.1, 4: 0.0}
+    for setting, extra in groups_on.items():
+        assert rows[setting][5] == pytest.approx((1.0 + extra) * 1e-12, rel=1e-9), setting
+        assert rows[setting][6] == pytest.approx((2.0 + extra) * 1e-12, rel=1e-9), setting
+    # stage 3 C1 has every group on in setting 0 and C2 all but group 3
+    assert rows[0][10] == pytest.approx(2.5e-12, rel=1e-9)
+    assert rows[0][11] == pytest.approx(2.7e-12, rel=1e-9)
+
+
+def test_band_rows_place_the_switches():
+    # per bank, an on group puts its switch's 10 fF and half the shorting
+    # switch's 1 fF at the gate node and the other half at the other node; an
+    # off group half its switch's 4 fF at each end and the shorting switch's
+    # 2 fF at the other node
+    rows = bank_rows(model.read_core(schematic_core()))
+    for setting, on in ((0, 2), (1, 4), (2, 3), (3, 1), (4, 0)):
+        off = 4 - on
+        gate = 2 * (on * 10.5 + off * 2.0) * 1e-15
+        other = (on * 0.5 + off * 4.0) * 1e-15
+        assert rows[setting][7] == pytest.approx(gate, rel=1e-9), setting
+        assert rows[setting][8] == pytest.approx(other, rel=1e-9), setting
+        assert rows[setting][9] == pytest.approx(other, rel=1e-9), setting
+
+
+def test_setting_0_switches_join_the_wires():
+    core = model.read_core(schematic_core())
+    figures = figures_for() | bank_figures()
+    rows = model.band_rows(figures, core)
+    values = model.parameters(figures, core, LOADS, rows)
+    plain = model.parameters(figures_for(), model.CoreElements(), LOADS)
+    assert values["C1_2"] == pytest.approx(1.3e-12, rel=1e-9)
+    assert values["GATE_WIRE_FARAD_2"] == pytest.approx(rows[0][7], rel=1e-9)
+    assert values["DRIVE_WIRE_FARAD"] == pytest.approx(plain["DRIVE_WIRE_FARAD"] + rows[0][3], rel=1e-9)
+    # stage 2's C1 hangs on y1, stage 1's C2 too
+    assert values["OUT_WIRE_FARAD_1"] == pytest.approx(plain["OUT_WIRE_FARAD_1"] + rows[0][4] + rows[0][8], rel=1e-9)
+    assert values["OUT_WIRE_FARAD_3"] == pytest.approx(rows[0][14], rel=1e-9)
+
+
+def test_extracted_group_with_fingers_and_plate_wiring():
+    core = model.read_core(flat_text(case_cards("model_bank_group.spice"), without=STAGE2_C1G1_0))
+    schematic = model.read_core(schematic_core())
+    found = core.groups["c1", 2, 0, 1]
+    assert sorted(card[0] for card in found.units) == ["x951", "x952"]
+    assert sorted(card[0] for card in found.switch) == ["x953", "x954", "x955", "x956"]
+    assert sorted(card[0] for card in found.short) == ["x957", "x958"]
+    assert core.groups["c1", 2, 90, 1] == schematic.groups["c1", 2, 90, 1]
+    # the plate's wiring, four phases averaged
+    assert core.wiring["PLATE_ACROSS_c1_2_1"] == pytest.approx(3.2e-15 / 4)
+    assert core.wiring["PLATE_GROUND_c1_2_1"] == pytest.approx(1.6e-15 / 4)
+    # group 1 is on in settings 0 to 2: the wiring across joins C1 and the
+    # plate's goes to the gate node; off, the plate's goes to the drive point
+    rows, bare = bank_rows(core), bank_rows(schematic)
+    for setting in range(5):
+        on = setting <= 2
+        assert rows[setting][5] - bare[setting][5] == pytest.approx(0.8e-15 if on else 0.0, abs=1e-21)
+        assert rows[setting][7] - bare[setting][7] == pytest.approx(0.4e-15 if on else 0.0, abs=1e-21)
+        assert rows[setting][8] - bare[setting][8] == pytest.approx(0.0 if on else 0.4e-15, abs=1e-21)
+
+
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r"xstage3_xc2g2_90[ab] [^\n]*\n", "", "no c2 group 2 found for stage 3 phase 90"),
+    (r"xstage1_xmp_c1g0_0 [^\n]*\n", "", "group switch of c1 group 0, stage 1 phase 0"),
+    (r"xstage2_xmn_c2s3_180 [^\n]*\n", "", "shorting switch of c2 group 3, stage 2 phase 180"),
+    (r"(xstage2_xmn_c1s1_0 xstage2_c1t1_0 xstage2_c1s1) y1_90", r"\1 y1_0", "device on a bank plate"),
+    (r"(xstage2_xc1g1_0a xstage2_c1t1_0) y1_90", r"\1 y1_270", "outside C1 and C2"),
+    (r"(xstage1_xc2g3_270b xstage1_c2t3_270 y1_270 cap_cmim) w=\S+", r"\1", "w missing"),
+])
+def test_missing_or_misplaced_bank_card_fails(pattern, replacement, message):
+    text, count = re.subn(pattern, replacement, flat_text() + "\n")
+    assert count >= 1
+    with pytest.raises(model.ModelBenchError, match=message):
+        core = model.read_core(text)
+        model.deck(Path("header.spice"), Path("cells.spice"), core, {})
+
+
+def test_group_count_must_follow_the_band_table():
+    text = schematic_core()
+    counts = model.group_counts()
+    with pytest.raises(model.ModelBenchError, match="c1 of stage 2 has group 3, the band table 3"):
+        model.read_core(text, {**counts, ("c1", 2): 3})
+    with pytest.raises(model.ModelBenchError, match="no c2 group 4 found for stage 1"):
+        model.read_core(text, {**counts, ("c2", 1): 5})
+
+
+@pytest.mark.parametrize("garble", ["absent", "banner", "short", "letters", "groups"])
+def test_garbled_band_table_fails(tmp_path, garble):
+    lines = (ROOT / "design" / "band_table.csv").read_text().splitlines()
+    table = tmp_path / "band_table.csv"
+    if garble == "banner":
+        table.write_text("\n".join(lines[1:]) + "\n")
+    elif garble == "short":
+        table.write_text("\n".join(lines[:2] + lines[3:]) + "\n")
+    elif garble == "letters":
+        table.write_text("\n".join(lines[:3] + [lines[3].replace("1111", "11x1", 1)] + lines[4:]) + "\n")
+    elif garble == "groups":
+        table.write_text("\n".join(lines[:3] + [lines[3].replace("1111", "111", 1)] + lines[4:]) + "\n")
+    with pytest.raises((model.ModelBenchError, OSError)):
+        model.read_band_table(table)
+
+
+def test_missing_switch_figure_fails():
+    figures = figures_for() | bank_figures()
+    del figures["c_sswon_c2g3_3_180"]
+    with pytest.raises(model.ModelBenchError, match="c_sswon_c2g3_3_180 missing"):
+        model.band_rows(figures, model.read_core(schematic_core()))
+
+
+def test_deck_reads_every_group_and_switch(tmp_path):
+    core = model.read_core(schematic_core())
+    text = model.deck(tmp_path / "header.spice", tmp_path / "cells.spice", core, {})
+    lines = text.splitlines()
+    units = [line for line in lines if re.match(r"xc1g2_3_90_\d ", line)]
+    # group 2 of stage 3's C1 is 2.28 pF a phase, drawn as two units
+    assert units == [f"xc1g2_3_90_{index} capc1g2_3_90 0 cap_cmim w=27.54u l=27.54u" for index in (0, 1)]
+    # the group switch conducts with its nmos gate high, the shorting switch is off with it low
+    on = {line.split()[0]: line.split()[1:6] for line in lines if line.startswith("xgswon_c1g2_3_90_")}
+    assert sorted(on.values()) == [["gswon_c1g2_3_90_a", "0", "gswon_c1g2_3_90_b", "vdd", "sg13_lv_pmos"],
+                                   ["gswon_c1g2_3_90_a", "vdd", "gswon_c1g2_3_90_b", "0", "sg13_lv_nmos"]]
+    off = sorted(line.split()[2] for line in lines if line.startswith("xsswoff_c1g2_3_90_"))
+    assert off == ["0", "vdd"]
+    for part in ("gsw", "ssw"):
+        for state in ("on", "off"):
+            tag = f"{part}{state}_c1g2_3_90"
+            assert f"v{tag}_a {tag}_a cm dc 1m ac 1" in lines
+            assert f"echo figure c_{tag} $&c_{tag}" in lines
+            assert (f"echo figure r_{tag} $&r_{tag}" in lines) == (state == "on")
+    echoed = [line for line in lines if line.startswith("echo figure c_gswon_")]
+    assert len(echoed) == 3 * 2 * 4 * 4

@@ -96,15 +96,29 @@ def test_wrapper_maps_every_band_line_in_port_order():
                                                    [f"band{index}" for index in range(lines)]]
 
 
-@pytest.mark.parametrize("deck", ["top.sp", "ctrl_seq.sp"])
-def test_benches_end_every_band_line_on_a_load(deck):
-    path = ROOT / "bench" / deck
+def test_ctrl_seq_ends_every_band_line_on_a_load():
+    path = ROOT / "bench" / "ctrl_seq.sp"
     lines = band_lines()
     instance = statement(path, "xctrl")
     assert instance[-1] == "ppf_ctrl_cosim"
     assert instance[14:-3] == [f"band{index}" for index in range(lines)]
     loads = {words[1] for words in map(str.split, joined(path)) if words and words[0].startswith("cband")}
     assert loads == {f"band{index}" for index in range(lines)}
+
+
+def test_top_drives_every_band_line_of_the_filter():
+    """The controller's band_en reaches the fixture's 100 ohm of each line,
+    in bit order, and no deck source drives the same lines."""
+    lines = band_lines()
+    instance = statement(ROOT / "bench" / "top.sp", "xctrl")
+    assert instance[-1] == "ppf_ctrl_cosim"
+    assert instance[14:-3] == [f"band{index}d" for index in range(lines)]
+    fixture = {words[0]: words[1:] for words in map(str.split, joined(ROOT / "bench" / "fixture.inc")) if words}
+    for index in range(lines):
+        assert fixture[f"rband{index}"][:2] == [f"band{index}d", f"band{index}"]
+    deck = joined(ROOT / "bench" / "top.sp")
+    assert not any(line.split()[0].startswith("vband") for line in deck if line.split())
+    assert "band_lines.inc" not in " ".join(deck)
 
 
 def test_tap_cross_still_crosses_sel1_and_sel2_alone(tmp_path):

@@ -9,9 +9,9 @@ from pathlib import Path
 
 import pytest
 
+import bank_netlist
 import kit
 import resistor_trim as trim
-import stage_netlist
 import wide
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -158,8 +158,11 @@ def test_frozen_design_garbled(tmp_path):
 def test_written_files_are_current(product):
     assert (ROOT / "design" / "trim_elements.csv").read_text() == trim.trim_table_text(product.stages)
     assert (ROOT / "design" / "trim_codes.csv").read_text() == trim.code_table_text(product.stages)
+    banks = bank_netlist.read_banks()
+    table, edges = bank_netlist.read_settings(banks)
     for number in (1, 2, 3):
-        assert (ROOT / "spice" / f"stage{number}.spice").read_text() == stage_netlist.stage_text(number, product)
+        written = bank_netlist.stage_text(number, product, banks, table, edges)
+        assert (ROOT / "spice" / f"stage{number}.spice").read_text() == written
 
 
 def test_trim_table_reads_back(product):
@@ -207,7 +210,10 @@ def test_code_table_garbled(tmp_path):
 
 @pytest.mark.parametrize("stage", [1, 2, 3])
 def test_every_node_has_a_dc_path_at_any_code(stage):
-    """With every gate off, rppd alone must still tie each net to a port."""
+    """With every gate off, rppd alone must still tie each net to a port. A
+    bank group's plate is held by its group or its shorting switch instead
+    (tests/test_bank_netlist.py, every plate has two switches), so it is left
+    out here."""
     text = (ROOT / "spice" / f"stage{stage}.spice").read_text()
     ports = set(re.search(rf"\.subckt stage{stage} (.*)", text).group(1).split())
     links = {}
@@ -228,8 +234,10 @@ def test_every_node_has_a_dc_path_at_any_code(stage):
         if net not in reached:
             reached.add(net)
             todo.extend(links.get(net, ()))
-    floating = sorted(net for net in nets if net not in reached and net not in ports)
+    plates = {net for net in nets if re.fullmatch(r"c[12]t\d+_\d+", net)}
+    floating = sorted(net for net in nets - plates if net not in reached and net not in ports)
     assert floating == []
+    assert len(plates) == 4 * 8
     assert len(reached) > 40
 
 

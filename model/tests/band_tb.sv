@@ -7,7 +7,8 @@
 // +band=A sets BAND A from the start, then +then=B switches to B while
 // running. Each reading gives the C1 and C2 that every stage holds as
 // stamped, and as the capacitance matrix holds them between the gate and its
-// lagging drive point and across the inverter (less CGD).
+// lagging drive point and across the inverter (less CGD), then the bank
+// switches' capacitance that every stage holds as stamped beyond setting 0.
 module band_tb
   import ppf_network::*;
 #(
@@ -46,6 +47,15 @@ module band_tb
       $display("%s_matrix_c2_%0d = %.15e", label, stage,
                matrix_farad(node(gate, 0), node(output_net(stage), 0)) - dut.CGD);
     end
+    $display("%s_stamped_gate_1 = %.15e", label, dut.stage1.gate_side_farad);
+    $display("%s_stamped_drive_1 = %.15e", label, dut.stage1.drive_side_farad);
+    $display("%s_stamped_out_1 = %.15e", label, dut.stage1.out_side_farad);
+    $display("%s_stamped_gate_2 = %.15e", label, dut.stage2.gate_side_farad);
+    $display("%s_stamped_drive_2 = %.15e", label, dut.stage2.drive_side_farad);
+    $display("%s_stamped_out_2 = %.15e", label, dut.stage2.out_side_farad);
+    $display("%s_stamped_gate_3 = %.15e", label, dut.stage3.gate_side_farad);
+    $display("%s_stamped_drive_3 = %.15e", label, dut.stage3.drive_side_farad);
+    $display("%s_stamped_out_3 = %.15e", label, dut.stage3.out_side_farad);
   endtask
 
   initial begin

@@ -32,16 +32,17 @@ tone, swap set and tap 3, keeping the code with the smallest image at the
 pads; the code is written through ppf_ctrl after every reset. Every bench
 that simulates the filter finds its own code in that way (one-frequency
 AC points at 27 C and 1.20 V) and then measures at its corner, and prints
-the code it found: 7 at tt_27C_1v20, 0 at ss_m20C_1v08 and 15 at
+the code it found: 5 at tt_27C_1v20, 0 at ss_m20C_1v08 and 13 at
 ss_m20C_1v08_lowrc and ff_85C_1v32 in the sign-off run.
 
-The core is drawn with the trim (layout/core.py) and signed off alone by
-`signoff run signoff/core.toml`: DRC and LVS are clean, and the core
-covers 216,888 um2 (0.217 mm2, 494 x 439 um) with 800 extracted devices
-and 6,733 fF of extracted wiring capacitance. Its own row, core_ripple, is
-0.26 to 0.81 dB on the extracted netlist over the four corners (at most 2
-dB). The core is shown in doc/core_layout.png and described in
-doc/core_layout.rst.
+The core is drawn with the trim and the capacitor banks (layout/core.py)
+and signed off alone by `signoff run signoff/core.toml`: DRC and LVS are
+clean, and the core covers 391,285 um2 (0.391 mm2, 816 x 479 um) with
+1,880 extracted devices and 20,360 fF of extracted wiring capacitance,
+against budgets of 0.40 mm2 and 2,400 devices (rows core_area and
+core_devices). Its own row, core_ripple, is 0.46 to 1.09 dB on the
+extracted netlist over the four corners (at most 2 dB). The core is shown
+in doc/core_layout.png and described in doc/core_layout.rst.
 
 The table below gives the worst corner of the four for every row. The
 extracted-core column comes from the sign-off run of CI on a clean clone
@@ -50,8 +51,9 @@ in which every bench simulates the extracted core with the replica,
 phase_switch and tap_mux from their schematics (they are not drawn), so
 signoff labels the rows "schematic". Every analog block is transistors of
 the kit, and ppf_ctrl runs in the loop of the top bench. The model column
-comes from `make model-records` (doc/model_records.rst): the real-number
-model with the parameters that the model bench simulates at each corner,
+comes from `make model-records` (doc/model_records.rst), which was run on
+the core before the capacitor banks and not again since: the real-number
+model with the parameters that the model bench simulated at each corner,
 at the code that its own search found, swept at 32 frequencies, so its
 least rejection over the band is that of the sweep points. The model is
 linear and has no figure for distortion, stability, current, start-up or
@@ -59,33 +61,36 @@ noise.
 
 | Row | Limit | Extracted core | Model | Worst corner | Status |
 |---|---|---|---|---|---|
-| irr, least image rejection over 0.3 to 13 MHz | at least 35 dB | 18.25 dB | 18.44 dB | ss_m20C_1v08 | missed, out of reach |
+| irr, least image rejection over 0.3 to 13 MHz | at least 35 dB | 17.69 dB | 18.44 dB | ss_m20C_1v08 | missed, out of reach |
 | irr_mismatch, samples at 30 dB, 40 samples | at least 37 of 40 | 0 of 40 | | ss_m20C_1v08 | missed, out of reach |
-| ripple, 0.3 to 13 MHz | at most 2 dB | 0.81 dB | 0.65 dB | ff_85C_1v32 | met |
-| thd, 150 mV peak per pin, 2 MHz, worst single-ended | at most -40 dBc | -50.2 dBc | | ss_m20C_1v08_lowrc | met |
-| phase_margin, every inverter loop, pads loaded | at least 50 deg | 82.2 deg | | ss_m20C_1v08 | met |
+| ripple, 0.3 to 13 MHz | at most 2 dB | 1.09 dB | 0.65 dB | ss_m20C_1v08 | met |
+| thd, 150 mV peak per pin, 2 MHz, worst single-ended, settings 0 and 1 | at most -40 dBc | -41.1 dBc (setting 1) | | ss_m20C_1v08 | met |
+| phase_margin, every inverter loop in every setting, pads loaded | at least 50 deg | 74.3 deg (setting 4) | | tt_27C_1v20 | met |
 | pad_irr_error, 2 MHz, each of the three taps | at most 2 dB | 0.00 dB | 0.00 dB (tap 3) | every corner | met |
 | supply_current, idle | at most 6 mA | 4.81 mA | | tt_27C_1v20 | met |
-| function_tt, image rejection at 2 MHz at the pads | at least 35 dB | 45.8 dB (code 7) | 47.7 dB | tt_27C_1v20 | met |
-| function, image rejection at 2 MHz at the pads | at least 35 dB | 42.1 dB (code 15); 45.8, 49.1 and 43.9 dB at the others | 46.0 dB | ff_85C_1v32 | met |
+| function_tt, image rejection at 2 MHz at the pads | at least 35 dB | 45.7 dB (code 5) | | tt_27C_1v20 | met |
+| function, image rejection at 2 MHz at the pads | at least 35 dB | 40.5 dB (code 13); 45.7, 47.5 and 41.9 dB at the others | | ff_85C_1v32 | met |
 | function_mc, samples at 35 dB, 40 samples each trimmed for itself | at least 37 of 40 | 40 of 40 | | ss_m20C_1v08 | met |
-| irr_2mhz, image rejection at 2 MHz at the direct outputs | at least 35 dB | 42.27 dB (code 15) | | ff_85C_1v32 | met |
+| irr_2mhz, image rejection at 2 MHz at the direct outputs | at least 35 dB | 40.53 dB (code 13) | | ff_85C_1v32 | met |
 | tap_error_tt, worst tap's image rejection at the pads against its stage | at most 2 dB | 0.00 dB | | tt_27C_1v20 | met |
-| trim_codes, image nulls at all 16 codes against the code table | at most 1.4 % | 1.12 % | | ss_m20C_1v08_lowrc | met |
-| startup, settling after a 1 us supply ramp | at most 10 us | 1.02 us | | ss_m20C_1v08 | met |
-| model_gain, model against transistors at 2 MHz | at most 0.5 dB | 0.152 dB | | ss_m20C_1v08_lowrc | met |
+| trim_codes, image nulls at all 16 codes against the code table | at most 1.4 % | 1.06 % | | ss_m20C_1v08_lowrc | met |
+| startup, settling after a 1 us supply ramp, settings 0 and 1 | at most 10 us | 1.35 us | | ff_85C_1v32 | met |
+| model_gain, model against transistors at 2 MHz, setting 0 | at most 0.5 dB | 0.225 dB | | ff_85C_1v32 | met |
 | logic_bench, failed checks of the controller testbench | 0 | 0 of 3475 | | (RTL) | met |
 | logic_reset, unknown outputs in the reset test | 0 | 0 of 5200 | | (RTL) | met |
 | flow_setup_slack, slow and fast, 5 % derate | at least 0 ns | 28.632 ns | | (routed) | met |
 | flow_hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.190 ns | | (routed) | met |
 | flow_violations, detailed route | 0 | 0 | | (routed) | met |
-| noise (stretch), input-referred at 2 MHz | at most 30 nV/rtHz | 32.4 nV/rtHz | | ff_85C_1v32 | missed |
-| irr_typical (stretch) | at least 40 dB | 18.31 dB | 18.44 dB | tt_27C_1v20 | missed |
-| pad_irr_error_mismatch (recorded), 40 samples | at most 2 dB | 0.0015 dB | | ss_m20C_1v08 | met |
-| band1_irr to band4_irr, least image rejection over each narrow band | at least 35 dB | not built | | | pending |
-| band1_ripple to band4_ripple | at most 2 dB | not built | | | pending |
-| band_mc, 40 samples at 35 dB in every narrow setting | at least 37 of 40 | not built | | ss_m20C_1v08 | pending |
-| band_function, BAND 2 at 2 MHz at the pads | at least 35 dB | not built | | | pending |
+| band1_irr to band4_irr, least image rejection over each narrow band | at least 35 dB | 40.66 dB (BAND 4) | | ss_m20C_1v08 | met |
+| band1_ripple to band4_ripple | at most 2 dB | 0.61 dB (BAND 4) | | ss_m20C_1v08_lowrc | met |
+| band_mc, 40 samples at 35 dB in every narrow setting | at least 37 of 40 | 40 of 40 | | ss_m20C_1v08 | met |
+| band_function, BAND 2 at 2 MHz at the pads | at least 35 dB | 49.73 dB | | ff_85C_1v32 | met |
+| core_area, drawn core | at most 400,000 um2 | 391,285 um2 | | (layout) | met |
+| core_devices, extracted devices of the core | at most 2,400 | 1,880 | | (netlist) | met |
+| noise (stretch), input-referred at 2 MHz | at most 30 nV/rtHz | 32.5 nV/rtHz | | ff_85C_1v32 | missed |
+| irr_typical (stretch) | at least 40 dB | 17.71 dB | 18.44 dB | tt_27C_1v20 | missed |
+| band1_irr_aim to band4_irr_aim (stretch) | at least 40 dB | 40.66 dB (BAND 4) | | ss_m20C_1v08 | met |
+| pad_irr_error_mismatch (recorded), 40 samples | at most 2 dB | 0.0011 dB | | ss_m20C_1v08 | met |
 
 function is met at every corner through the trim, and irr_2mhz holds the
 same 35 dB on the AC bench at the direct outputs. function_mc is the
@@ -105,35 +110,42 @@ typical is shown in doc/response_tt.png (`make run`, extracted core,
 tt_27C_1v20), and the tester's view of the search in doc/trim_search.png.
 doc/datasheet.rst gives every figure at every corner, with the plots.
 
-The programmable IF band is built in part. The element design of the
-capacitor banks (design/bands.py, on the nodal model) places the zeros and
-poles of the four narrow settings, splits every C1 and C2 into a fixed part
-and four nested groups with their group and shorting switches, and writes
-design/band_table.csv and design/bank_elements.csv. It predicts at least
-42.06 dB over each narrow band after the tester's search at every corner
-and RC factor from 0.804 to 1.224, at most 1.07 dB of ripple, 159.6 pF of
-cap_cmim and at most 2.91 pF of switches on a gate node. ppf_ctrl holds
-the BAND register (frames 0x20 to 0x24, readback through PAGE 0x29) and
-decodes it into 24 group enables from the band table, and the real-number
-model takes BAND by scaling each stage's C1 and C2 with the ratios of the
-design tables (model/ppf_bank.sv). design/bank_netlist.py
-writes the banked stages for trials on the schematic: `make bank-trial`
-read 43.5 to 44.7 dB over each narrow band with at most 0.41 dB of ripple
-at the four corners (doc/design_notes.rst, section 12). The
-banked stages are not yet in spice/ and not drawn, because they land
-together with the redrawn core, so the band rows and the parts that they
-need stand in signoff/pending.
+The programmable IF band is built. BAND selects setting 0, the specified
+response, or one of four narrow settings (0.5 to 1.5, 1 to 3, 2 to 6 and 4
+to 12 MHz). The element design of the capacitor banks (design/bands.py,
+on the nodal model) places the zeros and poles of the narrow settings and
+splits every C1 and C2 into a fixed part and four nested groups, each
+behind a group switch and shorted by a shorting switch when off, with a
+break-before-make drive. It writes design/band_table.csv and
+design/bank_elements.csv, and design/bank_netlist.py writes the banked
+stages and the core into spice/ (`make design`). ppf_ctrl holds the BAND
+register (frames 0x20 to 0x24, readback through PAGE 0x29) and decodes it
+into 24 group enables from the band table. The bands bench trims each part
+in setting 0 and sweeps every narrow setting over its band: every setting
+holds at least 40.66 dB of image rejection and at most 0.61 dB of ripple
+at the four corners on the extracted core, and 40 of 40 mismatch samples
+hold 35 dB in every narrow setting (band_mc). The top bench writes TRIM
+and BAND 2 through the controller and reads 49.73 dB or more at 2 MHz at
+the pads (band_function). thd and startup run in setting 0 and in setting
+1, which has the largest swing and the slowest pole, and loops in every
+setting. The real-number model takes BAND with each setting's C1, C2 and
+bank switch capacitance from the model bench's block simulations at the
+corner. The switches' on-resistance is not modelled, and the model's gain
+in the narrow settings, printed beside model_gain but judged by no row,
+is within 1.06 dB of the extracted transistors at their band centres, the
+most in BAND 4 at the bcs corners (model bench, sign-off run).
 
 The model bench simulates hinv, the gates and every element of the core
 at the corner of the run, finds its trim code as the tester does, and
 compares the model's gain at 2 MHz at that code with the extracted
 transistors. The controller is checked in Icarus around the model (tb/)
-and routed with the kit's stock OpenROAD flow (flow/, doc/flow.rst). Nine
+and routed with the kit's stock OpenROAD flow (flow/, doc/flow.rst). Ten
 planted faults are caught, each bound to the shortest row that catches it
 with a figure. In signoff/hinvpolyphase.toml these are the crossed tap
 selects (tap_error_tt), the phase 90 trim chain slip of the element program
 (irr_2mhz), stage 2's trim bits 1 and 2 on each other's lines (trim_codes),
-the STEP that wraps to 0, the TRIM outputs in reversed bit order and stage
+phase 90's stage 2 C1 group of BAND 1 at twenty times its value
+(band1_irr), the STEP that wraps to 0, the TRIM outputs in reversed bit order and stage
 2's C1 groups exchanged in the BAND decode (logic_bench), and the hinv
 width slip (model_gain). The element program's slips are followed by both
 the netlists and the drawing. In signoff/core.toml they are the stage 2 C1
@@ -142,10 +154,13 @@ slip and the layout slip (LVS of core).
 The sign-off command gives SIGNOFF OPEN, with exit 0, when everything that
 fails is listed in signoff/pending. At a release (`make release`, `signoff
 run --release`) only rows that the lock marks out of reach may stand, and
-they give SIGNOFF OPEN. The band rows are pending because the banks are
-not built, so a release run of the filter fails until they are, and
-`make release` was not run on this revision. Everything not met is listed
-in signoff/pending, which CI prints.
+they give SIGNOFF OPEN. Every band row is met, so only irr and
+irr_mismatch of the specification stand open, with the two stretch rows
+and one listed test miss of the project. `make release` on a clean clone
+of commit d94878f ended SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN
+on signoff/hinvpolyphase.toml, with irr and irr_mismatch the only open
+rows and every planted fault caught, and exited 0. Everything not met is
+listed in signoff/pending, which CI prints.
 
 ## 2. Tools
 
@@ -186,24 +201,28 @@ their results are kept in doc/ with the runs that made them.
 | `make layout`, `make picture` | draws the core, redraws doc/core_layout.png |
 | `make flow`, `make flow-corners`, `make flow-drc` | routes ppf_ctrl, reports slack a corner, runs the kit's KLayout DRC on it |
 | `make logic` | controller testbench and reset test in Icarus |
-| `make model`, `make model-test` | writes model/ppf_bank.sv from the design tables, builds the model's gain testbench, runs the model's unit tests |
+| `make model`, `make model-test` | builds the model's gain testbench, runs the model's unit tests |
 | `make model-typical` | regenerates model/corner_typical.sv from the model bench at typical |
 | `make model-records` | model sweeps at every corner, doc/model_records.rst |
 | `make thd-levels` | THD against input level at the slow corners, doc/thd_level.png |
 | `make plots` | datasheet plots from the last `signoff run` of the filter |
-| `make design` | writes the element table, the trim tables and the stage netlists from design/wide.json, the band and bank tables from design/bands.json, and checks the design |
+| `make design` | writes the element table and the trim tables from design/wide.json, the band and bank tables from design/bands.json, then the banked stage netlists, the core and bench/band_lines.inc, and checks the design |
 | `make design-search` | places the zeros and poles of the wide design and of the narrow settings again (design/wide.json, design/bands.json, about half an hour) |
-| `make bank-trial CORNER=NAME` | writes the banked stages into build/trial/spice and runs every BAND setting on the schematic at one corner (`SWITCHING=1` adds the break-before-make transient) |
+| `make bank-trial CORNER=NAME` | runs every BAND setting of spice/ on the schematic at one corner outside signoff (`SWITCHING=1` adds the break-before-make transient, `PLOT=PNG` draws every setting's response) |
 | `make rtl` | writes rtl/ppf_band.sv from design/band_table.csv and builds ppf_ctrl for d_cosim |
 | `make release` | `signoff run --release` on every configuration |
 
 `python3 design/trim.py` prints the C1 and C2 trim of the third attempt, and
 `python3 design/envelope.py` the second.
-A whole CI run on a clean clone with an empty HOME took 954 s on 8 cores
-(commit 865c84b), against a budget of 30 minutes: pytest 234 s, the core's
-configuration under a minute, and the filter's spec rows 454 s and its
-faults 206 s. Every fault is bound to the shortest row that catches it, so
-only the tap cross reruns the top transient, at typical alone.
+A whole CI run on a clean clone with an empty HOME took 3,169 s on 8 cores
+(commit d94878f), which misses the budget of 30 minutes (signoff/pending):
+pytest 230 s, the core's configuration under two minutes, and the filter's
+spec rows 2,125 s and its faults 723 s. The extracted banked core holds
+2.4 times the devices of the core before the banks, and the three
+mismatch benches (mc, pads_mc and bands_mc, 40 runs each) took 46 % of the
+simulation time, top and thd most of the rest. Every fault is bound to the
+shortest row that catches it, so only the tap cross reruns the top
+transient, at typical alone.
 
 ## 4. Layout of the repository
 
