@@ -2,7 +2,8 @@ ctrl_seq: ppf_ctrl alone through d_cosim on the top bench's frames
 * ---------------------------------------------------------------------------
 * ctrl_seq.sp  controller alone on the top bench's frames
 * ---------------------------------------------------------------------------
-* sdo.txt is judged by python3 bench/frames.py check.
+* python3 bench/frames.py controller judges sdo.txt, the readback, and
+* pins.txt, the level of every output pin ahead of each frame.
 
 .include spice/ppf_ctrl_cosim.spice
 .include bench/top_frames.inc
@@ -54,10 +55,17 @@ cband23 band23 0 100f
 .tran 1n {frames_stop}
 
 .control
-save v(sdo)
+save v(sdo) v(swap) v(sel1) v(sel2) v(sel3) v(trim0) v(trim1) v(trim2) v(trim3)
++ v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7)
++ v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15)
++ v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata sdo.txt v(sdo)
+wrdata pins.txt v(swap) v(sel1) v(sel2) v(sel3) v(trim0) v(trim1) v(trim2) v(trim3)
++ v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7)
++ v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15)
++ v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23)
 .endc
 .end

@@ -16,7 +16,11 @@ from typing import NamedTuple
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "rtl"))
+import band_decode  # noqa: E402
+
 INCLUDE = HERE / "top_frames.inc"
+BAND_TABLE = band_decode.TABLE
 TABLE = HERE / "top_frames.csv"
 WRITER = "python3 bench/frames.py write"
 
@@ -348,30 +352,40 @@ def table_windows(path, band=0):
     return chosen
 
 
-def read_wrdata(path):
-    """Time and v(sdo) columns of an ngspice wrdata file with vector names."""
+def read_wrdata(path, names=("v(sdo)",)):
+    """Time and the named columns of an ngspice wrdata file with vector names;
+    one column comes back as a vector, more as an array of rows."""
+    header = ["time", *names]
     try:
         lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
     except OSError as error:
         raise CheckError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or [word.lower() for word in lines[0].split()] != ["time", "v(sdo)"]:
-        raise CheckError(f"{path}: the first line is not the header 'time v(sdo)'")
+    if not lines or [word.lower() for word in lines[0].split()] != header:
+        raise CheckError(f"{path}: the first line is not the header '{' '.join(header)}'")
     values = []
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
         try:
-            pair = [float(word) for word in words]
+            row = [float(word) for word in words]
         except ValueError:
-            pair = []
-        if len(pair) != 2 or not all(map(math.isfinite, pair)):
-            raise CheckError(f"{path}, line {number}: '{line.strip()}' is not two numbers")
-        values.append(pair)
+            row = []
+        if len(row) != len(header) or not all(map(math.isfinite, row)):
+            raise CheckError(f"{path}, line {number}: '{line.strip()}' is not {len(header)} numbers")
+        values.append(row)
     if len(values) < 2:
         raise CheckError(f"{path} holds fewer than two points")
     data = np.array(values)
     if np.any(np.diff(data[:, 0]) < 0):
         raise CheckError(f"{path}: time runs backwards")
-    return data[:, 0], data[:, 1]
+    return data[:, 0], (data[:, 1] if len(names) == 1 else data[:, 1:])
+
+
+def read_level(value, vdd):
+    """0 or 1 of a pin, or None within vdd/4 of vdd/2, where the output
+    bridge shows an unknown."""
+    if abs(value - vdd / 2) < vdd / 4:
+        return None
+    return int(value > vdd / 2)
 
 
 def readback_errors(wave, vdd, table=TABLE, report=sys.stderr):
@@ -388,9 +402,72 @@ def readback_errors(wave, vdd, table=TABLE, report=sys.stderr):
         if not time[0] <= when <= time[-1]:
             raise CheckError(f"{wave} covers {time[0]:g} to {time[-1]:g} s, not the sample at {when:g} s")
         value = float(np.interp(when, time, volts))
-        if int(value > vdd / 2) != level or abs(value - vdd / 2) < vdd / 4:
+        if read_level(value, vdd) != level:
             errors += 1
             print(f"frame {frame} {name} at {when:g} s reads {value:.3f} V, expected {level}", file=report)
+    return errors
+
+
+# ---------------------------------------------------------------------------
+# Controller pins
+# ---------------------------------------------------------------------------
+
+PINS = ("swap", "sel1", "sel2", "sel3") + tuple(f"trim{bit}" for bit in range(4)) \
+    + tuple(f"band{bit}" for bit in range(24))
+
+
+def pin_levels(state, bands):
+    """Levels of PINS in a controller state: swap, the one sel line of the
+    tap, the TRIM bits and band_en of the band table's row."""
+    state = State(*state)
+    row = bands[state.band]
+    enables = [int(bit) for element in band_decode.ELEMENTS for bit in row[element]]
+    if len(enables) != len(PINS) - 8:
+        raise CheckError(f"the band table gives {len(enables)} band lines, the controller has {len(PINS) - 8}")
+    return [state.swap] + [int(state.tap == tap) for tap in (1, 2, 3)] \
+        + [state.trim >> bit & 1 for bit in range(4)] + enables
+
+
+def pin_samples(path):
+    """(frame, time, state) of the pins: the state before each frame, read a
+    clock period ahead of its csn, and the last frame's state at the end."""
+    rows = read_table(path)
+    try:
+        frames = [(row["frame"], float(row["start_s"]), int(row["value"], 16))
+                  for row in rows if row["kind"] == "frame"]
+        stop = [float(row["start_s"]) for row in rows if row["kind"] == "stop"]
+    except (KeyError, TypeError, ValueError):
+        raise CheckError(f"{path}: a frame or stop row is garbled") from None
+    if not frames or len(stop) != 1:
+        raise CheckError(f"{path} holds no frames or not one stop row")
+    lead = PERIOD / 1e12
+    found, state = [], State(0, 0)
+    for frame, start, byte in frames:
+        found.append((f"before frame {frame}", start - lead, state))
+        state = execute(state, byte)
+    found.append(("at the end", stop[0] - lead, state))
+    return found
+
+
+def pin_errors(wave, vdd, table=TABLE, bands=BAND_TABLE, report=sys.stderr):
+    """Count the controller's pins that miss the level of the frames sent so
+    far, an unknown counting as a miss of either level."""
+    if not vdd > 0:
+        raise CheckError(f"vdd must be positive, not {vdd}")
+    try:
+        rows = band_decode.read_table(bands)
+    except band_decode.BandTableError as error:
+        raise CheckError(str(error)) from None
+    time, volts = read_wrdata(wave, tuple(f"v({pin})" for pin in PINS))
+    errors = 0
+    for label, when, state in pin_samples(table):
+        if not time[0] <= when <= time[-1]:
+            raise CheckError(f"{wave} covers {time[0]:g} to {time[-1]:g} s, not the sample at {when:g} s")
+        for column, (pin, level) in enumerate(zip(PINS, pin_levels(state, rows))):
+            value = float(np.interp(when, time, volts[:, column]))
+            if read_level(value, vdd) != level:
+                errors += 1
+                print(f"{pin} {label} at {when:g} s reads {value:.3f} V, expected {level}", file=report)
     return errors
 
 
@@ -412,6 +489,14 @@ def main(arguments=None):
     checking.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"),
                           help="supply of the run in volts (default $SIGNOFF_VDD)")
     checking.add_argument("--table", type=Path, default=TABLE)
+    pins = commands.add_parser("controller", help="readback of RUN_DIR/sdo.txt and the pins of RUN_DIR/pins.txt, "
+                                                  "as counts of errors")
+    pins.add_argument("run_dir", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                      help="folder holding sdo.txt and pins.txt (default $SIGNOFF_DIR)")
+    pins.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"),
+                      help="supply of the run in volts (default $SIGNOFF_VDD)")
+    pins.add_argument("--table", type=Path, default=TABLE)
+    pins.add_argument("--bands", type=Path, default=BAND_TABLE, help="band table of the decode")
     listing = commands.add_parser("windows", help="print each measurement window: tap, swap, start and stop in seconds")
     listing.add_argument("--table", type=Path, default=TABLE)
     listing.add_argument("--band", type=int, choices=BAND_CODES, default=0, metavar="SETTING",
@@ -428,6 +513,20 @@ def main(arguments=None):
             return 2
         for tap, swap, start, stop in found:
             print(f"{tap} {swap} {start:.10g} {stop:.10g}")
+    elif options.command == "controller":
+        # Both counts print, and the exit is 0, whenever they could be read:
+        # the rows judge the counts.
+        try:
+            if options.run_dir is None or options.vdd is None:
+                raise CheckError("controller needs RUN_DIR and --vdd (or SIGNOFF_DIR and SIGNOFF_VDD)")
+            folder, vdd = Path(options.run_dir), float(options.vdd)
+            found = {"readback_errors": readback_errors(folder / "sdo.txt", vdd, options.table),
+                     "pin_errors": pin_errors(folder / "pins.txt", vdd, options.table, options.bands)}
+        except CheckError as error:
+            print(f"frames.py: {error}", file=sys.stderr)
+            return 2
+        for name, count in found.items():
+            print(f"{name} = {count}")
     else:
         try:
             if options.run_dir is None or options.vdd is None:

@@ -176,9 +176,10 @@ def control(breaks, vdd, settings=None):
     if settings is None:
         return cmds + injections(breaks, vdd, "")
 
-    # The trim search set the code by alterparam, so it outlives reset.
+    # The band lines move by alter (bench/band_set.inc), which keeps the
+    # code found and every other level of the circuit.
     for setting in settings:
-        cmds += [f"alterparam band_setting = {setting}", "reset"]
+        cmds += ["setplot const", f"let band_now = {setting}", ".include bench/band_set.inc"]
         cmds += injections(breaks, vdd, f"setting{setting}_")
     return cmds
 

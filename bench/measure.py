@@ -296,8 +296,12 @@ def measure_ac(folder):
 
 
 def measure_mc(folder):
+    """One mismatch sample (bench/mc.sp): the response with irr_pass, the pads
+    with function_pass and the narrow settings with band_pass."""
     figures = measure_ac(folder)
     figures["irr_pass"] = 1.0 if figures["irr_min_db"] >= IRR_PASS_DB else 0.0
+    figures.update(measure_pads_mc(folder))
+    figures.update(measure_bands_mc(folder))
     return figures
 
 
@@ -802,10 +806,9 @@ def measure_loops(folder):
 # Command line
 # ---------------------------------------------------------------------------
 
-KINDS = ("ac", "mc", "bands", "bands_mc", "codes", "pads", "pads_mc", "thd", "noise", "startup", "top", "loops",
+KINDS = ("ac", "mc", "bands", "codes", "pads", "thd", "noise", "startup", "top", "loops",
          "plot")
-FOLDER_ONLY = {"ac": measure_ac, "mc": measure_mc, "bands": measure_bands, "bands_mc": measure_bands_mc,
-               "pads": measure_pads, "pads_mc": measure_pads_mc,
+FOLDER_ONLY = {"ac": measure_ac, "mc": measure_mc, "bands": measure_bands, "pads": measure_pads,
                "noise": measure_noise,
                "startup": measure_startup, "loops": measure_loops}
 

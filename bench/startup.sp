@@ -38,8 +38,9 @@ foreach setting 0 1
     alterparam ramp = $run
     reset
     * 12 us resolves a settling time of up to 11 us, past the 10 us limit,
-    * since the figure is read against the last 1 us.
-    tran 5n 12u 0 5n uic
+    * since the figure is read against the last 1 us. A 10 ns step moved
+    * the figures by at most 0.6 ns against 5 ns at ss_m20C_1v08.
+    tran 10n 12u 0 10n uic
     linearize v(vcm) v(xdut.y1_0) v(xdut.y1_90) v(xdut.y1_180) v(xdut.y1_270)
     + v(xdut.y2_0) v(xdut.y2_90) v(xdut.y2_180) v(xdut.y2_270)
     + v(out0) v(out90) v(out180) v(out270)

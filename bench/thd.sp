@@ -57,8 +57,10 @@ foreach setting 0 1
   * The outputs settle with the lowest pole, about 0.75 us at ss_m20C_1v08
   * in setting 0 and 0.78 us at nominal RC in setting 1, and drift 0.28 mV
   * over a window at 4 to 6 us in setting 0. Over the window at 10 to 12 us
-  * they drifted less than 1 uV in either setting at ss_m20C_1v08.
-  tran 1n 12u 0 1n
+  * they drifted less than 1 uV in either setting at ss_m20C_1v08. A 2 ns
+  * step holds 250 points a period; against 1 ns it moved thd_dbc by
+  * 0.0003 dB at ss_m20C_1v08 (-41.1218 against -41.1215) in half the time.
+  tran 2n 12u 0 2n
 
   * swing at the inner stage outputs, against the 250 mV peak budget
   let inner_peak = 0

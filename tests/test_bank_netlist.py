@@ -239,6 +239,7 @@ def test_written_core_and_band_sources_are_current(banks, settings):
     table, _ = settings
     assert (ROOT / "spice" / "core.spice").read_text() == bank_netlist.core_text(banks)
     assert (ROOT / "bench" / "band_lines.inc").read_text() == bank_netlist.band_lines_text(banks, table)
+    assert (ROOT / "bench" / "band_set.inc").read_text() == bank_netlist.band_set_text(banks, table)
 
 
 @pytest.mark.parametrize("setting", range(5))
@@ -256,3 +257,18 @@ def test_band_sources_give_the_table_levels(banks, settings, setting):
             levels[int(match.group(1))] = int(eval(condition))
     assert [levels[bit] for bit in range(len(levels))] == bank_trial.band_bits(table[setting])
 
+
+
+@pytest.mark.parametrize("setting", range(5))
+def test_band_control_lines_give_the_table_levels(banks, settings, setting):
+    """Each line's composed levels, indexed by the setting, against the band
+    bits that the decode package drives, and every line altered once."""
+    sys.path.insert(0, str(ROOT / "bench"))
+    import bank_trial
+    table, _ = settings
+    text = bank_netlist.band_set_text(banks, table)
+    levels = {int(bit): [int(value) for value in values.split()]
+              for bit, values in re.findall(r"^compose band_on(\d+) values ((?:[01] ?)+)$", text, re.MULTILINE)}
+    altered = re.findall(r"^alter vband(\d+) dc = band_vdd \* band_on\1\[band_now\]$", text, re.MULTILINE)
+    assert sorted(map(int, altered)) == list(range(len(levels)))
+    assert [levels[bit][setting] for bit in range(len(levels))] == bank_trial.band_bits(table[setting])

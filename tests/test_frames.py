@@ -435,3 +435,124 @@ def test_windows_of_a_setting_without_any_fail(tmp_path):
     assert done.returncode == 2 and done.stdout == "" and "BAND setting 3" in done.stderr
     done = subprocess.run([sys.executable, SCRIPT, "windows", "--band", "5"], capture_output=True, text=True)
     assert done.returncode == 2 and done.stdout == ""
+
+
+# ---------------------------------------------------------------------------
+# Controller pins
+# ---------------------------------------------------------------------------
+# The committed table's states ahead of each frame, by hand from the frame
+# list of bench/top_frames.inc: taps 0 0 1 2 3 3 1 2 2 0 3 3 3 and 3 at the
+# end; BAND 2 from the sample ahead of frame 9 on.
+
+TABLE = ROOT / "bench" / "top_frames.csv"
+TAPS_AHEAD = [0, 0, 1, 2, 3, 3, 1, 2, 2, 0, 3, 3, 3, 3]
+
+
+def write_pins(folder, vdd=1.2, change=None, table=TABLE):
+    """pins.txt and sdo.txt holding the expected levels at every sample;
+    change(label, pin, level) may give another level in volts."""
+    rows = []
+    bands = frames.band_decode.read_table(frames.BAND_TABLE)
+    for label, when, state in frames.pin_samples(table):
+        volts = []
+        for pin, level in zip(frames.PINS, frames.pin_levels(state, bands)):
+            wanted = vdd * level
+            volts.append(wanted if change is None else change(label, pin, level, wanted))
+        rows += [(when - 1e-9, volts), (when + 1e-9, volts)]
+    lines = ["time " + " ".join(f"v({pin})" for pin in frames.PINS)]
+    lines += [f"{time:.12e} " + " ".join(f"{value:.6e}" for value in volts) for time, volts in rows]
+    (Path(folder) / "pins.txt").write_text("\n".join(lines) + "\n")
+    sdo = ["time v(sdo)"] + [f"{time:.12e} {vdd * level:.6e}" for _, _, time, level in frames.expected_samples(table)
+                             for time in (time - 1e-9, time + 1e-9)]
+    (Path(folder) / "sdo.txt").write_text("\n".join(sdo) + "\n")
+
+
+def controller(folder, vdd="1.2"):
+    arguments = [sys.executable, SCRIPT, "controller", folder, "--vdd", vdd, "--table", TABLE]
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run(arguments, capture_output=True, text=True, cwd=folder, env=environment)
+    found = dict(re.findall(r"^(\w+) = (\d+)$", done.stdout, re.MULTILINE))
+    return done.returncode, {name: int(value) for name, value in found.items()}, done.stderr
+
+
+def test_pin_samples_follow_the_frames():
+    samples = frames.pin_samples(TABLE)
+    assert [state.tap for _, _, state in samples] == TAPS_AHEAD
+    assert [state.band for _, _, state in samples] == [0] * 8 + [2] * 6
+    assert samples[0][2] == frames.State(0, 0, frames.TRIM_NOMINAL, 0, 0)
+
+
+def test_pin_levels_of_a_state():
+    bands = frames.band_decode.read_table(frames.BAND_TABLE)
+    levels = frames.pin_levels(frames.State(1, 2, 0b1010, 3), bands)
+    assert levels[:8] == [1, 0, 1, 0, 0, 1, 0, 1]
+    assert levels[8:] == [int(bit) for element in frames.band_decode.ELEMENTS for bit in bands[3][element]]
+
+
+def test_controller_passes_the_right_levels(tmp_path):
+    write_pins(tmp_path)
+    assert controller(tmp_path) == (0, {"readback_errors": 0, "pin_errors": 0}, "")
+
+
+def test_controller_counts_crossed_sel_lines(tmp_path):
+    # sel1 and sel2 swapped: both are wrong wherever tap 1 or tap 2 is on
+    crossed = {"sel1": "sel2", "sel2": "sel1"}
+    bands = frames.band_decode.read_table(frames.BAND_TABLE)
+    states = {label: state for label, _, state in frames.pin_samples(TABLE)}
+
+    def cross(label, pin, level, wanted):
+        if pin not in crossed:
+            return wanted
+        other = frames.PINS.index(crossed[pin])
+        return 1.2 * frames.pin_levels(states[label], bands)[other]
+
+    write_pins(tmp_path, change=cross)
+    code, counts, report = controller(tmp_path)
+    assert code == 0
+    assert counts == {"readback_errors": 0, "pin_errors": 2 * sum(tap in (1, 2) for tap in TAPS_AHEAD)}
+    assert counts["pin_errors"] == 10
+    assert "sel1 before frame 3" in report
+
+
+def test_controller_counts_a_band_line_stuck_at_setting_0(tmp_path):
+    bands = frames.band_decode.read_table(frames.BAND_TABLE)
+    line = next(bit for bit, (zero, two) in enumerate(zip(frames.pin_levels(frames.State(0, 0), bands),
+                                                          frames.pin_levels(frames.State(0, 0, band=2), bands)))
+                if zero != two)
+    stuck = frames.PINS[line]
+    write_pins(tmp_path, change=lambda label, pin, level, wanted:
+               1.2 * frames.pin_levels(frames.State(0, 0), bands)[line] if pin == stuck else wanted)
+    assert controller(tmp_path)[1]["pin_errors"] == 6
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_controller_counts_an_unknown_of_either_level(tmp_path, level):
+    def unknown(label, pin, expected, wanted):
+        return 0.6 if (label, pin) == ("before frame 5", "trim1" if level else "trim0") else wanted
+    write_pins(tmp_path, change=unknown)
+    assert controller(tmp_path)[1]["pin_errors"] == 1
+
+
+def test_controller_without_pins_file_fails(tmp_path):
+    write_pins(tmp_path)
+    (tmp_path / "pins.txt").unlink()
+    code, counts, report = controller(tmp_path)
+    assert (code, counts) == (2, {})
+    assert "pins.txt" in report
+
+
+@pytest.mark.parametrize("old, new", [("v(sel2)", "v(sel9)"), ("\n", "\nnot a number\n")])
+def test_controller_garbled_pins_file_fails(tmp_path, old, new):
+    write_pins(tmp_path)
+    path = tmp_path / "pins.txt"
+    path.write_text(path.read_text().replace(old, new, 1))
+    assert controller(tmp_path)[:2] == (2, {})
+
+
+def test_controller_pins_short_of_the_run_fail(tmp_path):
+    write_pins(tmp_path)
+    path = tmp_path / "pins.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[:-4]) + "\n")
+    code, counts, report = controller(tmp_path)
+    assert (code, counts) == (2, {})
+    assert "not the sample" in report

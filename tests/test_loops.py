@@ -146,15 +146,17 @@ def test_known_loop_gain(tmp_path):
     assert abs(loop[0].imag) < 0.05
 
 
-def test_every_setting_runs_each_loop_after_its_reset():
+def test_every_setting_runs_each_loop_after_its_band_lines():
     breaks = [("stage1_0", "xdut.xcore.xstage1", "xdut.xcore.xstage1.n0"), ("replica", "xdut.xreplica", "vcm")]
     commands = loops.control(breaks, 1.2, loops.BAND_SETTINGS)
-    settings = [line for line in commands if line.startswith("alterparam band_setting")]
-    assert settings == [f"alterparam band_setting = {setting}" for setting in range(5)]
+    settings = [line for line in commands if line.startswith("let band_now")]
+    assert settings == [f"let band_now = {setting}" for setting in range(5)]
+    assert "reset" not in commands
     for setting in range(5):
-        start = commands.index(f"alterparam band_setting = {setting}")
-        assert commands[start + 1] == "reset"
-        stop = commands.index(f"alterparam band_setting = {setting + 1}") if setting < 4 else len(commands)
+        start = commands.index(f"let band_now = {setting}")
+        assert commands[start - 1:start + 2] == ["setplot const", f"let band_now = {setting}",
+                                                 ".include bench/band_set.inc"]
+        stop = commands.index(f"let band_now = {setting + 1}") if setting < 4 else len(commands)
         written = [line for line in commands[start:stop] if line.startswith("wrdata")]
         assert written == [f"wrdata loop_setting{setting}_stage1_0.txt tv ti",
                            f"wrdata loop_setting{setting}_replica.txt tv ti"]
@@ -168,5 +170,5 @@ def test_every_setting_runs_each_loop_after_its_reset():
 
 def test_without_settings_no_band_is_set():
     commands = loops.control([("stage1_0", "x1", "x1.n0")], 1.2)
-    assert not [line for line in commands if "band_setting" in line or line == "reset"]
+    assert not [line for line in commands if "band" in line or line == "reset"]
     assert "wrdata loop_stage1_0.txt tv ti" in commands

@@ -275,16 +275,45 @@ def test_ac_unequal_sweeps_fail(tmp_path):
         measure.measure_ac(tmp_path)
 
 
+def write_sample(folder, irr_offset=0, pad_irr_db=None, band_irr_db=None):
+    """The files of one mismatch sample of bench/mc.sp: response, pads and narrow settings."""
+    write_ac(folder, 0 * FREQ, 45 + irr_offset - 10 * np.log10(FREQ / 1e6))
+    write_pads(folder, pad_irr_db)
+    write_bands(folder, irr_db=band_irr_db)
+
+
 @pytest.mark.parametrize("offset, passed", [(0, 1), (-6, 0)])
 def test_mc_pass_flag(tmp_path, offset, passed):
-    write_ac(tmp_path, 0 * FREQ, 45 + offset - 10 * np.log10(FREQ / 1e6))
+    write_sample(tmp_path, irr_offset=offset)
     figures = measure.measure_mc(tmp_path)
     assert figures["irr_min_db"] == pytest.approx(45 + offset - 10 * math.log10(13), abs=0.01)
     assert figures["irr_pass"] == passed
 
 
+@pytest.mark.parametrize("reading, band_db, passes", [(36.0, 39.0, (1.0, 1.0)), (34.0, 39.0, (0.0, 1.0)),
+                                                      (36.0, 34.0, (1.0, 0.0))])
+def test_mc_flags_each_from_its_own_run(tmp_path, reading, band_db, passes):
+    """function_pass from the pads' tap 3 and band_pass from the narrow
+    settings, each moved alone, beside the response's irr_pass."""
+    write_sample(tmp_path, pad_irr_db={3: reading}, band_irr_db=lambda setting, freq: band_db + 0 * freq)
+    figures = measure.measure_mc(tmp_path)
+    assert (figures["function_pass"], figures["band_pass"]) == passes
+    assert figures["tap3_irr_pad_db"] == pytest.approx(reading, abs=1e-4)
+    assert figures["setting2_irr_min_db"] == pytest.approx(band_db, abs=1e-4)
+    assert figures["irr_error_db"] == pytest.approx(abs(reading - PAD_DIRECT_DB[3]), abs=1e-4)
+    assert figures["irr_pass"] == 1.0
+
+
+@pytest.mark.parametrize("name", ["ac_neg.txt", "pads_tap2_swap.txt", "bands_3_pos.txt"])
+def test_mc_missing_file_of_any_run_fails(tmp_path, name):
+    write_sample(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(measure.MeasureError, match="not found"):
+        measure.measure_mc(tmp_path)
+
+
 # ---------------------------------------------------------------------------
-# bands and bands_mc
+# bands, and the narrow settings of a mismatch sample
 # ---------------------------------------------------------------------------
 
 NARROW = {1: (0.5e6, 1.5e6), 2: (1e6, 3e6), 3: (2e6, 6e6), 4: (4e6, 12e6)}
@@ -438,21 +467,29 @@ def test_bands_mc_pass_at_most_one(tmp_path):
 
 
 def test_cli_bands_missing_file_prints_no_figure(tmp_path):
-    write_bands(tmp_path)
+    write_sample(tmp_path)
     (tmp_path / "bands_2_neg.txt").unlink()
-    for kind in ("bands", "bands_mc"):
+    for kind in ("bands", "mc"):
         code, figures, error = run_cli(kind, tmp_path)
         assert code == 1
         assert figures == {}
         assert "not found" in error
 
 
-def test_cli_bands_mc_from_signoff_dir(tmp_path):
-    write_bands(tmp_path, irr_db=lambda setting, freq: 39 + 0 * freq)
-    code, figures, _ = run_cli("bands_mc", env_dir=tmp_path)
+def test_cli_mc_from_signoff_dir(tmp_path):
+    write_sample(tmp_path, band_irr_db=lambda setting, freq: 39 + 0 * freq)
+    code, figures, _ = run_cli("mc", env_dir=tmp_path)
     assert code == 0
-    assert figures["band_pass"] == 1.0
+    assert (figures["irr_pass"], figures["function_pass"], figures["band_pass"]) == (1.0, 1.0, 1.0)
     assert figures["setting3_irr_min_db"] == pytest.approx(39, abs=1e-4)
+
+
+@pytest.mark.parametrize("kind", ["bands_mc", "pads_mc"])
+def test_cli_kinds_of_the_merged_mismatch_bench_are_gone(tmp_path, kind):
+    write_sample(tmp_path)
+    code, figures, error = run_cli(kind, tmp_path)
+    assert (code, figures) == (2, {})
+    assert "invalid choice" in error
 
 
 # ---------------------------------------------------------------------------
@@ -1495,9 +1532,9 @@ def test_cli_folder_argument(tmp_path):
 
 def test_cli_folder_from_environment(tmp_path):
     write_ac(tmp_path, 0 * FREQ, 40 + 0 * FREQ)
-    code, figures, _ = run_cli("mc", env_dir=tmp_path)
+    code, figures, _ = run_cli("ac", env_dir=tmp_path)
     assert code == 0
-    assert figures["irr_pass"] == 1
+    assert figures["irr_min_db"] == pytest.approx(40, abs=1e-4)
 
 
 def test_cli_without_folder_fails():
@@ -1690,9 +1727,9 @@ def deck_values(deck, pattern):
 
 
 def test_bands_deck_sweeps_each_band_measured():
-    lows = deck_values("bands.sp", r"^compose band_low\s+values (.+)$")
-    highs = deck_values("bands.sp", r"^compose band_high\s+values (.+)$")
-    settings = deck_values("bands.sp", r"^foreach setting (.+)$")
+    lows = deck_values("band_sweeps.inc", r"^compose band_low\s+values (.+)$")
+    highs = deck_values("band_sweeps.inc", r"^compose band_high\s+values (.+)$")
+    settings = deck_values("band_sweeps.inc", r"^foreach setting (.+)$")
     assert settings == list(measure.NARROW_BANDS_HZ)
     assert list(zip(lows, highs)) == list(measure.NARROW_BANDS_HZ.values())
 
