@@ -157,7 +157,23 @@ plots:
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-test: pytest signoff
+# pytest and the sign-off run of every configuration side by side, each
+# into its own log under build/, printed in turn once all have ended. The
+# filter's run keeps the cores busy, and pytest and the core's run, which
+# are mostly one process at a time, fill the gaps. Any failure fails test.
+TEST_LOGS := build/test/pytest.log $(patsubst signoff/%.toml,build/test/%.log,$(CONFIGS))
+
+test: all
+	cat signoff/pending
+	rm -rf build/test && mkdir -p build/test
+	@pids=""; \
+	$(PYTHON) -m pytest -q design/tests tests > build/test/pytest.log 2>&1 & pids="$$pids $$!"; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in $(TEST_LOGS); do echo "== $$log"; cat $$log; done; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q design/tests tests

@@ -38,6 +38,7 @@ FIRST_FRAME   = 2500 * NS
 SLOT          = 1 * US
 CSN_RISE      = 850 * NS
 SETTLE        = 4 * US
+STEP_SETTLE   = 1 * US
 WINDOW        = 2 * US
 BAND_WAIT     = 8 * US
 SOURCE_OHMS   = 100
@@ -173,8 +174,11 @@ def sequence(trim=TRIM_NOMINAL):
 def schedule(trim=TRIM_NOMINAL):
     """Frames and windows of a run. A frame without a window is followed by
     the next one at once, so the TRIM write settles with the SET after it.
-    A window with a tap on opens at least BAND_WAIT after the slot of the
-    last BAND write and reads that setting; with the pads off it reads none."""
+    A window opens SETTLE after its frame's slot, or STEP_SETTLE after a
+    STEP, which moves only the tap on the pads and leaves the filter as it
+    was (the datasheet's waits). A window with a tap on opens at least
+    BAND_WAIT after the slot of the last BAND write and reads that setting;
+    with the pads off it reads none."""
     steps = sequence(trim)
     frames, windows, state, time = [], [], State(0, 0), FIRST_FRAME
     band_written = None
@@ -186,7 +190,7 @@ def schedule(trim=TRIM_NOMINAL):
         if byte >> 3 == BAND_WRITE:
             band_written = time
         if measured:
-            time += SETTLE
+            time += STEP_SETTLE if byte == command_byte(STEP) else SETTLE
             if band_written is not None and state.tap:
                 time = max(time, band_written + BAND_WAIT)
             windows.append(Window(state.tap, state.swap, number, time, time + WINDOW,

@@ -104,10 +104,11 @@ Serial clock sclk                                         10           MHz
 The sources must ride on vcm, which lies between 0.49 and 0.60 V over the
 corners (inverter bench, schematic). The IP has no power-on reset, so
 rst_n must be held low until the supply has settled. The filter's outputs
-settle within 1 us of a 1 us supply ramp (section 4). After a command of
-the test mode or a TRIM write, readings at the pads must wait 4 us for the
-slowest pole to settle. The trim code of each die must be written after
-every reset (section 6).
+settle within 1 us of a 1 us supply ramp (section 4). After SET, CLEAR or
+a TRIM write, readings at the pads must wait 4 us for the slowest pole to
+settle. STEP moves only the tap on the pads and leaves the filter as it
+was, so readings after it wait 1 us. The trim code of each die must be
+written after every reset (section 6).
 
 4. Electrical characteristics
 =============================

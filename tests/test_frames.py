@@ -120,11 +120,14 @@ def test_reset_clock_and_frame_timing():
     assert np.diff(edges, axis=1) == pytest.approx(100e-9)
     # SET follows the TRIM write in the next 1 us slot, CLEAR the BAND write
     # and NOP the PAGE select; every other frame waits at least 4 us after
-    # the eighth bit of the one before
+    # the eighth bit of the one before, or 1 us after a STEP, and 2 us of
+    # window more
     following = [1, 8, 12]
     assert starts[following] - starts[[index - 1 for index in following]] == pytest.approx(1e-6)
-    waiting = [index for index in range(2, 13) if index not in following]
-    assert np.all(starts[waiting] - edges[[index - 1 for index in waiting], -1] >= 4e-6)
+    after_step = [3, 4, 6, 7]
+    assert np.all(starts[after_step] - edges[[index - 1 for index in after_step], -1] >= 3e-6)
+    waiting = [index for index in range(2, 13) if index not in following + after_step]
+    assert np.all(starts[waiting] - edges[[index - 1 for index in waiting], -1] >= 6e-6)
 
 
 def test_windows_cover_every_tap_with_both_swaps():
@@ -133,21 +136,23 @@ def test_windows_cover_every_tap_with_both_swaps():
     assert [(window.tap, window.swap, window.band) for window in plan.windows] == [
         (1, 0, 0), (2, 0, 0), (3, 0, 0), (3, 1, 0), (1, 1, 0), (2, 1, 0), (0, 0, 0), (3, 0, 2), (3, 1, 2)]
     for window in plan.windows:
-        # exactly four periods of 2 MHz, at least 4 us after the command
+        # exactly four periods of 2 MHz, at least 4 us after the command, or
+        # 1 us after a STEP, which moves only the tap
         assert (window.stop - window.start) / 1e12 == pytest.approx(4 / 2e6)
         frame = plan.frames[window.frame - 1]
         assert (frame.after.swap, frame.after.tap) == (window.swap, window.tap)
-        assert window.start - frames.rising_edge(frame, 7) >= 4e-6 * 1e12
+        wait = 1e-6 if frame.label == "STEP" else 4e-6
+        assert window.start - frames.rising_edge(frame, 7) >= wait * 1e12
         later = [other.start for other in plan.frames[window.frame:]]
         assert window.stop <= min(later, default=plan.stop)
     printed = subprocess.run([sys.executable, SCRIPT, "windows"], capture_output=True, text=True, check=True)
     assert printed.stdout.splitlines() == [
-        "1 0 8.5e-06 1.05e-05", "2 0 1.55e-05 1.75e-05", "3 0 2.25e-05 2.45e-05",
-        "3 1 2.95e-05 3.15e-05", "1 1 3.65e-05 3.85e-05", "2 1 4.35e-05 4.55e-05",
-        "0 0 5.15e-05 5.35e-05"]
+        "1 0 8.5e-06 1.05e-05", "2 0 1.25e-05 1.45e-05", "3 0 1.65e-05 1.85e-05",
+        "3 1 2.35e-05 2.55e-05", "1 1 2.75e-05 2.95e-05", "2 1 3.15e-05 3.35e-05",
+        "0 0 3.95e-05 4.15e-05"]
     printed = subprocess.run([sys.executable, SCRIPT, "windows", "--band", "2"], capture_output=True, text=True,
                              check=True)
-    assert printed.stdout.splitlines() == ["3 0 5.85e-05 6.05e-05", "3 1 6.55e-05 6.75e-05"]
+    assert printed.stdout.splitlines() == ["3 0 4.65e-05 4.85e-05", "3 1 5.35e-05 5.55e-05"]
 
 
 def test_band_windows_wait_for_the_band_write():
@@ -307,7 +312,7 @@ def test_check_fails_without_a_whole_waveform(tmp_path, case):
 
 
 # hand-worked readback of the tap schedule, frame starts in us
-TAP_STARTS = [2.5, 3.5, 10.5, 17.5, 24.5, 31.5, 38.5, 45.5, 46.5, 53.5, 60.5, 67.5, 68.5]
+TAP_STARTS = [2.5, 3.5, 10.5, 14.5, 18.5, 25.5, 29.5, 33.5, 34.5, 41.5, 48.5, 55.5, 56.5]
 TAP_READBACK = [0x30, 0x30, 0x32, 0x34, 0x36, 0x37, 0x33, 0x35, 0x35, 0x30, 0x36, 0x37, 0x02]
 
 
@@ -326,7 +331,7 @@ def write_sdo(path, readback=TAP_READBACK, vdd=1.2):
             begin = start * 1e-6 + bit * 100e-9
             points += [(begin + 5e-9, level), (begin + 95e-9, level)]
         points.append((start * 1e-6 + 805e-9, 0.0))
-    points.append((69.6e-6, 0.0))
+    points.append((57.6e-6, 0.0))
     lines = [" time            v(sdo)"] + [f" {time:.8e}  {volts:.8e} " for time, volts in points]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -406,7 +411,7 @@ def windows(table):
 @pytest.mark.parametrize("old, new", [
     ("window,2,tap=1 swap=0,8.5e-06", "window,2,tap=one swap=0,8.5e-06"),
     ("window,2,tap=1 swap=0,8.5e-06,1.05e-05", "window,2,tap=1 swap=0,8.5e-06,"),
-    ("window,3,tap=2 swap=0,1.55e-05", "window,3,tap=2 swap=0,9.5e-06"),
+    ("window,3,tap=2 swap=0,1.25e-05", "window,3,tap=2 swap=0,9.5e-06"),
     ("kind,frame,name", "sort,frame,name"),
     ("tap=3 swap=0 band=2", "tap=3 swap=0 band=7"),
 ])
