@@ -1006,3 +1006,69 @@ Distortion in setting 1
   -50.86 dBc in setting 0 (thd, extracted core). The nodal model predicted
   the swing (218 mV). No change was made, since the row is met at both slow
   corners.
+
+15. Sign-off time
+=================
+
+With the banks, CI took 3,169 s on 8 cores against the 30 minutes of the
+plan. The filter's benches are throughput-bound: the run keeps every core
+busy, so its time is the sum of the runs' times over eight. Each cause
+below was found by timing one bench at one corner (``signoff sim
+signoff/hinvpolyphase.toml BENCH --corner NAME -j 1``); every fix keeps the
+rows, the corners, the sample count and the design as they were.
+
+Operating points took most of every AC bench
+  Every AC point of a trim search is a new operating point, and on the
+  extracted core each took 0.7 to 1.5 s, most of it in a plain Newton start
+  that ran out of its 100 iterations at most codes before gmin stepping
+  took over. noopiter in the configuration's [spice] options starts with
+  gmin stepping. One mismatch sample of the mc deck at ss_m20C_1v08 took
+  19 s against 31 s, and its output files were identical.
+
+Each mismatch sample was searched three times
+  mc, pads_mc and bands_mc each ran the 40 samples, and each trimmed every
+  sample for itself, so every sample's search ran three times, with the
+  netlist read and the circuit built each time. bench/mc.sp runs the
+  response, the pads and the narrow settings of a sample after one search,
+  as the part is trimmed once; bench/measure.py mc prints the figures of
+  all three. Two samples at ss_m20C_1v08 gave the same figures, to the
+  last digit printed, as the three benches, and a sample takes 43 s.
+
+reset rebuilt the extracted circuit
+  The pads deck reset the circuit six times, bands four times and loops
+  five, each about 3 s on the extracted core. The decks now move the tap,
+  swap and band lines by alter, and bench/band_set.inc, written with the
+  band sources, sets every band line of a setting.
+
+Transient steps shorter than the figures need
+  thd stepped 1 ns. At 2 ns, 250 points a period, it read -41.1218 dBc
+  against -41.1215 dBc at ss_m20C_1v08, in 364 s against 667 s. A run
+  shortened from 12 to 8 us read -41.1346 dBc with 32 uV of drift against
+  0.2 uV, less settled and less severe, and was not taken. startup stepped
+  5 ns; at 10 ns its figures moved by at most 0.6 ns (1.0143 against
+  1.0142 us at ss_m20C_1v08), in 127 s against 210 s.
+
+STEP waited as long as SET
+  The top bench waited 4 us after every frame, though STEP moves only the
+  tap on the pads and leaves the filter as it was. It now waits 1 us, as
+  the datasheet gives, and the run is 57.5 us in place of 69.5 us. Every
+  figure at tt_27C_1v20 was the same (irr_db 45.712 dB, band_irr_db
+  51.765 dB, every tap error 0 dB). A window of 1 us was tried as well;
+  bench/measure.py refuses a window of fewer than four periods, and the
+  window stays at 2 us.
+
+The tap cross fault reran the top transient
+  tap_cross crosses sel1 and sel2 in the controller's output bridge, and
+  only top read it, after its trim search and about nine minutes of
+  transient. ctrl_seq runs the controller through the same bridge on the
+  top bench's frames; it now also writes every output pin, and
+  ``bench/frames.py controller`` counts the pins that miss the level of
+  the frames sent so far, read a clock period ahead of each frame. The row
+  controller_pins holds the count at 0 at every corner. Under the fault it
+  read 10 (sel1 and sel2 wrong in the five samples with tap 1 or 2 on) at
+  tt_27C_1v20, in 9 s.
+
+pytest and the core's run waited for each other
+  make test ran pytest, then the core's sign-off run, then the filter's,
+  though pytest and most of the core's run use one process at a time. They
+  now run side by side, each into its own log under build/test/.

@@ -476,8 +476,13 @@ folder. Its findings are listed below.
      - moderate
      - top prints tap_irr_error_db, the worst of the three taps' image
        rejection at the pads against their own stage outputs, and the
-       row tap_error_tt holds it to 2 dB at typical.
-     - tests/faults/tap_cross.patch, bound to tap_error_tt.
+       row tap_error_tt holds it to 2 dB at typical. The crossing lies in
+       the controller's output bridge, which ctrl_seq runs alone on the
+       same frames, so the fault is bound there to controller_pins, the
+       count of the controller's lines that miss the frames sent (10
+       under the fault at tt_27C_1v20, in seconds, against nine minutes
+       of top transient).
+     - tests/faults/tap_cross.patch, bound to controller_pins.
    * - T6
      - doc/core_layout.rst said that core_ripple and the filter's figures
        were not run on the trimmed layout.
@@ -494,5 +499,5 @@ folder. Its findings are listed below.
    * - T8
      - A TRIM write pulls y1 to about 0.18 V for about 10 ns.
      - minor
-     - None needed. Every reading waits 4 us after a command.
+     - None needed. Every reading waits 4 us after a TRIM write.
      - top at every corner.

@@ -1620,11 +1620,11 @@ def test_cli_top_missing_window_fails(tmp_path):
 
 
 # windows of bench/frames.py, as bench/top.py passes them
-SCHEDULE_WINDOWS = [(1, 0, 8.5e-6, 10.5e-6), (2, 0, 15.5e-6, 17.5e-6), (3, 0, 22.5e-6, 24.5e-6),
-                    (3, 1, 29.5e-6, 31.5e-6), (1, 1, 36.5e-6, 38.5e-6), (2, 1, 43.5e-6, 45.5e-6),
-                    (0, 0, 51.5e-6, 53.5e-6)]
-SCHEDULE_BAND_WINDOWS = [(3, 0, 58.5e-6, 60.5e-6), (3, 1, 65.5e-6, 67.5e-6)]
-SCHEDULE_STOP = 69.6e-6
+SCHEDULE_WINDOWS = [(1, 0, 8.5e-6, 10.5e-6), (2, 0, 12.5e-6, 14.5e-6), (3, 0, 16.5e-6, 18.5e-6),
+                    (3, 1, 23.5e-6, 25.5e-6), (1, 1, 27.5e-6, 29.5e-6), (2, 1, 31.5e-6, 33.5e-6),
+                    (0, 0, 39.5e-6, 41.5e-6)]
+SCHEDULE_BAND_WINDOWS = [(3, 0, 46.5e-6, 48.5e-6), (3, 1, 53.5e-6, 55.5e-6)]
+SCHEDULE_STOP = 57.6e-6
 
 
 def run_top_post(folder):
