@@ -414,7 +414,7 @@ ripple. Setting 0 is the specified response, whose rejection over 0.3 to
 were 5, 0, 13 and 13. Every narrow setting also holds the aimed 40 dB at
 every corner. Under mismatch, 40 of 40 samples at ss_m20C_1v08, each
 trimmed for itself, held at least 35 dB over the band in every narrow
-setting, the least being 40.34 dB (bands_mc, setting 4). Through the
+setting, the least being 40.34 dB (mc bench, setting 4). Through the
 controller, with TRIM and BAND 2 written by frames and tap 3 read at the
 pads 12 us after the BAND write, the image rejection at 2 MHz is 51.76,
 50.58, 50.95 and 49.73 dB at the four corners (band_function, top bench).

@@ -73,6 +73,7 @@ noise.
 | function_mc, samples at 35 dB, 40 samples each trimmed for itself | at least 37 of 40 | 40 of 40 | | ss_m20C_1v08 | met |
 | irr_2mhz, image rejection at 2 MHz at the direct outputs | at least 35 dB | 40.53 dB (code 13) | | ff_85C_1v32 | met |
 | tap_error_tt, worst tap's image rejection at the pads against its stage | at most 2 dB | 0.00 dB | | tt_27C_1v20 | met |
+| controller_pins, controller lines that miss the frames sent (ctrl_seq) | 0 | 0 | | every corner | met |
 | trim_codes, image nulls at all 16 codes against the code table | at most 1.4 % | 1.06 % | | ss_m20C_1v08_lowrc | met |
 | startup, settling after a 1 us supply ramp, settings 0 and 1 | at most 10 us | 1.35 us | | ff_85C_1v32 | met |
 | model_gain, model against transistors at 2 MHz, setting 0 | at most 0.5 dB | 0.225 dB | | ff_85C_1v32 | met |
@@ -103,7 +104,9 @@ printed as unmet with their best figures. The top bench reads every tap
 (1, 2 and 3) at the pads with both phase orders and holds each to its own
 stage output (tap_error_tt gives the worst tap as a figure), checks that
 the pads carry nothing after CLEAR, and reads back every command, the TRIM
-write included. Every trim code is judged on the transistors: the codes
+write included. ctrl_seq runs the controller alone through the same
+output bridge on the same frames and holds every line (swap, sel, TRIM and
+band_en) to the frames sent so far (controller_pins). Every trim code is judged on the transistors: the codes
 bench steps all 16 codes at each corner and holds each stage's image null,
 relative to the reset code, to the code table (trim_codes). The response at
 typical is shown in doc/response_tt.png (`make run`, extracted core,
@@ -142,7 +145,7 @@ transistors. The controller is checked in Icarus around the model (tb/)
 and routed with the kit's stock OpenROAD flow (flow/, doc/flow.rst). Ten
 planted faults are caught, each bound to the shortest row that catches it
 with a figure. In signoff/hinvpolyphase.toml these are the crossed tap
-selects (tap_error_tt), the phase 90 trim chain slip of the element program
+selects (controller_pins), the phase 90 trim chain slip of the element program
 (irr_2mhz), stage 2's trim bits 1 and 2 on each other's lines (trim_codes),
 phase 90's stage 2 C1 group of BAND 1 at twenty times its value
 (band1_irr), the STEP that wraps to 0, the TRIM outputs in reversed bit order and stage
@@ -188,10 +191,12 @@ doc/response_tt.png) and the tests:
 
 `make test` is the test command. It runs the design program's tests and
 the measurement, frame, loop, model, logic and flow tests with pytest,
-then `signoff run` on every configuration in signoff/ (core.toml for the
+and `signoff run` on every configuration in signoff/ (core.toml for the
 drawn core, hinvpolyphase.toml for the filter, its model, its controller
-bench and its flow). CI (.ci/run) installs what it uses and calls `make
-test`.
+bench and its flow), side by side, each into its own log under
+build/test/, and prints the logs in turn once all have ended; it fails if
+any of them fails. `make pytest` and `make signoff` run them one after
+the other. CI (.ci/run) installs what it uses and calls `make test`.
 
 Other targets are listed below. The records are too long for CI, and
 their results are kept in doc/ with the runs that made them.
