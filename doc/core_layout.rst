@@ -186,7 +186,7 @@ Total                      240      232    704    704
 The wiring capacitance of each net, to every other net, is listed below
 from the extracted netlist of the same run, for phase 0 and over the four
 phases. The figures of the core before the banks, as this document gave
-them for the layout of revision 01bb4ee, are given beside them.
+them for the layout of revision 56d2719, are given beside them.
 
 =============================== ===================== =====================
 Net                             With banks            Before banks

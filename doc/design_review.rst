@@ -107,7 +107,9 @@ or run that covers it.
    * - m2
      - The slowest pole settles in about 0.74 us at ss_m20C_1v08.
      - minor
-     - Measurement windows start 4 us after each command.
+     - Measurement windows start 4 us after each command that moves the
+       filter (SET, CLEAR, TRIM), and 1 us after STEP, which moves only
+       the tap on the pads.
      - top frames (bench/top_frames.csv).
    * - m3
      - .noise with one phase source refers noise to a single-phase gain.
@@ -196,12 +198,13 @@ plan for the drawn core, are listed below in the same form.
        tied off passed top and pads unchanged.
      - serious
      - top steps the mux through taps 1, 2 and 3 with swap 0 and 1, 4 us
-       after each command, and prints ``irr_db = failed`` unless every
-       tap's pad reading agrees with its own stage output in amplitude
-       and image rejection, and that the pads carry nothing after CLEAR;
-       pads loops over the three taps.
-     - top and pads at all four corners; the planted tap-cross fault
-       against function_tt.
+       after each command that moves the filter and 1 us after STEP, and
+       prints ``irr_db = failed`` unless every tap's pad reading agrees
+       with its own stage output in amplitude and image rejection, and
+       that the pads carry nothing after CLEAR; pads loops over the three
+       taps.
+     - top and pads at all four corners; the planted tap-cross fault,
+       first against function_tt and now against controller_pins (T5).
    * - L2
      - The review of the plan had set function to 20 dB before anything
        was built, which a review may not do.
@@ -350,8 +353,9 @@ below.
        read); top searches with AC before its transient and writes the
        code through the controller; the banked core holds 1,880 extracted
        devices against 2,400.
-     - CI's own time on a clean clone, recorded in the README: 3,169 s
-       with the banks, over the 30 minutes (signoff/pending, ci_time).
+     - CI's own time on a clean clone, recorded in the README: 1,379 s
+       with the banks (commit 970d792), within the 30 minutes, after
+       3,169 s in the first run with them (design notes, section 15).
 
 The minor findings of this review are listed below.
 

@@ -219,15 +219,18 @@ their results are kept in doc/ with the runs that made them.
 
 `python3 design/trim.py` prints the C1 and C2 trim of the third attempt, and
 `python3 design/envelope.py` the second.
-A whole CI run on a clean clone with an empty HOME took 3,169 s on 8 cores
-(commit d94878f), which misses the budget of 30 minutes (signoff/pending):
-pytest 230 s, the core's configuration under two minutes, and the filter's
-spec rows 2,125 s and its faults 723 s. The extracted banked core holds
-2.4 times the devices of the core before the banks, and the three
-mismatch benches (mc, pads_mc and bands_mc, 40 runs each) took 46 % of the
-simulation time, top and thd most of the rest. Every fault is bound to the
-shortest row that catches it, so only the tap cross reruns the top
-transient, at typical alone.
+
+A whole CI run on a clean clone with an empty HOME took 1,379 s on 8 cores
+(commit 970d792), within the budget of 30 minutes: pytest 258 s beside the
+sign-off runs, the core's configuration 77 s, and the filter's spec rows
+1,056 s and its faults 298 s. The filter's benches keep every core busy,
+so their time is the sum of their runs over eight. Each mismatch sample
+runs its response, pads and narrow settings after one trim search
+(bench/mc.sp), operating points start with gmin stepping, the AC decks
+move their lines by alter instead of resetting the circuit, and thd and
+startup step 2 and 10 ns, each checked against the finer step
+(doc/design_notes.rst, section 15). Every fault is bound to the shortest
+row that catches it, and none reruns the top transient.
 
 ## 4. Layout of the repository
 
