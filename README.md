@@ -160,7 +160,7 @@ run --release`) only rows that the lock marks out of reach may stand, and
 they give SIGNOFF OPEN. Every band row is met, so only irr and
 irr_mismatch of the specification stand open, with the two stretch rows
 and one listed test miss of the project. `make release` on a clean clone
-of commit d94878f ended SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN
+of commit 970d792 ended SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN
 on signoff/hinvpolyphase.toml, with irr and irr_mismatch the only open
 rows and every planted fault caught, and exited 0. Everything not met is
 listed in signoff/pending, which CI prints.
