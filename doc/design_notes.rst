@@ -1066,7 +1066,9 @@ The tap cross fault reran the top transient
   the frames sent so far, read a clock period ahead of each frame. The row
   controller_pins holds the count at 0 at every corner. Under the fault it
   read 10 (sel1 and sel2 wrong in the five samples with tap 1 or 2 on) at
-  tt_27C_1v20, in 9 s.
+  tt_27C_1v20, in 9 s. The same run's sdo readback, which top prints only
+  as a failed figure when a bit is wrong, is held at 0 by
+  controller_readback.
 
 pytest and the core's run waited for each other
   make test ran pytest, then the core's sign-off run, then the filter's,

@@ -74,6 +74,7 @@ noise.
 | irr_2mhz, image rejection at 2 MHz at the direct outputs | at least 35 dB | 40.53 dB (code 13) | | ff_85C_1v32 | met |
 | tap_error_tt, worst tap's image rejection at the pads against its stage | at most 2 dB | 0.00 dB | | tt_27C_1v20 | met |
 | controller_pins, controller lines that miss the frames sent (ctrl_seq) | 0 | 0 | | every corner | met |
+| controller_readback, sdo readback bits that miss the frames sent (ctrl_seq) | 0 | 0 | | every corner | met |
 | trim_codes, image nulls at all 16 codes against the code table | at most 1.4 % | 1.06 % | | ss_m20C_1v08_lowrc | met |
 | startup, settling after a 1 us supply ramp, settings 0 and 1 | at most 10 us | 1.35 us | | ff_85C_1v32 | met |
 | model_gain, model against transistors at 2 MHz, setting 0 | at most 0.5 dB | 0.225 dB | | ff_85C_1v32 | met |
@@ -106,7 +107,8 @@ stage output (tap_error_tt gives the worst tap as a figure), checks that
 the pads carry nothing after CLEAR, and reads back every command, the TRIM
 write included. ctrl_seq runs the controller alone through the same
 output bridge on the same frames and holds every line (swap, sel, TRIM and
-band_en) to the frames sent so far (controller_pins). Every trim code is judged on the transistors: the codes
+band_en) to the frames sent so far (controller_pins), and counts its
+readback bits that miss (controller_readback). Every trim code is judged on the transistors: the codes
 bench steps all 16 codes at each corner and holds each stage's image null,
 relative to the reset code, to the code table (trim_codes). The response at
 typical is shown in doc/response_tt.png (`make run`, extracted core,
