@@ -354,7 +354,7 @@ below.
        code through the controller; the banked core holds 1,880 extracted
        devices against 2,400.
      - CI's own time on a clean clone, recorded in the README: 1,379 s
-       with the banks (commit 970d792), within the 30 minutes, after
+       with the banks (commit c151757), within the 30 minutes, after
        3,169 s in the first run with them (design notes, section 15).
 
 The minor findings of this review are listed below.

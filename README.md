@@ -223,9 +223,9 @@ their results are kept in doc/ with the runs that made them.
 `python3 design/envelope.py` the second.
 
 A whole CI run on a clean clone with an empty HOME took 1,379 s on 8 cores
-(commit 970d792), within the budget of 30 minutes: pytest 258 s beside the
-sign-off runs, the core's configuration 77 s, and the filter's spec rows
-1,056 s and its faults 298 s. The filter's benches keep every core busy,
+(commit c151757), within the budget of 30 minutes: pytest 266 s beside the
+sign-off runs, the core's configuration 83 s, and the filter's spec rows
+1,030 s and its faults 320 s. The filter's benches keep every core busy,
 so their time is the sum of their runs over eight. Each mismatch sample
 runs its response, pads and narrow settings after one trim search
 (bench/mc.sp), operating points start with gmin stepping, the AC decks
