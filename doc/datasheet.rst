@@ -18,8 +18,8 @@ The elements are the kit's rppd resistors and cap_cmim capacitors. R1
 and R2 of every stage carry trim segments under a 4-bit code, TRIM, which
 takes out the spread of the RC product of rppd and cap_cmim on each die,
 so that the middle zero lands on 2.00 MHz. A 3-bit register, BAND, selects
-the specified wide response or one of four narrow bands (section 8), whose
-capacitor banks are designed and not yet in the circuit.
+the specified wide response or one of four narrow bands by capacitor banks
+in the core (section 8).
 
 A replica inverter with its input tied to its output sets the input common
 mode (vcm) at the trip point of the stage inverters. A test mode reverses
@@ -81,8 +81,9 @@ vdd, vss                    supply    1.2 V rail and ground
 swap, sel[3:1] and trim[3:0] run from ppf_ctrl to phase_switch, tap_mux
 and the core inside the IP. The analog blocks make their own
 complementary gate drive from them. band_en[23:0] carries the capacitor
-group enables of the BAND setting (section 7). The analog blocks do not
-take it yet (section 8).
+group enables of the BAND setting (section 7). The core takes band_en on
+band0 to band23, which must carry the enables of a setting (setting 0 for
+the specified response) and must never be left open.
 
 3. Operating conditions
 =======================
@@ -114,11 +115,12 @@ written after every reset (section 6).
 =============================
 
 The figures below come from the sign-off run of this revision on the
-extracted core with its capacitor banks, in setting 0 unless a row says
-otherwise. A blank cell is a corner at which the specification does not
-judge the row. Corners are named by process, temperature and supply. The
-two slow corners differ in their passives, wcs at ss_m20C_1v08 and bcs at
-ss_m20C_1v08_lowrc (bcs also at ff_85C_1v32).
+extracted core with its capacitor banks, in setting 0 and with the pads
+off (tap 0) unless a row says otherwise. A blank cell is a corner at
+which the specification does not judge the row. Corners are named by
+process, temperature and supply. The two slow corners differ in their
+passives, wcs at ss_m20C_1v08 and bcs at ss_m20C_1v08_lowrc (bcs also at
+ff_85C_1v32).
 
 ======================================== ========= ========= ========= ========= ============ =========
 Parameter                                tt 27 C   ss -20 C  ss -20 C  ff 85 C   Limit        Status
@@ -152,7 +154,9 @@ Every bench trims the part as the tester does (section 6) at 27 C and
 corner's own temperature and supply. The whole-circuit row runs ppf_ctrl
 in Icarus through d_cosim, writes the code found through the controller
 and reads every tap at the pads with both phase orders. It is met at
-every corner (function_tt and function). Noise is an estimate from
+every corner (function_tt and function). The loops bench puts the pads
+on the stage whose loop it opens, the last stage for the replica, so the
+phase margins include the pads' load. Noise is an estimate from
 .noise, referred to the input with the positive-sequence gain. The
 stretch row of 40 dB image rejection at typical is missed with 17.71 dB,
 because three zeros hold at most 18.9 dB over the band. In setting 0
@@ -220,9 +224,11 @@ source reaches the filter as the image. The image rejection of the tapped
 stage is the ratio of the two pad readings at the same frequency. The pads
 carry the stage outputs through tap_mux gates of 77 ohm at typical and
 143 ohm at the slow corners (model bench of the release run, schematic).
-Their reading agrees with the direct output within 0.0017 dB in amplitude
-and 0.0001 dB in image rejection at every corner (release run, top
-bench, extracted core).
+Their reading at 2 MHz agrees with the direct output within 0.0017 dB in
+amplitude and 0.0001 dB in image rejection at every corner (release run,
+top bench, extracted core). A tap loads its stage with the pad's 10 pF
+through tap_mux, so the pads serve the image reading at 2 MHz and not the
+passband.
 
 6. Trim
 =======

@@ -415,6 +415,11 @@ The minor findings of this review are listed below.
        SWITCHING=1 at ss_m20C_1v08 (no overlap, gaps of 0.98 and 0.66 ns);
        band_function, where top reads BAND 2 at the pads 12 us after its
        write, at every corner.
+   * - The datasheet called the banks absent and stated ripple and the
+       pads' agreement without tap or frequency.
+     - Sections 1 and 2 state the banks and band0 to band23, sections 4
+       and 5 tap 0 and 2 MHz.
+     - doc/datasheet.rst, no run.
 
 4. Review of the trim landing
 =============================
