@@ -48,6 +48,14 @@ STAGE_OUTPUTS   = {1: "y1_", 2: "y2_", 3: "out"}
 TAP_AMPLITUDE_TOL_DB  = 0.05
 TAP_IRR_TOL_DB        = 0.3
 
+# Rounding floor of a window's fit, a share of the largest sample of the
+# four phases (their common mode near 0.6 V). A phase held at a constant fits
+# its 2 MHz phasor to rounding: 1e-28 V on a machine with AVX-512, where the
+# rejection of two such readings came out finite, while the earlier machine
+# gave none. A reading under the floor gives no rejection. An image 60 dB
+# under 30 mV lies over seven decades above it.
+FIT_FLOOR             = 1e-12
+
 # Null search of codes. A window holds its null when the least of the
 # response lies inside it and at least 6 dB under both ends. The nulls are
 # not deep (the trim gates load the chains), and the clean runs at the four
@@ -624,13 +632,16 @@ def measure_startup(folder, settings=START_SETTINGS):
 # ---------------------------------------------------------------------------
 
 def window_sequences(waves, prefix, window, frequency, what):
+    """Positive and negative sequence of prefix0..270 in a window, and the
+    fit's rounding floor there (FIT_FLOOR of the largest sample)."""
     time = waves.scale
     chosen = whole_window(time, window[0], window[1], frequency, what)
-    phasors = []
+    phasors, largest = [], 0.0
     for signal in waves.phases(prefix, "real"):
         _, fitted = harmonic_phasors(time[chosen], signal[chosen], frequency, 1)
         phasors.append(fitted[0])
-    return positive_sequence(*phasors), negative_sequence(*phasors)
+        largest = max(largest, float(np.max(np.abs(signal[chosen]))))
+    return positive_sequence(*phasors), negative_sequence(*phasors), FIT_FLOOR * largest
 
 
 def tap_windows(windows, wanted=TAP_WINDOWS, what="top"):
@@ -651,12 +662,14 @@ def tap_windows(windows, wanted=TAP_WINDOWS, what="top"):
 
 
 def image_rejection(waves, prefix, normal, swapped, frequency, what):
-    """Wanted phasor and rejection of prefix0..270, and whether the swap acted."""
-    wanted, _ = window_sequences(waves, prefix, normal, frequency, f"{what} swap 0")
-    stray, unwanted = window_sequences(waves, prefix, swapped, frequency, f"{what} swap 1")
+    """Wanted phasor and rejection of prefix0..270, and whether the swap acted;
+    the rejection is nan where either reading lies under the fit's floor."""
+    wanted, _, wanted_floor = window_sequences(waves, prefix, normal, frequency, f"{what} swap 0")
+    stray, unwanted, unwanted_floor = window_sequences(waves, prefix, swapped, frequency, f"{what} swap 1")
     swapped_ok = abs(stray) * 10 ** (DRIVE_SPLIT_DB / 20) <= abs(wanted)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        return wanted, float(db(wanted) - db(unwanted)), bool(swapped_ok)
+    if abs(wanted) < wanted_floor or abs(unwanted) < unwanted_floor:
+        return wanted, math.nan, bool(swapped_ok)
+    return wanted, float(db(wanted) - db(unwanted)), bool(swapped_ok)
 
 
 def reading_problems(label, stage, pad_swapped, stage_swapped, amplitude_error, irr_error):
@@ -706,8 +719,8 @@ def measure_top(folder, windows, readback_errors, f0_mhz=2.0, band_windows=None)
                                      amplitude_error, irr_error)
 
     # pads off after CLEAR: what crosses the open gates, against the output
-    pad_off, _ = window_sequences(waves, "pad", found[PADS_OFF], frequency, "top pads off")
-    out_off, _ = window_sequences(waves, "out", found[PADS_OFF], frequency, "top pads off, out")
+    pad_off, _, _ = window_sequences(waves, "pad", found[PADS_OFF], frequency, "top pads off")
+    out_off, _, _ = window_sequences(waves, "out", found[PADS_OFF], frequency, "top pads off, out")
     with np.errstate(divide="ignore", invalid="ignore"):
         figures["pads_off_db"] = float(db(abs(pad_off) / abs(out_off)))
     if not figures["pads_off_db"] <= -PADS_OFF_ISOLATION_DB:

@@ -232,6 +232,17 @@ Nodal model on every BLAS thread
   setting took up to 114 s instead of 0.3 s. design/bands.py and the
   design tests now ask for one thread.
 
+A dead tap read as a rejection on another machine
+  tests/test_measure.py holds a tap whose pads carry only their common
+  mode, and expects no image rejection from it. On a machine with AVX-512
+  the window fit put the 2 MHz phasor of a constant at about 1e-28 V
+  instead of 0, so the rejection of tap 2 came out at -6.02 dB and the
+  worst tap error at 46.02 dB, a figure made of rounding; the run still
+  failed, on the tap's amplitude. bench/measure.py now gives no rejection
+  where either reading lies under 1e-12 of the window's largest sample,
+  and a second case holds that a tap at 1e-3 of its stage keeps its
+  rejection.
+
 4. Element design
 =================
 

@@ -1163,6 +1163,18 @@ def test_top_dead_tap_fails(tmp_path):
     assert any("tap 2" in problem for problem in problems)
 
 
+def test_top_faint_tap_keeps_its_rejection(tmp_path):
+    # tap 2's pads at 1e-3 of its stage: 45 uV and an image of 0.45 uV, far
+    # above the fit's floor, so the rejection stands while the amplitude fails
+    write_top(tmp_path, pads={(2, 0): (2, 1e-3, 1e-3), (2, 1): (2, 1e-3, 1e-3)})
+    figures, problems = measure.measure_top(tmp_path, ALL_WINDOWS, 0)
+    assert figures["tap2_irr_db"] == pytest.approx(TOP_IRR_DB[2], abs=1e-3)
+    assert figures["tap2_amplitude_error_db"] == pytest.approx(-60.0, abs=1e-3)
+    assert figures["tap_irr_error_db"] == pytest.approx(0, abs=1e-3)
+    assert figures["irr_db"] is None
+    assert any("tap 2: pad amplitude" in problem for problem in problems)
+
+
 def test_top_readback_errors_fail(tmp_path):
     write_top(tmp_path)
     figures, problems = measure.measure_top(tmp_path, ALL_WINDOWS, 3)
