@@ -1085,3 +1085,10 @@ pytest and the core's run waited for each other
   make test ran pytest, then the core's sign-off run, then the filter's,
   though pytest and most of the core's run use one process at a time. They
   now run side by side, each into its own log under build/test/.
+
+The top transient outran its time-out on slower cores
+  On a clean clone of c9ab718 on a machine of 2.0 GHz cores, top at
+  tt_27C_1v20 had not finished after its 20 minutes, so four rows gave no
+  value. Alone at that corner it took 1,426 s with the figures of the
+  last landing (irr_db 45.712 dB, band_irr_db 51.765 dB). Its time-out is
+  now 60 minutes, and CI took 3,351 s there (ci_time in signoff/pending).
