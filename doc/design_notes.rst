@@ -1091,4 +1091,5 @@ The top transient outran its time-out on slower cores
   tt_27C_1v20 had not finished after its 20 minutes, so four rows gave no
   value. Alone at that corner it took 1,426 s with the figures of the
   last landing (irr_db 45.712 dB, band_irr_db 51.765 dB). Its time-out is
-  now 60 minutes, and CI took 3,351 s there (ci_time in signoff/pending).
+  now 60 minutes, and CI took 3,351 s there on e53c09d and 3,072 s on
+  edfbfe7 (ci_time in signoff/pending).

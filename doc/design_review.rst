@@ -355,7 +355,7 @@ below.
        devices against 2,400.
      - CI's own time on a clean clone, recorded in the README: 1,379 s
        with the banks (commit c151757), within the 30 minutes, after
-       3,169 s in the first run with them; 3,351 s (commit e53c09d) on a
+       3,169 s in the first run with them; 3,072 s (commit edfbfe7) on a
        machine of slower cores, open as ci_time (design notes, section 15).
 
 The minor findings of this review are listed below.

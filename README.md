@@ -222,13 +222,13 @@ their results are kept in doc/ with the runs that made them.
 `python3 design/trim.py` prints the C1 and C2 trim of the third attempt, and
 `python3 design/envelope.py` the second.
 
-A whole CI run on a clean clone with an empty HOME took 3,351 s on 8 cores
-of 2.0 GHz (commit e53c09d), over the budget of 30 minutes (ci_time in
-signoff/pending): pytest 770 s beside the sign-off runs, the core's
-configuration 341 s, and the filter's spec rows 2,590 s and its faults
-693 s. The same work took 1,379 s on the machine of the run of commit
-c151757, where pytest took 266 s, so these cores run it at about a third
-of that speed. The filter's benches keep every core busy, so their time is
+A whole CI run on a clean clone beside the lock, with an empty HOME, took
+3,072 s on 8 cores of 2.0 GHz (commit edfbfe7), over the budget of 30
+minutes (ci_time in signoff/pending): pytest 559 s beside the sign-off
+runs, the core's configuration 263 s, and the filter's spec rows 2,176 s
+and its faults 836 s. The same work took 1,379 s on the machine of the
+run of commit c151757, where pytest took 266 s, so this machine takes 2.2
+times as long. The filter's benches keep every core busy, so their time is
 the sum of their runs over eight. Each mismatch sample
 runs its response, pads and narrow settings after one trim search
 (bench/mc.sp), operating points start with gmin stepping, the AC decks
